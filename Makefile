@@ -1,0 +1,25 @@
+PYTHON ?= python3.11
+VENV := .venv
+JOBS ?= $(shell nproc)
+
+.PHONY: lib test unit signoff clean
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+lib: $(VENV)/installed
+	$(VENV)/bin/recap lib -j $(JOBS)
+
+unit: $(VENV)/installed
+	$(VENV)/bin/python -m pytest -q
+
+signoff:
+	signoff run signoff/recap.toml
+
+test: unit lib signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,572 @@
+import json
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from recap import measure, spice
+from recap.liberty import numbers, unquote
+from recap.logic import CellLogic
+from recap.netlist import write_cell
+from recap.states import allowed, edge_states, enumerate_states, matches
+
+# BOUNDS AND COUNTS
+
+BOUND_PCT = 5.0
+BOUND_FF = 0.02
+NOMINAL_GAP_PS = 300.0
+SETTLE_MARGIN_PS = 60.0
+MAX_INSERTED = 4
+MAX_AXIS = 11
+SESSION_POINTS = 8
+
+# Stage limits follow the budget table of the design, for the whole library.
+LIMITS = {"nominal": 150, "grid": 1200, "held": 250, "one_d": 120, "refinement": 400}
+
+DELAY_TYPES = ("combinational", "combinational_rise", "combinational_fall", "rising_edge",
+               "falling_edge", "preset", "clear")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def within_bound(reference, value, fraction=0.5):
+    return abs(value - reference) <= fraction * max(BOUND_PCT / 100.0 * abs(reference), BOUND_FF)
+
+
+# CELL DESCRIPTION
+
+@dataclass
+class TimingGroup:
+    related_pin: str
+    output: str
+    timing_type: str
+    timing_sense: str
+    when: str
+
+
+@dataclass
+class CellPlan:
+    cell: str
+    inputs: list
+    outputs: list
+    logic: CellLogic
+    slews: list
+    loads: list
+    groups: list
+    states: dict = field(default_factory=dict)
+
+    @property
+    def nominal(self):
+        return self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2]
+
+    def groups_of(self, pin):
+        return [g for g in self.groups if g.related_pin == pin]
+
+    def two_dimensional(self, pin):
+        return bool(self.groups_of(pin))
+
+
+def _statetable(group):
+    inputs = unquote(group.args[0]).split()
+    internal = unquote(group.args[1]).split()
+    rows = []
+    for row in unquote(group.attribute("table")).replace("\\", " ").split(","):
+        if not row.strip():
+            continue
+        parts = [part.split() for part in row.split(":")]
+        if len(parts) != 3:
+            raise CharacteriseError(f"statetable row {row.strip()!r} is garbled")
+        rows.append((parts[0], parts[1][0] if len(parts[1]) == 1 else parts[1],
+                     parts[2][0] if len(parts[2]) == 1 else parts[2]))
+    return {"inputs": inputs, "internal": internal, "rows": rows}
+
+
+def _sequential(group):
+    names = [unquote(arg) for arg in group.args]
+    data = {"state": names[0], "state_bar": names[1] if len(names) > 1 else None}
+    for key in ("clocked_on", "next_state", "enable", "data_in", "clear", "preset",
+                "clear_preset_var1", "clear_preset_var2"):
+        value = group.attribute(key)
+        if value is not None:
+            data[key] = unquote(value)
+    return data
+
+
+def cell_logic(cell):
+    inputs, outputs = [], {}
+    for pin in cell.groups("pin"):
+        direction = pin.attribute("direction")
+        name = unquote(pin.args[0])
+        if direction == "input":
+            inputs.append(name)
+        elif direction == "output":
+            function = pin.attribute("function") or pin.attribute("state_function")
+            if function is None:
+                raise CharacteriseError(f"output {name} of {cell.label()} has no function")
+            outputs[name] = unquote(function)
+    ff = cell.groups("ff")
+    latch = cell.groups("latch")
+    table = cell.groups("statetable")
+    logic = CellLogic(inputs=inputs, outputs=outputs,
+                      ff=_sequential(ff[0]) if ff else None,
+                      latch=_sequential(latch[0]) if latch else None,
+                      statetable=_statetable(table[0]) if table else None)
+    return logic, inputs, list(outputs)
+
+
+def _axes(cell, library):
+    for pin in cell.groups("pin"):
+        for timing in pin.groups("timing"):
+            for table in timing.groups():
+                if table.name in ("cell_rise", "cell_fall"):
+                    index_1 = table.complex("index_1")
+                    index_2 = table.complex("index_2")
+                    if index_1 and index_2:
+                        return numbers(index_1[0]), numbers(index_2[0])
+    template = library.group("lu_table_template", "delay_template_7x7")
+    return numbers(template.complex("index_1")[0]), numbers(template.complex("index_2")[0])
+
+
+def plan_cell(library, cell_name):
+    cell = library.group("cell", cell_name)
+    logic, inputs, outputs = cell_logic(cell)
+    slews, loads = _axes(cell, library)
+    groups = []
+    for pin in cell.groups("pin"):
+        if pin.attribute("direction") != "output":
+            continue
+        for timing in pin.groups("timing"):
+            timing_type = unquote(timing.attribute("timing_type") or "combinational")
+            if timing_type not in DELAY_TYPES:
+                continue
+            groups.append(TimingGroup(
+                related_pin=unquote(timing.attribute("related_pin")),
+                output=unquote(pin.args[0]), timing_type=timing_type,
+                timing_sense=unquote(timing.attribute("timing_sense") or ""),
+                when=unquote(timing.attribute("when")) if timing.attribute("when") else None))
+    plan = CellPlan(cell=cell_name, inputs=inputs, outputs=outputs, logic=logic,
+                    slews=slews, loads=loads, groups=groups)
+    for pin in inputs:
+        plan.states[pin] = enumerate_states(logic, pin)
+    return plan
+
+
+def candidates(plan, group):
+    found = []
+    for record in edge_states(plan.states[group.related_pin]):
+        if record.response[group.output] == "held":
+            continue
+        if matches(group.timing_type, record, group.output) and allowed(group.when, record):
+            found.append(record)
+    return found
+
+
+def held_records(plan, pin, edge):
+    return [r for r in edge_states(plan.states[pin])
+            if r.edge == edge and all(v == "held" for v in r.response.values())]
+
+
+def _both_held(plan, pin):
+    records = [r for r in edge_states(plan.states[pin]) if all(v == "held" for v in r.response.values())]
+    keys = [r.state.key for r in records]
+    return sum(1 for key in set(keys) if keys.count(key) == 2) >= 1
+
+
+def planned_counts(plan):
+    slews, loads = len(plan.slews), len(plan.loads)
+    counts = {stage: 0 for stage in LIMITS}
+    for pin in plan.inputs:
+        counts["nominal"] += len(plan.states[pin])
+        held_states = 2 if _both_held(plan, pin) else sum(
+            min(2, len({r.state.key for r in held_records(plan, pin, edge)})) for edge in ("rise", "fall"))
+        held_runs = held_states * slews + min(2, held_states)
+        refined_held = held_states * (slews - 1) + held_states * (slews + MAX_INSERTED)
+        if not plan.two_dimensional(pin):
+            counts["one_d"] += held_runs
+            counts["refinement"] += refined_held
+            continue
+        full, corner = set(), set()
+        for group in plan.groups_of(pin):
+            for output_edge in ("rise", "fall"):
+                found = [r for r in candidates(plan, group) if r.response[group.output] == output_edge]
+                if found:
+                    full.add(found[0].state.key)
+                    corner.update(r.state.key for r in found)
+        # any allowed state may prove slower at a corner and join the full grid
+        grid_states = len(corner)
+        counts["grid"] += grid_states * 4 + grid_states * slews * loads
+        counts["held"] += held_runs
+        refined_axes = (slews + MAX_INSERTED) * (loads + MAX_INSERTED)
+        counts["refinement"] += refined_held + grid_states * (min(slews, loads) - 1) \
+            + grid_states * (refined_axes - slews * loads)
+    return counts
+
+
+# RUNNING SESSIONS
+
+@dataclass
+class Context:
+    kit: object
+    build: Path
+    conditions: measure.Conditions
+    netlists: dict
+    jobs: int
+    done: int = 0
+    used: dict = field(default_factory=lambda: {stage: 0 for stage in LIMITS})
+
+
+def _session(context, plan, state, points):
+    path, prepared = context.netlists[plan.cell]
+    return spice.Session(
+        cell=plan.cell, netlist=path, ports=prepared.ports, models=context.kit.models,
+        osdi=context.kit.osdi, pin=state.pin, inputs=tuple(plan.inputs), outputs=tuple(plan.outputs),
+        sequence=list(state.sequence), first_edge=state.first_edge, predicted=list(state.predicted),
+        points=points, conditions=context.conditions, state_key=state.key)
+
+
+def _run_one(arguments):
+    session, build = arguments
+    return spice.run(session, build)
+
+
+def run_all(context, work, stage):
+    if not work:
+        return []
+    total = sum(len(points) for _, _, points in work)
+    sessions = [(_session(context, plan, state, points), str(context.build)) for plan, state, points in work]
+    results = []
+    with ProcessPoolExecutor(max_workers=context.jobs) as pool:
+        for (plan, state, points), result in zip(work, pool.map(_run_one, sessions)):
+            context.done += len(points)
+            print(f"recap: {stage}: {plan.cell} {state.key}: {len(points)} points "
+                  f"({context.done} transients so far)", file=sys.stderr, flush=True)
+            results.append(result)
+    if sum(len(r) for r in results) != total:
+        raise CharacteriseError(f"{stage}: sessions returned fewer points than they ran")
+    return results
+
+
+def check_count(stage, used, planned, library_used):
+    if used > planned:
+        raise CharacteriseError(f"{stage} stage would run {used} transients, over its planned count {planned}")
+    if library_used > LIMITS[stage]:
+        raise CharacteriseError(f"{stage} stage would run {library_used} transients in the library, "
+                                f"over its limit {LIMITS[stage]}")
+
+
+# RESULTS
+
+class Results:
+    def __init__(self):
+        self.points = {}
+
+    def add(self, state, records):
+        table = self.points.setdefault(state.key, {})
+        for record in records:
+            table[(record["slew"], record["load"])] = record
+
+    def get(self, state_key, slew, load):
+        return self.points[state_key][(slew, load)]
+
+    def edge(self, record, index):
+        return record["edges"][index]
+
+
+def _gaps(settle, load, nominal_load):
+    scale = max(1.0, load / nominal_load)
+    return tuple(SETTLE_MARGIN_PS + max(0.0, s) * scale for s in settle)
+
+
+def _settle(result):
+    edges = result["edges"]
+    return [max([o.get("settle", 0.0) for o in e["outputs"].values()] + [0.0]) for e in edges]
+
+
+class CellRun:
+    def __init__(self, context, plan):
+        self.context = context
+        self.plan = plan
+        self.results = Results()
+        self.settle = {}
+        self.used = {stage: 0 for stage in LIMITS}
+        self.planned = planned_counts(plan)
+        self.slews = {pin: list(plan.slews) for pin in plan.inputs}
+        self.loads = {pin: list(plan.loads) for pin in plan.inputs}
+        self.full = {pin: [] for pin in plan.inputs}
+        self.corner = {pin: [] for pin in plan.inputs}
+        self.held = {pin: {} for pin in plan.inputs}
+        self.slowest = {}
+
+    def point(self, state, slew, load):
+        return spice.Point(slew, load, _gaps(self.settle[state.key], load, self.plan.nominal[1]))
+
+    def execute(self, stage, work):
+        work = [(state, [p for p in points if (p.slew, p.load) not in self.results.points.get(state.key, {})])
+                for state, points in work]
+        work = [(state, points[i:i + SESSION_POINTS]) for state, points in work
+                for i in range(0, len(points), SESSION_POINTS)]
+        count = sum(len(points) for _, points in work)
+        self.used[stage] += count
+        self.context.used[stage] += count
+        check_count(stage, self.used[stage], self.planned[stage], self.context.used[stage])
+        results = run_all(self.context, [(self.plan, state, points) for state, points in work], stage)
+        for (state, _), records in zip(work, results):
+            self.results.add(state, records)
+
+    # NOMINAL ENUMERATION
+
+    def nominal(self):
+        slew, load = self.plan.nominal
+        work = []
+        for pin in self.plan.inputs:
+            for state in self.plan.states[pin]:
+                work.append((state, [spice.Point(slew, load, (NOMINAL_GAP_PS, NOMINAL_GAP_PS))]))
+        self.execute("nominal", work)
+        for pin in self.plan.inputs:
+            for state in self.plan.states[pin]:
+                self.settle[state.key] = _settle(self.results.get(state.key, slew, load))
+
+    def value(self, record, figure="c"):
+        slew, load = self.plan.nominal
+        return self.results.get(record.state.key, slew, load)["edges"][record.index][figure]
+
+    def delay(self, record, output, slew=None, load=None):
+        nominal_slew, nominal_load = self.plan.nominal
+        result = self.results.get(record.state.key, slew or nominal_slew, load or nominal_load)
+        return result["edges"][record.index]["outputs"][output]["delay"]
+
+    # STATE CHOICE
+
+    def choose(self):
+        corners = [(s, l) for s in (self.plan.slews[0], self.plan.slews[-1])
+                   for l in (self.plan.loads[0], self.plan.loads[-1])]
+        for pin in self.plan.inputs:
+            self.held[pin] = self.choose_held(pin)
+            if not self.plan.two_dimensional(pin):
+                continue
+            corner_work = {}
+            for group in self.plan.groups_of(pin):
+                for output_edge in ("rise", "fall"):
+                    found = [r for r in candidates(self.plan, group) if r.response[group.output] == output_edge]
+                    if not found:
+                        continue
+                    found.sort(key=lambda r: (-self.delay(r, group.output), r.state.key))
+                    self.slowest[(pin, group.timing_type, group.when, output_edge)] = found
+                    for record in found:
+                        corner_work[record.state.key] = record.state
+            self.execute("grid", [(state, [self.point(state, s, l) for s, l in corners])
+                                  for state in corner_work.values()])
+            chosen = {}
+            for key, found in self.slowest.items():
+                if key[0] != pin:
+                    continue
+                group_output = next(g.output for g in self.plan.groups_of(pin)
+                                    if g.timing_type == key[1] and g.when == key[2])
+                chosen[found[0].state.key] = found[0].state
+                for s, l in corners:
+                    slowest = max(found, key=lambda r: (self.delay(r, group_output, s, l), r.state.key))
+                    chosen[slowest.state.key] = slowest.state
+            self.full[pin] = list(chosen.values())
+            self.corner[pin] = list(corner_work.values())
+
+    def choose_held(self, pin):
+        # The greatest and the least held state are transients whose two edges are both held, ranked by the
+        # sum of their two capacitances, so that two states serve both edges of the pin-level tables.
+        both = {}
+        for record in edge_states(self.plan.states[pin]):
+            if all(v == "held" for v in record.response.values()):
+                both.setdefault(record.state.key, []).append(record)
+        pairs = [records for records in both.values() if len(records) == 2]
+        held = {}
+        if pairs:
+            pairs.sort(key=lambda records: (-sum(self.value(r) for r in records), records[0].state.key))
+            for role, records in (("greatest", pairs[0]), ("least", pairs[-1])):
+                for record in records:
+                    held.setdefault(record.edge, {})[role] = record
+            return held
+        for edge in ("rise", "fall"):
+            records = sorted(held_records(self.plan, pin, edge), key=lambda r: (-self.value(r), r.state.key))
+            if not records:
+                raise CharacteriseError(f"{self.plan.cell} {pin}: no held state for the {edge} edge")
+            held[edge] = {"greatest": records[0], "least": records[-1]}
+        return held
+
+    # GRID RUNS
+
+    def grid(self):
+        for pin in self.plan.inputs:
+            if not self.plan.two_dimensional(pin):
+                continue
+            self.execute("grid", [(state, [self.point(state, s, l) for s in self.slews[pin] for l in self.loads[pin]])
+                                  for state in self.full[pin]])
+
+    def held_states(self, pin):
+        states = {}
+        for edge in ("rise", "fall"):
+            for role in ("greatest", "least"):
+                record = self.held[pin][edge][role]
+                states[record.state.key] = record.state
+        return list(states.values())
+
+    def held_runs(self, slews=None):
+        middle_load = self.plan.nominal[1]
+        for pin in self.plan.inputs:
+            stage = "held" if self.plan.two_dimensional(pin) else "one_d"
+            axis = slews[pin] if slews else self.slews[pin]
+            work = [(state, [self.point(state, s, middle_load) for s in axis]) for state in self.held_states(pin)]
+            if not slews:
+                greatest = {self.held[pin][e]["greatest"].state.key: self.held[pin][e]["greatest"].state
+                            for e in ("rise", "fall")}
+                work += [(state, [self.point(state, self.plan.nominal[0], self.plan.loads[-1])])
+                         for state in greatest.values()]
+            self.execute(stage, work)
+            if not slews:
+                self.check_held_load(pin)
+
+    def check_held_load(self, pin):
+        slew, load = self.plan.nominal
+        for edge in ("rise", "fall"):
+            record = self.held[pin][edge]["greatest"]
+            middle = self.results.get(record.state.key, slew, load)["edges"][record.index]["c"]
+            heavy = self.results.get(record.state.key, slew, self.plan.loads[-1])["edges"][record.index]["c"]
+            if not within_bound(middle, heavy, 1.0):
+                raise CharacteriseError(
+                    f"{self.plan.cell} {pin} {edge}: held state {record.state.key} moves from {middle:.4g} "
+                    f"to {heavy:.4g} fF at {self.plan.loads[-1]} fF, beyond the bound; its output is not held")
+
+    # REFINEMENT
+
+    def held_series(self, pin, edge, figure, slews):
+        record = self.held[pin][edge]["greatest"]
+        load = self.plan.nominal[1]
+        return [self.results.get(record.state.key, s, load)["edges"][record.index][figure] for s in slews]
+
+    def refine(self):
+        for pin in self.plan.inputs:
+            slews = self.slews[pin]
+            loads = self.loads[pin]
+            load = self.plan.nominal[1]
+            probes = [(slews[i] + slews[i + 1]) / 2 for i in range(len(slews) - 1)]
+            self.execute("refinement", [(state, [self.point(state, s, load) for s in probes])
+                                        for state in self.held_states(pin)])
+            slew_misses = {}
+            for edge in ("rise", "fall"):
+                record = self.held[pin][edge]["greatest"]
+                for figure in ("c", "c1", "c2"):
+                    series = self.held_series(pin, edge, figure, slews)
+                    for i, probe in enumerate(probes):
+                        direct = self.results.get(record.state.key, probe, load)["edges"][record.index][figure]
+                        linear = (series[i] + series[i + 1]) / 2
+                        miss = abs(linear - direct) / max(BOUND_PCT / 100 * abs(direct), BOUND_FF)
+                        if miss > 0.5:
+                            slew_misses[probe] = max(slew_misses.get(probe, 0.0), miss)
+            load_misses = {}
+            if self.plan.two_dimensional(pin):
+                diagonal = [((slews[i] + slews[i + 1]) / 2, (loads[i] + loads[i + 1]) / 2)
+                            for i in range(min(len(slews), len(loads)) - 1)]
+                self.execute("refinement", [(state, [self.point(state, s, l) for s, l in diagonal])
+                                            for state in self.full[pin]])
+                for state in self.full[pin]:
+                    for i, (s, l) in enumerate(diagonal):
+                        probe = self.results.get(state.key, s, l)
+                        corners = [self.results.get(state.key, slews[i + a], loads[i + b])
+                                   for a in (0, 1) for b in (0, 1)]
+                        for index in (0, 1):
+                            for figure in ("c", "c1", "c2"):
+                                direct = probe["edges"][index][figure]
+                                linear = sum(c["edges"][index][figure] for c in corners) / 4
+                                miss = abs(linear - direct) / max(BOUND_PCT / 100 * abs(direct), BOUND_FF)
+                                if miss > 0.5:
+                                    slew_misses[s] = max(slew_misses.get(s, 0.0), miss)
+                                    load_misses[l] = max(load_misses.get(l, 0.0), miss)
+            new_slews = self.insert(slews, slew_misses)
+            new_loads = self.insert(loads, load_misses)
+            if not new_slews and not new_loads:
+                continue
+            self.slews[pin] = sorted(slews + new_slews)
+            self.loads[pin] = sorted(loads + new_loads)
+            print(f"recap: refinement: {self.plan.cell} {pin}: slews {new_slews} loads {new_loads} inserted",
+                  file=sys.stderr, flush=True)
+            if self.plan.two_dimensional(pin):
+                self.execute("refinement", [(state, [self.point(state, s, l) for s in self.slews[pin]
+                                                     for l in self.loads[pin]]) for state in self.full[pin]])
+            self.execute("refinement", [(state, [self.point(state, s, load) for s in self.slews[pin]])
+                                        for state in self.held_states(pin)])
+
+    @staticmethod
+    def insert(axis, misses):
+        room = max(0, min(MAX_INSERTED, MAX_AXIS - len(axis)))
+        ranked = sorted(misses.items(), key=lambda item: (-item[1], item[0]))
+        return sorted(point for point, _ in ranked[:room])
+
+    # WHOLE CELL
+
+    def run(self):
+        print(f"recap: {self.plan.cell}: planned transients {self.planned}", file=sys.stderr, flush=True)
+        for step in (self.nominal, self.choose, self.grid, self.held_runs, self.refine):
+            started = time.monotonic()
+            step()
+            print(f"recap: {self.plan.cell}: {step.__name__} took {time.monotonic() - started:.1f} s, "
+                  f"transients so far {self.used}", file=sys.stderr, flush=True)
+        return self.summary()
+
+    def summary(self):
+        states = {state.key: state.to_dict() for pin in self.plan.inputs for state in self.plan.states[pin]}
+        pins = {}
+        for pin in self.plan.inputs:
+            pins[pin] = {
+                "two_dimensional": self.plan.two_dimensional(pin),
+                "slews": self.slews[pin],
+                "loads": self.loads[pin],
+                "nominal": list(self.plan.nominal),
+                "full": [s.key for s in self.full[pin]],
+                "corner": [s.key for s in self.corner[pin]],
+                "held": {edge: {role: {"state": r.state.key, "index": r.index}
+                                for role, r in roles.items()} for edge, roles in self.held[pin].items()},
+            }
+        runs = [{"state": key, **record} for key, table in self.results.points.items()
+                for record in table.values()]
+        slowest = [{"pin": k[0], "timing_type": k[1], "when": k[2], "output_edge": k[3],
+                    "states": [{"state": r.state.key, "index": r.index} for r in v]}
+                   for k, v in self.slowest.items()]
+        return {"cell": self.plan.cell, "planned": self.planned, "used": self.used,
+                "states": states, "pins": pins, "runs": runs, "slowest": slowest}
+
+
+def characterise(kit, library, cells, build, jobs):
+    build = Path(build).resolve()
+    conditions = measure.Conditions.from_library(library)
+    netlists = {}
+    for cell in cells:
+        path, prepared = write_cell(kit, cell, build / "netlist")
+        netlists[cell] = (path, prepared)
+    context = Context(kit=kit, build=build, conditions=conditions, netlists=netlists, jobs=jobs)
+    plans = [plan_cell(library, cell) for cell in cells]
+    totals = {stage: 0 for stage in LIMITS}
+    for plan in plans:
+        for stage, count in planned_counts(plan).items():
+            totals[stage] += count
+    print(f"recap: planned transients for {len(plans)} cells: {totals}", file=sys.stderr, flush=True)
+    for stage, count in totals.items():
+        # refinement plans its worst case per cell; the library limit holds what it runs
+        if stage != "refinement" and count > LIMITS[stage]:
+            raise CharacteriseError(f"the {stage} stage plans {count} transients, over its limit {LIMITS[stage]}")
+    summaries = {}
+    folder = build / "char"
+    folder.mkdir(parents=True, exist_ok=True)
+    for plan in plans:
+        summary = CellRun(context, plan).run()
+        path = folder / f"{plan.cell}.json"
+        temporary = path.with_suffix(".tmp")
+        temporary.write_text(json.dumps(summary, indent=1))
+        temporary.replace(path)
+        summaries[plan.cell] = summary
+    return summaries
+
+
+def default_jobs():
+    return len(os.sched_getaffinity(0))

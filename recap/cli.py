@@ -1,0 +1,111 @@
+import argparse
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from recap import characterise, libgen
+from recap.characterise import CharacteriseError
+from recap.kit import Kit, KitError
+from recap.liberty import LibertyError, read
+from recap.libgen import LibgenError
+from recap.logic import LogicError
+from recap.measure import MeasureError
+from recap.netlist import NetlistError
+from recap.spice import SpiceError
+
+LIBRARY_CELLS = ("ICGx2", "DFFHQNx2")
+FAILURES = (CharacteriseError, KitError, LibertyError, LibgenError, LogicError, MeasureError,
+            NetlistError, SpiceError)
+
+
+def _kit(arguments):
+    return Kit(name=arguments.kit, flavour=arguments.flavour, corner=arguments.corner)
+
+
+def _cells(kit, arguments):
+    cells = [kit.cell(short) for short in (arguments.cells or LIBRARY_CELLS)]
+    kit.confirm_cells(cells)
+    return cells
+
+
+# COMMANDS
+
+def command_plan(arguments):
+    kit = _kit(arguments)
+    cells = _cells(kit, arguments)
+    shipped = read(kit.liberty)
+    totals = {stage: 0 for stage in characterise.LIMITS}
+    for cell in cells:
+        counts = characterise.planned_counts(characterise.plan_cell(shipped.library, cell))
+        print(f"{cell}: " + ", ".join(f"{stage} {count}" for stage, count in counts.items()))
+        for stage, count in counts.items():
+            totals[stage] += count
+    print("library: " + ", ".join(f"{stage} {count} (limit {characterise.LIMITS[stage]})"
+                                  for stage, count in totals.items()))
+
+
+def command_lib(arguments):
+    kit = _kit(arguments)
+    cells = _cells(kit, arguments)
+    build = Path(arguments.build)
+    output = build / "lib"
+    if output.exists():
+        shutil.rmtree(output)
+    shipped = read(kit.liberty)
+    started = time.monotonic()
+    summaries = characterise.characterise(kit, shipped.library, cells, build, arguments.jobs)
+    staging = build / "lib.partial"
+    if staging.exists():
+        shutil.rmtree(staging)
+    paths = [libgen.write_cell(shipped, summaries[cell], kit, staging / "cells", kit.library_name)
+             for cell in cells]
+    libgen.write_library(paths, staging / f"{kit.library_name}.lib", kit.library_name)
+    rows = libgen.write_miller(list(summaries.values()), build / "char" / "miller.csv")
+    staging.rename(output)
+    print(f"recap: wrote {output / (kit.library_name + '.lib')} ({len(cells)} cells, {len(rows)} Miller rows) "
+          f"in {time.monotonic() - started:.0f} s")
+
+
+def command_bench(arguments):
+    from recap import verify
+    return verify.main(arguments.rest)
+
+
+# ENTRY
+
+def parser():
+    top = argparse.ArgumentParser(prog="recap")
+    top.add_argument("--kit", default="asap7")
+    top.add_argument("--flavour", default="R")
+    top.add_argument("--corner", default="TT")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    plan = commands.add_parser("plan", help="print the planned transient counts")
+    plan.add_argument("cells", nargs="*")
+    plan.set_defaults(run=command_plan)
+
+    lib = commands.add_parser("lib", help="characterise the cells and write the library")
+    lib.add_argument("cells", nargs="*")
+    lib.add_argument("-j", "--jobs", type=int, default=characterise.default_jobs())
+    lib.add_argument("--build", default="build")
+    lib.set_defaults(run=command_lib)
+
+    bench = commands.add_parser("bench", help="run a verification bench", add_help=False)
+    bench.add_argument("rest", nargs=argparse.REMAINDER)
+    bench.set_defaults(run=command_bench)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        result = arguments.run(arguments)
+    except FAILURES as error:
+        print(f"recap: error: {error}", file=sys.stderr)
+        return 1
+    return result or 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

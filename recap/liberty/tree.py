@@ -1,0 +1,109 @@
+import re
+from dataclasses import dataclass, field
+
+from recap.liberty.errors import LibertyError
+
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+CONTINUATION = re.compile(r"\\\r?\n")
+
+
+@dataclass
+class Comment:
+    text: str
+
+
+@dataclass
+class Attribute:
+    name: str
+    value: str
+
+
+@dataclass
+class Complex:
+    name: str
+    values: list[str]
+
+
+@dataclass
+class Group:
+    name: str
+    args: list[str] = field(default_factory=list)
+    items: list = field(default_factory=list)
+
+    def label(self):
+        return f"{self.name}({', '.join(unquote(arg) for arg in self.args)})"
+
+    def groups(self, name=None):
+        return [item for item in self.items
+                if isinstance(item, Group) and (name is None or item.name == name)]
+
+    def group(self, name, *args):
+        wanted = [unquote(arg) for arg in args]
+        found = [child for child in self.groups(name)
+                 if [unquote(arg) for arg in child.args[:len(wanted)]] == wanted]
+        label = f"{name}({', '.join(wanted)})"
+        if not found:
+            raise LibertyError(f"no group {label} in {self.label()}")
+        if len(found) > 1:
+            raise LibertyError(f"{len(found)} groups {label} in {self.label()}")
+        return found[0]
+
+    def attribute(self, name):
+        for item in self.items:
+            if isinstance(item, Attribute) and item.name == name:
+                return item.value
+        return None
+
+    def complex(self, name):
+        for item in self.items:
+            if isinstance(item, Complex) and item.name == name:
+                return item.values
+        return None
+
+    def set(self, name, value):
+        for item in self.items:
+            if isinstance(item, Attribute) and item.name == name:
+                item.value = value
+                return
+        self.items.append(Attribute(name, value))
+
+    def remove(self, name):
+        kept = [item for item in self.items
+                if not (isinstance(item, (Attribute, Complex)) and item.name == name)]
+        removed = len(self.items) - len(kept)
+        self.items[:] = kept
+        return removed
+
+    def number(self, name):
+        value = self.attribute(name)
+        if value is None:
+            raise LibertyError(f"no attribute {name} in {self.label()}")
+        text = unquote(value).strip()
+        if not NUMBER.fullmatch(text):
+            raise LibertyError(f"{self.label()}: {name} is not a number: {value}")
+        return float(text)
+
+
+@dataclass
+class Document:
+    library: Group
+    leading: list[Comment] = field(default_factory=list)
+    trailing: list[Comment] = field(default_factory=list)
+
+
+def unquote(text):
+    if len(text) >= 2 and text[0] == '"' and text[-1] == '"':
+        return CONTINUATION.sub("", text[1:-1])
+    return text
+
+
+def quote(text):
+    return f'"{text}"'
+
+
+def numbers(text):
+    parts = [part for part in re.split(r"[\s,]+", unquote(text)) if part]
+    for part in parts:
+        if not NUMBER.fullmatch(part):
+            raise LibertyError(f"not a number list: {text}")
+    return [float(part) for part in parts]

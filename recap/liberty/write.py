@@ -1,0 +1,56 @@
+import os
+import tempfile
+from pathlib import Path
+
+from recap.liberty.tree import Attribute, Comment, Complex, Group
+
+INDENT = "  "
+
+
+def _write_group(group, depth, lines):
+    pad = INDENT * depth
+    lines.append(f"{pad}{group.name} ({', '.join(group.args)}) {{")
+    inner = pad + INDENT
+    for item in group.items:
+        if isinstance(item, Group):
+            _write_group(item, depth + 1, lines)
+        elif isinstance(item, Attribute):
+            lines.append(f"{inner}{item.name} : {item.value};")
+        elif isinstance(item, Complex) and item.name == "values" and item.values:
+            rows = [f"{inner}{INDENT}{value}" for value in item.values]
+            lines.append(f"{inner}values ( \\")
+            lines.append(", \\\n".join(rows) + " \\")
+            lines.append(f"{inner});")
+        elif isinstance(item, Complex):
+            lines.append(f"{inner}{item.name} ({', '.join(item.values)});")
+        elif isinstance(item, Comment):
+            lines.append(f"{inner}{item.text}")
+        else:
+            raise TypeError(f"cannot write {type(item).__name__} in group {group.name}")
+    lines.append(f"{pad}}}")
+
+
+def write(document):
+    lines = [comment.text for comment in document.leading]
+    if lines:
+        lines.append("")
+    _write_group(document.library, 0, lines)
+    lines.extend(comment.text for comment in document.trailing)
+    return "\n".join(lines) + "\n"
+
+
+def write_file(document, path):
+    path = Path(path)
+    text = write(document)
+    mode = path.stat().st_mode & 0o777 if path.exists() else 0o644
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    try:
+        os.fchmod(handle, mode)
+        with os.fdopen(handle, "w", encoding="utf-8") as stream:
+            stream.write(text)
+            stream.flush()
+            os.fsync(stream.fileno())
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise

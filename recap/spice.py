@@ -1,0 +1,229 @@
+import hashlib
+import json
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from functools import lru_cache
+from importlib import resources
+from pathlib import Path
+from string import Template
+
+from recap import measure
+
+POINT_LIMIT = 40000
+INIT_SPACING_PS = 200.0
+INIT_SPACING_PS_PER_FF = 8.0
+INIT_EDGE_PS = 10.0
+INIT_STEP_PS = 5.0
+RAMP_STEPS = 20
+RELTOL = "1e-4"
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass
+class Session:
+    cell: str
+    netlist: Path
+    ports: tuple
+    models: Path
+    osdi: Path
+    pin: str
+    inputs: tuple
+    outputs: tuple
+    sequence: list
+    first_edge: str
+    predicted: list
+    points: list
+    conditions: measure.Conditions
+    state_key: str = ""
+    extra_lines: list = field(default_factory=list)
+    point_limit: int = POINT_LIMIT
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: float
+    load: float
+    gaps: tuple
+
+
+# TIMING OF ONE POINT
+
+def init_spacing(load):
+    # Outputs that switch during the initialising sequence drive the load too, so the sequence slows with it.
+    return INIT_SPACING_PS + INIT_SPACING_PS_PER_FF * load
+
+
+def measured_start(session, point):
+    return init_spacing(point.load) * len(session.sequence)
+
+
+def edge_times(session, point):
+    conditions = session.conditions
+    ramp = conditions.ramp(point.slew)
+    first = measured_start(session, point)
+    second = first + ramp + point.gaps[0]
+    stop = second + ramp + point.gaps[1]
+    return ramp, first, second, stop
+
+
+# DECK TEXT
+
+def _pwl(times_levels):
+    return " ".join(f"{t} {v:g}" for t, v in times_levels)
+
+
+def _side_waves(session, vdd):
+    waves = {}
+    for name in session.inputs:
+        level = session.sequence[0][name]
+        points = [("0", level * vdd)]
+        for index, levels in enumerate(session.sequence[1:], start=1):
+            if levels[name] != level:
+                points.append((f"{{spacing*{index}}}", level * vdd))
+                points.append((f"{{spacing*{index}+{INIT_EDGE_PS:g}p}}", levels[name] * vdd))
+                level = levels[name]
+        waves[name] = (points, level)
+    return waves
+
+
+def _pin_wave(session, waves, vdd):
+    points, level = waves[session.pin]
+    start = f"spacing*{len(session.sequence)}"
+    low, high = (0.0, vdd) if session.first_edge == "rise" else (vdd, 0.0)
+    if level * vdd != low:
+        raise SpiceError(f"{session.state_key}: the sequence leaves {session.pin} at the wrong level")
+    text = [f"{t} {v:g}" for t, v in points]
+    text.append(f"{{{start}}} {low:g}")
+    for step in range(1, RAMP_STEPS + 1):
+        fraction = step / RAMP_STEPS
+        text.append(f"{{{start}+ramp*{fraction:g}}} {low + (high - low) * fraction:.6g}")
+    text.append(f"{{tb}} {high:g}")
+    for step in range(1, RAMP_STEPS + 1):
+        fraction = step / RAMP_STEPS
+        text.append(f"{{tb+ramp*{fraction:g}}} {high + (low - high) * fraction:.6g}")
+    return " ".join(text)
+
+
+def _point_block(session, index, point):
+    conditions = session.conditions
+    ramp, first, second, stop = edge_times(session, point)
+    lines = [
+        f"alterparam ramp={ramp:.6g}p",
+        f"alterparam tb={second:.6g}p",
+        f"alterparam load={point.load:.6g}f",
+        f"alterparam spacing={init_spacing(point.load):.6g}p",
+        "reset",
+        f"tran {min(ramp / RAMP_STEPS, 1.0):.6g}p {stop:.6g}p 0 {INIT_STEP_PS:g}p uic",
+    ]
+    edges = (session.first_edge, "fall" if session.first_edge == "rise" else "rise")
+    for number, (edge, start, end) in enumerate(((edges[0], first, second), (edges[1], second, stop)), 1):
+        prefix = f"p{index}e{number}"
+        lines.extend(measure.charge_measures(prefix, edge, start, ramp, conditions))
+        for output in session.outputs:
+            behaviour = session.predicted[number - 1][output]
+            lines.extend(measure.output_measures(prefix, output, behaviour, start, ramp, end, conditions))
+    lines.append(f"let p{index}_points = length(time)")
+    lines.append(f"print p{index}_points")
+    lines.append("destroy all")
+    return "\n".join(lines)
+
+
+def deck_text(session):
+    vdd = session.conditions.vdd
+    waves = _side_waves(session, vdd)
+    inputs = []
+    for name in session.inputs:
+        if name == session.pin:
+            continue
+        points, _ = waves[name]
+        inputs.append(f"V{name} {name} 0 PWL({_pwl(points)})")
+    loads = [f"CLOAD_{name} {name} 0 {{load}}" for name in session.outputs]
+    saves = ["i(VSENSE)"] + [f"v({name})" for name in session.outputs]
+    blocks = [_point_block(session, index, point) for index, point in enumerate(session.points)]
+    template = Template(resources.files("recap.decks").joinpath("session.sp").read_text())
+    first = session.points[0]
+    ramp, _, second, _ = edge_times(session, first)
+    return template.substitute(
+        cell=session.cell, pin=session.pin, state=session.state_key,
+        models=session.models, netlist=session.netlist,
+        vdd=f"{vdd:g}", ramp=f"{ramp:.6g}p", tb=f"{second:.6g}p", load=f"{first.load:.6g}f",
+        spacing=f"{init_spacing(first.load):.6g}p",
+        inputs="\n".join(inputs + session.extra_lines),
+        pin_wave=_pin_wave(session, waves, vdd),
+        ports=" ".join(session.ports), loads="\n".join(loads),
+        reltol=RELTOL, saves=" ".join(saves), points="\n".join(blocks),
+    )
+
+
+# RUNNING
+
+@lru_cache(maxsize=1)
+def ngspice_version():
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False)
+    except FileNotFoundError as error:
+        raise SpiceError("ngspice is not on PATH") from error
+    match = re.search(r"ngspice-(\S+)", result.stdout + result.stderr)
+    if not match:
+        raise SpiceError("ngspice -v printed no version")
+    return match.group(1)
+
+
+def _digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def cache_key(session, text):
+    parts = [text, _digest(session.netlist), _digest(session.models), _digest(session.osdi),
+             ngspice_version()]
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()
+
+
+VALUE = re.compile(r"^(p\d+(?:e[12]_\w+|_points))\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", re.M)
+FAILURE = re.compile(r"error|timestep too small|aborted|singular matrix|failed", re.I)
+
+
+def parse_output(stdout, stderr, deck):
+    failures = [line for line in stderr.splitlines() + stdout.splitlines() if FAILURE.search(line)]
+    if failures:
+        raise SpiceError(f"ngspice failed on {deck}: {failures[0].strip()}")
+    values = {}
+    for name, number in VALUE.findall(stdout):
+        values[name] = float(number)
+    return values
+
+
+def run(session, build, worker=None):
+    text = deck_text(session)
+    key = cache_key(session, text)
+    cache = Path(build) / "cache" / f"{key}.json"
+    if cache.is_file():
+        return json.loads(cache.read_text())
+
+    folder = Path(build) / "runs" / (worker or f"w{os.getpid()}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi {session.osdi}\n")
+    deck = folder / f"{session.cell}_{session.pin}_{key[:12]}.sp"
+    deck.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, check=False)
+    except FileNotFoundError as error:
+        raise SpiceError("ngspice is not on PATH") from error
+    (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode} on {deck}")
+    values = parse_output(result.stdout, result.stderr, deck)
+    points = measure.collect(session, values, deck)
+
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    temporary = cache.with_suffix(".tmp")
+    temporary.write_text(json.dumps(points))
+    temporary.replace(cache)
+    deck.unlink()
+    return points
