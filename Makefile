@@ -11,7 +11,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 lib: $(VENV)/installed
-	$(VENV)/bin/recap lib -j $(JOBS)
+	$(VENV)/bin/python -m recap lib -j $(JOBS)
 
 unit: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q

@@ -570,3 +570,33 @@ def characterise(kit, library, cells, build, jobs):
 
 def default_jobs():
     return len(os.sched_getaffinity(0))
+
+
+# BENCHMARK
+
+def benchmark(kit, library, cells, build):
+    # Each corner point runs as its own uncached session, so the time is that of one transient and its set-up.
+    build = Path(build).resolve()
+    conditions = measure.Conditions.from_library(library)
+    rows = []
+    for cell in cells:
+        plan = plan_cell(library, cell)
+        path, prepared = write_cell(kit, cell, build / "netlist")
+        context = Context(kit=kit, build=build / "benchmark", conditions=conditions,
+                          netlists={cell: (path, prepared)}, jobs=1)
+        pin = next((p for p in plan.inputs if plan.two_dimensional(p)), plan.inputs[0])
+        found = [r for g in plan.groups_of(pin) for r in candidates(plan, g)]
+        state = found[0].state if found else plan.states[pin][0]
+        for slew in (plan.slews[0], plan.slews[-1]):
+            for load in (plan.loads[0], plan.loads[-1]):
+                point = spice.Point(slew, load, (NOMINAL_GAP_PS + 8.0 * load, NOMINAL_GAP_PS + 8.0 * load))
+                session = _session(context, plan, state, [point])
+                cache = build / "benchmark" / "cache"
+                if cache.exists():
+                    for item in cache.iterdir():
+                        item.unlink()
+                started = time.monotonic()
+                result = spice.run(session, build / "benchmark")[0]
+                rows.append({"cell": cell, "state": state.key, "slew": slew, "load": load,
+                             "seconds": time.monotonic() - started, "points": result["points"]})
+    return rows

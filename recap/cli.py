@@ -67,6 +67,20 @@ def command_lib(arguments):
           f"in {time.monotonic() - started:.0f} s")
 
 
+def command_benchmark(arguments):
+    kit = _kit(arguments)
+    cells = _cells(kit, arguments)
+    rows = characterise.benchmark(kit, read(kit.liberty).library, cells, arguments.build)
+    for row in rows:
+        print(f"{row['cell']} {row['state']} slew {row['slew']:g} ps load {row['load']:g} fF: "
+              f"{row['seconds']:.2f} s, {row['points']} time points")
+    for cell in cells:
+        times = sorted(row["seconds"] for row in rows if row["cell"] == cell)
+        middle = len(times) // 2
+        median = (times[middle - 1] + times[middle]) / 2 if len(times) % 2 == 0 else times[middle]
+        print(f"{cell}: median {median:.2f} s a transient at the four corners")
+
+
 def command_bench(arguments):
     from recap import verify
     return verify.main(arguments.rest)
@@ -90,6 +104,11 @@ def parser():
     lib.add_argument("-j", "--jobs", type=int, default=characterise.default_jobs())
     lib.add_argument("--build", default="build")
     lib.set_defaults(run=command_lib)
+
+    timing = commands.add_parser("benchmark", help="time one transient of each cell at the corner points")
+    timing.add_argument("cells", nargs="*")
+    timing.add_argument("--build", default="build")
+    timing.set_defaults(run=command_benchmark)
 
     bench = commands.add_parser("bench", help="run a verification bench", add_help=False)
     bench.add_argument("rest", nargs=argparse.REMAINDER)

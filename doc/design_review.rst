@@ -1,0 +1,133 @@
+Design review table
+===================
+
+Each finding of the design review of the plan, and each case of the second review, with the failing case,
+its severity, what we did, and the test or run that covers it. Rows whose part is not built yet say so, and
+that part stands on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 34 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A switching state that a timing group's ``when`` excludes fills that group (DFFASRHQNx1 RESETN).
+     - high
+     - States are chosen per timing group and output edge from its ``when``. All allowed states run at the
+       four corners, and the slowest at the nominal point or at any corner runs on the whole grid.
+     - ``tests/test_states.py`` (``allowed`` and ``matches`` on the shipped ``when`` strings of ICGx2).
+       The delay tables and signoff's arcs check on them come with the timing-groups issue.
+   * - 2
+     - Scalars taken at a slow slew compared with off-grid runs would fail a correct library.
+     - high
+     - The sidecar records the state, slew and load of every scalar and range end, and the rx bench runs
+       exactly that point.
+     - rx_ICGx2 and rx_DFFHQNx2, and the planted faults ``range_min_max_swapped`` and
+       ``rise_fall_swapped``.
+   * - 3
+     - The ICGx2 group with ``when`` ``!ENA * !SE`` needs ENA to fall while CLK is high.
+     - medium
+     - A side state is a sequence of single-input changes found by search on the cell's statetable.
+     - ``tests/test_states.py`` (the sequence ENA up, CLK up, ENA down predicts GCLK falling), and every
+       characterisation run, which stops if GCLK does not fall.
+   * - 4
+     - A relabelled ``capacitive_load_unit`` prints the same report_lib_cell.
+     - high
+     - Not built yet. The scale operation and its one-session proof come with the toolkit issue.
+     - pending rows ``toolkit:scale`` and ``faults:capacitance_unit_1000``.
+   * - 5
+     - RESETN and SETN low together is a defined state of DFFASRHQNx1.
+     - medium
+     - Legality comes from the cell's ``ff`` group with ``clear_preset_var1`` and ``2``. The state is
+       enumerated.
+     - ``tests/test_states.py`` (the clear and preset case). The cell itself is not built yet.
+   * - 6
+     - Scalar rise and fall capacitances differ by under 3%, so swapping them can fail nothing.
+     - medium
+     - The swap is planted on the pin-level receiver tables of ICGx2 ENA, where our data differ most. Its
+       build first shows that the rise and fall tables differ beyond the bound at an rx point.
+     - fault ``rise_fall_swapped`` (``tests/faults/differ.py``).
+   * - 7
+     - The transient count passes its cap.
+     - high
+     - Counts per cell, pin, state and timing group are computed before any run, printed by
+       ``recap plan``, and each stage stops past its planned count or the library limit.
+     - ``tests/test_characterise.py`` (the counts of both cells, and a case just past each limit).
+   * - 8
+     - DFFASRHQNx1 passes the 50 KB file limit.
+     - high
+     - Values carry five significant digits and a cell file over 50 KB stops the build. The timing groups
+       and their size test come with the timing-groups issue.
+     - ``tests/test_libgen.py`` (a file over the limit fails and leaves nothing).
+   * - 9
+     - Refinement passes its cap.
+     - high
+     - Probes on the diagonal only, at most four points an axis, and the library limit of 400 held while
+       running.
+     - ``tests/test_characterise.py`` (insertion limits with unequal misses in both orders).
+   * - 10
+     - Fixed gaps stall the flops in femtosecond steps.
+     - high
+     - Gaps come from each state's own settling at the nominal point, and every point fails past a fixed
+       count of time points.
+     - ``tests/test_spice.py`` (a point just past the limit fails), and every build.
+   * - 11
+     - Session memory grows with every point.
+     - medium
+     - Only the sense current and the outputs are saved, and ``destroy all`` frees each point.
+     - ``tests/test_spice.py`` (twenty points in one session against two).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 34 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A when-split timing group with no receiver tables loses the Miller part of its edge.
+     - high
+     - Not built yet. The method now requires load-indexed tables in every timing group for each input edge
+       that switches its output, with cells split over several files where needed.
+     - pending row ``arcs:timing_groups``.
+   * - 2
+     - The four other cells and the timed paths have no binding sign-off row.
+     - high
+     - Not built yet. Each cell's issue adds its rx bench with a binding row of the same bound, and the
+       paths bench adds its own.
+     - pending rows for the four cells and ``benches:paths``.
+   * - 3
+     - Scaling fF to pF leaves internal power 1000 times too high.
+     - medium
+     - Not built yet. The scale rule will convert internal_power energies with the capacitance unit, and a
+       report_power comparison will prove it.
+     - pending row ``toolkit:scale``.
+   * - 4
+     - A CI fallback to a fixed cell list signs off tables that CI did not build.
+     - high
+     - Removed. CI characterises every cell of the library on each run.
+     - ``.ci/run`` runs ``make test``, which rebuilds the whole library.
+   * - 5
+     - The Miller part has no defined held reference and no check.
+     - high
+     - The held reference is the greatest held state of the same pin and edge at the same slew, the state
+       whose tables the library writes.
+     - ``tests/test_miller.py``: a fixture with a known input-to-output capacitor and a driven output.
+   * - 6
+     - An edit by related_pin and type cannot pick one of several when-split groups.
+     - medium
+     - Not built yet. The edit path will carry timing_sense and when, and a path that matches more than one
+       group will fail listing the matches.
+     - pending row ``toolkit:edit``.
