@@ -11,6 +11,7 @@ class MeasureError(Exception):
 @dataclass(frozen=True)
 class Conditions:
     vdd: float
+    temperature: float = 25.0
     input_rise_pct: float = 50.0
     input_fall_pct: float = 50.0
     output_rise_pct: float = 50.0
@@ -23,19 +24,17 @@ class Conditions:
 
     @classmethod
     def from_library(cls, library):
-        def number(name):
-            value = library.number(name)
-            if value is None:
+        def number(name, group=library):
+            if group.attribute(name) is None:
                 raise MeasureError(f"the library header has no {name}")
-            return value
+            return group.number(name)
 
-        voltage = None
-        for group in library.groups("operating_conditions"):
-            voltage = group.number("voltage")
-        if voltage is None:
-            voltage = number("nom_voltage")
+        conditions = library.groups("operating_conditions")
+        if len(conditions) != 1:
+            raise MeasureError(f"the library header has {len(conditions)} operating_conditions groups, not one")
         return cls(
-            vdd=voltage,
+            vdd=number("voltage", conditions[0]),
+            temperature=number("temperature", conditions[0]),
             input_rise_pct=number("input_threshold_pct_rise"),
             input_fall_pct=number("input_threshold_pct_fall"),
             output_rise_pct=number("output_threshold_pct_rise"),

@@ -17,6 +17,7 @@ INIT_SPACING_PS_PER_FF = 8.0
 INIT_EDGE_PS = 10.0
 INIT_STEP_PS = 5.0
 RAMP_STEPS = 20
+RAMP_START = 0.001
 RELTOL = "1e-4"
 
 
@@ -98,15 +99,18 @@ def _pin_wave(session, waves, vdd):
     if level * vdd != low:
         raise SpiceError(f"{session.state_key}: the sequence leaves {session.pin} at the wrong level")
     text = [f"{t} {v:g}" for t, v in points]
-    text.append(f"{{{start}}} {low:g}")
-    for step in range(1, RAMP_STEPS + 1):
-        fraction = step / RAMP_STEPS
-        text.append(f"{{{start}+ramp*{fraction:g}}} {low + (high - low) * fraction:.6g}")
-    text.append(f"{{tb}} {high:g}")
-    for step in range(1, RAMP_STEPS + 1):
-        fraction = step / RAMP_STEPS
-        text.append(f"{{tb+ramp*{fraction:g}}} {high + (low - high) * fraction:.6g}")
+    for begin, level, target in ((start, low, high), ("tb", high, low)):
+        text.append(f"{{{begin}}} {level:g}")
+        for fraction in ramp_fractions():
+            text.append(f"{{{begin}+ramp*{fraction:g}}} {level + (target - level) * fraction:.6g}")
     return " ".join(text)
+
+
+def ramp_fractions():
+    # The pin current steps at the ramp's start, where a trapezoid over ngspice's first step loses half of
+    # that step's charge (0.5% of receiver_capacitance1 on an ideal capacitor). A collinear breakpoint at
+    # 0.1% of the ramp keeps that step short.
+    return [RAMP_START] + [step / RAMP_STEPS for step in range(1, RAMP_STEPS + 1)]
 
 
 def _point_block(session, index, point):
@@ -151,7 +155,7 @@ def deck_text(session):
     return template.substitute(
         cell=session.cell, pin=session.pin, state=session.state_key,
         models=session.models, netlist=session.netlist,
-        vdd=f"{vdd:g}", ramp=f"{ramp:.6g}p", tb=f"{second:.6g}p", load=f"{first.load:.6g}f",
+        temperature=f"{session.conditions.temperature:g}", vdd=f"{vdd:g}", ramp=f"{ramp:.6g}p", tb=f"{second:.6g}p", load=f"{first.load:.6g}f",
         spacing=f"{init_spacing(first.load):.6g}p",
         inputs="\n".join(inputs + session.extra_lines),
         pin_wave=_pin_wave(session, waves, vdd),

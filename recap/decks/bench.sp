@@ -15,7 +15,7 @@ VRXDRIVE rxdrive 0 PWL(${wave})
 VSENSE rxdrive ${pin} 0
 
 * CHARGE INTEGRATOR
-* The sense current charges 1 fF, so v(rxq) is the charge in fF times 1 V. The simulator integrates it
+* The sense current charges 1 fF, so v(rxq) in volts is the charge in fC. The simulator integrates it
 * with the same formula as the cell's own charges, which a measure over sampled current would not.
 FRXQ 0 rxq VSENSE 1
 CRXQ rxq 0 1f

@@ -2,6 +2,7 @@
 .include "${models}"
 .include "${netlist}"
 
+.temp ${temperature}
 .param vdd=${vdd} ramp=${ramp} tb=${tb} load=${load} spacing=${spacing}
 
 * SUPPLIES AND HELD INPUTS

@@ -1,0 +1,771 @@
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+from string import Template
+
+from recap.liberty import Complex, LibertyError, Table, numbers, read, unquote
+from recap.measure import Conditions, MeasureError, capacitances
+
+BOUND_FRACTION = 0.05
+BOUND_FLOOR_FF = 0.02
+OFF_GRID_FRACTION = 0.37
+RAIL_FRACTION = 0.1
+
+RAMP_STEPS = 20
+SETTLE_PS = 200.0
+SETTLE_PS_PER_FF = 8.0
+SIDE_EDGE_PS = 10.0
+MAX_STEP_PS = 5.0
+TAIL_PS = 1.0
+STEP_LIMIT = 200000
+INTEGRATOR_F = 1e-15
+
+FIGURES = ("capacitance", "rise_capacitance", "fall_capacitance",
+           "rise_capacitance_range.min", "rise_capacitance_range.max",
+           "fall_capacitance_range.min", "fall_capacitance_range.max")
+EDGES = ("rise", "fall")
+WINDOWS = (("1", "c1"), ("2", "c2"))
+CAPACITANCE_UNITS = {"ff": 1.0, "pf": 1e3, "nf": 1e6}
+TIME_UNITS = {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6}
+
+RX_COLUMNS = ("library", "pin", "figure", "edge", "slew", "load", "written", "direct", "ratio", "state")
+KIT_COLUMNS = ("cell", "pin", "figure", "ours", "shipped", "err_pct")
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MEASURE_LINE = re.compile(rf"^(p\d+(?:e[12])?_\w+)\s*=\s*({NUMBER})\s*$")
+MEASURE_START = re.compile(r"^p\d+(?:e[12])?_")
+FAILURE = re.compile(r"error|timestep too small|aborted|failed|singular matrix", re.I)
+
+
+class BenchError(Exception):
+    pass
+
+
+# LIBERTY SIDE
+
+@dataclass
+class Written:
+    path: Path
+    library: object
+    conditions: Conditions
+    farad: float
+    second: float
+
+
+def load_library(path):
+    path = Path(path)
+    try:
+        library = read(path).library
+        conditions = Conditions.from_library(library)
+        farad = _capacitance_unit(library)
+        second = _time_unit(library)
+    except (LibertyError, MeasureError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    return Written(path, library, conditions, farad, second)
+
+
+def _capacitance_unit(library):
+    values = library.complex("capacitive_load_unit")
+    if values is None or len(values) != 2:
+        raise LibertyError("no capacitive_load_unit (scale, unit)")
+    unit = unquote(values[1]).strip().lower()
+    if unit not in CAPACITANCE_UNITS:
+        raise LibertyError(f"capacitive_load_unit {unit} is not known")
+    return numbers(values[0])[0] * CAPACITANCE_UNITS[unit]
+
+
+def _time_unit(library):
+    value = library.attribute("time_unit")
+    match = re.fullmatch(rf"\s*({NUMBER})\s*([a-z]+)\s*", unquote(value or "").lower())
+    if match is None or match.group(2) not in TIME_UNITS:
+        raise LibertyError(f"time_unit {value} is not known")
+    return float(match.group(1)) * TIME_UNITS[match.group(2)]
+
+
+def find_group(parent, path, name, *args):
+    try:
+        return parent.group(name, *args)
+    except LibertyError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+def has_figure(pin_group, name):
+    base, _, end = name.partition(".")
+    if end:
+        return pin_group.complex(base) is not None
+    return pin_group.attribute(base) is not None
+
+
+def written_figure(written, pin_group, name):
+    base, _, end = name.partition(".")
+    try:
+        if not end:
+            return pin_group.number(base) * written.farad
+        values = pin_group.complex(base)
+        if values is None:
+            raise LibertyError(f"no {base} in {pin_group.label()}")
+        ends = [value for text in values for value in numbers(text)]
+        if len(ends) != 2:
+            raise LibertyError(f"{pin_group.label()}: {base} has {len(ends)} values, not 2")
+    except LibertyError as error:
+        raise BenchError(f"{written.path}: {error}") from None
+    return ends[0 if end == "min" else 1] * written.farad
+
+
+def written_range(written, pin_group, edge):
+    return tuple(written_figure(written, pin_group, f"{edge}_capacitance_range.{end}") for end in ("min", "max"))
+
+
+def receiver_tables(written, pin_group, edge):
+    group = find_group(pin_group, written.path, "receiver_capacitance")
+    tables = {}
+    for window, figure in WINDOWS:
+        name = f"receiver_capacitance{window}_{edge}"
+        table_group = find_group(group, written.path, name)
+        templates = [template for template in written.library.groups("lu_table_template")
+                     if table_group.args and template.args
+                     and unquote(template.args[0]) == unquote(table_group.args[0])]
+        try:
+            table = Table.from_group(table_group, templates[0] if templates else None)
+        except LibertyError as error:
+            raise BenchError(f"{written.path}: {pin_group.label()}: {error}") from None
+        if table.index_2 is not None or len(table.index_1) < 2:
+            raise BenchError(f"{written.path}: {pin_group.label()} {name} is not a table over input slew")
+        tables[name] = (figure, table)
+    return tables
+
+
+def off_grid(axis):
+    if len(axis) < 2:
+        raise BenchError(f"an axis of {len(axis)} points has no interval")
+    last = len(axis) - 2
+    intervals = sorted({0, len(axis) // 2 - 1, last})
+    return [axis[i] + OFF_GRID_FRACTION * (axis[i + 1] - axis[i]) for i in intervals]
+
+
+# FIGURES AND BOUND
+
+def ratio(written, direct):
+    return abs(written - direct) / max(BOUND_FRACTION * abs(direct), BOUND_FLOOR_FF)
+
+
+def range_error(direct, low, high):
+    return max(low - direct, direct - high, 0.0)
+
+
+def worst(rows):
+    if not rows:
+        raise BenchError("no comparison was made")
+    return max(rows, key=lambda row: row["ratio"])
+
+
+def same_written(a, b):
+    # Liberty holds five significant digits, so agreement is to one unit of the fifth
+    scale = max(abs(a), abs(b))
+    if scale == 0.0:
+        return True
+    return abs(a - b) <= 10.0 ** (math.floor(math.log10(scale)) - 4) * (1 + 1e-9)
+
+
+def median(values):
+    if not values:
+        raise BenchError("no figure was compared")
+    return statistics.median(values)
+
+
+# NETLIST SIDE
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    supplies: tuple
+    inputs: tuple
+    outputs: tuple
+    netlist: str
+    header: str
+    osdi: str
+    conditions: Conditions
+
+
+def subckt_ports(netlist, name):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error}") from None
+    joined = re.sub(r"\r?\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise BenchError(f"{netlist} has no .subckt {name}")
+
+
+def _voltage_map(library):
+    levels = {}
+    for item in library.items:
+        if isinstance(item, Complex) and item.name == "voltage_map" and len(item.values) == 2:
+            levels[unquote(item.values[0])] = numbers(item.values[1])[0]
+    return levels
+
+
+def osdi_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so bsimcmg.osdi cannot be found")
+    path = Path(root) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not path.is_file():
+        raise BenchError(f"{path} does not exist")
+    return path
+
+
+def cell_setup(written, name, netlist, header, osdi):
+    group = find_group(written.library, written.path, "cell", name)
+    directions = {unquote(pin.args[0]): unquote(pin.attribute("direction") or "") for pin in group.groups("pin")}
+    levels = _voltage_map(written.library)
+    supplies = {}
+    for pg_pin in group.groups("pg_pin"):
+        voltage_name = unquote(pg_pin.attribute("voltage_name") or "")
+        if voltage_name not in levels:
+            raise BenchError(f"{written.path}: {pg_pin.label()} of {name} has no level in voltage_map")
+        supplies[unquote(pg_pin.args[0])] = levels[voltage_name]
+
+    known = {pin.lower(): pin for pin in list(directions) + list(supplies)}
+    ports = []
+    for port in subckt_ports(netlist, name):
+        if port.lower() not in known:
+            raise BenchError(f"port {port} of {name} in {netlist} is neither a pin nor a pg_pin of {written.path}")
+        ports.append(known[port.lower()])
+    missing = sorted(pin for pin, direction in directions.items() if direction != "internal" and pin not in ports)
+    if missing:
+        raise BenchError(f"pins {missing} of {name} are not ports of its subcircuit in {netlist}")
+    return Cell(
+        name=name, ports=tuple(ports),
+        supplies=tuple((pin, supplies[pin]) for pin in ports if pin in supplies),
+        inputs=tuple(pin for pin in ports if directions.get(pin) == "input"),
+        outputs=tuple(pin for pin in ports if directions.get(pin) == "output"),
+        netlist=str(Path(netlist).resolve()), header=str(Path(header).resolve()), osdi=str(osdi),
+        conditions=written.conditions,
+    )
+
+
+# DECK
+
+def settle(load):
+    return SETTLE_PS + SETTLE_PS_PER_FF * load
+
+
+def other(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def edge_times(cell, state, slew, load):
+    ramp = cell.conditions.ramp(slew)
+    gap = settle(load)
+    first = gap * len(state["sequence"])
+    second = first + ramp + gap
+    stop = second + ramp + gap
+    return ramp, gap, first, second, stop
+
+
+def _ramp_fractions(cell, edge):
+    fractions = {step / RAMP_STEPS for step in range(RAMP_STEPS + 1)}
+    fractions.add(cell.conditions.crossing_fraction(edge))
+    return sorted(fractions)
+
+
+def _side_wave(state, name, vdd):
+    sequence = state["sequence"]
+    level = sequence[0][name]
+    points = [f"0 {level * vdd:g}"]
+    for index, levels in enumerate(sequence[1:], start=1):
+        if levels[name] != level:
+            points.append(f"{{rxgap*{index}}} {level * vdd:g}")
+            points.append(f"{{rxgap*{index}+{SIDE_EDGE_PS:g}p}} {levels[name] * vdd:g}")
+            level = levels[name]
+    return points, level
+
+
+def _pin_wave(cell, state, vdd):
+    pin, edge = state["pin"], state["first_edge"]
+    points, level = _side_wave(state, pin, vdd)
+    if level != (0 if edge == "rise" else 1):
+        raise BenchError(f"state {state['key']}: its sequence leaves {pin} at {level} before a {edge} edge")
+    low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    start = f"rxgap*{len(state['sequence'])}"
+    back = f"rxgap*{len(state['sequence']) + 1}+rxramp"
+    for fraction in _ramp_fractions(cell, edge):
+        points.append(f"{{{start}+rxramp*{fraction:.9g}}} {low + (high - low) * fraction:.9g}")
+    for fraction in _ramp_fractions(cell, other(edge)):
+        points.append(f"{{{back}+rxramp*{fraction:.9g}}} {high + (low - high) * fraction:.9g}")
+    return " ".join(points)
+
+
+def measure_names(cell, points):
+    names = []
+    for index in range(len(points)):
+        names.append(f"p{index}_steps")
+        for number in (1, 2):
+            prefix = f"p{index}e{number}"
+            names.extend(f"{prefix}_{name}" for name in ("qs", "qc", "qe"))
+            for output in range(len(cell.outputs)):
+                names.extend((f"{prefix}_o{output}b", f"{prefix}_o{output}a"))
+    return names
+
+
+def _point_block(cell, state, index, point):
+    slew, load = point
+    ramp, gap, first, second, stop = edge_times(cell, state, slew, load)
+    lines = [
+        f"alterparam rxramp={ramp:.12g}p",
+        f"alterparam rxgap={gap:.12g}p",
+        f"alterparam rxload={load:.12g}f",
+        "reset",
+        f"tran {min(ramp / RAMP_STEPS, 1.0):.6g}p {stop + TAIL_PS:.12g}p 0 {MAX_STEP_PS:g}p uic",
+    ]
+    edges = (state["first_edge"], other(state["first_edge"]))
+    for number, (edge, start, end) in enumerate(((edges[0], first, second), (edges[1], second, stop)), 1):
+        prefix = f"p{index}e{number}"
+        cross = start + ramp * cell.conditions.crossing_fraction(edge)
+        for name, at in (("qs", start), ("qc", cross), ("qe", start + ramp)):
+            lines.append(f"meas tran {prefix}_{name} find v(rxq) at={at:.12g}p")
+        for output_index, output in enumerate(cell.outputs):
+            lines.append(f"meas tran {prefix}_o{output_index}b find v({output}) at={start:.12g}p")
+            lines.append(f"meas tran {prefix}_o{output_index}a find v({output}) at={end:.12g}p")
+    lines.append(f"let p{index}_steps = length(time)")
+    lines.append(f"print p{index}_steps")
+    lines.append("destroy all")
+    return "\n".join(lines)
+
+
+def check_state(cell, state):
+    key = state.get("key")
+    try:
+        pin, edge, sequence = state["pin"], state["first_edge"], state["sequence"]
+        outputs, predicted = state["outputs"], state["predicted"]
+    except KeyError as error:
+        raise BenchError(f"state {key} has no {error.args[0]}") from None
+    if pin not in cell.inputs:
+        raise BenchError(f"state {key}: {pin} is not an input of {cell.name}")
+    if edge not in EDGES:
+        raise BenchError(f"state {key}: first edge {edge} is neither rise nor fall")
+    if not sequence or any(set(levels) != set(cell.inputs) for levels in sequence):
+        raise BenchError(f"state {key}: every sequence entry must set the inputs {sorted(cell.inputs)}")
+    if set(outputs) != set(cell.outputs) or len(predicted) != 2 \
+            or any(set(response) != set(cell.outputs) for response in predicted):
+        raise BenchError(f"state {key}: outputs and both predicted responses must name {sorted(cell.outputs)}")
+
+
+def deck_text(cell, state, points):
+    check_state(cell, state)
+    vdd = cell.conditions.vdd
+    pin = state["pin"]
+    supplies = [f"VRX{name} {name} 0 {volts:g}" for name, volts in cell.supplies]
+    inputs = []
+    for name in cell.inputs:
+        if name != pin:
+            wave, _ = _side_wave(state, name, vdd)
+            inputs.append(f"VRX{name} {name} 0 PWL({' '.join(wave)})")
+    loads = [f"CRXLOAD{name} {name} 0 {{rxload}}" for name in cell.outputs]
+    saves = ["v(rxq)"] + [f"v({name})" for name in cell.outputs]
+    slew, load = points[0]
+    ramp, gap, *_ = edge_times(cell, state, slew, load)
+    template = Template(resources.files("recap.decks").joinpath("bench.sp").read_text())
+    return template.substitute(
+        cell=cell.name, pin=pin, state=state["key"], header=cell.header, netlist=cell.netlist,
+        ramp=f"{ramp:.12g}p", gap=f"{gap:.12g}p", load=f"{load:.12g}f",
+        supplies="\n".join(supplies), inputs="\n".join(inputs) or "* none",
+        wave=_pin_wave(cell, state, vdd), ports=" ".join(cell.ports), loads="\n".join(loads),
+        saves=" ".join(saves),
+        points="\n".join(_point_block(cell, state, index, point) for index, point in enumerate(points)),
+    )
+
+
+# NGSPICE OUTPUT
+
+def parse_output(stdout, stderr, names, deck):
+    for line in stderr.splitlines() + stdout.splitlines():
+        if FAILURE.search(line):
+            raise BenchError(f"ngspice failed on {deck}: {line.strip()}")
+    values = {}
+    for line in stdout.splitlines():
+        line = line.strip()
+        if not MEASURE_START.match(line):
+            continue
+        match = MEASURE_LINE.match(line)
+        if match is None:
+            raise BenchError(f"{deck}: unparsed measure line: {line}")
+        name, number = match.groups()
+        if name in values:
+            raise BenchError(f"{deck}: measure {name} printed twice")
+        values[name] = float(number)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{deck}: measure {missing[0]} is missing ({len(missing)} of {len(names)} missing)")
+    return values
+
+
+def rail(volts, vdd):
+    if volts < RAIL_FRACTION * vdd:
+        return 0
+    if volts > (1 - RAIL_FRACTION) * vdd:
+        return 1
+    return None
+
+
+def collect(cell, state, points, values, deck):
+    vdd = cell.conditions.vdd
+    edges = (state["first_edge"], other(state["first_edge"]))
+    records = []
+    for index, (slew, load) in enumerate(points):
+        place = f"{deck}: {slew:g} ps, {load:g} fF"
+        steps = values[f"p{index}_steps"]
+        if steps > STEP_LIMIT:
+            raise BenchError(f"{place}: {int(steps)} time points, over the limit of {STEP_LIMIT}")
+        record = {"slew": slew, "load": load, "edges": []}
+        for number, edge in enumerate(edges, 1):
+            prefix = f"p{index}e{number}"
+            start, cross, end = (values[f"{prefix}_{name}"] * INTEGRATOR_F for name in ("qs", "qc", "qe"))
+            charges = {"q": end - start, "qa": cross - start, "qb": end - cross}
+            for output_index, output in enumerate(cell.outputs):
+                before = values[f"{prefix}_o{output_index}b"]
+                after = values[f"{prefix}_o{output_index}a"]
+                low, high = rail(before, vdd), rail(after, vdd)
+                if low is None or high is None:
+                    raise BenchError(f"{place}: edge {number}: {output} is not within 10% of a rail "
+                                     f"({before:.4g} V before, {after:.4g} V after)")
+                if number == 1 and low != state["outputs"][output]:
+                    raise BenchError(f"{place}: {output} starts at {low}, the state expects "
+                                     f"{state['outputs'][output]}")
+                seen = "held" if low == high else ("rise" if high > low else "fall")
+                expected = state["predicted"][number - 1][output]
+                if seen != expected:
+                    raise BenchError(f"{place}: edge {number}: {output} was {seen}, predicted {expected}")
+            record["edges"].append({"edge": edge, **capacitances(edge, charges, cell.conditions)})
+        records.append(record)
+    return records
+
+
+# SESSIONS
+
+def ngspice_environment():
+    environment = dict(os.environ)
+    environment.pop("SPICE_USERINIT_DIR", None)
+    return environment
+
+
+def run_session(cell, state, points, folder, name):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi {cell.osdi}\nset num_threads=1\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text(cell, state, points))
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                env=ngspice_environment(), check=False)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        failures = [line.strip() for line in (result.stderr + result.stdout).splitlines() if FAILURE.search(line)]
+        reason = f": {failures[0]}" if failures else ""
+        raise BenchError(f"ngspice exited {result.returncode} on {deck}{reason}")
+    values = parse_output(result.stdout, result.stderr, measure_names(cell, points), deck)
+    return collect(cell, state, points, values, deck)
+
+
+def run_sessions(cell, plan, folder, jobs):
+    results = {}
+    errors = []
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {}
+        for number, (key, (state, points)) in enumerate(sorted(plan.items())):
+            name = f"rx_{cell.name}_{state['pin']}_{number}"
+            ordered = sorted(points.values())
+            futures[key] = (ordered, pool.submit(run_session, cell, state, ordered, Path(folder) / "runs" / name,
+                                                 name))
+        for key, (ordered, future) in futures.items():
+            try:
+                records = future.result()
+            except (BenchError, MeasureError) as error:
+                errors.append(str(error))
+                continue
+            results[key] = {point_key(*point): record for point, record in zip(ordered, records)}
+    if errors:
+        raise BenchError("\n".join(errors))
+    return results
+
+
+# RX BENCH
+
+def point_key(slew, load):
+    return round(slew, 6), round(load, 6)
+
+
+def read_sidecar(path, cell):
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read the sidecar {path}: {error}") from None
+    if data.get("cell") != cell:
+        raise BenchError(f"{path} is the sidecar of {data.get('cell')}, not {cell}")
+    if not isinstance(data.get("pins"), dict) or not data["pins"]:
+        raise BenchError(f"{path} names no pin")
+    return data
+
+
+class Plan:
+    def __init__(self):
+        self.states = {}
+
+    def add(self, state, slew, load):
+        key = state["key"]
+        known = self.states.setdefault(key, (state, {}))
+        if known[0] != state:
+            raise BenchError(f"the sidecar holds two different states under the key {key}")
+        known[1][point_key(slew, load)] = (slew, load)
+
+
+def _lookup_points(written, tables):
+    slews = {}
+    for _, table in tables.values():
+        for x in off_grid(table.index_1):
+            slews[round(x * written.second, 6)] = x
+    return slews
+
+
+def rx_plan(libraries, sidecar, sidecar_path):
+    plan = Plan()
+    try:
+        for pin, data in sidecar["pins"].items():
+            for edge in EDGES:
+                receiver = data["receiver"][edge]
+                for written in libraries:
+                    cell_group = find_group(written.library, written.path, "cell", sidecar["cell"])
+                    pin_group = find_group(cell_group, written.path, "pin", pin)
+                    tables = receiver_tables(written, pin_group, edge)
+                    for slew in _lookup_points(written, tables):
+                        plan.add(receiver["state"], slew, receiver["load"])
+            for figure in data["figures"]:
+                plan.add(figure["state"], figure["slew"], figure["load"])
+    except (KeyError, TypeError) as error:
+        raise BenchError(f"{sidecar_path}: malformed sidecar ({error!r})") from None
+    return plan
+
+
+def _row(written, pin, figure, edge, slew, load, value, direct, state, score=None):
+    return {"library": written.path.name, "pin": pin, "figure": figure, "edge": edge, "slew": slew,
+            "load": load, "written": value, "direct": direct,
+            "ratio": ratio(value, direct) if score is None else score, "state": state["key"]}
+
+
+def _direct(results, state, slew, load, index, edge, place):
+    record = results[state["key"]][point_key(slew, load)]["edges"][index]
+    if record["edge"] != edge:
+        raise BenchError(f"{place}: edge {index} of state {state['key']} is a {record['edge']} edge, not {edge}")
+    return record
+
+
+def compare(libraries, sidecar, sidecar_path, results):
+    rows = []
+    cell = sidecar["cell"]
+    for written in libraries:
+        cell_group = find_group(written.library, written.path, "cell", cell)
+        checked = {unquote(pin.args[0]) for pin in cell_group.groups("pin")
+                   if any(has_figure(pin, name) for name in FIGURES)}
+        unchecked = sorted(checked - set(sidecar["pins"]))
+        if unchecked:
+            raise BenchError(f"{written.path}: pins {unchecked} of {cell} carry capacitances "
+                             f"that {sidecar_path} does not cover")
+        for pin, data in sidecar["pins"].items():
+            pin_group = find_group(cell_group, written.path, "pin", pin)
+            place = f"{written.path} {cell} {pin}"
+
+            # receiver tables at off-grid slews
+            for edge in EDGES:
+                receiver = data["receiver"][edge]
+                tables = receiver_tables(written, pin_group, edge)
+                for slew, x in sorted(_lookup_points(written, tables).items()):
+                    record = _direct(results, receiver["state"], slew, receiver["load"], receiver["index"],
+                                     edge, place)
+                    for name, (figure, table) in tables.items():
+                        rows.append(_row(written, pin, name, edge, slew, receiver["load"],
+                                         table.lookup(x) * written.farad, record[figure], receiver["state"]))
+
+            # scalars and range ends at their recorded points
+            recorded = {figure["name"] for figure in data["figures"]}
+            unrecorded = [name for name in FIGURES if has_figure(pin_group, name) and name not in recorded]
+            if unrecorded:
+                raise BenchError(f"{place}: {unrecorded} have no recorded point in {sidecar_path}")
+            for figure in data["figures"]:
+                name = figure["name"]
+                if name not in FIGURES:
+                    raise BenchError(f"{sidecar_path}: {pin} names an unknown figure {name}")
+                value = written_figure(written, pin_group, name)
+                if not same_written(value, figure["value"]):
+                    raise BenchError(f"{place}: {name} is {value:.6g} fF in the Liberty and "
+                                     f"{figure['value']:.6g} fF in {sidecar_path}")
+                if name != "capacitance" and not name.startswith(figure["edge"]):
+                    raise BenchError(f"{sidecar_path}: {pin} {name} is recorded on a {figure['edge']} edge")
+                record = _direct(results, figure["state"], figure["slew"], figure["load"], figure["index"],
+                                 figure["edge"], place)
+                rows.append(_row(written, pin, name, figure["edge"], figure["slew"], figure["load"], value,
+                                 record["c"], figure["state"]))
+
+            # every direct value of the pin inside its range
+            ranges = {edge: written_range(written, pin_group, edge) for edge in EDGES}
+            for key, runs in sorted(results.items()):
+                state = _state_of(sidecar, key)
+                if state["pin"] != pin:
+                    continue
+                for (slew, load), run in sorted(runs.items()):
+                    for record in run["edges"]:
+                        low, high = ranges[record["edge"]]
+                        direct = record["c"]
+                        end, bound = ("min", low) if abs(direct - low) <= abs(direct - high) else ("max", high)
+                        error = range_error(direct, low, high)
+                        score = error / max(BOUND_FRACTION * abs(direct), BOUND_FLOOR_FF)
+                        rows.append(_row(written, pin, f"{record['edge']}_capacitance_range.{end}",
+                                         record["edge"], slew, load, bound, direct, state, score))
+    return rows
+
+
+def _state_of(sidecar, key):
+    for data in sidecar["pins"].values():
+        for entry in [data["receiver"][edge] for edge in EDGES] + data["figures"]:
+            if entry["state"]["key"] == key:
+                return entry["state"]
+    raise BenchError(f"no state {key} in the sidecar")
+
+
+def write_csv(path, columns, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    with temporary.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({name: f"{value:.6g}" if isinstance(value, float) else value
+                             for name, value in row.items()})
+    temporary.replace(path)
+
+
+def rx_bench(cell, lib_path, sidecar_path, netlist, header, folder, jobs, vdd=None):
+    paths = [lib_path] if isinstance(lib_path, (str, Path)) else list(lib_path)
+    libraries = [load_library(path) for path in paths]
+    for written in libraries[1:]:
+        if written.conditions != libraries[0].conditions:
+            raise BenchError(f"{written.path} and {libraries[0].path} differ in supply or thresholds")
+    if vdd is not None and abs(float(vdd) - libraries[0].conditions.vdd) > 1e-9:
+        raise BenchError(f"the supply is {vdd} V, {libraries[0].path} was written at "
+                         f"{libraries[0].conditions.vdd} V")
+    sidecar = read_sidecar(sidecar_path, cell)
+    setup = cell_setup(libraries[0], cell, netlist, header, osdi_path())
+    plan = rx_plan(libraries, sidecar, sidecar_path)
+    results = run_sessions(setup, plan.states, folder, jobs)
+    rows = compare(libraries, sidecar, sidecar_path, results)
+    write_csv(Path(folder) / f"rx_{cell}.csv", RX_COLUMNS, rows)
+    return worst(rows), rows
+
+
+# KIT_CAP BENCH
+
+def kit_cap(lib_path, shipped_path, csv_path):
+    ours = load_library(lib_path)
+    shipped = _shipped_library(shipped_path)
+    rows = []
+    for cell_group in ours.library.groups("cell"):
+        cell = unquote(cell_group.args[0])
+        shipped_cell = find_group(shipped.library, shipped.path, "cell", cell)
+        for pin_group in cell_group.groups("pin"):
+            pin = unquote(pin_group.args[0])
+            present = [name for name in FIGURES if has_figure(pin_group, name)]
+            if not present:
+                continue
+            shipped_pin = find_group(shipped_cell, shipped.path, "pin", pin)
+            for name in present:
+                value = written_figure(ours, pin_group, name)
+                reference = written_figure(shipped, shipped_pin, name)
+                if reference <= 0.0:
+                    raise BenchError(f"{shipped.path}: {cell} {pin} {name} is {reference}, no base for a percentage")
+                rows.append({"cell": cell, "pin": pin, "figure": name, "ours": value, "shipped": reference,
+                             "err_pct": 100.0 * abs(value - reference) / reference})
+    if not rows:
+        raise BenchError(f"{ours.path} holds no pin capacitance to compare")
+    write_csv(csv_path, KIT_COLUMNS, rows)
+    return median([row["err_pct"] for row in rows]), rows
+
+
+def _shipped_library(path):
+    # The shipped header is read only for its units, so thresholds it may lack do not matter here
+    path = Path(path)
+    try:
+        library = read(path).library
+        return Written(path, library, None, _capacitance_unit(library), _time_unit(library))
+    except LibertyError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+# COMMAND
+
+def _environment(name, value):
+    if value is None:
+        value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set and no option gives it")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="recap bench")
+    benches = parser.add_subparsers(dest="bench", required=True)
+    rx = benches.add_parser("rx", help="direct ngspice runs against the written receiver figures of one cell")
+    rx.add_argument("cell")
+    rx.add_argument("--lib", action="append", required=True, help="written library, once per copy")
+    rx.add_argument("--sidecar", required=True)
+    rx.add_argument("--netlist", help="default $SIGNOFF_NETLIST")
+    rx.add_argument("--header", help="default $SIGNOFF_HEADER")
+    rx.add_argument("--folder", help="default $SIGNOFF_DIR")
+    rx.add_argument("--vdd", help="default $SIGNOFF_VDD")
+    rx.add_argument("-j", "--jobs", type=int, default=min(4, os.cpu_count() or 1))
+    kit = benches.add_parser("kit_cap", help="pin capacitances against the shipped library")
+    kit.add_argument("--lib", required=True)
+    kit.add_argument("--shipped", required=True)
+    kit.add_argument("--csv", required=True)
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.bench == "rx":
+            top, rows = rx_bench(
+                arguments.cell, arguments.lib, arguments.sidecar,
+                _environment("SIGNOFF_NETLIST", arguments.netlist),
+                _environment("SIGNOFF_HEADER", arguments.header),
+                _environment("SIGNOFF_DIR", arguments.folder),
+                arguments.jobs, vdd=_environment("SIGNOFF_VDD", arguments.vdd))
+            print(f"worst at {top['library']} {top['pin']} {top['figure']} {top['slew']:g} ps "
+                  f"{top['load']:g} fF: written {top['written']:.5g} fF, direct {top['direct']:.5g} fF")
+            print(f"worst_ratio = {top['ratio']:.6g}")
+            print(f"points = {len(rows)}")
+        else:
+            middle, rows = kit_cap(arguments.lib, arguments.shipped, arguments.csv)
+            print(f"median_err_pct = {middle:.6g}")
+            print(f"figures = {len(rows)}")
+    except (BenchError, LibertyError, MeasureError) as error:
+        print(f"recap bench {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

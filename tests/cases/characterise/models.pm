@@ -1,0 +1,1 @@
+* no device models are needed by the made-up cells

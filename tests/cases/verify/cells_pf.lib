@@ -1,0 +1,105 @@
+/* Made-up library for the bench tests, in pF and ns */
+library (verify_cases) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1, pf);
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  voltage_map (VDD, 0.7);
+  voltage_map (VSS, 0);
+  nom_voltage : 0.7;
+  nom_temperature : 25;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 10;
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_fall : 90;
+  slew_upper_threshold_pct_rise : 90;
+  operating_conditions (PVT_0P7V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 0.7;
+  }
+  lu_table_template (recap_receiver_slew) {
+    variable_1 : input_net_transition;
+    index_1 ("0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
+  }
+  cell (CAPCELL) {
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.001;
+      rise_capacitance : 0.001;
+      rise_capacitance_range (0.001, 0.001);
+      fall_capacitance : 0.001;
+      fall_capacitance_range (0.001, 0.001);
+      receiver_capacitance () {
+        receiver_capacitance1_rise (recap_receiver_slew) {
+          index_1 ("0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
+          values ("0.001, 0.001, 0.001, 0.001, 0.001, 0.001, 0.001");
+        }
+        receiver_capacitance2_rise (recap_receiver_slew) {
+          index_1 ("0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
+          values ("0.001, 0.001, 0.001, 0.001, 0.001, 0.001, 0.001");
+        }
+        receiver_capacitance1_fall (recap_receiver_slew) {
+          index_1 ("0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
+          values ("0.001, 0.001, 0.001, 0.001, 0.001, 0.001, 0.001");
+        }
+        receiver_capacitance2_fall (recap_receiver_slew) {
+          index_1 ("0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
+          values ("0.001, 0.001, 0.001, 0.001, 0.001, 0.001, 0.001");
+        }
+      }
+    }
+    pin (Y) {
+      direction : output;
+      function : "0";
+    }
+  }
+  cell (SPLITCELL) {
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0016;
+      rise_capacitance : 0.001;
+      rise_capacitance_range (0.001, 0.001);
+      fall_capacitance : 0.0016;
+      fall_capacitance_range (0.0016, 0.0016);
+      receiver_capacitance () {
+        receiver_capacitance1_rise (recap_receiver_slew) {
+          values ("0.001, 0.001, 0.001, 0.001, 0.001, 0.001, 0.001");
+        }
+        receiver_capacitance2_rise (recap_receiver_slew) {
+          values ("0.001, 0.001, 0.001, 0.001, 0.001, 0.001, 0.001");
+        }
+        receiver_capacitance1_fall (recap_receiver_slew) {
+          values ("0.0016, 0.0016, 0.0016, 0.0016, 0.0016, 0.0016, 0.0016");
+        }
+        receiver_capacitance2_fall (recap_receiver_slew) {
+          values ("0.0016, 0.0016, 0.0016, 0.0016, 0.0016, 0.0016, 0.0016");
+        }
+      }
+    }
+    pin (Y) {
+      direction : output;
+      function : "1";
+    }
+  }
+}

@@ -1,0 +1,104 @@
+import pytest
+
+from recap import characterise
+from recap.characterise import (
+    LIMITS, MAX_AXIS, MAX_INSERTED, CellRun, CharacteriseError, check_count, plan_cell, planned_counts,
+    within_bound,
+)
+from recap.kit import Kit
+from recap.liberty import read
+
+# Counts printed by `recap plan` for the shipped library.
+PLANNED = {
+    "ICGx2_ASAP7_75t_R": {"nominal": 20, "grid": 371, "held": 16, "one_d": 32, "refinement": 648},
+    "DFFHQNx2_ASAP7_75t_R": {"nominal": 10, "grid": 212, "held": 16, "one_d": 16, "refinement": 380},
+}
+
+
+@pytest.fixture(scope="module")
+def shipped():
+    return read(Kit().liberty).library
+
+
+# PLANNED COUNTS
+
+@pytest.mark.parametrize("cell", sorted(PLANNED))
+def test_planned_counts_of_shipped_cells(shipped, cell):
+    assert planned_counts(plan_cell(shipped, cell)) == PLANNED[cell]
+
+
+def test_plan_of_clock_gate(shipped):
+    plan = plan_cell(shipped, "ICGx2_ASAP7_75t_R")
+    assert plan.inputs == ["CLK", "ENA", "SE"] and plan.outputs == ["GCLK"]
+    assert plan.two_dimensional("CLK")
+    assert not plan.two_dimensional("ENA") and not plan.two_dimensional("SE")
+    assert len(plan.slews) == 7 and len(plan.loads) == 7
+    assert plan.nominal == (plan.slews[3], plan.loads[3])
+
+
+# COUNT CHECKS
+
+def test_count_at_plan_and_limit_passes():
+    check_count("grid", 371, 371, LIMITS["grid"])
+
+
+def test_count_one_past_plan_raises():
+    with pytest.raises(CharacteriseError, match="372 transients, over its planned count 371"):
+        check_count("grid", 372, 371, 400)
+
+
+def test_count_one_past_library_limit_raises():
+    with pytest.raises(CharacteriseError, match=f"over its limit {LIMITS['held']}"):
+        check_count("held", 16, 16, LIMITS["held"] + 1)
+
+
+# GRID INSERTION
+
+def test_insert_keeps_greatest_misses_in_both_orders():
+    axis = list(range(MAX_AXIS - 1))
+    assert CellRun.insert(axis, {7.5: 0.6, 15.0: 0.9}) == [15.0]
+    assert CellRun.insert(axis, {7.5: 0.9, 15.0: 0.6}) == [7.5]
+
+
+def test_insert_ranks_many_misses():
+    misses = {7.5: 0.6, 15.0: 0.9, 25.0: 0.7, 35.0: 2.0, 50.0: 0.55, 70.0: 1.2}
+    assert CellRun.insert([5, 10, 20, 40, 80, 160, 320], misses) == [15.0, 25.0, 35.0, 70.0]
+    reversed_misses = {point: 3.0 - miss for point, miss in misses.items()}
+    assert CellRun.insert([5, 10, 20, 40, 80, 160, 320], reversed_misses) == [7.5, 15.0, 25.0, 50.0]
+
+
+def test_insert_tie_is_broken_by_position():
+    axis = list(range(MAX_AXIS - 1))
+    assert CellRun.insert(axis, {15.0: 0.8, 7.5: 0.8}) == [7.5]
+
+
+@pytest.mark.parametrize("length", [3, 7, 8, 9, 10, 11, 12])
+def test_insert_never_passes_limits(length):
+    misses = {float(i) + 0.5: 1.0 + i for i in range(10)}
+    inserted = CellRun.insert(list(range(length)), misses)
+    assert len(inserted) <= MAX_INSERTED
+    assert length + len(inserted) <= max(length, MAX_AXIS)
+    assert len(inserted) == max(0, min(MAX_INSERTED, MAX_AXIS - length))
+
+
+def test_insert_without_misses_adds_nothing():
+    assert CellRun.insert([5, 10, 20], {}) == []
+
+
+# BOUND
+
+@pytest.mark.parametrize("reference, inside, past", [
+    (10.0, 10.249, 10.251),
+    (10.0, 9.751, 9.749),
+    (0.2, 0.2099, 0.2101),
+    (-1.0, -1.0249, -1.0251),
+])
+def test_within_half_bound(reference, inside, past):
+    assert within_bound(reference, inside)
+    assert not within_bound(reference, past)
+
+
+def test_within_full_bound():
+    assert within_bound(10.0, 10.499, 1.0)
+    assert not within_bound(10.0, 10.501, 1.0)
+    assert characterise.BOUND_PCT == 5.0 and characterise.BOUND_FF == 0.02

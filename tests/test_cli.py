@@ -1,0 +1,41 @@
+import subprocess
+import sys
+from pathlib import Path
+
+from recap import cli
+
+RECAP = Path(sys.executable).parent / "recap"
+
+
+def run(arguments, folder):
+    return subprocess.run([str(RECAP), *arguments], cwd=folder, capture_output=True, text=True, timeout=60)
+
+
+def test_plan_of_misspelled_cell_fails(tmp_path):
+    result = run(["plan", "DFFHQNx9"], tmp_path)
+    assert result.returncode == 1
+    assert "DFFHQNx9_ASAP7_75t_R" in result.stderr and "netlist" in result.stderr
+    assert result.stdout == ""
+    assert not (tmp_path / "build").exists()
+    assert not list(tmp_path.iterdir())
+
+
+def test_plan_with_wrong_kit_fails(tmp_path):
+    result = run(["--kit", "nokit", "plan"], tmp_path)
+    assert result.returncode == 1
+    assert "nokit" in result.stderr
+    assert result.stdout == ""
+
+
+def test_lib_of_misspelled_cell_fails_before_any_build(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["lib", "ICGx2", "DFFHQNx9", "--build", str(tmp_path / "build")]) == 1
+    assert "DFFHQNx9_ASAP7_75t_R" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_plan_prints_counts_of_named_cell(capsys):
+    assert cli.main(["plan", "DFFHQNx2"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "DFFHQNx2_ASAP7_75t_R: nominal 10, grid 212, held 16, one_d 16, refinement 380"
+    assert lines[1].startswith("library: nominal 10 (limit 150)")

@@ -1,0 +1,180 @@
+import copy
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from recap import libgen
+from recap.libgen import LibgenError, greatest, least, merge, pin_figures, write_cell
+from recap.liberty import read, unquote
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+KIT = SimpleNamespace(lef=CASES / "cells.lef")
+NAME = "recap_made_up"
+HELD = "A:rise::"
+SWITCHING = "A:rise:B=1:"
+
+
+def edges(rise, fall):
+    return [{"edge": "rise", "c": rise, "c1": rise, "c2": rise, "outputs": {"Y": {"behaviour": "held"}}},
+            {"edge": "fall", "c": fall, "c1": fall, "c2": fall, "outputs": {"Y": {"behaviour": "held"}}}]
+
+
+def summary(cell, runs):
+    return {
+        "cell": cell,
+        "states": {HELD: {"key": HELD}, SWITCHING: {"key": SWITCHING}},
+        "pins": {"A": {"two_dimensional": False, "slews": [5.0, 80.0], "loads": [1.0], "nominal": [5.0, 1.0],
+                       "full": [], "corner": [],
+                       "held": {"rise": {"greatest": {"state": HELD, "index": 0},
+                                         "least": {"state": HELD, "index": 0}},
+                                "fall": {"greatest": {"state": HELD, "index": 1},
+                                         "least": {"state": HELD, "index": 1}}}}},
+        "runs": [{"state": state, "slew": slew, "load": load, "points": 300, "edges": edges(rise, fall)}
+                 for state, slew, load, rise, fall in runs],
+    }
+
+
+def capacitor_summary(cell="CAP1F"):
+    return summary(cell, [(HELD, 5.0, 1.0, 0.99, 1.01), (HELD, 80.0, 1.0, 1.0, 1.0)])
+
+
+def value(found):
+    return found["value"]
+
+
+# LEAST AND GREATEST
+
+def entry(number, state="A:rise::", slew=5.0, load=1.0, index=0):
+    return {"value": number, "state": state, "slew": slew, "load": load, "index": index}
+
+
+def test_least_and_greatest_in_both_orders():
+    low, high = entry(0.9, slew=80.0), entry(1.1, slew=5.0)
+    for values in ([low, high], [high, low]):
+        assert least(values) is low
+        assert greatest(values) is high
+
+
+def test_tie_is_broken_the_same_way_in_both_orders():
+    first, second = entry(1.0, state="A:fall::"), entry(1.0, state="A:rise::")
+    for values in ([first, second], [second, first]):
+        assert least(values) is first
+        assert greatest(values) is second
+
+
+# PIN FIGURES
+
+def test_range_and_capacitance_when_rise_is_greater():
+    made_up = summary("CAP1F", [(HELD, 5.0, 1.0, 1.2, 1.0), (SWITCHING, 80.0, 1.0, 1.3, 0.95),
+                                (HELD, 42.5, 1.0, 9.0, 9.0), ("B:rise::", 5.0, 1.0, 8.0, 8.0)])
+    figures = pin_figures(made_up, "A")
+    assert value(figures["rise_capacitance_range.min"]) == 1.2
+    assert value(figures["rise_capacitance_range.max"]) == 1.3
+    assert figures["rise_capacitance"] == figures["rise_capacitance_range.max"]
+    assert figures["rise_capacitance"]["state"] == SWITCHING and figures["rise_capacitance"]["slew"] == 80.0
+    assert value(figures["fall_capacitance_range.min"]) == 0.95
+    assert value(figures["fall_capacitance_range.max"]) == 1.0
+    assert figures["fall_capacitance"]["index"] == 1 and figures["fall_capacitance"]["edge"] == "fall"
+    assert figures["capacitance"] == figures["rise_capacitance"]
+
+
+def test_range_and_capacitance_when_fall_is_greater():
+    made_up = summary("CAP1F", [(HELD, 5.0, 1.0, 1.0, 1.2), (SWITCHING, 80.0, 1.0, 0.95, 1.3)])
+    figures = pin_figures(made_up, "A")
+    assert value(figures["rise_capacitance"]) == 1.0
+    assert value(figures["rise_capacitance_range.min"]) == 0.95
+    assert value(figures["fall_capacitance"]) == 1.3
+    assert value(figures["fall_capacitance_range.min"]) == 1.2
+    assert figures["capacitance"] == figures["fall_capacitance"]
+
+
+def test_pin_without_runs_fails():
+    made_up = summary("CAP1F", [("B:rise::", 5.0, 1.0, 1.0, 1.0)])
+    with pytest.raises(LibgenError, match="no measured rise edge"):
+        pin_figures(made_up, "A")
+
+
+# CELL FILES
+
+@pytest.fixture(scope="module")
+def shipped():
+    return read(CASES / "cells.lib")
+
+
+def test_write_cell_puts_figures_in_the_pin(shipped, tmp_path):
+    path = write_cell(shipped, capacitor_summary(), KIT, tmp_path, NAME)
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["CAP1F.json", "CAP1F.lib"]
+    cell = read(path).library.group("cell", "CAP1F")
+    pin = cell.group("pin", "A")
+    assert pin.number("capacitance") == 1.01
+    assert pin.number("rise_capacitance") == 1.0
+    assert pin.number("fall_capacitance") == 1.01
+    assert pin.complex("rise_capacitance_range") == ["0.99", "1"]
+    assert pin.number("max_transition") == 80.0
+    assert cell.number("area") == pytest.approx(0.216 * 0.27, rel=1e-4)
+    assert cell.attribute("cell_leakage_power") is None
+    assert unquote(pin.group("receiver_capacitance").group("receiver_capacitance1_fall").complex("values")[0]) \
+        == "1.01, 1"
+
+
+def test_write_cell_at_file_limit_passes(shipped, tmp_path, monkeypatch):
+    size = write_cell(shipped, capacitor_summary(), KIT, tmp_path / "first", NAME).stat().st_size
+    monkeypatch.setattr(libgen, "FILE_LIMIT", size)
+    assert write_cell(shipped, capacitor_summary(), KIT, tmp_path / "second", NAME).stat().st_size == size
+
+
+def test_write_cell_past_file_limit_leaves_no_file(shipped, tmp_path, monkeypatch):
+    size = write_cell(shipped, capacitor_summary(), KIT, tmp_path / "first", NAME).stat().st_size
+    monkeypatch.setattr(libgen, "FILE_LIMIT", size - 1)
+    folder = tmp_path / "second"
+    with pytest.raises(LibgenError, match=f"{size} bytes, over {size - 1}"):
+        write_cell(shipped, capacitor_summary(), KIT, folder, NAME)
+    assert not folder.exists() or not list(folder.iterdir())
+
+
+def test_write_cell_without_held_run_fails(shipped, tmp_path):
+    made_up = summary("CAP1F", [(HELD, 5.0, 1.0, 1.0, 1.0), (SWITCHING, 80.0, 1.0, 1.0, 1.0)])
+    with pytest.raises(LibgenError, match="has no run at 80.0 ps"):
+        write_cell(shipped, made_up, KIT, tmp_path, NAME)
+    assert not list(tmp_path.iterdir())
+
+
+# MERGE
+
+@pytest.fixture
+def written(shipped, tmp_path):
+    paths = [write_cell(shipped, capacitor_summary(cell), KIT, tmp_path, NAME) for cell in ("CAP1F", "ASYMMETRIC")]
+    return [read(path) for path in paths]
+
+
+def test_merge_keeps_both_cells(written):
+    merged = merge(written, NAME)
+    assert [unquote(cell.args[0]) for cell in merged.library.groups("cell")] == ["CAP1F", "ASYMMETRIC"]
+    assert merged.library.number("nom_voltage") == 0.7
+
+
+@pytest.mark.parametrize("attribute, changed", [("nom_voltage", "0.75"), ("slew_lower_threshold_pct_rise", "20")])
+def test_merge_with_differing_header_names_attribute(written, attribute, changed):
+    second = copy.deepcopy(written[1])
+    second.library.set(attribute, changed)
+    for documents in ([written[0], second], [second, written[0]]):
+        with pytest.raises(LibgenError, match=attribute):
+            merge(documents, NAME)
+
+
+def test_merge_with_header_attribute_in_one_file_names_it(written):
+    second = copy.deepcopy(written[1])
+    assert second.library.remove("nom_temperature") == 1
+    with pytest.raises(LibgenError, match="nom_temperature"):
+        merge([written[0], second], NAME)
+
+
+def test_merge_of_same_cell_twice_fails(written):
+    with pytest.raises(LibgenError, match="CAP1F"):
+        merge([written[0], copy.deepcopy(written[0])], NAME)
+
+
+def test_merge_of_nothing_fails():
+    with pytest.raises(LibgenError):
+        merge([], NAME)

@@ -1,0 +1,350 @@
+import copy
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from recap import measure, netlist, spice
+from recap.characterise import plan_cell
+from recap.kit import Kit
+from recap.liberty import LibertyError, read
+from recap.measure import Conditions, MeasureError
+from recap.spice import Point, Session, SpiceError
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+VDD = 0.7
+DECK = Path("/made/up/runs/w1/CAP1F_A_000000000000.sp")
+
+
+@pytest.fixture(scope="module")
+def shipped():
+    return read(Kit().liberty).library
+
+
+def made_up_session(points, predicted=None, cell="CAP1F", netlist_file="cap1f.sp", osdi=None):
+    return Session(
+        cell=cell, netlist=CASES / netlist_file, ports=("VSS", "VDD", "A", "Y"),
+        models=CASES / "models.pm", osdi=osdi or CASES / "models.pm", pin="A", inputs=("A",),
+        outputs=("Y",), sequence=[{"A": 0}], first_edge="rise",
+        predicted=predicted or [{"Y": "held"}, {"Y": "held"}], points=points,
+        conditions=Conditions(vdd=VDD), state_key="A:rise::")
+
+
+def printed_values(session, count=500, y=(0.0, 0.0, 0.0, 0.0)):
+    values = {}
+    for index, _ in enumerate(session.points):
+        values[f"p{index}_points"] = float(count)
+        for number, sign in ((1, 1.0), (2, -1.0)):
+            prefix = f"p{index}e{number}"
+            values[f"{prefix}_q"] = sign * 0.7e-15
+            values[f"{prefix}_qa"] = sign * 0.35e-15
+            values[f"{prefix}_qb"] = sign * 0.35e-15
+            values[f"{prefix}_y_before"] = y[2 * number - 2]
+            values[f"{prefix}_y_after"] = y[2 * number - 1]
+    return values
+
+
+# NGSPICE OUTPUT
+
+CLEAN = """No. of Data Rows : 293
+p0e1_q              =  6.98250e-16 from=  2.08000e-10 to=  2.14250e-10
+p0e1_y_before       =  0.000000e+00
+p0_points = 2.930000e+02
+ngspice-45 done
+"""
+
+
+def test_clean_output_is_parsed():
+    values = spice.parse_output(CLEAN, "", DECK)
+    assert values == {"p0e1_q": 6.9825e-16, "p0e1_y_before": 0.0, "p0_points": 293.0}
+
+
+@pytest.mark.parametrize("stdout, stderr", [
+    (CLEAN, "Error: measure  p0e1_t50  :  out of interval\n"),
+    (CLEAN + "doAnalyses: TRAN:  Timestep too small; time = 2.1e-10, timestep = 1.25e-22: trouble with node \"a\"\n", ""),
+    (CLEAN.replace("ngspice-45 done", "tran simulation(s) aborted"), ""),
+])
+def test_failure_lines_raise_naming_the_deck(stdout, stderr):
+    with pytest.raises(SpiceError) as raised:
+        spice.parse_output(stdout, stderr, DECK)
+    assert str(DECK) in str(raised.value)
+
+
+# COLLECTING A POINT
+
+def test_collect_gives_hand_figures():
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
+    [record] = measure.collect(session, printed_values(session), DECK)
+    assert record["points"] == 500
+    assert [edge["edge"] for edge in record["edges"]] == ["rise", "fall"]
+    for edge in record["edges"]:
+        assert edge["c"] == pytest.approx(1.0, rel=1e-12)
+        assert edge["c1"] == pytest.approx(1.0, rel=1e-12)
+        assert edge["c2"] == pytest.approx(1.0, rel=1e-12)
+        assert edge["outputs"] == {"Y": {"behaviour": "held"}}
+
+
+@pytest.mark.parametrize("name", ["p0_points", "p0e1_q", "p0e2_qa", "p0e2_qb", "p0e1_y_before", "p0e2_y_after"])
+def test_missing_measure_raises(name):
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
+    values = printed_values(session)
+    del values[name]
+    with pytest.raises(MeasureError) as raised:
+        measure.collect(session, values, DECK)
+    assert str(DECK) in str(raised.value)
+
+
+def test_missing_measure_of_second_point_raises():
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0)), Point(20.0, 1.0, (100.0, 100.0))])
+    values = printed_values(session)
+    del values["p1e2_q"]
+    with pytest.raises(MeasureError, match="p1e2_q"):
+        measure.collect(session, values, DECK)
+
+
+def test_point_just_past_limit_raises():
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
+    with pytest.raises(MeasureError, match=f"over the limit of {spice.POINT_LIMIT}"):
+        measure.collect(session, printed_values(session, count=spice.POINT_LIMIT + 1), DECK)
+
+
+def test_point_at_limit_passes():
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
+    [record] = measure.collect(session, printed_values(session, count=spice.POINT_LIMIT), DECK)
+    assert record["points"] == spice.POINT_LIMIT
+
+
+def test_own_point_limit_is_used():
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
+    session.point_limit = 300
+    with pytest.raises(MeasureError, match="301 time points"):
+        measure.collect(session, printed_values(session, count=301), DECK)
+
+
+def test_switched_output_where_held_predicted_raises():
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
+    values = printed_values(session, y=(0.0, 0.7, 0.7, 0.7))
+    with pytest.raises(MeasureError, match="Y was rise, the cell's function predicts held"):
+        measure.collect(session, values, DECK)
+
+
+def test_held_output_where_switch_predicted_raises():
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))],
+                              predicted=[{"Y": "rise"}, {"Y": "fall"}])
+    values = printed_values(session, y=(0.0, 0.0, 0.0, 0.0))
+    with pytest.raises(MeasureError, match="Y was held, the cell's function predicts rise"):
+        measure.collect(session, values, DECK)
+
+
+@pytest.mark.parametrize("y", [(0.0, 0.35, 0.0, 0.0), (0.0, 0.0701, 0.0, 0.0), (0.0, 0.0, 0.0701, 0.0),
+                               (0.6299, 0.6299, 0.0, 0.0)])
+def test_output_not_settled_raises(y):
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
+    with pytest.raises(MeasureError, match="Y had not settled"):
+        measure.collect(session, printed_values(session, y=y), DECK)
+
+
+def test_output_just_inside_rails_is_held():
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
+    [record] = measure.collect(session, printed_values(session, y=(0.0699, 0.0699, 0.0, 0.0)), DECK)
+    assert record["edges"][0]["outputs"]["Y"] == {"behaviour": "held"}
+
+
+def test_switching_output_delay_from_ramp_crossing():
+    # the edge starts after one sequence step of 208 ps at 1 fF, its 12.5 ps ramp crosses 50% at 214.25 ps
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))], predicted=[{"Y": "rise"}, {"Y": "fall"}])
+    values = printed_values(session, y=(0.0, 0.7, 0.7, 0.0))
+    values.update({"p0e1_y_t50": 230.25e-12, "p0e1_y_t90": 234.25e-12,
+                   "p0e2_y_t50": 346.75e-12, "p0e2_y_t90": 352.75e-12})
+    [record] = measure.collect(session, values, DECK)
+    first, second = (edge["outputs"]["Y"] for edge in record["edges"])
+    assert first["behaviour"] == "rise" and second["behaviour"] == "fall"
+    assert first["delay"] == pytest.approx(16.0, abs=1e-9)
+    assert first["settle"] == pytest.approx(20.0, abs=1e-9)
+    assert second["delay"] == pytest.approx(20.0, abs=1e-9)
+    assert second["settle"] == pytest.approx(26.0, abs=1e-9)
+
+
+def test_switching_output_without_crossing_measure_raises():
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))], predicted=[{"Y": "rise"}, {"Y": "fall"}])
+    values = printed_values(session, y=(0.0, 0.7, 0.7, 0.0))
+    values.update({"p0e1_y_t50": 230.25e-12, "p0e1_y_t90": 234.25e-12, "p0e2_y_t50": 346.75e-12})
+    with pytest.raises(MeasureError, match="p0e2_y_t90"):
+        measure.collect(session, values, DECK)
+
+
+# CONDITIONS AND CHARGE WINDOWS
+
+def test_ramp_for_ten_ninety_thresholds():
+    conditions = Conditions(vdd=VDD)
+    assert conditions.ramp(10.0) == pytest.approx(12.5, rel=1e-12)
+    assert conditions.ramp(80.0) == pytest.approx(100.0, rel=1e-12)
+
+
+def test_ramp_follows_derate_and_thresholds():
+    conditions = Conditions(vdd=VDD, slew_lower_rise_pct=20.0, slew_upper_rise_pct=80.0,
+                            slew_lower_fall_pct=20.0, slew_upper_fall_pct=80.0, slew_derate=0.5)
+    assert conditions.ramp(30.0) == pytest.approx(25.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("changed", [{"slew_upper_fall_pct": 80.0}, {"slew_lower_rise_pct": 20.0}])
+def test_rise_fall_threshold_mismatch_raises(changed):
+    with pytest.raises(MeasureError, match="slew thresholds differ"):
+        Conditions(vdd=VDD, **changed).ramp(10.0)
+
+
+def test_crossing_fraction_of_each_edge():
+    conditions = Conditions(vdd=VDD, input_rise_pct=40.0, input_fall_pct=30.0)
+    assert conditions.crossing_fraction("rise") == pytest.approx(0.4, rel=1e-12)
+    assert conditions.crossing_fraction("fall") == pytest.approx(0.7, rel=1e-12)
+    swapped = Conditions(vdd=VDD, input_rise_pct=30.0, input_fall_pct=40.0)
+    assert swapped.crossing_fraction("rise") == pytest.approx(0.3, rel=1e-12)
+    assert swapped.crossing_fraction("fall") == pytest.approx(0.6, rel=1e-12)
+
+
+def test_charge_windows_split_at_crossing():
+    conditions = Conditions(vdd=VDD, input_rise_pct=40.0, input_fall_pct=30.0)
+    rise = measure.charge_measures("p0e1", "rise", 100.0, 50.0, conditions)
+    fall = measure.charge_measures("p0e2", "fall", 300.0, 50.0, conditions)
+    assert rise[1].endswith("from=100p to=120p") and rise[2].endswith("from=120p to=150p")
+    assert fall[1].endswith("from=300p to=335p") and fall[2].endswith("from=335p to=350p")
+
+
+def test_capacitance_signs():
+    # 1 fF charged to 0.4 of 0.7 V at the rise crossing, discharged to 0.3 of it at the fall crossing
+    conditions = Conditions(vdd=VDD, input_rise_pct=40.0, input_fall_pct=30.0)
+    rise = measure.capacitances("rise", {"q": 0.7e-15, "qa": 0.28e-15, "qb": 0.42e-15}, conditions)
+    fall = measure.capacitances("fall", {"q": -0.7e-15, "qa": -0.49e-15, "qb": -0.21e-15}, conditions)
+    for figures in (rise, fall):
+        assert figures == pytest.approx({"c": 1.0, "c1": 1.0, "c2": 1.0}, rel=1e-12)
+
+
+def test_charge_of_wrong_sign_gives_negative_capacitance():
+    conditions = Conditions(vdd=VDD)
+    figures = measure.capacitances("fall", {"q": 0.7e-15, "qa": 0.35e-15, "qb": 0.35e-15}, conditions)
+    assert figures == pytest.approx({"c": -1.0, "c1": -1.0, "c2": -1.0}, rel=1e-12)
+
+
+def test_conditions_from_shipped_header(shipped):
+    conditions = Conditions.from_library(shipped)
+    assert conditions.vdd == 0.7
+    assert conditions.ramp(10.0) == pytest.approx(12.5, rel=1e-12)
+    assert conditions.crossing_fraction("fall") == pytest.approx(0.5, rel=1e-12)
+
+
+def test_conditions_from_header_without_derate_fails(shipped):
+    library = copy.deepcopy(shipped)
+    assert library.remove("slew_derate_from_library") == 1
+    with pytest.raises((MeasureError, LibertyError), match="slew_derate_from_library"):
+        Conditions.from_library(library)
+
+
+# REAL NGSPICE RUNS ON MADE-UP CELLS
+
+def run_made_up(cell, netlist_file, build):
+    session = made_up_session([Point(5.0, 1.0, (100.0, 100.0)), Point(80.0, 1.0, (100.0, 100.0))],
+                              cell=cell, netlist_file=netlist_file, osdi=Kit().osdi)
+    return session, spice.run(session, build)
+
+
+def test_ideal_capacitor_gives_one_femtofarad(tmp_path):
+    _, points = run_made_up("CAP1F", "cap1f.sp", tmp_path)
+    assert [point["slew"] for point in points] == [5.0, 80.0]
+    for point in points:
+        assert [edge["edge"] for edge in point["edges"]] == ["rise", "fall"]
+        for edge in point["edges"]:
+            for figure in ("c", "c1", "c2"):
+                assert edge[figure] == pytest.approx(1.0, rel=0.005), (point["slew"], figure, edge)
+            assert edge["outputs"] == {"Y": {"behaviour": "held"}}
+
+
+def test_successful_run_is_cached(tmp_path, monkeypatch):
+    session, points = run_made_up("CAP1F", "cap1f.sp", tmp_path)
+    cached = list((tmp_path / "cache").iterdir())
+    assert len(cached) == 1 and cached[0].suffix == ".json"
+    assert cached[0].stem == spice.cache_key(session, spice.deck_text(session))
+
+    def no_ngspice(*arguments, **options):
+        raise AssertionError("a cached deck ran ngspice again")
+
+    monkeypatch.setattr(spice.subprocess, "run", no_ngspice)
+    assert spice.run(session, tmp_path) == points
+
+
+def test_edge_dependent_capacitance_keeps_its_edges(tmp_path):
+    _, points = run_made_up("ASYMMETRIC", "asymmetric.sp", tmp_path)
+    for point in points:
+        rise, fall = point["edges"]
+        assert rise["edge"] == "rise" and fall["edge"] == "fall"
+        for figure in ("c", "c1", "c2"):
+            assert rise[figure] == pytest.approx(1.0, rel=0.005), (point["slew"], figure, rise)
+            assert fall[figure] == pytest.approx(1.6, rel=0.005), (point["slew"], figure, fall)
+
+
+def test_failed_run_raises_and_is_not_cached(tmp_path):
+    with pytest.raises(SpiceError, match="BROKEN_A_"):
+        run_made_up("BROKEN", "unknown_model.sp", tmp_path)
+    assert not list(tmp_path.glob("cache/*"))
+    logs = list(tmp_path.glob("runs/*/BROKEN_A_*.log"))
+    assert len(logs) == 1 and "nosuchmodel" in logs[0].read_text()
+
+
+# MEMORY OF A LONG SESSION
+
+ICG = "ICGx2_ASAP7_75t_R"
+PEAK = re.compile(r"Maximum resident set size \(kbytes\): (\d+)")
+
+
+def icg_session(shipped, folder, points):
+    kit = Kit()
+    plan = plan_cell(shipped, ICG)
+    state = next(s for s in plan.states["CLK"] if s.predicted[0]["GCLK"] == "rise")
+    path, prepared = netlist.write_cell(kit, ICG, folder / "netlist")
+    return Session(
+        cell=ICG, netlist=path, ports=prepared.ports, models=kit.models, osdi=kit.osdi, pin="CLK",
+        inputs=tuple(plan.inputs), outputs=tuple(plan.outputs), sequence=list(state.sequence),
+        first_edge=state.first_edge, predicted=list(state.predicted), points=points,
+        conditions=Conditions.from_library(shipped), state_key=state.key)
+
+
+def start_measured(session, folder):
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(f"osdi {session.osdi}\n")
+    (folder / "deck.sp").write_text(spice.deck_text(session))
+    return subprocess.Popen(["/usr/bin/time", "-v", "-o", "usage.txt", "ngspice", "-b", "deck.sp"],
+                            cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def finish_measured(session, folder, process):
+    stdout, stderr = process.communicate(timeout=120)
+    assert process.returncode == 0, stderr[-2000:]
+    records = measure.collect(session, spice.parse_output(stdout, stderr, folder / "deck.sp"), folder / "deck.sp")
+    peak = PEAK.search((folder / "usage.txt").read_text())
+    assert peak, "no peak resident size in the usage report"
+    return records, int(peak.group(1)) * 1024
+
+
+def test_twenty_points_in_one_session_bound_memory(tmp_path, shipped):
+    points = [Point(slew, load, (300.0, 300.0)) for slew in (5.0, 10.0, 15.0, 20.0)
+              for load in (0.72, 1.26, 1.8, 2.34, 2.88)]
+    short = icg_session(shipped, tmp_path, points[:2])
+    long = icg_session(shipped, tmp_path, points)
+    started = [(session, tmp_path / name, start_measured(session, tmp_path / name))
+               for session, name in ((short, "short"), (long, "long"))]
+    (short_records, short_peak), (long_records, long_peak) = [finish_measured(*item) for item in started]
+    assert len(short_records) == 2 and len(long_records) == 20
+    assert [(r["slew"], r["load"]) for r in long_records] == [(p.slew, p.load) for p in points]
+    assert long_records[:2] == short_records
+    assert long_peak < short_peak + 100 * 1024 * 1024
+
+
+def test_deck_runs_at_the_header_temperature(tmp_path):
+    from recap.kit import Kit
+    from recap.liberty import read
+
+    conditions = measure.Conditions.from_library(read(Kit().liberty).library)
+    assert (conditions.vdd, conditions.temperature) == (0.7, 25.0)
+    session, _ = run_made_up("CAP1F", "cap1f.sp", tmp_path)
+    session.conditions = conditions
+    assert ".temp 25\n" in spice.deck_text(session)

@@ -1,0 +1,338 @@
+import copy
+import csv
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from recap import verify
+from recap.verify import BenchError
+
+CASES = Path(__file__).parent / "cases" / "verify"
+LIBRARY = CASES / "cells.lib"
+NETLIST = CASES / "cells.sp"
+HEADER = CASES / "header.sp"
+SHIPPED = CASES / "shipped.lib"
+PICOFARAD = CASES / "cells_pf.lib"
+
+
+def setup(cell, library=LIBRARY, header=HEADER):
+    written = verify.load_library(library)
+    return verify.cell_setup(written, cell, NETLIST, header, verify.osdi_path())
+
+
+def sidecar(cell):
+    return json.loads((CASES / f"{cell}.json").read_text())
+
+
+def receiver_state(cell, edge):
+    return sidecar(cell)["pins"]["A"]["receiver"][edge]["state"]
+
+
+def run_edges(cell, edge, tmp_path, state=None, header=HEADER):
+    state = state or receiver_state(cell, edge)
+    records = verify.run_session(setup(cell, header=header), state, [(40.0, 5.76)], tmp_path, "direct")
+    return {record["edge"]: record for record in records[0]["edges"]}
+
+
+def edited(tmp_path, pattern, replacement, source=LIBRARY):
+    text = source.read_text()
+    changed, count = re.subn(pattern, replacement, text, count=1, flags=re.S)
+    assert count == 1
+    path = tmp_path / source.name
+    path.write_text(changed)
+    return path
+
+
+# HAND CALCULATION
+
+def test_ideal_capacitor_gives_one_femtofarad_in_every_window(tmp_path):
+    edges = run_edges("CAPCELL", "rise", tmp_path)
+    for edge in ("rise", "fall"):
+        for figure in ("c", "c1", "c2"):
+            assert edges[edge][figure] == pytest.approx(1.0, rel=0.005), (edge, figure)
+
+
+def test_split_fixture_gives_each_value_on_its_own_edge(tmp_path):
+    for first in ("rise", "fall"):
+        edges = run_edges("SPLITCELL", first, tmp_path / first)
+        for figure in ("c", "c1", "c2"):
+            assert edges["rise"][figure] == pytest.approx(1.0, rel=0.005), (first, figure)
+            assert edges["fall"][figure] == pytest.approx(1.6, rel=0.005), (first, figure)
+
+
+# WHOLE BENCH
+
+def test_rx_bench_passes_a_true_library(tmp_path):
+    top, rows = verify.rx_bench("SPLITCELL", LIBRARY, CASES / "SPLITCELL.json", NETLIST, HEADER, tmp_path, 2)
+    assert top["ratio"] < 0.01
+    figures = {row["figure"] for row in rows}
+    assert {"receiver_capacitance1_rise", "receiver_capacitance2_fall", "capacitance",
+            "rise_capacitance_range.min", "fall_capacitance_range.max"} <= figures
+    receiver = [row for row in rows if row["figure"].startswith("receiver")]
+    assert sorted({row["slew"] for row in receiver}) == pytest.approx([6.85, 27.4, 219.2])
+    assert len(receiver) == 12
+    with (tmp_path / "rx_SPLITCELL.csv").open() as handle:
+        assert len(list(csv.DictReader(handle))) == len(rows)
+
+
+def test_rx_bench_reads_a_copy_in_picofarads_and_nanoseconds(tmp_path):
+    top, rows = verify.rx_bench("SPLITCELL", [LIBRARY, PICOFARAD], CASES / "SPLITCELL.json", NETLIST, HEADER,
+                                tmp_path, 2)
+    assert top["ratio"] < 0.01
+    copies = {library: sorted((row["figure"], round(row["slew"], 6)) for row in rows if row["library"] == library)
+              for library in ("cells.lib", "cells_pf.lib")}
+    assert copies["cells.lib"] == copies["cells_pf.lib"]
+    assert copies["cells.lib"]
+
+
+def test_rx_bench_command_prints_its_figures(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(NETLIST))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(HEADER))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    assert verify.main(["rx", "CAPCELL", "--lib", str(LIBRARY), "--sidecar", str(CASES / "CAPCELL.json")]) == 0
+    out = capsys.readouterr().out
+    assert re.search(r"^worst_ratio = [0-9.e+-]+$", out, re.M)
+    assert re.search(r"^points = [1-9]\d*$", out, re.M)
+
+
+def test_rx_bench_catches_swapped_receiver_edges(tmp_path):
+    library = edited(tmp_path, r"(cell \(SPLITCELL\).*?receiver_capacitance1_)rise(.*?receiver_capacitance1_)fall",
+                     r"\1fall\2rise")
+    top, _ = verify.rx_bench("SPLITCELL", library, CASES / "SPLITCELL.json", NETLIST, HEADER, tmp_path, 2)
+    assert top["figure"].startswith("receiver_capacitance1")
+    assert top["ratio"] > 1
+
+
+def test_rx_bench_catches_a_swapped_range(tmp_path):
+    library = edited(tmp_path, r"(cell \(CAPCELL\).*?rise_capacitance_range) \(1, 1\)", r"\1 (1.2, 0.9)")
+    data = sidecar("CAPCELL")
+    for figure in data["pins"]["A"]["figures"]:
+        figure["value"] = {"rise_capacitance_range.min": 1.2, "rise_capacitance_range.max": 0.9}.get(
+            figure["name"], figure["value"])
+    path = tmp_path / "CAPCELL.json"
+    path.write_text(json.dumps(data))
+    top, rows = verify.rx_bench("CAPCELL", library, path, NETLIST, HEADER, tmp_path, 2)
+    assert top["figure"].startswith("rise_capacitance_range")
+    assert top["ratio"] == pytest.approx(0.2 / 0.05, rel=0.01)
+    inside = [row for row in rows if row["edge"] == "rise" and row["figure"].startswith("rise_capacitance_range")]
+    assert all(row["ratio"] > 1 for row in inside)
+
+
+def test_rx_bench_fails_on_a_range_swapped_in_the_liberty_alone(tmp_path):
+    library = edited(tmp_path, r"(cell \(SPLITCELL\).*?fall_capacitance_range) \(1.6, 1.6\)", r"\1 (1.7, 1.6)")
+    with pytest.raises(BenchError, match="fall_capacitance_range.min is 1.7 fF in the Liberty and 1.6 fF"):
+        verify.rx_bench("SPLITCELL", library, CASES / "SPLITCELL.json", NETLIST, HEADER, tmp_path, 1)
+
+
+def test_rx_bench_catches_a_library_in_unrelabelled_picofarads(tmp_path):
+    library = edited(tmp_path, r"capacitive_load_unit \(1, ff\)", "capacitive_load_unit (1, pf)")
+    with pytest.raises(BenchError, match="capacitance is 1000 fF in the Liberty"):
+        verify.rx_bench("CAPCELL", library, CASES / "CAPCELL.json", NETLIST, HEADER, tmp_path, 1)
+
+
+def test_rx_bench_fails_on_a_missing_table(tmp_path):
+    library = edited(tmp_path, r"(cell \(SPLITCELL\).*?)receiver_capacitance2_fall \(recap_receiver_slew\) \{.*?\}",
+                     r"\1")
+    with pytest.raises(BenchError, match=r"no group receiver_capacitance2_fall\(\)"):
+        verify.rx_bench("SPLITCELL", library, CASES / "SPLITCELL.json", NETLIST, HEADER, tmp_path, 1)
+
+
+def test_rx_bench_fails_on_a_pin_missing_from_the_liberty(tmp_path):
+    data = sidecar("CAPCELL")
+    data["pins"]["B"] = data["pins"]["A"]
+    path = tmp_path / "CAPCELL.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(BenchError, match=r"no group pin\(B\)"):
+        verify.rx_bench("CAPCELL", LIBRARY, path, NETLIST, HEADER, tmp_path, 1)
+
+
+def test_rx_bench_fails_on_a_figure_without_a_recorded_point(tmp_path):
+    data = sidecar("CAPCELL")
+    data["pins"]["A"]["figures"] = [figure for figure in data["pins"]["A"]["figures"]
+                                    if figure["name"] != "fall_capacitance_range.max"]
+    path = tmp_path / "CAPCELL.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(BenchError, match="fall_capacitance_range.max'\\] have no recorded point"):
+        verify.rx_bench("CAPCELL", LIBRARY, path, NETLIST, HEADER, tmp_path, 1)
+
+
+def test_rx_bench_fails_when_sidecar_and_liberty_disagree(tmp_path):
+    data = sidecar("SPLITCELL")
+    data["pins"]["A"]["figures"][1]["value"] = 1.0002
+    path = tmp_path / "SPLITCELL.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(BenchError, match="rise_capacitance is 1 fF in the Liberty and 1.0002 fF"):
+        verify.rx_bench("SPLITCELL", LIBRARY, path, NETLIST, HEADER, tmp_path, 1)
+
+
+def test_rx_bench_fails_on_a_wrong_supply(tmp_path):
+    with pytest.raises(BenchError, match="the supply is 0.75 V"):
+        verify.rx_bench("CAPCELL", LIBRARY, CASES / "CAPCELL.json", NETLIST, HEADER, tmp_path, 1, vdd="0.75")
+
+
+# OUTPUT CHECKS
+
+def test_an_output_that_defies_its_prediction_fails(tmp_path):
+    state = copy.deepcopy(receiver_state("CAPCELL", "rise"))
+    state["predicted"][0]["Y"] = "rise"
+    with pytest.raises(BenchError, match="edge 1: Y was held, predicted rise"):
+        run_edges("CAPCELL", "rise", tmp_path, state)
+
+
+def test_an_ngspice_error_fails_and_names_the_deck(tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text('.include "nokit_models.pm"\n')
+    with pytest.raises(BenchError, match=r"ngspice exited 1 on .*direct\.sp: .*nokit_models\.pm"):
+        run_edges("CAPCELL", "rise", tmp_path, header=header)
+
+
+def test_rail_limits():
+    assert verify.rail(0.0699, 0.7) == 0
+    assert verify.rail(0.0701, 0.7) is None
+    assert verify.rail(0.6301, 0.7) == 1
+    assert verify.rail(0.6299, 0.7) is None
+
+
+def printed(steps=500.0, after=0.0):
+    values = {"p0_steps": steps}
+    for number in (1, 2):
+        values.update({f"p0e{number}_qs": 0.0, f"p0e{number}_qc": 0.35, f"p0e{number}_qe": 0.7,
+                       f"p0e{number}_o0b": 0.0, f"p0e{number}_o0a": after})
+    return values
+
+
+def test_step_count_limit():
+    cell, state = setup("CAPCELL"), receiver_state("CAPCELL", "rise")
+    records = verify.collect(cell, state, [(40.0, 5.76)], printed(verify.STEP_LIMIT), "deck.sp")
+    assert records[0]["edges"][0]["c"] == pytest.approx(1.0)
+    with pytest.raises(BenchError, match="over the limit"):
+        verify.collect(cell, state, [(40.0, 5.76)], printed(verify.STEP_LIMIT + 1), "deck.sp")
+
+
+def test_an_output_off_its_rail_fails():
+    cell, state = setup("CAPCELL"), receiver_state("CAPCELL", "rise")
+    verify.collect(cell, state, [(40.0, 5.76)], printed(after=0.0699), "deck.sp")
+    with pytest.raises(BenchError, match="Y is not within 10% of a rail"):
+        verify.collect(cell, state, [(40.0, 5.76)], printed(after=0.0701), "deck.sp")
+
+
+NAMES = ["p0_steps", "p0e1_qs", "p0e1_qc"]
+GOOD = "p0_steps = 4.0e+02\np0e1_qs = 1.5e-01\np0e1_qc             =  -2.0e-02\n"
+
+
+def test_good_output_parses():
+    assert verify.parse_output(GOOD, "", NAMES, "deck.sp") == {
+        "p0_steps": 400.0, "p0e1_qs": 0.15, "p0e1_qc": -0.02}
+
+
+@pytest.mark.parametrize("stdout, stderr, message", [
+    (GOOD.replace("-2.0e-02", "-2.0e-0#"), "", "unparsed measure line"),
+    (GOOD[:-25], "", "unparsed measure line: p0e1_qc$"),
+    (GOOD[:GOOD.index("p0e1_qc")], "", "measure p0e1_qc is missing"),
+    (GOOD.replace("p0e1_qs = 1.5e-01\n", ""), "", "measure p0e1_qs is missing"),
+    (GOOD + "p0e1_qs = 1.6e-01\n", "", "printed twice"),
+    (GOOD, "Error: measure  p0e1_qc  find : out of interval", "ngspice failed on deck.sp"),
+    (GOOD + " meas tran p0e1_qc find v(rxq) at=5p failed!\n", "", "ngspice failed on deck.sp"),
+    (GOOD, "doAnalyses: TRAN:  Timestep too small", "Timestep too small"),
+    ("", "", "measure p0_steps is missing"),
+])
+def test_bad_output_fails(stdout, stderr, message):
+    with pytest.raises(BenchError, match=message):
+        verify.parse_output(stdout, stderr, NAMES, "deck.sp")
+
+
+# RATIO AND WORST
+
+def test_ratio_against_five_percent_of_the_direct_value():
+    assert verify.ratio(1.0501, 1.0) > 1
+    assert verify.ratio(1.0499, 1.0) < 1
+    assert verify.ratio(0.9499, 1.0) > 1
+
+
+def test_ratio_against_the_floor():
+    assert verify.ratio(0.1201, 0.1) > 1
+    assert verify.ratio(0.1199, 0.1) < 1
+
+
+def test_worst_picks_the_greatest_in_either_order():
+    rows = [{"ratio": 0.3, "pin": "A"}, {"ratio": 1.2, "pin": "B"}]
+    assert verify.worst(rows)["pin"] == "B"
+    assert verify.worst(rows[::-1])["pin"] == "B"
+    with pytest.raises(BenchError):
+        verify.worst([])
+
+
+def test_range_error():
+    assert verify.range_error(0.95, 0.9, 1.0) == 0.0
+    assert verify.range_error(1.0001, 0.9, 1.0) == pytest.approx(0.0001)
+    assert verify.range_error(0.8999, 0.9, 1.0) == pytest.approx(0.0001)
+    assert verify.range_error(0.95, 1.0, 0.9) == pytest.approx(0.05)
+
+
+def test_sidecar_agreement_is_to_five_digits():
+    assert verify.same_written(0.47486, 0.47486000000000004)
+    assert verify.same_written(0.47486, 0.47487)
+    assert not verify.same_written(0.47486, 0.47488)
+    assert not verify.same_written(0.47486, 474.86)
+
+
+# OFF-GRID POINTS
+
+def test_off_grid_on_seven_points():
+    axis = [5, 10, 20, 40, 80, 160, 320]
+    assert verify.off_grid(axis) == pytest.approx([6.85, 27.4, 219.2])
+
+
+def test_off_grid_on_eight_points():
+    axis = [5, 10, 20, 40, 60, 80, 160, 320]
+    assert verify.off_grid(axis) == pytest.approx([6.85, 47.4, 219.2])
+
+
+def test_off_grid_needs_an_interval():
+    with pytest.raises(BenchError):
+        verify.off_grid([5])
+
+
+# KIT_CAP
+
+def test_median_in_either_order():
+    assert verify.median([30.0, 10.0, 20.0]) == 20.0
+    assert verify.median([10.0, 20.0, 30.0]) == 20.0
+    assert verify.median([4.0, 1.0, 3.0, 2.0]) == 2.5
+    with pytest.raises(BenchError):
+        verify.median([])
+
+
+def test_kit_cap_against_a_library_in_other_units(tmp_path, capsys):
+    path = tmp_path / "kit_cap.csv"
+    assert verify.main(["kit_cap", "--lib", str(LIBRARY), "--shipped", str(SHIPPED), "--csv", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "figures = 14" in out
+    middle = float(re.search(r"^median_err_pct = (\S+)$", out, re.M).group(1))
+    assert middle == pytest.approx(10.0)
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    errors = {(row["cell"], row["figure"]): float(row["err_pct"]) for row in rows}
+    assert errors[("SPLITCELL", "rise_capacitance")] == pytest.approx(100.0)
+    assert errors[("CAPCELL", "rise_capacitance_range.min")] == pytest.approx(25.0)
+
+
+def test_kit_cap_fails_on_a_missing_shipped_figure(tmp_path):
+    shipped = edited(tmp_path, r"(cell \(SPLITCELL\).*?)fall_capacitance_range \([^)]*\);", r"\1", SHIPPED)
+    with pytest.raises(BenchError, match="no fall_capacitance_range in pin"):
+        verify.kit_cap(LIBRARY, shipped, tmp_path / "kit_cap.csv")
+
+
+def test_kit_cap_fails_on_a_missing_shipped_cell(tmp_path):
+    shipped = edited(tmp_path, r"cell \(CAPCELL\)", "cell (nokit_CAPCELL)", SHIPPED)
+    with pytest.raises(BenchError, match=r"no group cell\(CAPCELL\)"):
+        verify.kit_cap(LIBRARY, shipped, tmp_path / "kit_cap.csv")
+
+
+def test_kit_cap_fails_on_an_empty_comparison(tmp_path):
+    library = edited(tmp_path, r"cell \(CAPCELL\).*?\n  \}\n  cell \(SPLITCELL\).*\n  \}\n", "", LIBRARY)
+    with pytest.raises(BenchError, match="no pin capacitance"):
+        verify.kit_cap(library, SHIPPED, tmp_path / "kit_cap.csv")
