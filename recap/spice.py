@@ -183,6 +183,8 @@ def _digest(path):
 
 
 def cache_key(session, text):
+    # Paths are left out of the key, so that a copy of the project in another folder finds the same results.
+    text = text.replace(str(session.netlist), "NETLIST").replace(str(session.models), "MODELS")
     parts = [text, _digest(session.netlist), _digest(session.models), _digest(session.osdi),
              ngspice_version()]
     return hashlib.sha256("\n".join(parts).encode()).hexdigest()

@@ -121,16 +121,17 @@ def test_rx_bench_catches_a_swapped_range(tmp_path):
     assert all(row["ratio"] > 1 for row in inside)
 
 
-def test_rx_bench_fails_on_a_range_swapped_in_the_liberty_alone(tmp_path):
+def test_rx_bench_catches_a_range_swapped_in_the_liberty_alone(tmp_path, capsys):
     library = edited(tmp_path, r"(cell \(SPLITCELL\).*?fall_capacitance_range) \(1.6, 1.6\)", r"\1 (1.7, 1.6)")
-    with pytest.raises(BenchError, match="fall_capacitance_range.min is 1.7 fF in the Liberty and 1.6 fF"):
-        verify.rx_bench("SPLITCELL", library, CASES / "SPLITCELL.json", NETLIST, HEADER, tmp_path, 1)
+    top, _ = verify.rx_bench("SPLITCELL", library, CASES / "SPLITCELL.json", NETLIST, HEADER, tmp_path, 1)
+    assert top["ratio"] > 1
+    assert "fall_capacitance_range.min is 1.7 fF in the Liberty and 1.6 fF" in capsys.readouterr().err
 
 
 def test_rx_bench_catches_a_library_in_unrelabelled_picofarads(tmp_path):
     library = edited(tmp_path, r"capacitive_load_unit \(1, ff\)", "capacitive_load_unit (1, pf)")
-    with pytest.raises(BenchError, match="capacitance is 1000 fF in the Liberty"):
-        verify.rx_bench("CAPCELL", library, CASES / "CAPCELL.json", NETLIST, HEADER, tmp_path, 1)
+    top, _ = verify.rx_bench("CAPCELL", library, CASES / "CAPCELL.json", NETLIST, HEADER, tmp_path, 1)
+    assert top["ratio"] > 100
 
 
 def test_rx_bench_fails_on_a_missing_table(tmp_path):
@@ -159,13 +160,14 @@ def test_rx_bench_fails_on_a_figure_without_a_recorded_point(tmp_path):
         verify.rx_bench("CAPCELL", LIBRARY, path, NETLIST, HEADER, tmp_path, 1)
 
 
-def test_rx_bench_fails_when_sidecar_and_liberty_disagree(tmp_path):
+def test_rx_bench_judges_the_liberty_when_the_sidecar_disagrees(tmp_path, capsys):
     data = sidecar("SPLITCELL")
     data["pins"]["A"]["figures"][1]["value"] = 1.0002
     path = tmp_path / "SPLITCELL.json"
     path.write_text(json.dumps(data))
-    with pytest.raises(BenchError, match="rise_capacitance is 1 fF in the Liberty and 1.0002 fF"):
-        verify.rx_bench("SPLITCELL", LIBRARY, path, NETLIST, HEADER, tmp_path, 1)
+    top, _ = verify.rx_bench("SPLITCELL", LIBRARY, path, NETLIST, HEADER, tmp_path, 1)
+    assert top["ratio"] < 1
+    assert "rise_capacitance is 1 fF in the Liberty and 1.0002 fF" in capsys.readouterr().err
 
 
 def test_rx_bench_fails_on_a_wrong_supply(tmp_path):
