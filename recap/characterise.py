@@ -272,9 +272,6 @@ class Results:
     def get(self, state_key, slew, load):
         return self.points[state_key][(slew, load)]
 
-    def edge(self, record, index):
-        return record["edges"][index]
-
 
 def _gaps(settle, load, nominal_load):
     scale = max(1.0, load / nominal_load)
