@@ -33,8 +33,12 @@ class CharacteriseError(Exception):
     pass
 
 
+def bound_ratio(reference, value):
+    return abs(value - reference) / max(BOUND_PCT / 100.0 * abs(reference), BOUND_FF)
+
+
 def within_bound(reference, value, fraction=0.5):
-    return abs(value - reference) <= fraction * max(BOUND_PCT / 100.0 * abs(reference), BOUND_FF)
+    return bound_ratio(reference, value) <= fraction
 
 
 # CELL DESCRIPTION
@@ -458,7 +462,7 @@ class CellRun:
                     for i, probe in enumerate(probes):
                         direct = self.results.get(record.state.key, probe, load)["edges"][record.index][figure]
                         linear = (series[i] + series[i + 1]) / 2
-                        miss = abs(linear - direct) / max(BOUND_PCT / 100 * abs(direct), BOUND_FF)
+                        miss = bound_ratio(direct, linear)
                         if miss > 0.5:
                             slew_misses[probe] = max(slew_misses.get(probe, 0.0), miss)
             load_misses = {}
@@ -476,7 +480,7 @@ class CellRun:
                             for figure in ("c", "c1", "c2"):
                                 direct = probe["edges"][index][figure]
                                 linear = sum(c["edges"][index][figure] for c in corners) / 4
-                                miss = abs(linear - direct) / max(BOUND_PCT / 100 * abs(direct), BOUND_FF)
+                                miss = bound_ratio(direct, linear)
                                 if miss > 0.5:
                                     slew_misses[s] = max(slew_misses.get(s, 0.0), miss)
                                     load_misses[l] = max(load_misses.get(l, 0.0), miss)

@@ -92,75 +92,10 @@ def output_measures(prefix, output, behaviour, start, ramp, end, conditions):
     return lines
 
 
-# PARSED VALUES
+# EDGES
 
-def _behaviour(before, after, vdd):
-    def rail(v):
-        if v < 0.1 * vdd:
-            return 0
-        if v > 0.9 * vdd:
-            return 1
-        return None
-
-    low, high = rail(before), rail(after)
-    if low is None or high is None:
-        return None
-    if low == high:
-        return "held"
-    return "rise" if high > low else "fall"
-
-
-def collect(session, values, deck):
-    from recap.spice import edge_times
-
-    conditions = session.conditions
-    points = []
-    edges = (session.first_edge, "fall" if session.first_edge == "rise" else "rise")
-    for index, point in enumerate(session.points):
-        ramp, first, second, _ = edge_times(session, point)
-        count = values.get(f"p{index}_points")
-        if count is None:
-            raise MeasureError(f"{deck}: point {index} printed no time-point count")
-        if count > session.point_limit:
-            raise MeasureError(f"{deck}: point {index} took {int(count)} time points, "
-                               f"over the limit of {session.point_limit}")
-        record = {"slew": point.slew, "load": point.load, "points": int(count), "edges": []}
-        for number, (edge, start) in enumerate(((edges[0], first), (edges[1], second)), 1):
-            prefix = f"p{index}e{number}"
-            try:
-                charges = {k: values[f"{prefix}_{k}"] for k in ("q", "qa", "qb")}
-            except KeyError as error:
-                raise MeasureError(f"{deck}: measure {error.args[0]} is missing") from None
-            outputs = {}
-            for output in session.outputs:
-                name = output.lower()
-                try:
-                    before = values[f"{prefix}_{name}_before"]
-                    after = values[f"{prefix}_{name}_after"]
-                except KeyError as error:
-                    raise MeasureError(f"{deck}: measure {error.args[0]} is missing") from None
-                seen = _behaviour(before, after, conditions.vdd)
-                expected = session.predicted[number - 1][output]
-                if seen is None:
-                    raise MeasureError(f"{deck}: point {index} edge {number}: {output} had not settled "
-                                       f"({before:.3g} V before, {after:.3g} V after)")
-                if seen != expected:
-                    raise MeasureError(f"{deck}: point {index} edge {number}: {output} was {seen}, "
-                                       f"the cell's function predicts {expected}")
-                entry = {"behaviour": seen}
-                if seen != "held":
-                    try:
-                        crossing = values[f"{prefix}_{name}_t50"] / PICO
-                        settled = values[f"{prefix}_{name}_t90"] / PICO
-                    except KeyError as error:
-                        raise MeasureError(f"{deck}: measure {error.args[0]} is missing") from None
-                    entry["delay"] = crossing - (start + ramp * conditions.crossing_fraction(edge))
-                    entry["settle"] = settled - (start + ramp * conditions.crossing_fraction(edge))
-                outputs[output] = entry
-            record["edges"].append({"edge": edge, **capacitances(edge, charges, conditions),
-                                    "outputs": outputs})
-        points.append(record)
-    return points
+def edge_pair(first_edge):
+    return first_edge, "fall" if first_edge == "rise" else "rise"
 
 
 def capacitances(edge, charges, conditions):

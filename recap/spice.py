@@ -3,13 +3,14 @@ import json
 import os
 import re
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from functools import lru_cache
 from importlib import resources
 from pathlib import Path
 from string import Template
 
 from recap import measure
+from recap.measure import PICO, MeasureError
 
 POINT_LIMIT = 40000
 INIT_SPACING_PS = 200.0
@@ -41,7 +42,6 @@ class Session:
     points: list
     conditions: measure.Conditions
     state_key: str = ""
-    extra_lines: list = field(default_factory=list)
     point_limit: int = POINT_LIMIT
 
 
@@ -124,7 +124,7 @@ def _point_block(session, index, point):
         "reset",
         f"tran {min(ramp / RAMP_STEPS, 1.0):.6g}p {stop:.6g}p 0 {INIT_STEP_PS:g}p uic",
     ]
-    edges = (session.first_edge, "fall" if session.first_edge == "rise" else "rise")
+    edges = measure.edge_pair(session.first_edge)
     for number, (edge, start, end) in enumerate(((edges[0], first, second), (edges[1], second, stop)), 1):
         prefix = f"p{index}e{number}"
         lines.extend(measure.charge_measures(prefix, edge, start, ramp, conditions))
@@ -155,13 +155,82 @@ def deck_text(session):
     return template.substitute(
         cell=session.cell, pin=session.pin, state=session.state_key,
         models=session.models, netlist=session.netlist,
-        temperature=f"{session.conditions.temperature:g}", vdd=f"{vdd:g}", ramp=f"{ramp:.6g}p", tb=f"{second:.6g}p", load=f"{first.load:.6g}f",
-        spacing=f"{init_spacing(first.load):.6g}p",
-        inputs="\n".join(inputs + session.extra_lines),
+        temperature=f"{session.conditions.temperature:g}", vdd=f"{vdd:g}", ramp=f"{ramp:.6g}p",
+        tb=f"{second:.6g}p", load=f"{first.load:.6g}f", spacing=f"{init_spacing(first.load):.6g}p",
+        inputs="\n".join(inputs),
         pin_wave=_pin_wave(session, waves, vdd),
         ports=" ".join(session.ports), loads="\n".join(loads),
         reltol=RELTOL, saves=" ".join(saves), points="\n".join(blocks),
     )
+
+
+# PARSED VALUES
+
+def _behaviour(before, after, vdd):
+    def rail(v):
+        if v < 0.1 * vdd:
+            return 0
+        if v > 0.9 * vdd:
+            return 1
+        return None
+
+    low, high = rail(before), rail(after)
+    if low is None or high is None:
+        return None
+    if low == high:
+        return "held"
+    return "rise" if high > low else "fall"
+
+
+def collect(session, values, deck):
+    conditions = session.conditions
+    points = []
+    edges = measure.edge_pair(session.first_edge)
+    for index, point in enumerate(session.points):
+        ramp, first, second, _ = edge_times(session, point)
+        count = values.get(f"p{index}_points")
+        if count is None:
+            raise MeasureError(f"{deck}: point {index} printed no time-point count")
+        if count > session.point_limit:
+            raise MeasureError(f"{deck}: point {index} took {int(count)} time points, "
+                               f"over the limit of {session.point_limit}")
+        record = {"slew": point.slew, "load": point.load, "points": int(count), "edges": []}
+        for number, (edge, start) in enumerate(((edges[0], first), (edges[1], second)), 1):
+            prefix = f"p{index}e{number}"
+            try:
+                charges = {k: values[f"{prefix}_{k}"] for k in ("q", "qa", "qb")}
+            except KeyError as error:
+                raise MeasureError(f"{deck}: measure {error.args[0]} is missing") from None
+            outputs = {}
+            for output in session.outputs:
+                name = output.lower()
+                try:
+                    before = values[f"{prefix}_{name}_before"]
+                    after = values[f"{prefix}_{name}_after"]
+                except KeyError as error:
+                    raise MeasureError(f"{deck}: measure {error.args[0]} is missing") from None
+                seen = _behaviour(before, after, conditions.vdd)
+                expected = session.predicted[number - 1][output]
+                if seen is None:
+                    raise MeasureError(f"{deck}: point {index} edge {number}: {output} had not settled "
+                                       f"({before:.3g} V before, {after:.3g} V after)")
+                if seen != expected:
+                    raise MeasureError(f"{deck}: point {index} edge {number}: {output} was {seen}, "
+                                       f"the cell's function predicts {expected}")
+                entry = {"behaviour": seen}
+                if seen != "held":
+                    try:
+                        crossing = values[f"{prefix}_{name}_t50"] / PICO
+                        settled = values[f"{prefix}_{name}_t90"] / PICO
+                    except KeyError as error:
+                        raise MeasureError(f"{deck}: measure {error.args[0]} is missing") from None
+                    entry["delay"] = crossing - (start + ramp * conditions.crossing_fraction(edge))
+                    entry["settle"] = settled - (start + ramp * conditions.crossing_fraction(edge))
+                outputs[output] = entry
+            record["edges"].append({"edge": edge, **measure.capacitances(edge, charges, conditions),
+                                    "outputs": outputs})
+        points.append(record)
+    return points
 
 
 # RUNNING
@@ -204,28 +273,33 @@ def parse_output(stdout, stderr, deck):
     return values
 
 
-def run(session, build, worker=None):
+def ngspice_environment():
+    # signoff sets SPICE_USERINIT_DIR for its benches; its .spiceinit would load the OSDI a second time.
+    return {name: value for name, value in os.environ.items() if name != "SPICE_USERINIT_DIR"}
+
+
+def run(session, build):
     text = deck_text(session)
     key = cache_key(session, text)
     cache = Path(build) / "cache" / f"{key}.json"
     if cache.is_file():
         return json.loads(cache.read_text())
 
-    folder = Path(build) / "runs" / (worker or f"w{os.getpid()}")
+    folder = Path(build) / "runs" / f"w{os.getpid()}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"osdi {session.osdi}\n")
     deck = folder / f"{session.cell}_{session.pin}_{key[:12]}.sp"
     deck.write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, check=False)
+                                text=True, check=False, env=ngspice_environment())
     except FileNotFoundError as error:
         raise SpiceError("ngspice is not on PATH") from error
     (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited {result.returncode} on {deck}")
     values = parse_output(result.stdout, result.stderr, deck)
-    points = measure.collect(session, values, deck)
+    points = collect(session, values, deck)
 
     cache.parent.mkdir(parents=True, exist_ok=True)
     temporary = cache.with_suffix(".tmp")

@@ -75,7 +75,7 @@ def test_failure_lines_raise_naming_the_deck(stdout, stderr):
 
 def test_collect_gives_hand_figures():
     session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
-    [record] = measure.collect(session, printed_values(session), DECK)
+    [record] = spice.collect(session, printed_values(session), DECK)
     assert record["points"] == 500
     assert [edge["edge"] for edge in record["edges"]] == ["rise", "fall"]
     for edge in record["edges"]:
@@ -91,7 +91,7 @@ def test_missing_measure_raises(name):
     values = printed_values(session)
     del values[name]
     with pytest.raises(MeasureError) as raised:
-        measure.collect(session, values, DECK)
+        spice.collect(session, values, DECK)
     assert str(DECK) in str(raised.value)
 
 
@@ -100,18 +100,18 @@ def test_missing_measure_of_second_point_raises():
     values = printed_values(session)
     del values["p1e2_q"]
     with pytest.raises(MeasureError, match="p1e2_q"):
-        measure.collect(session, values, DECK)
+        spice.collect(session, values, DECK)
 
 
 def test_point_just_past_limit_raises():
     session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
     with pytest.raises(MeasureError, match=f"over the limit of {spice.POINT_LIMIT}"):
-        measure.collect(session, printed_values(session, count=spice.POINT_LIMIT + 1), DECK)
+        spice.collect(session, printed_values(session, count=spice.POINT_LIMIT + 1), DECK)
 
 
 def test_point_at_limit_passes():
     session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
-    [record] = measure.collect(session, printed_values(session, count=spice.POINT_LIMIT), DECK)
+    [record] = spice.collect(session, printed_values(session, count=spice.POINT_LIMIT), DECK)
     assert record["points"] == spice.POINT_LIMIT
 
 
@@ -119,14 +119,14 @@ def test_own_point_limit_is_used():
     session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
     session.point_limit = 300
     with pytest.raises(MeasureError, match="301 time points"):
-        measure.collect(session, printed_values(session, count=301), DECK)
+        spice.collect(session, printed_values(session, count=301), DECK)
 
 
 def test_switched_output_where_held_predicted_raises():
     session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
     values = printed_values(session, y=(0.0, 0.7, 0.7, 0.7))
     with pytest.raises(MeasureError, match="Y was rise, the cell's function predicts held"):
-        measure.collect(session, values, DECK)
+        spice.collect(session, values, DECK)
 
 
 def test_held_output_where_switch_predicted_raises():
@@ -134,7 +134,7 @@ def test_held_output_where_switch_predicted_raises():
                               predicted=[{"Y": "rise"}, {"Y": "fall"}])
     values = printed_values(session, y=(0.0, 0.0, 0.0, 0.0))
     with pytest.raises(MeasureError, match="Y was held, the cell's function predicts rise"):
-        measure.collect(session, values, DECK)
+        spice.collect(session, values, DECK)
 
 
 @pytest.mark.parametrize("y", [(0.0, 0.35, 0.0, 0.0), (0.0, 0.0701, 0.0, 0.0), (0.0, 0.0, 0.0701, 0.0),
@@ -142,12 +142,12 @@ def test_held_output_where_switch_predicted_raises():
 def test_output_not_settled_raises(y):
     session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
     with pytest.raises(MeasureError, match="Y had not settled"):
-        measure.collect(session, printed_values(session, y=y), DECK)
+        spice.collect(session, printed_values(session, y=y), DECK)
 
 
 def test_output_just_inside_rails_is_held():
     session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
-    [record] = measure.collect(session, printed_values(session, y=(0.0699, 0.0699, 0.0, 0.0)), DECK)
+    [record] = spice.collect(session, printed_values(session, y=(0.0699, 0.0699, 0.0, 0.0)), DECK)
     assert record["edges"][0]["outputs"]["Y"] == {"behaviour": "held"}
 
 
@@ -157,7 +157,7 @@ def test_switching_output_delay_from_ramp_crossing():
     values = printed_values(session, y=(0.0, 0.7, 0.7, 0.0))
     values.update({"p0e1_y_t50": 230.25e-12, "p0e1_y_t90": 234.25e-12,
                    "p0e2_y_t50": 346.75e-12, "p0e2_y_t90": 352.75e-12})
-    [record] = measure.collect(session, values, DECK)
+    [record] = spice.collect(session, values, DECK)
     first, second = (edge["outputs"]["Y"] for edge in record["edges"])
     assert first["behaviour"] == "rise" and second["behaviour"] == "fall"
     assert first["delay"] == pytest.approx(16.0, abs=1e-9)
@@ -171,7 +171,7 @@ def test_switching_output_without_crossing_measure_raises():
     values = printed_values(session, y=(0.0, 0.7, 0.7, 0.0))
     values.update({"p0e1_y_t50": 230.25e-12, "p0e1_y_t90": 234.25e-12, "p0e2_y_t50": 346.75e-12})
     with pytest.raises(MeasureError, match="p0e2_y_t90"):
-        measure.collect(session, values, DECK)
+        spice.collect(session, values, DECK)
 
 
 # CONDITIONS AND CHARGE WINDOWS
@@ -319,7 +319,7 @@ def start_measured(session, folder):
 def finish_measured(session, folder, process):
     stdout, stderr = process.communicate(timeout=120)
     assert process.returncode == 0, stderr[-2000:]
-    records = measure.collect(session, spice.parse_output(stdout, stderr, folder / "deck.sp"), folder / "deck.sp")
+    records = spice.collect(session, spice.parse_output(stdout, stderr, folder / "deck.sp"), folder / "deck.sp")
     peak = PEAK.search((folder / "usage.txt").read_text())
     assert peak, "no peak resident size in the usage report"
     return records, int(peak.group(1)) * 1024
