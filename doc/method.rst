@@ -116,3 +116,14 @@ used, because Gear integration stopped with ``Timestep too small`` on DFFHQNx2 d
 sequence. Results are cached under ``build/cache`` by the SHA-256 of the deck, the prepared netlist, the model
 file, the OSDI file and the ngspice version. Any error text, failed measure, missing value or non-zero exit
 stops the build and names the deck.
+
+A cache entry is checked before it is used. One that cannot be read, is not JSON, or does not hold the
+session's points, edges, figures and predicted output behaviour is treated as a miss. The build prints a
+warning that names the file, runs the session again and replaces the entry, so a damaged entry never serves
+as a value. ``tests/test_spice.py`` damages an entry by cutting it short, by replacing it with text that is not
+JSON and by reversing its edges, and checks each way of refusal on its own.
+
+The worker processes of the characteriser and of the rx bench ask the kernel, when they start, to end them
+when the build process dies. A build ended by SIGKILL, a CI time-out or an out-of-memory kill therefore leaves
+no worker behind. An ngspice run that a worker had started may finish on its own, bounded by its time-point
+limit. ``tests/test_pool.py`` kills a build whose workers are running ngspice and polls until they are gone.

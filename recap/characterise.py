@@ -2,7 +2,6 @@ import json
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -10,6 +9,7 @@ from recap import measure, spice
 from recap.liberty import numbers, unquote
 from recap.logic import CellLogic
 from recap.netlist import write_cell
+from recap.pool import worker_pool
 from recap.states import allowed, edge_states, enumerate_states, matches
 
 # BOUNDS AND COUNTS
@@ -243,7 +243,7 @@ def run_all(context, work, stage):
     total = sum(len(points) for _, _, points in work)
     sessions = [(_session(context, plan, state, points), str(context.build)) for plan, state, points in work]
     results = []
-    with ProcessPoolExecutor(max_workers=context.jobs) as pool:
+    with worker_pool(context.jobs) as pool:
         for (plan, state, points), result in zip(work, pool.map(_run_one, sessions)):
             context.done += len(points)
             print(f"recap: {stage}: {plan.cell} {state.key}: {len(points)} points "

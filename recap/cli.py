@@ -24,7 +24,7 @@ def _kit(arguments):
 
 
 def _cells(kit, arguments):
-    cells = [kit.cell(short) for short in (arguments.cells or LIBRARY_CELLS)]
+    cells = list(dict.fromkeys(kit.cell(name) for name in (arguments.cells or LIBRARY_CELLS)))
     kit.confirm_cells(cells)
     return cells
 

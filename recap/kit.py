@@ -62,8 +62,17 @@ class Kit:
     def library_name(self):
         return f"recap_{self.name}_seq_{self.flavour}_{self.corner}"
 
-    def cell(self, short):
-        return f"{short}{CELL_SUFFIX}{self.flavour}"
+    def cell(self, name):
+        # A full name as the Liberty and signoff spell it is taken as it is, if its flavour is the selected one
+        base, suffix, flavour = name.partition(CELL_SUFFIX)
+        if not suffix:
+            return f"{name}{CELL_SUFFIX}{self.flavour}"
+        if flavour not in FLAVOURS:
+            raise KitError(f"cell {name} names an unknown flavour {flavour!r}; the kit has {', '.join(FLAVOURS)}")
+        if flavour != self.flavour:
+            raise KitError(f"cell {name} is of flavour {flavour}, but flavour {self.flavour} is selected; "
+                           f"give {base} or select --flavour {flavour}")
+        return name
 
     def files(self):
         return {"netlist": self.netlist, "models": self.models, "osdi": self.osdi,

@@ -1,8 +1,10 @@
 import hashlib
 import json
+import math
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from functools import lru_cache
 from importlib import resources
@@ -273,6 +275,64 @@ def parse_output(stdout, stderr, deck):
     return values
 
 
+# CACHE
+
+def _number(value, place):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{place} is {value!r}, not a number")
+    return value
+
+
+def _field(record, name, place):
+    if not isinstance(record, dict) or name not in record:
+        raise ValueError(f"{place} has no {name}")
+    return record[name]
+
+
+def check_cached(session, points):
+    if not isinstance(points, list) or len(points) != len(session.points):
+        raise ValueError(f"it does not hold the session's {len(session.points)} points")
+    edges = measure.edge_pair(session.first_edge)
+    for index, (point, record) in enumerate(zip(session.points, points)):
+        place = f"point {index}"
+        for name, wanted in (("slew", point.slew), ("load", point.load)):
+            if _number(_field(record, name, place), f"{place} {name}") != wanted:
+                raise ValueError(f"{place} is at {name} {record[name]!r}, the session's is {wanted!r}")
+        count = _number(_field(record, "points", place), f"{place} time-point count")
+        if count > session.point_limit:
+            raise ValueError(f"{place} took {count} time points, over the limit")
+        pair = _field(record, "edges", place)
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise ValueError(f"{place} does not hold two edges")
+        for number, (edge, entry) in enumerate(zip(edges, pair), 1):
+            where = f"{place} edge {number}"
+            if _field(entry, "edge", where) != edge:
+                raise ValueError(f"{where} is a {entry['edge']!r} edge, the session's is {edge}")
+            for figure in ("c", "c1", "c2"):
+                _number(_field(entry, figure, where), f"{where} {figure}")
+            outputs = _field(entry, "outputs", where)
+            if not isinstance(outputs, dict) or set(outputs) != set(session.outputs):
+                raise ValueError(f"{where} does not name the outputs {', '.join(session.outputs)}")
+            for output, seen in outputs.items():
+                expected = session.predicted[number - 1][output]
+                if _field(seen, "behaviour", f"{where} {output}") != expected:
+                    raise ValueError(f"{where}: {output} was {seen['behaviour']!r}, the session predicts {expected}")
+                if expected != "held":
+                    for name in ("delay", "settle"):
+                        _number(_field(seen, name, f"{where} {output}"), f"{where} {output} {name}")
+
+
+def cached_points(session, cache):
+    try:
+        points = json.loads(cache.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot be read: {error}") from None
+    except json.JSONDecodeError as error:
+        raise ValueError(f"not JSON: {error}") from None
+    check_cached(session, points)
+    return points
+
+
 def ngspice_environment():
     # signoff sets SPICE_USERINIT_DIR for its benches; its .spiceinit would load the OSDI a second time.
     return {name: value for name, value in os.environ.items() if name != "SPICE_USERINIT_DIR"}
@@ -283,7 +343,11 @@ def run(session, build):
     key = cache_key(session, text)
     cache = Path(build) / "cache" / f"{key}.json"
     if cache.is_file():
-        return json.loads(cache.read_text())
+        try:
+            return cached_points(session, cache)
+        except ValueError as damage:
+            print(f"recap: warning: cache entry {cache} is damaged ({damage}); it is ignored, and the run "
+                  f"that follows replaces it", file=sys.stderr, flush=True)
 
     folder = Path(build) / "runs" / f"w{os.getpid()}"
     folder.mkdir(parents=True, exist_ok=True)

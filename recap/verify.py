@@ -7,7 +7,6 @@ import re
 import statistics
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
@@ -15,6 +14,7 @@ from string import Template
 
 from recap.liberty import Complex, LibertyError, Table, numbers, read, unquote
 from recap.measure import Conditions, MeasureError, capacitances
+from recap.pool import worker_pool
 
 BOUND_FRACTION = 0.05
 BOUND_FLOOR_FF = 0.02
@@ -487,7 +487,7 @@ def run_session(cell, state, points, folder, name):
 def run_sessions(cell, plan, folder, jobs):
     results = {}
     errors = []
-    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+    with worker_pool(max(1, jobs)) as pool:
         futures = {}
         for number, (key, (state, points)) in enumerate(sorted(plan.items())):
             name = f"rx_{cell.name}_{state['pin']}_{number}"

@@ -2,6 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 from recap import cli
 
 RECAP = Path(sys.executable).parent / "recap"
@@ -39,3 +41,17 @@ def test_plan_prints_counts_of_named_cell(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "DFFHQNx2_ASAP7_75t_R: nominal 10, grid 212, held 16, one_d 16, refinement 380"
     assert lines[1].startswith("library: nominal 10 (limit 150)")
+
+
+@pytest.mark.parametrize("names", [["DFFHQNx2"], ["DFFHQNx2_ASAP7_75t_R"], ["DFFHQNx2", "DFFHQNx2_ASAP7_75t_R"]])
+def test_plan_takes_short_and_full_names(capsys, names):
+    assert cli.main(["plan", *names]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2 and lines[0].startswith("DFFHQNx2_ASAP7_75t_R: nominal 10")
+
+
+def test_lib_of_another_flavour_fails_before_any_build(tmp_path, capsys):
+    assert cli.main(["lib", "ICGx2_ASAP7_75t_L", "--build", str(tmp_path / "build")]) == 1
+    error = capsys.readouterr().err
+    assert "ICGx2_ASAP7_75t_L is of flavour L" in error and "ICGx2_ASAP7_75t_L_ASAP7" not in error
+    assert not (tmp_path / "build").exists()

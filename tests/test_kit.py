@@ -94,6 +94,28 @@ def test_real_cells_are_confirmed():
     Kit().confirm_cells(["ICGx2_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R"])
 
 
+@pytest.mark.parametrize("name", ["ICGx2", "ICGx2_ASAP7_75t_R"])
+def test_short_and_full_names_give_the_same_cell(name):
+    assert Kit().cell(name) == "ICGx2_ASAP7_75t_R"
+
+
+def test_full_name_follows_the_selected_flavour():
+    assert Kit(flavour="L").cell("ICGx2_ASAP7_75t_L") == "ICGx2_ASAP7_75t_L"
+    assert Kit(flavour="L").cell("ICGx2") == "ICGx2_ASAP7_75t_L"
+
+
+def test_full_name_of_another_flavour_fails():
+    with pytest.raises(KitError) as raised:
+        Kit().cell("ICGx2_ASAP7_75t_SL")
+    message = str(raised.value)
+    assert "ICGx2_ASAP7_75t_SL is of flavour SL" in message and "flavour R is selected" in message
+
+
+def test_full_name_of_unknown_flavour_fails():
+    with pytest.raises(KitError, match="unknown flavour 'Q'"):
+        Kit().cell("ICGx2_ASAP7_75t_Q")
+
+
 # KIT, FLAVOUR AND CORNER
 
 def test_wrong_kit_fails():

@@ -1,4 +1,5 @@
 import copy
+import json
 import re
 import subprocess
 from pathlib import Path
@@ -270,6 +271,58 @@ def test_successful_run_is_cached(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice.subprocess, "run", no_ngspice)
     assert spice.run(session, tmp_path) == points
+
+
+def wrong_shape(text):
+    points = json.loads(text)
+    points[1]["edges"].reverse()
+    return json.dumps(points)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text[:200],
+    lambda text: "not a cache entry\n",
+    wrong_shape,
+], ids=["cut short", "not JSON", "wrong shape"])
+def test_damaged_cache_entry_is_named_and_run_again(tmp_path, capsys, damage):
+    session, points = run_made_up("CAP1F", "cap1f.sp", tmp_path)
+    [cached] = (tmp_path / "cache").iterdir()
+    cached.write_text(damage(cached.read_text()))
+    capsys.readouterr()
+
+    assert spice.run(session, tmp_path) == points
+    warning = capsys.readouterr().err
+    assert f"cache entry {cached} is damaged" in warning and "run that follows replaces it" in warning
+    assert json.loads(cached.read_text()) == points
+
+
+def damaged(points, change):
+    copied = copy.deepcopy(points)
+    change(copied)
+    return copied
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda p: p.pop(), "2 points"),
+    (lambda p: p[0].update(slew=6.0), "slew 6.0"),
+    (lambda p: p[1].update(load=2.0), "load 2.0"),
+    (lambda p: p[0].pop("points"), "no points"),
+    (lambda p: p[0].update(points=40001), "over the limit"),
+    (lambda p: p[0]["edges"].pop(), "two edges"),
+    (lambda p: p[0]["edges"][0].update(c1="1.0"), "c1 is '1.0'"),
+    (lambda p: p[0]["edges"][1].update(c=float("nan")), "c is nan"),
+    (lambda p: p[0]["edges"][1]["outputs"].clear(), "outputs Y"),
+    (lambda p: p[0]["edges"][0]["outputs"]["Y"].update(behaviour="rise"), "predicts held"),
+])
+def test_cache_entry_of_wrong_shape_is_refused(change, reason):
+    session = made_up_session([Point(5.0, 1.0, (100.0, 100.0)), Point(80.0, 1.0, (100.0, 100.0))])
+    edge = {"c": 1.0, "c1": 1.0, "c2": 1.0, "outputs": {"Y": {"behaviour": "held"}}}
+    points = [{"slew": point.slew, "load": point.load, "points": 300,
+               "edges": [{"edge": "rise", **copy.deepcopy(edge)}, {"edge": "fall", **copy.deepcopy(edge)}]}
+              for point in session.points]
+    spice.check_cached(session, points)
+    with pytest.raises(ValueError, match=re.escape(reason)):
+        spice.check_cached(session, damaged(points, change))
 
 
 def test_edge_dependent_capacitance_keeps_its_edges(tmp_path):
