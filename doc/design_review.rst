@@ -1,8 +1,9 @@
 Design review table
 ===================
 
-Each finding of the design review of the plan, and each case of the second review, with the failing case,
-its severity, what we did, and the test or run that covers it. Rows whose part is not built yet say so, and
+Each finding of the design review of the plan, each case of the second review and of the review of the changed
+plan, numbered as in the design review, with the failing case, its severity, what we did, and the test or run
+that covers it. Rows whose part is not built yet say so, and
 that part stands on ``signoff/pending``.
 
 First review
@@ -40,8 +41,14 @@ First review
    * - 4
      - A relabelled ``capacitive_load_unit`` prints the same report_lib_cell.
      - high
-     - Not built yet. The scale operation and its one-session proof come with the toolkit issue.
-     - pending rows ``toolkit:scale`` and ``faults:capacitance_unit_1000``.
+     - OpenSTA reads each file in its own session with command units fixed after ``read_liberty``, so a
+       library in other units prints in the same ones. The semantic comparison normalises the second file to
+       the first's units (``diff --normalise``). A relabel without conversion is a test case that must fail.
+     - ``tests/test_liberty_opensta.py`` (report_lib_cell, a delay report and report_power of a one-flop
+       netlist, for a relabelled capacitance and a relabelled time unit), ``tests/test_liberty_scale.py``, and
+       the faults ``capacitance_unit_1000_ICGx2`` and ``capacitance_unit_1000_DFFHQNx2`` on the rx benches of
+       the pF copy. report_lib_cell prints no time value, so a relabelled time unit leaves it unchanged; the
+       test lists that case and the delay and power reports catch it.
    * - 5
      - RESETN and SETN low together is a defined state of DFFASRHQNx1.
      - medium
@@ -96,38 +103,86 @@ Second review
      - severity
      - fix
      - covered by
-   * - 1
+   * - 12
      - A when-split timing group with no receiver tables loses the Miller part of its edge.
      - high
      - Not built yet. The method now requires load-indexed tables in every timing group for each input edge
        that switches its output, with cells split over several files where needed.
      - pending row ``arcs:timing_groups``.
-   * - 2
+   * - 13
      - The four other cells and the timed paths have no binding sign-off row.
      - high
      - Not built yet. Each cell's issue adds its rx bench with a binding row of the same bound, and the
        paths bench adds its own.
      - pending rows for the four cells and ``benches:paths``.
-   * - 3
+   * - 14
      - Scaling fF to pF leaves internal power 1000 times too high.
      - medium
-     - Not built yet. The scale rule will convert internal_power energies with the capacitance unit, and a
-       report_power comparison will prove it.
-     - pending row ``toolkit:scale``.
-   * - 4
+     - The scale operation converts internal_power energies with the capacitance unit, since Liberty derives
+       energy from capacitance times voltage squared.
+     - ``tests/test_liberty_scale.py`` (``rise_power`` by hand) and ``tests/test_liberty_opensta.py``
+       (report_power of a one-flop netlist is the same for the shipped library and its pF and ns copy, and
+       differs for a relabelled copy).
+   * - 15
      - A CI fallback to a fixed cell list signs off tables that CI did not build.
      - high
      - Removed. CI characterises every cell of the library on each run.
      - ``.ci/run`` runs ``make test``, which rebuilds the whole library.
-   * - 5
+   * - 16
      - The Miller part has no defined held reference and no check.
      - high
      - The held reference is the greatest held state of the same pin and edge at the same slew, the state
        whose tables the library writes.
      - ``tests/test_miller.py``: a fixture with a known input-to-output capacitor and a driven output.
-   * - 6
+   * - 17
      - An edit by related_pin and type cannot pick one of several when-split groups.
      - medium
-     - Not built yet. The edit path will carry timing_sense and when, and a path that matches more than one
-       group will fail listing the matches.
-     - pending row ``toolkit:edit``.
+     - The path carries timing_sense and when as keys, and a path that matches more than one group fails
+       and lists the matches in path form.
+     - ``tests/test_liberty_toolkit.py`` (a path matching two groups lists both) and
+       ``tests/test_liberty_opensta.py`` (one of the seven SETN clear groups of DFFASRHQNx1 is edited, the
+       semantic difference names only its 49 values, and OpenSTA reads the result with no warning).
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 34 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 18
+     - The merge refuses the split files of one cell.
+     - high
+     - Files of one cell are joined when the cell, with its timing groups set aside, is semantically equal in
+       each, and its timing groups are disjoint by related_pin, timing_type, timing_sense and when. A group
+       carried twice, or a differing attribute, fails and is named.
+     - ``tests/test_liberty_merge.py`` (the join in both orders, a shared group, a differing cell and pin
+       attribute, an input just at and just past 50 KB) and ``tests/test_liberty_opensta.py`` (the joined
+       library prints as the original).
+   * - 19
+     - The first build's figures break the count caps.
+     - high
+     - Not built yet. The stage budgets are re-derived with the timing groups.
+     - pending row ``arcs:timing_groups``.
+   * - 20
+     - The early stop would cut the charge window at slow slews.
+     - medium
+     - The gap after each edge starts at the end of its ramp (``edge_times`` in ``recap/spice.py``), so the
+       window lies inside the transient. The test at the slowest slew comes with the timing groups.
+     - pending row ``arcs:timing_groups``.
+   * - 21
+     - The transposed-axes patch is caught by the reader, not the values.
+     - medium
+     - Not built yet. The patch will exchange the index vectors and transpose the values to fit.
+     - pending row ``faults:transposed_axes``.
+   * - 22
+     - The parser speed goal has no check.
+     - medium
+     - ``recap liberty bench`` times our reader, liberty-parser and OpenSTA's read_liberty in one run. While
+       the ratio to liberty-parser is under 2, it stands on the pending list with the measured figures.
+     - PARSER_SPEED_ROW

@@ -8,6 +8,7 @@ from recap import characterise, libgen
 from recap.characterise import CharacteriseError
 from recap.kit import Kit, KitError
 from recap.liberty import LibertyError, read
+from recap.liberty import command as liberty_command
 from recap.libgen import LibgenError
 from recap.logic import LogicError
 from recap.measure import MeasureError
@@ -60,7 +61,8 @@ def command_lib(arguments):
         shutil.rmtree(staging)
     paths = [libgen.write_cell(shipped, summaries[cell], kit, staging / "cells", kit.library_name)
              for cell in cells]
-    libgen.write_library(paths, staging / f"{kit.library_name}.lib", kit.library_name)
+    library = libgen.write_library(paths, staging / f"{kit.library_name}.lib", kit.library_name)
+    libgen.write_picofarad_copy(library, staging / f"{kit.library_name}_pf.lib")
     rows = libgen.write_miller(list(summaries.values()), build / "char" / "miller.csv")
     staging.rename(output)
     print(f"recap: wrote {output / (kit.library_name + '.lib')} ({len(cells)} cells, {len(rows)} Miller rows) "
@@ -84,6 +86,10 @@ def command_benchmark(arguments):
 def command_bench(arguments):
     from recap import verify
     return verify.main(arguments.rest)
+
+
+def command_liberty(arguments):
+    return liberty_command.main(arguments.rest)
 
 
 # ENTRY
@@ -113,6 +119,11 @@ def parser():
     bench = commands.add_parser("bench", help="run a verification bench", add_help=False)
     bench.add_argument("rest", nargs=argparse.REMAINDER)
     bench.set_defaults(run=command_bench)
+
+    toolkit = commands.add_parser("liberty", help="check, diff, get, edit, subset, merge, scale or time Liberty",
+                                  add_help=False)
+    toolkit.add_argument("rest", nargs=argparse.REMAINDER)
+    toolkit.set_defaults(run=command_liberty)
     return top
 
 

@@ -55,3 +55,11 @@ def test_lib_of_another_flavour_fails_before_any_build(tmp_path, capsys):
     error = capsys.readouterr().err
     assert "ICGx2_ASAP7_75t_L is of flavour L" in error and "ICGx2_ASAP7_75t_L_ASAP7" not in error
     assert not (tmp_path / "build").exists()
+
+
+def test_liberty_verbs_run_from_the_command(tmp_path):
+    library = Path(__file__).parent / "cases" / "liberty" / "toolkit.lib"
+    result = run(["liberty", "check", str(library)], tmp_path)
+    assert result.returncode == 0 and result.stdout == "2 cells, 9 pins, 4 timing groups, 20 tables\n"
+    result = run(["liberty", "get", str(library), "cell(nocell)/area"], tmp_path)
+    assert result.returncode == 2 and "no group cell(nocell)" in result.stderr

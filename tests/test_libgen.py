@@ -1,12 +1,12 @@
-import copy
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
 from recap import libgen
-from recap.libgen import LibgenError, greatest, least, merge, pin_figures, write_cell
-from recap.liberty import read, unquote
+from recap.libgen import LibgenError, greatest, least, pin_figures, write_cell
+from recap.liberty import differences, read, show, unquote
+from recap.liberty.scale import normalise
 
 CASES = Path(__file__).parent / "cases" / "characterise"
 KIT = SimpleNamespace(lef=CASES / "cells.lef")
@@ -140,41 +140,26 @@ def test_write_cell_without_held_run_fails(shipped, tmp_path):
     assert not list(tmp_path.iterdir())
 
 
-# MERGE
+# LIBRARY AND ITS PICOFARAD COPY
 
 @pytest.fixture
 def written(shipped, tmp_path):
-    paths = [write_cell(shipped, capacitor_summary(cell), KIT, tmp_path, NAME) for cell in ("CAP1F", "ASYMMETRIC")]
-    return [read(path) for path in paths]
+    return [write_cell(shipped, capacitor_summary(cell), KIT, tmp_path, NAME) for cell in ("CAP1F", "ASYMMETRIC")]
 
 
-def test_merge_keeps_both_cells(written):
-    merged = merge(written, NAME)
-    assert [unquote(cell.args[0]) for cell in merged.library.groups("cell")] == ["CAP1F", "ASYMMETRIC"]
-    assert merged.library.number("nom_voltage") == 0.7
+def test_library_keeps_both_cells(written, tmp_path):
+    library = read(libgen.write_library(written, tmp_path / "library.lib", NAME)).library
+    assert [unquote(cell.args[0]) for cell in library.groups("cell")] == ["CAP1F", "ASYMMETRIC"]
+    assert library.number("nom_voltage") == 0.7
 
 
-@pytest.mark.parametrize("attribute, changed", [("nom_voltage", "0.75"), ("slew_lower_threshold_pct_rise", "20")])
-def test_merge_with_differing_header_names_attribute(written, attribute, changed):
-    second = copy.deepcopy(written[1])
-    second.library.set(attribute, changed)
-    for documents in ([written[0], second], [second, written[0]]):
-        with pytest.raises(LibgenError, match=attribute):
-            merge(documents, NAME)
-
-
-def test_merge_with_header_attribute_in_one_file_names_it(written):
-    second = copy.deepcopy(written[1])
-    assert second.library.remove("nom_temperature") == 1
-    with pytest.raises(LibgenError, match="nom_temperature"):
-        merge([written[0], second], NAME)
-
-
-def test_merge_of_same_cell_twice_fails(written):
-    with pytest.raises(LibgenError, match="CAP1F"):
-        merge([written[0], copy.deepcopy(written[0])], NAME)
-
-
-def test_merge_of_nothing_fails():
-    with pytest.raises(LibgenError):
-        merge([], NAME)
+def test_picofarad_copy_converts_capacitance_and_time(written, tmp_path):
+    library = libgen.write_library(written, tmp_path / "library.lib", NAME)
+    copy_path = libgen.write_picofarad_copy(library, tmp_path / "library_pf.lib")
+    fresh, scaled = read(library), read(copy_path)
+    assert show(scaled, "capacitive_load_unit") == "capacitive_load_unit (1, pf)"
+    assert show(scaled, "time_unit") == 'time_unit : "1ns"'
+    pin = "cell(CAP1F)/pin(A)"
+    assert float(show(scaled, f"{pin}/capacitance").split(":")[1]) == pytest.approx(
+        1e-3 * float(show(fresh, f"{pin}/capacitance").split(":")[1]), rel=1e-12)
+    assert differences(fresh, normalise(scaled, fresh)) == []

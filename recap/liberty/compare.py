@@ -92,17 +92,21 @@ def _pairs(first, second, key):
                    right[index] if index < len(right) else None)
 
 
-def _attribute_key(item):
+def _attribute_key(repeated):
     # Repeated complex attributes such as voltage_map pair by their first value
-    if isinstance(item, Complex) and len(item.values) > 1:
-        return item.name, _canonical_key(item.values[0])
-    return item.name, None
+    def key(item):
+        if isinstance(item, Complex) and item.name in repeated and len(item.values) > 1:
+            return item.name, _canonical_key(item.values[0])
+        return item.name, None
+    return key
 
 
 def _compare_group(first, second, path, found):
     attributes = [item for item in first.items if isinstance(item, (Attribute, Complex))]
     others = [item for item in second.items if isinstance(item, (Attribute, Complex))]
-    for _, _, a, b in _pairs(attributes, others, _attribute_key):
+    names = [item.name for item in attributes], [item.name for item in others]
+    repeated = {name for listed in names for name in listed if listed.count(name) > 1}
+    for _, _, a, b in _pairs(attributes, others, _attribute_key(repeated)):
         if b is None:
             found.append(f"{path}: {a.name} only in first")
         elif a is None:

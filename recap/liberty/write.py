@@ -1,3 +1,4 @@
+import gzip
 import os
 import tempfile
 from pathlib import Path
@@ -30,6 +31,12 @@ def _write_group(group, depth, lines):
     lines.append(f"{pad}}}")
 
 
+def write_group(group):
+    lines = []
+    _write_group(group, 0, lines)
+    return "\n".join(lines) + "\n"
+
+
 def write(document):
     lines = [comment.text for comment in document.leading]
     if lines:
@@ -41,13 +48,15 @@ def write(document):
 
 def write_file(document, path):
     path = Path(path)
-    text = write(document)
+    data = write(document).encode("utf-8")
+    if path.suffix == ".gz":
+        data = gzip.compress(data, mtime=0)
     mode = path.stat().st_mode & 0o777 if path.exists() else 0o644
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
     try:
         os.fchmod(handle, mode)
-        with os.fdopen(handle, "w", encoding="utf-8") as stream:
-            stream.write(text)
+        with os.fdopen(handle, "wb") as stream:
+            stream.write(data)
             stream.flush()
             os.fsync(stream.fileno())
         os.replace(temporary, path)

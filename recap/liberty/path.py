@@ -1,0 +1,304 @@
+import re
+from dataclasses import dataclass
+
+from recap.liberty.compare import KEYS
+from recap.liberty.errors import LibertyError
+from recap.liberty.parse import parse
+from recap.liberty.table import Table
+from recap.liberty.tree import Attribute, Complex, Group, quote, unquote
+from recap.liberty.write import write_group
+
+EXPRESSIONS = ("when", "function", "sdf_cond", "three_state", "state_function")
+TABLE_INDICES = ("index_1", "index_2", "index_3")
+
+
+@dataclass
+class Segment:
+    name: str
+    args: list
+    keys: dict
+    text: str
+
+
+@dataclass
+class Target:
+    path: str
+    parent: Group
+    item: object
+
+
+# PATH TEXT
+
+def _split(text, separator):
+    parts, depth, quoted, start = [], 0, False, 0
+    for position, character in enumerate(text):
+        if character == '"':
+            quoted = not quoted
+        elif quoted:
+            continue
+        elif character == "(":
+            depth += 1
+        elif character == ")":
+            depth -= 1
+            if depth < 0:
+                raise LibertyError(f"path {text!r}: ')' without '('")
+        elif character == separator and depth == 0:
+            parts.append(text[start:position])
+            start = position + 1
+    if depth or quoted:
+        raise LibertyError(f"path {text!r}: unbalanced parentheses or quotes")
+    parts.append(text[start:])
+    return parts
+
+
+def split_assignment(text):
+    # The '=' of PATH=VALUE is the first one outside the key filters' parentheses
+    depth = 0
+    for position, character in enumerate(text):
+        if character == "(":
+            depth += 1
+        elif character == ")":
+            depth -= 1
+        elif character == "=" and depth == 0:
+            return text[:position], text[position + 1:]
+    raise LibertyError(f"{text!r} is not PATH=VALUE")
+
+
+def parse_path(text):
+    segments = []
+    for part in _split(text.strip(), "/"):
+        part = part.strip()
+        match = re.fullmatch(r"([A-Za-z_][\w.]*)\s*(?:\((.*)\))?", part, re.S)
+        if not match:
+            raise LibertyError(f"path {text!r}: {part!r} is not NAME or NAME(ARGUMENTS)")
+        name, inner = match.groups()
+        args, keys = [], {}
+        if inner is not None and inner.strip():
+            for argument in _split(inner, ","):
+                if "=" in argument and not argument.lstrip().startswith('"'):
+                    key, value = argument.split("=", 1)
+                    keys[key.strip()] = value.strip()
+                else:
+                    args.append(unquote(argument.strip()))
+        segments.append(Segment(name, args, keys, part))
+    return segments
+
+
+# MATCHING
+
+def expression(text):
+    text = re.sub(r"\s+", "", unquote(text))
+    while text.startswith("(") and _enclosed(text):
+        text = text[1:-1]
+    return text
+
+
+def _enclosed(text):
+    depth = 0
+    for position, character in enumerate(text):
+        depth += {"(": 1, ")": -1}.get(character, 0)
+        if depth == 0:
+            return position == len(text) - 1
+    return False
+
+
+def _same(name, wanted, value):
+    if value is None:
+        return wanted == ""
+    if name in EXPRESSIONS:
+        return expression(wanted) == expression(value)
+    return " ".join(unquote(wanted).split()) == " ".join(unquote(value).split())
+
+
+def _matches(group, segment):
+    if group.name != segment.name:
+        return False
+    if segment.args and [unquote(arg).strip() for arg in group.args] != segment.args:
+        return False
+    return all(_same(key, wanted, group.attribute(key)) for key, wanted in segment.keys.items())
+
+
+def label(group):
+    keys = [f"{key}={unquote(group.attribute(key))}" for key in KEYS.get(group.name, ())
+            if group.attribute(key) is not None]
+    args = [unquote(arg) for arg in group.args]
+    return f"{group.name}({','.join(args + keys)})"
+
+
+def _candidates(parent, name):
+    groups = parent.groups(name) or parent.groups()
+    return "; ".join(label(group) for group in groups) or "none"
+
+
+def _step(parent, segment, place):
+    found = [group for group in parent.groups() if _matches(group, segment)]
+    if len(found) == 1:
+        return found[0]
+    if not found:
+        raise LibertyError(f"{place}: no group {segment.text}; candidates: {_candidates(parent, segment.name)}")
+    raise LibertyError(f"{place}: {len(found)} groups match {segment.text}: "
+                       f"{'; '.join(label(group) for group in found)}")
+
+
+def resolve(document, text):
+    segments = parse_path(text)
+    parent = document.library
+    place = parent.label()
+    for segment in segments[:-1]:
+        parent = _step(parent, segment, place)
+        place = f"{place}/{label(parent)}"
+    last = segments[-1]
+    if last.args or last.keys or "(" in last.text:
+        return Target(text, parent, _step(parent, last, place))
+    attributes = [item for item in parent.items
+                  if isinstance(item, (Attribute, Complex)) and item.name == last.name]
+    groups = parent.groups(last.name)
+    found = attributes + groups
+    if len(found) == 1:
+        return Target(text, parent, found[0])
+    if not found:
+        return Target(text, parent, None)
+    raise LibertyError(f"{place}: {len(found)} items named {last.name}; name the group by its arguments or keys: "
+                       f"{'; '.join(label(group) for group in groups) or last.name}")
+
+
+def _template(document, group):
+    if not group.args:
+        return None
+    name = unquote(group.args[0])
+    for template in document.library.groups():
+        if template.name.endswith("_template") and template.args and unquote(template.args[0]) == name:
+            return template
+    return None
+
+
+def is_table(group):
+    return group.complex("values") is not None
+
+
+# GET
+
+def show(document, text):
+    target = resolve(document, text)
+    item = target.item
+    if item is None:
+        raise LibertyError(f"{target.parent.label()}: no {text}")
+    if isinstance(item, Attribute):
+        return f"{item.name} : {item.value}"
+    if isinstance(item, Complex):
+        return f"{item.name} ({', '.join(item.values)})"
+    if not is_table(item):
+        return write_group(item)
+    table = Table.from_group(item, _template(document, item))
+    lines = [f"index_1: {' '.join(_number(x) for x in table.index_1)}"]
+    if table.index_2 is not None:
+        lines.append(f"index_2: {' '.join(_number(x) for x in table.index_2)}")
+    lines.append("values:")
+    lines.extend(" ".join(_number(value) for value in row) for row in table.values)
+    return "\n".join(lines)
+
+
+def _number(value):
+    return f"{value:g}"
+
+
+# EDIT
+
+def _check_value(name, value):
+    try:
+        items = parse(f"library (check) {{\n  {name} : {value};\n}}\n", "the new value").library.items
+    except LibertyError as error:
+        raise LibertyError(f"{value!r} is not a Liberty value for {name}: {error.message}") from None
+    if items != [Attribute(name, value)]:
+        raise LibertyError(f"{value!r} is not a Liberty value for {name}: it reads as {len(items)} statements")
+
+
+def _complex_values(text):
+    text = text.strip()
+    if text.startswith("(") and text.endswith(")"):
+        text = text[1:-1]
+    values = [part.strip() for part in _split(text, ",")]
+    if any(not value for value in values):
+        raise LibertyError(f"({text}) has an empty value")
+    return values
+
+
+def _rows(text):
+    rows = []
+    for row in text.split(";"):
+        numbers = [part for part in re.split(r"[\s,]+", row.strip()) if part]
+        if not numbers:
+            raise LibertyError(f"table values {text!r} have an empty row")
+        for number in numbers:
+            try:
+                float(number)
+            except ValueError:
+                raise LibertyError(f"table value {number!r} is not a number") from None
+        rows.append(numbers)
+    return rows
+
+
+def _set_table(document, group, text, place):
+    if group.complex("index_3") is not None:
+        raise LibertyError(f"{place}: three-dimensional tables are not edited")
+    rows = _rows(text)
+    table = Table.from_group(group, _template(document, group))
+    if table.index_2 is None:
+        expected = f"1 row of {len(table.index_1) or 1}"
+        fits = len(rows) == 1 and len(rows[0]) == max(1, len(table.index_1))
+    else:
+        expected = f"{len(table.index_1)} rows of {len(table.index_2)}"
+        fits = len(rows) == len(table.index_1) and all(len(row) == len(table.index_2) for row in rows)
+    if not fits:
+        raise LibertyError(f"{place}: {len(rows)} rows of {'/'.join(str(len(r)) for r in rows)} values do not fit "
+                           f"its indices, which need {expected}")
+    for item in group.items:
+        if isinstance(item, Complex) and item.name == "values":
+            item.values = [quote(", ".join(row)) for row in rows]
+
+
+def _insert_attribute(group, item):
+    position = next((index for index, child in enumerate(group.items) if isinstance(child, Group)), None)
+    if position is None:
+        group.items.append(item)
+    else:
+        group.items.insert(position, item)
+
+
+def set_value(document, text, value):
+    value = value.strip()
+    target = resolve(document, text)
+    item, parent = target.item, target.parent
+    place = f"{parent.label()}/{parse_path(text)[-1].text}"
+    name = parse_path(text)[-1].name
+    if isinstance(item, Group):
+        if not is_table(item):
+            raise LibertyError(f"{place} is a group with no values; set takes an attribute or a table")
+        _set_table(document, item, value, place)
+    elif isinstance(item, Complex):
+        values = _complex_values(value)
+        if item.name in TABLE_INDICES:
+            raise LibertyError(f"{place}: an index is not edited alone, since the values would no longer fit it")
+        for one in values:
+            _check_value(item.name, one)
+        item.values = values
+    elif isinstance(item, Attribute):
+        if item.value.startswith('"') and not value.startswith('"'):
+            value = quote(value)
+        _check_value(item.name, value)
+        item.value = value
+    elif value.strip().startswith("("):
+        values = _complex_values(value)
+        for one in values:
+            _check_value(name, one)
+        _insert_attribute(parent, Complex(name, values))
+    else:
+        _check_value(name, value)
+        _insert_attribute(parent, Attribute(name, value))
+
+
+def remove(document, text):
+    target = resolve(document, text)
+    if target.item is None:
+        raise LibertyError(f"{target.parent.label()}: no {parse_path(text)[-1].text} to remove")
+    target.parent.items[:] = [item for item in target.parent.items if item is not target.item]

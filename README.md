@@ -8,7 +8,7 @@ The method is described in `doc/method.rst`, and the project's table of review f
 
 | command | does |
 |---|---|
-| `make lib` | installs Recap into `.venv` and writes `build/lib/recap_asap7_seq_R_TT.lib` |
+| `make lib` | installs Recap into `.venv` and writes `build/lib/recap_asap7_seq_R_TT.lib` and its pF copy |
 | `make test` | unit tests, a fresh `make lib`, then `signoff run signoff/recap.toml` |
 
 Both start from a fresh clone and do all set-up. `make lib` uses every core; `JOBS=2 make lib` limits the worker count.
@@ -18,6 +18,7 @@ Both start from a fresh clone and do all set-up. `make lib` uses every core; `JO
 - ngspice 45 on `PATH`, with `$PDK_ROOT/asap7` holding the kit netlist, models and OSDI.
 - `$FLOW_HOME/platforms/asap7` for the shipped Liberty and LEF.
 - Python 3.11 (`python3.11`), from which the Makefile builds `.venv`.
+- OpenSTA (`sta`), which the toolkit's tests use to read every library they write.
 - `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending` with its reason, and is not a sign-off.
 
 ## Outputs
@@ -25,15 +26,33 @@ Both start from a fresh clone and do all set-up. `make lib` uses every core; `JO
 | path | holds |
 |---|---|
 | `build/lib/recap_asap7_seq_R_TT.lib` | the merged library |
+| `build/lib/recap_asap7_seq_R_TT_pf.lib` | the same library in pF and ns, written by the toolkit's scale |
 | `build/lib/cells/CELL.lib` | one cell with the header, each under 50 KB |
 | `build/lib/cells/CELL.json` | the sidecar: state, slew and load of every scalar and range end, and the state of each receiver table |
 | `build/char/CELL.json` | every measured point of the cell, with the planned and used transient counts |
 | `build/char/miller.csv` | the Miller part of each switching state and grid point |
 | `build/kit_cap.csv` | every capacitance figure against the shipped library |
-| `liberty/recap_asap7_seq_R_TT.lib` | the committed library, which signoff compares with each fresh build |
+| `liberty/recap_asap7_seq_R_TT.lib`, `liberty/recap_asap7_seq_R_TT_pf.lib` | the committed library and its pF copy, which signoff compares with each fresh build |
 
 ## Other commands
 
 - `.venv/bin/recap plan` prints the planned transient counts of each cell and the stage limits.
 - `.venv/bin/recap lib ICGx2` characterises the named cells only. A cell is named short (`ICGx2`) or in full (`ICGx2_ASAP7_75t_R`), and a full name must be of the selected flavour (`--flavour`, R by default).
 - `.venv/bin/recap bench rx CELL --lib LIB --sidecar JSON` and `.venv/bin/recap bench kit_cap --lib LIB --shipped LIB --csv CSV` are the benches that signoff runs.
+
+## Liberty toolkit
+
+`recap liberty VERB` reads, edits and writes any Liberty file, `.lib` or `.lib.gz`, and `recap.liberty` offers the same operations to Python callers. Every verb that writes goes through a temporary file and a rename, so a failed run leaves no output. A verb that cannot do its work exits 2 and names the file and line, or the path, at fault.
+
+A path names groups by their arguments and, for repeated groups, by their keys: `related_pin`, `timing_type`, `timing_sense` and `when` for timing groups. Expressions match without regard to spacing or enclosing parentheses, and an empty key (`when=`) matches a group that has none. A path that matches no group, or several, fails and lists the candidates.
+
+| verb | example |
+|---|---|
+| check | `recap liberty check lib.lib` parses, writes and parses again, prints the counts of cells, pins, timing groups and tables, and exits 1 on any difference |
+| diff | `recap liberty diff a.lib b.lib` prints one line for each semantic difference and exits 1 if there is any; `--normalise` first converts `b.lib` to the units of `a.lib` |
+| get | `recap liberty get lib.lib 'cell(DFFASRHQNx1_ASAP7_75t_R)/pin(QN)/timing(related_pin=SETN,timing_type=clear,when=(CLK * RESETN))/cell_fall'` prints the table's indices and values |
+| edit | `recap liberty edit in.lib out.lib --set 'cell(DFFHQNx2_ASAP7_75t_R)/pin(CLK)/capacitance=0.48' --remove 'cell(DFFHQNx2_ASAP7_75t_R)/pin(CLK)/receiver_capacitance'` applies each change in order; a table is set as rows separated by `;` and must fit its indices |
+| subset | `recap liberty subset in.lib out.lib --cell ICGx2_ASAP7_75t_R --cell DFFHQNx2_ASAP7_75t_R` keeps the named cells; `--pin` keeps only the named pins, and is refused while a kept group names a dropped pin |
+| merge | `recap liberty merge out.lib build/lib/cells/*.lib` joins per-cell files of under 50 KB with equal headers; files of one cell are joined when they differ only in disjoint timing groups |
+| scale | `recap liberty scale in.lib out_pf.lib --capacitance pf --time ns` converts every value that carries those units, indices included, and internal power with the capacitance unit |
+| bench | `recap liberty bench lib.lib` times our reader, liberty-parser and OpenSTA's read_liberty on one file |
