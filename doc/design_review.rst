@@ -23,8 +23,9 @@ First review
      - high
      - States are chosen per timing group and output edge from its ``when``. All allowed states run at the
        four corners, and the slowest at the nominal point or at any corner runs on the whole grid.
-     - ``tests/test_states.py`` (``allowed`` and ``matches`` on the shipped ``when`` strings of ICGx2).
-       The delay tables and signoff's arcs check on them come with the timing-groups issue.
+     - ``tests/test_states.py`` (``allowed`` and ``matches`` on the shipped ``when`` strings of ICGx2), and
+       signoff's arcs check, which simulates the slowest allowed state of each delay and transition table of
+       ICGx2 and DFFHQNx2. DFFASRHQNx1 is not built yet.
    * - 2
      - Scalars taken at a slow slew compared with off-grid runs would fail a correct library.
      - high
@@ -106,9 +107,13 @@ Second review
    * - 12
      - A when-split timing group with no receiver tables loses the Miller part of its edge.
      - high
-     - Not built yet. The method now requires load-indexed tables in every timing group for each input edge
-       that switches its output, with cells split over several files where needed.
-     - pending row ``arcs:timing_groups``.
+     - Every timing group carries load-indexed receiver tables for each related-pin edge that switches its
+       output, from the group's own whole-grid states. A cell whose file would pass 50 KB is split over
+       several files of the cell, which the merge joins.
+     - rx_ICGx2 and rx_DFFHQNx2, which judge every load-indexed table of every group at nine off-grid points
+       against direct runs of the group's states, on the library and its pF copy; ``tests/test_verify.py``
+       (an analytic Miller fixture, a table the sidecar lacks, a group missing from the file);
+       ``tests/test_cell_size.py`` (the split and its join in both orders).
    * - 13
      - The four other cells and the timed paths have no binding sign-off row.
      - high
@@ -167,19 +172,27 @@ Review of the changed plan
    * - 19
      - The first build's figures break the count caps.
      - high
-     - Not built yet. The stage budgets are re-derived with the timing groups.
-     - pending row ``arcs:timing_groups``.
+     - The delay and transition probes share the diagonal transients of the capacitance probes, so timing
+       refinement adds no probe of its own. ``recap plan`` prints the counts and the stage limits stay budgets
+       for the CI time, which is reported with each issue that adds cells or arcs.
+     - ``tests/test_characterise.py`` and ``tests/test_cli.py`` (the planned counts), and the transient counts
+       of each build in ``build/char/CELL.json``.
    * - 20
      - The early stop would cut the charge window at slow slews.
      - medium
      - The gap after each edge starts at the end of its ramp (``edge_times`` in ``recap/spice.py``), so the
-       window lies inside the transient. The test at the slowest slew comes with the timing groups.
-     - pending row ``arcs:timing_groups``.
+       window lies inside the transient.
+     - ``tests/test_spice.py`` (a 320 ps point with the margin alone as its gap gives the whole 1 fF in every
+       window, and every charge window ends before the transient stops).
    * - 21
      - The transposed-axes patch is caught by the reader, not the values.
      - medium
-     - Not built yet. The patch will exchange the index vectors and transpose the values to fit.
-     - pending row ``faults:transposed_axes``.
+     - The patch exchanges the slew and load vectors of each load-indexed receiver table and transposes the
+       values to fit, against the unchanged template. The rx bench takes its off-grid points from the grid
+       that the sidecar records, so it looks the tables up where the direct runs are and fails on a value.
+     - fault ``transposed_axes``, whose build first shows that the library parses and reads in OpenSTA with
+       no warning (``tests/faults/reads_in_opensta.py``); ``tests/test_verify.py`` (a transposed analytic
+       table fails the bench).
    * - 22
      - The parser speed goal has no check.
      - medium

@@ -45,6 +45,21 @@ Charge windows
 Charge into the pin on a rising edge and out of it on a falling edge both count positive. Charge after the
 ramp is not part of any figure.
 
+The gap after each edge starts at the end of its ramp, so the transient always runs past the last ramp and no
+charge window is cut, even at 320 ps, where an output can settle before its input ramp has ended.
+``tests/test_spice.py`` runs such a point with the margin alone as its gap.
+
+Delay and transition
+--------------------
+
+The same transients give the timing figures. The delay of an output edge runs from the input's
+delay-threshold crossing, which is exact on an ideal ramp, to the output's crossing of its own delay
+threshold. The transition is the time between the output's two slew thresholds, divided by
+``slew_derate_from_library``. Every crossing is a ``meas when`` of the output after the start of its edge, and
+a crossing that is missing stops the build and names the deck. ``tests/test_spice.py`` holds both figures
+within 0.5% of the analytic response of a first-order low-pass, and gives unequal rise and fall delays each
+on its own edge.
+
 Side states
 -----------
 
@@ -68,8 +83,9 @@ Refinement
 
 After the base runs we simulate the midpoint of every slew interval of the held states, and the midpoint of
 every diagonal interval of each whole-grid state. Where linear interpolation misses a probe by more than half
-the bound (2.5% or 0.01 fF), the midpoint joins the axis. An axis gains at most four points and never holds
-more than eleven. The new row and column then run for every whole-grid state and every held state.
+the bound (2.5% or 0.01 fF for a capacitance, 2.5% or 1 ps for a delay or transition), the midpoint joins the
+axis. An axis gains at most four points and never holds more than eleven. The new row and column then run for
+every whole-grid state and every held state.
 
 Liberty figures
 ---------------
@@ -80,10 +96,25 @@ Liberty figures
   greater of the two.
 * The pin-level ``receiver_capacitance`` group holds ``receiver_capacitance1`` and ``2`` of the greatest held
   state, indexed by ``input_net_transition`` on the pin's slew axis.
+* Every shipped timing group of a delay type is written with the shipped related_pin, timing_type,
+  timing_sense and when, and with the delay and transition tables that the shipped group carries. At each
+  point of the related pin's grid the delay is that of the slowest whole-grid state that the group's type and
+  when allow, and the transition is that state's own.
+* The same timing group carries ``receiver_capacitance1`` and ``2`` for each related-pin edge that switches its
+  output, indexed by ``input_net_transition`` and ``total_output_net_capacitance``. At each grid point the value
+  is the greatest over the group's whole-grid switching states of that edge, so a clock edge that can switch
+  a flop's output either way gets the greater of the two. A group carries no table for an edge that switches
+  nothing in its arc, such as the falling clock of a ``rising_edge`` group.
+* The 2-D tables use the shipped delay template and give their own indices, since refinement may add points.
 
 Values carry five significant digits. A sidecar next to each cell's file records the state, slew and load of
-every scalar and range end, and the state of each receiver table, so that the rx bench can run exactly that
-point.
+every scalar and range end, the state of each pin-level receiver table, and for each timing group its grid and
+the states of each receiver table, so that the rx bench can run exactly those points.
+
+A cell whose file would pass 50 KB is written as several files of the same cell. Each holds the whole cell
+but deals out the timing groups in order, so that the merge joins them into one cell group.
+``tests/test_cell_size.py`` builds ICGx2 and DFFHQNx2 from the shipped structure at the largest grid
+allowed, eleven points on each axis, before any simulation, and checks that each fits one file.
 
 The Miller part
 ---------------
@@ -94,9 +125,8 @@ writes, so the Miller part is exactly what the lumped pin-level table leaves out
 the middle load, and the load check shows that their capacitance does not depend on load. The rows are written
 to ``build/char/miller.csv``.
 
-Timing groups, when they are written, carry load-indexed receiver tables for every input edge that switches
-their own output, so that no group relies on a sibling's tables. A cell that would pass 50 KB then splits its
-groups over several files that the merge joins.
+The load-indexed receiver tables of the timing groups hold the switching states' capacitance, so the Miller
+part at any load is the difference between a timing group's table and the pin-level table at the same slew.
 
 Counts and limits
 -----------------
@@ -113,9 +143,14 @@ One ngspice batch process runs up to eight points of one cell, pin and state thr
 ``reset``, ``tran`` and ``destroy all``, with ``set num_threads=1``, in the worker's run folder under
 ``build/runs``. It saves the sense current and the outputs only. ngspice's default trapezoidal integration is
 used, because Gear integration stopped with ``Timestep too small`` on DFFHQNx2 during an initialising
-sequence. Results are cached under ``build/cache`` by the SHA-256 of the deck, the prepared netlist, the model
-file, the OSDI file and the ngspice version. Any error text, failed measure, missing value or non-zero exit
-stops the build and names the deck.
+sequence. The charge tolerance ``chgtol`` is 1e-17 C. ngspice's default of 1e-14 C is ten times the charge of a
+1 fF node at 0.7 V, so its time-step control let 5 ps steps pass over an output edge of 9 ps and the slew came
+out 1 ps high (ICGx2, CLK falling at 30 ps into 1.44 fF). ``tests/test_handcheck.py`` holds that slew within 2%
+of the same deck run with steps of at most 0.05 ps.
+
+Results are cached under ``build/cache`` by the SHA-256 of the deck, the prepared netlist, the model file, the
+OSDI file and the ngspice version. Any error text, failed measure, missing value or non-zero exit stops the
+build and names the deck.
 
 A cache entry is checked before it is used. One that cannot be read, is not JSON, or does not hold the
 session's points, edges, figures and predicted output behaviour is treated as a miss. The build prints a

@@ -16,6 +16,7 @@ from recap.states import allowed, edge_states, enumerate_states, matches
 
 BOUND_PCT = 5.0
 BOUND_FF = 0.02
+BOUND_PS = 2.0
 NOMINAL_GAP_PS = 300.0
 SETTLE_MARGIN_PS = 60.0
 MAX_INSERTED = 4
@@ -33,17 +34,33 @@ class CharacteriseError(Exception):
     pass
 
 
-def bound_ratio(reference, value):
-    return abs(value - reference) / max(BOUND_PCT / 100.0 * abs(reference), BOUND_FF)
+def bound_ratio(reference, value, floor=BOUND_FF):
+    return abs(value - reference) / max(BOUND_PCT / 100.0 * abs(reference), floor)
 
 
-def within_bound(reference, value, fraction=0.5):
-    return bound_ratio(reference, value) <= fraction
+def within_bound(reference, value, fraction=0.5, floor=BOUND_FF):
+    return bound_ratio(reference, value, floor) <= fraction
+
+
+def probe_misses(probe, corners):
+    # Each figure of a diagonal probe against the mean of the four grid points around it
+    misses = []
+    for index, edge in enumerate(probe["edges"]):
+        for figure in ("c", "c1", "c2"):
+            linear = sum(corner["edges"][index][figure] for corner in corners) / 4
+            misses.append(bound_ratio(edge[figure], linear))
+        for output, entry in edge["outputs"].items():
+            if entry["behaviour"] == "held":
+                continue
+            for figure in ("delay", "transition"):
+                linear = sum(corner["edges"][index]["outputs"][output][figure] for corner in corners) / 4
+                misses.append(bound_ratio(entry[figure], linear, BOUND_PS))
+    return max(misses)
 
 
 # CELL DESCRIPTION
 
-@dataclass
+@dataclass(frozen=True)
 class TimingGroup:
     related_pin: str
     output: str
@@ -356,20 +373,18 @@ class CellRun:
                     if not found:
                         continue
                     found.sort(key=lambda r: (-self.delay(r, group.output), r.state.key))
-                    self.slowest[(pin, group.timing_type, group.when, output_edge)] = found
+                    self.slowest[(group, output_edge)] = found
                     for record in found:
                         corner_work[record.state.key] = record.state
             self.execute("grid", [(state, [self.point(state, s, l) for s, l in corners])
                                   for state in corner_work.values()])
             chosen = {}
-            for key, found in self.slowest.items():
-                if key[0] != pin:
+            for (group, _), found in self.slowest.items():
+                if group.related_pin != pin:
                     continue
-                group_output = next(g.output for g in self.plan.groups_of(pin)
-                                    if g.timing_type == key[1] and g.when == key[2])
                 chosen[found[0].state.key] = found[0].state
                 for s, l in corners:
-                    slowest = max(found, key=lambda r: (self.delay(r, group_output, s, l), r.state.key))
+                    slowest = max(found, key=lambda r: (self.delay(r, group.output, s, l), r.state.key))
                     chosen[slowest.state.key] = slowest.state
             self.full[pin] = list(chosen.values())
             self.corner[pin] = list(corner_work.values())
@@ -473,17 +488,12 @@ class CellRun:
                                             for state in self.full[pin]])
                 for state in self.full[pin]:
                     for i, (s, l) in enumerate(diagonal):
-                        probe = self.results.get(state.key, s, l)
                         corners = [self.results.get(state.key, slews[i + a], loads[i + b])
                                    for a in (0, 1) for b in (0, 1)]
-                        for index in (0, 1):
-                            for figure in ("c", "c1", "c2"):
-                                direct = probe["edges"][index][figure]
-                                linear = sum(c["edges"][index][figure] for c in corners) / 4
-                                miss = bound_ratio(direct, linear)
-                                if miss > 0.5:
-                                    slew_misses[s] = max(slew_misses.get(s, 0.0), miss)
-                                    load_misses[l] = max(load_misses.get(l, 0.0), miss)
+                        miss = probe_misses(self.results.get(state.key, s, l), corners)
+                        if miss > 0.5:
+                            slew_misses[s] = max(slew_misses.get(s, 0.0), miss)
+                            load_misses[l] = max(load_misses.get(l, 0.0), miss)
             new_slews = self.insert(slews, slew_misses)
             new_loads = self.insert(loads, load_misses)
             if not new_slews and not new_loads:
@@ -531,9 +541,10 @@ class CellRun:
             }
         runs = [{"state": key, **record} for key, table in self.results.points.items()
                 for record in table.values()]
-        slowest = [{"pin": k[0], "timing_type": k[1], "when": k[2], "output_edge": k[3],
-                    "states": [{"state": r.state.key, "index": r.index} for r in v]}
-                   for k, v in self.slowest.items()]
+        slowest = [{"pin": group.related_pin, "output": group.output, "timing_type": group.timing_type,
+                    "timing_sense": group.timing_sense, "when": group.when, "output_edge": output_edge,
+                    "states": [{"state": r.state.key, "index": r.index} for r in found]}
+                   for (group, output_edge), found in self.slowest.items()]
         return {"cell": self.plan.cell, "planned": self.planned, "used": self.used,
                 "states": states, "pins": pins, "runs": runs, "slowest": slowest}
 

@@ -59,8 +59,8 @@ def command_lib(arguments):
     staging = build / "lib.partial"
     if staging.exists():
         shutil.rmtree(staging)
-    paths = [libgen.write_cell(shipped, summaries[cell], kit, staging / "cells", kit.library_name)
-             for cell in cells]
+    paths = [path for cell in cells
+             for path in libgen.write_cell(shipped, summaries[cell], kit, staging / "cells", kit.library_name)]
     library = libgen.write_library(paths, staging / f"{kit.library_name}.lib", kit.library_name)
     libgen.write_picofarad_copy(library, staging / f"{kit.library_name}_pf.lib")
     rows = libgen.write_miller(list(summaries.values()), build / "char" / "miller.csv")

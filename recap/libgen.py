@@ -4,6 +4,7 @@ import json
 import os
 from pathlib import Path
 
+from recap.characterise import DELAY_TYPES
 from recap.kit import lef_area
 from recap.liberty import (Attribute, Complex, Document, Group, merge, numbers, quote, read, scale, unquote, write,
                            write_file)
@@ -116,6 +117,111 @@ def pin_figures(summary, pin):
     return figures
 
 
+# TIMING GROUPS
+
+def group_key(timing, output):
+    when = timing.attribute("when")
+    return (unquote(timing.attribute("related_pin") or ""), output,
+            unquote(timing.attribute("timing_type") or "combinational"),
+            unquote(timing.attribute("timing_sense") or ""), unquote(when) if when is not None else None)
+
+
+def group_states(summary, key):
+    related_pin = key[0]
+    full = set(summary["pins"][related_pin]["full"])
+    found = {}
+    for entry in summary["slowest"]:
+        if (entry["pin"], entry["output"], entry["timing_type"], entry["timing_sense"], entry["when"]) == key:
+            found[entry["output_edge"]] = [state for state in entry["states"] if state["state"] in full]
+    return found
+
+
+class Runs:
+    def __init__(self, summary):
+        self.cell = summary["cell"]
+        self.table = {(run["state"], run["slew"], run["load"]): run for run in summary["runs"]}
+
+    def edge(self, state, slew, load):
+        run = self.table.get((state["state"], slew, load))
+        if run is None:
+            raise LibgenError(f"{self.cell}: state {state['state']} has no run at {slew} ps and {load} fF")
+        return run["edges"][state["index"]]
+
+
+def delay_tables(runs, states, output, slews, loads):
+    # The slowest state at each point gives the delay, and its own transition goes with it
+    delays, transitions = [], []
+    for slew in slews:
+        delay_row, transition_row = [], []
+        for load in loads:
+            slowest = max(states, key=lambda state: (runs.edge(state, slew, load)["outputs"][output]["delay"],
+                                                     state["state"]))
+            entry = runs.edge(slowest, slew, load)["outputs"][output]
+            delay_row.append(entry["delay"])
+            transition_row.append(entry["transition"])
+        delays.append(delay_row)
+        transitions.append(transition_row)
+    return delays, transitions
+
+
+def switching_records(runs, found, edge, slews, loads):
+    records = [state for states in found.values() for state in states]
+    return [state for state in records if runs.edge(state, slews[0], loads[0])["edge"] == edge]
+
+
+def load_receiver_table(runs, records, figure, slews, loads):
+    return [[max(runs.edge(state, slew, load)[figure] for state in records) for load in loads] for slew in slews]
+
+
+def _table_2d(name, template, slews, loads, rows):
+    return Group(name, [template], [
+        Complex("index_1", [number_list(slews)]),
+        Complex("index_2", [number_list(loads)]),
+        Complex("values", [number_list(row) for row in rows]),
+    ])
+
+
+DELAY_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+def timing_group(shipped_timing, summary, runs, output):
+    key = group_key(shipped_timing, output)
+    found = group_states(summary, key)
+    pin_data = summary["pins"][key[0]]
+    slews, loads = pin_data["slews"], pin_data["loads"]
+    group = Group("timing", list(shipped_timing.args), [])
+    tables = {}
+    for item in shipped_timing.items:
+        if isinstance(item, Group):
+            tables[item.name] = item
+            continue
+        group.items.append(copy.deepcopy(item))
+    for output_edge, (delay_name, transition_name) in DELAY_TABLES.items():
+        if delay_name not in tables and transition_name not in tables:
+            continue
+        if not found.get(output_edge):
+            raise LibgenError(f"{summary['cell']}: timing group {key} has {delay_name} in the shipped library, "
+                              f"but no measured state switches {output} to {output_edge}")
+        delays, transitions = delay_tables(runs, found[output_edge], output, slews, loads)
+        for name, rows in ((delay_name, delays), (transition_name, transitions)):
+            if name in tables:
+                group.items.append(_table_2d(name, unquote(tables[name].args[0]), slews, loads, rows))
+    if not tables:
+        raise LibgenError(f"{summary['cell']}: timing group {key} has no table in the shipped library to follow")
+    template = unquote(next(iter(tables.values())).args[0])
+    receivers = {}
+    for edge in ("rise", "fall"):
+        records = switching_records(runs, found, edge, slews, loads)
+        if not records:
+            continue
+        for window, figure in (("1", "c1"), ("2", "c2")):
+            name = f"receiver_capacitance{window}_{edge}"
+            group.items.append(_table_2d(name, template, slews, loads,
+                                         load_receiver_table(runs, records, figure, slews, loads)))
+            receivers[name] = {"figure": figure, "edge": edge, "states": records}
+    return group, {"key": key, "slews": slews, "loads": loads, "tables": receivers}
+
+
 # CELL GROUP
 
 def _table(name, slews, values):
@@ -166,21 +272,30 @@ def _input_pin(shipped_pin, summary, pin):
     return group, figures
 
 
-def _output_pin(shipped_pin, max_load):
+def _output_pin(shipped_pin, max_load, summary, runs):
     group = Group("pin", list(shipped_pin.args), [])
+    receivers = []
     for item in shipped_pin.items:
+        if isinstance(item, Group) and item.name == "timing" \
+                and unquote(item.attribute("timing_type") or "combinational") in DELAY_TYPES:
+            timing, tables = timing_group(item, summary, runs, unquote(shipped_pin.args[0]))
+            group.items.append(timing)
+            receivers.append(tables)
+            continue
         if isinstance(item, Group) and item.name in PIN_DROPPED_GROUPS:
             continue
         if isinstance(item, Attribute) and item.name == "max_capacitance":
             group.items.append(Attribute("max_capacitance", number(max_load)))
             continue
         group.items.append(copy.deepcopy(item))
-    return group
+    return group, receivers
 
 
 def cell_group(shipped_cell, summary, area):
     group = Group("cell", list(shipped_cell.args), [])
     figures = {}
+    receivers = []
+    runs = Runs(summary)
     max_load = max(max(p["loads"]) for p in summary["pins"].values())
     for item in shipped_cell.items:
         if isinstance(item, Group) and item.name in CELL_DROPPED_GROUPS:
@@ -197,7 +312,9 @@ def cell_group(shipped_cell, summary, area):
                 pin, figures[name] = _input_pin(item, summary, name)
                 group.items.append(pin)
             elif direction == "output":
-                group.items.append(_output_pin(item, max_load))
+                pin, tables = _output_pin(item, max_load, summary, runs)
+                group.items.append(pin)
+                receivers.extend(tables)
             else:
                 group.items.append(copy.deepcopy(item))
             continue
@@ -205,13 +322,23 @@ def cell_group(shipped_cell, summary, area):
     missing = sorted(set(summary["pins"]) - set(figures))
     if missing:
         raise LibgenError(f"{summary['cell']}: measured pins {missing} are not inputs of the shipped cell")
-    return group, figures
+    return group, figures, receivers
 
 
 # SIDECAR AND MILLER PART
 
-def sidecar(summary, figures):
+def sidecar(summary, figures, receivers):
     states = summary["states"]
+    timing = []
+    for entry in receivers:
+        related_pin, output, timing_type, timing_sense, when = entry["key"]
+        tables = {name: {"figure": table["figure"], "edge": table["edge"],
+                         "states": [{"state": states[state["state"]], "index": state["index"]}
+                                    for state in table["states"]]}
+                  for name, table in entry["tables"].items()}
+        timing.append({"related_pin": related_pin, "output": output, "timing_type": timing_type,
+                       "timing_sense": timing_sense, "when": when, "slews": entry["slews"], "loads": entry["loads"],
+                       "tables": tables})
     pins = {}
     for pin, pin_figures_ in figures.items():
         entries = []
@@ -223,7 +350,7 @@ def sidecar(summary, figures):
         receiver = {edge: {"state": states[held[edge]["greatest"]["state"]], "index": held[edge]["greatest"]["index"],
                            "load": summary["pins"][pin]["nominal"][1]} for edge in ("rise", "fall")}
         pins[pin] = {"figures": entries, "receiver": receiver}
-    return {"cell": summary["cell"], "pins": pins}
+    return {"cell": summary["cell"], "pins": pins, "timing": timing}
 
 
 def miller_rows(summary):
@@ -267,22 +394,61 @@ def _atomic_text(path, text):
     temporary.replace(path)
 
 
+def _size(document):
+    return len(write(document).encode())
+
+
+def _without_timing(document):
+    bare = copy.deepcopy(document)
+    for pin in bare.library.groups("cell")[0].groups("pin"):
+        pin.items[:] = [item for item in pin.items if not (isinstance(item, Group) and item.name == "timing")]
+    return bare
+
+
+def split(document, limit):
+    # Timing groups are dealt out in order over copies of the cell that differ in nothing else, as the merge
+    # requires of the files of one cell
+    size = _size(document)
+    if size <= limit:
+        return [document]
+    bare = _without_timing(document)
+    cell = document.library.groups("cell")[0]
+    if _size(bare) > limit:
+        raise LibgenError(f"{unquote(cell.args[0])}: its Liberty file would be {size} bytes, over {limit}, "
+                          f"and {_size(bare)} bytes without its timing groups")
+    parts = [copy.deepcopy(bare)]
+    for pin in cell.groups("pin"):
+        for timing in pin.groups("timing"):
+            for attempt in (parts[-1], copy.deepcopy(bare)):
+                candidate = copy.deepcopy(attempt)
+                candidate.library.groups("cell")[0].group("pin", *pin.args).items.append(copy.deepcopy(timing))
+                if _size(candidate) <= limit:
+                    break
+            else:
+                raise LibgenError(f"{cell.label()}: one timing group of pin {unquote(pin.args[0])} with the cell "
+                                  f"passes {limit} bytes")
+            if attempt is parts[-1]:
+                parts[-1] = candidate
+            else:
+                parts.append(candidate)
+    return parts
+
+
 def write_cell(shipped, summary, kit, folder, name):
     document = header(shipped, name, kit_slews(shipped))
     shipped_cell = shipped.library.group("cell", summary["cell"])
     area = lef_area(Path(kit.lef).read_text(), summary["cell"])
-    cell, figures = cell_group(shipped_cell, summary, area)
+    cell, figures, receivers = cell_group(shipped_cell, summary, area)
     document.library.items.append(cell)
-    text = write(document)
-    size = len(text.encode())
-    if size > FILE_LIMIT:
-        raise LibgenError(f"{summary['cell']}: its Liberty file would be {size} bytes, over {FILE_LIMIT}")
+    parts = split(document, FILE_LIMIT)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{summary['cell']}.lib"
-    _atomic_text(folder / f"{summary['cell']}.json", json.dumps(sidecar(summary, figures), indent=1))
-    _atomic_text(path, text)
-    return path
+    paths = [folder / (f"{summary['cell']}.lib" if number == 1 else f"{summary['cell']}.{number}.lib")
+             for number in range(1, len(parts) + 1)]
+    _atomic_text(folder / f"{summary['cell']}.json", json.dumps(sidecar(summary, figures, receivers), indent=1))
+    for part, path in zip(parts, paths):
+        _atomic_text(path, write(part))
+    return paths
 
 
 def kit_slews(shipped):

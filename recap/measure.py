@@ -63,6 +63,12 @@ class Conditions:
         pct = self.output_rise_pct if edge == "rise" else self.output_fall_pct
         return self.vdd * pct / 100.0
 
+    def slew_levels(self, edge):
+        # In the order an edge crosses them
+        if edge == "rise":
+            return self.vdd * self.slew_lower_rise_pct / 100.0, self.vdd * self.slew_upper_rise_pct / 100.0
+        return self.vdd * self.slew_upper_fall_pct / 100.0, self.vdd * self.slew_lower_fall_pct / 100.0
+
 
 # MEASURE LINES
 
@@ -89,7 +95,14 @@ def output_measures(prefix, output, behaviour, start, ramp, end, conditions):
                      f"{behaviour}=1 from={start:.6g}p to={end:.6g}p")
         lines.append(f"meas tran {prefix}_{name}_t90 when v({output})={settled:.6g} "
                      f"{behaviour}=1 from={start:.6g}p to={end:.6g}p")
+        for label, level in zip(("slew_start", "slew_end"), conditions.slew_levels(behaviour)):
+            lines.append(f"meas tran {prefix}_{name}_{label} when v({output})={level:.6g} "
+                         f"{behaviour}=1 from={start:.6g}p to={end:.6g}p")
     return lines
+
+
+def transition(start, end, conditions):
+    return (end - start) / conditions.slew_derate
 
 
 # EDGES

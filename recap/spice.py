@@ -23,6 +23,11 @@ RAMP_STEPS = 20
 RAMP_START = 0.001
 RELTOL = "1e-4"
 
+# ngspice's default charge tolerance of 1e-14 C is ten times the charge of a 1 fF node at 0.7 V, so the time
+# step control slept through fast output edges and put a 9 ps output slew 1 ps high. 1e-17 C brings that
+# error to about 0.1 ps for 1.4 times the time points.
+CHGTOL = "1e-17"
+
 
 class SpiceError(Exception):
     pass
@@ -162,7 +167,7 @@ def deck_text(session):
         inputs="\n".join(inputs),
         pin_wave=_pin_wave(session, waves, vdd),
         ports=" ".join(session.ports), loads="\n".join(loads),
-        reltol=RELTOL, saves=" ".join(saves), points="\n".join(blocks),
+        reltol=RELTOL, chgtol=CHGTOL, saves=" ".join(saves), points="\n".join(blocks),
     )
 
 
@@ -222,12 +227,14 @@ def collect(session, values, deck):
                 entry = {"behaviour": seen}
                 if seen != "held":
                     try:
-                        crossing = values[f"{prefix}_{name}_t50"] / PICO
-                        settled = values[f"{prefix}_{name}_t90"] / PICO
+                        crossing, settled, slew_start, slew_end = (
+                            values[f"{prefix}_{name}_{label}"] / PICO
+                            for label in ("t50", "t90", "slew_start", "slew_end"))
                     except KeyError as error:
                         raise MeasureError(f"{deck}: measure {error.args[0]} is missing") from None
                     entry["delay"] = crossing - (start + ramp * conditions.crossing_fraction(edge))
                     entry["settle"] = settled - (start + ramp * conditions.crossing_fraction(edge))
+                    entry["transition"] = measure.transition(slew_start, slew_end, conditions)
                 outputs[output] = entry
             record["edges"].append({"edge": edge, **measure.capacitances(edge, charges, conditions),
                                     "outputs": outputs})
@@ -318,7 +325,7 @@ def check_cached(session, points):
                 if _field(seen, "behaviour", f"{where} {output}") != expected:
                     raise ValueError(f"{where}: {output} was {seen['behaviour']!r}, the session predicts {expected}")
                 if expected != "held":
-                    for name in ("delay", "settle"):
+                    for name in ("delay", "settle", "transition"):
                         _number(_field(seen, name, f"{where} {output}"), f"{where} {output} {name}")
 
 

@@ -13,6 +13,7 @@ from pathlib import Path
 from string import Template
 
 from recap.liberty import Complex, LibertyError, Table, numbers, read, unquote
+from recap.liberty.path import expression
 from recap.measure import Conditions, MeasureError, capacitances
 from recap.pool import worker_pool
 
@@ -519,8 +520,10 @@ def read_sidecar(path, cell):
         raise BenchError(f"cannot read the sidecar {path}: {error}") from None
     if data.get("cell") != cell:
         raise BenchError(f"{path} is the sidecar of {data.get('cell')}, not {cell}")
-    if not isinstance(data.get("pins"), dict) or not data["pins"]:
-        raise BenchError(f"{path} names no pin")
+    if not isinstance(data.get("pins"), dict) or not isinstance(data.get("timing"), list):
+        raise BenchError(f"{path} lacks its pins or timing groups")
+    if not data["pins"] and not data["timing"]:
+        raise BenchError(f"{path} names no pin and no timing group")
     return data
 
 
@@ -558,9 +561,67 @@ def rx_plan(libraries, sidecar, sidecar_path):
                         plan.add(receiver["state"], slew, receiver["load"])
             for figure in data["figures"]:
                 plan.add(figure["state"], figure["slew"], figure["load"])
+        for entry in sidecar["timing"]:
+            for (slew, load), _ in load_points(libraries[0], entry):
+                for table in entry["tables"].values():
+                    for state in table["states"]:
+                        plan.add(state["state"], slew, load)
     except (KeyError, TypeError) as error:
         raise BenchError(f"{sidecar_path}: malformed sidecar ({error!r})") from None
     return plan
+
+
+# TIMING GROUPS
+
+def _key_text(value):
+    return expression(value) if value is not None else None
+
+
+def timing_groups(written, cell):
+    cell_group = find_group(written.library, written.path, "cell", cell)
+    found = []
+    for pin in cell_group.groups("pin"):
+        for timing in pin.groups("timing"):
+            key = (_key_text(timing.attribute("related_pin")), unquote(pin.args[0]),
+                   _key_text(timing.attribute("timing_type") or "combinational"),
+                   _key_text(timing.attribute("timing_sense")), _key_text(timing.attribute("when")))
+            found.append((key, timing))
+    return found
+
+
+def entry_key(entry):
+    return (_key_text(entry["related_pin"]), entry["output"], _key_text(entry["timing_type"]),
+            _key_text(entry["timing_sense"]), _key_text(entry["when"]))
+
+
+def timing_group(written, cell, entry):
+    matches = [timing for key, timing in timing_groups(written, cell) if key == entry_key(entry)]
+    if len(matches) != 1:
+        raise BenchError(f"{written.path}: {cell} has {len(matches)} timing groups {entry_key(entry)}, not one")
+    return matches[0]
+
+
+def load_table(written, timing, name, place):
+    table_group = find_group(timing, written.path, name)
+    templates = [template for template in written.library.groups("lu_table_template")
+                 if table_group.args and template.args and unquote(template.args[0]) == unquote(table_group.args[0])]
+    try:
+        table = Table.from_group(table_group, templates[0] if templates else None)
+    except LibertyError as error:
+        raise BenchError(f"{written.path}: {place}: {error}") from None
+    if table.index_2 is None or len(table.index_1) < 2 or len(table.index_2) < 2:
+        raise BenchError(f"{written.path}: {place}: {name} is not a table over input slew and output load")
+    return table
+
+
+def load_points(written, entry):
+    # The nine off-grid points of the grid that the sidecar records, in ps and fF and in the file's units, so
+    # that a table written on other axes is looked up where the direct runs are
+    points = {}
+    for slew in off_grid(entry["slews"]):
+        for load in off_grid(entry["loads"]):
+            points[(round(slew, 6), round(load, 6))] = (slew / written.second, load / written.farad)
+    return sorted(points.items())
 
 
 def _row(written, pin, figure, edge, slew, load, value, direct, state, score=None):
@@ -638,14 +699,41 @@ def compare(libraries, sidecar, sidecar_path, results):
                         score = error / max(BOUND_FRACTION * abs(direct), BOUND_FLOOR_FF)
                         rows.append(_row(written, pin, f"{record['edge']}_capacitance_range.{end}",
                                          record["edge"], slew, load, bound, direct, state, score))
+        rows.extend(compare_timing(written, sidecar, sidecar_path, results))
+    return rows
+
+
+def compare_timing(written, sidecar, sidecar_path, results):
+    cell = sidecar["cell"]
+    covered = {entry_key(entry): set(entry["tables"]) for entry in sidecar["timing"]}
+    for key, timing in timing_groups(written, cell):
+        tables = {group.name for group in timing.groups() if group.name.startswith("receiver_capacitance")}
+        if tables - covered.get(key, set()):
+            raise BenchError(f"{written.path}: {cell} timing group {key} carries "
+                             f"{sorted(tables - covered.get(key, set()))}, which {sidecar_path} does not cover")
+    rows = []
+    for entry in sidecar["timing"]:
+        timing = timing_group(written, cell, entry)
+        label = f"{entry['related_pin']}->{entry['output']} {entry['timing_type']} {entry['when'] or ''}".strip()
+        for name, table_data in entry["tables"].items():
+            table = load_table(written, timing, name, f"{cell} {label}")
+            for (slew, load), (x, y) in load_points(written, entry):
+                direct = max(_direct(results, state["state"], slew, load, state["index"], table_data["edge"],
+                                     f"{written.path} {cell} {label} {name}")[table_data["figure"]]
+                             for state in table_data["states"])
+                rows.append(_row(written, entry["related_pin"], f"{label}: {name}", table_data["edge"], slew, load,
+                                 table.lookup(x, y) * written.farad, direct, table_data["states"][0]["state"]))
     return rows
 
 
 def _state_of(sidecar, key):
-    for data in sidecar["pins"].values():
-        for entry in [data["receiver"][edge] for edge in EDGES] + data["figures"]:
-            if entry["state"]["key"] == key:
-                return entry["state"]
+    entries = [entry for data in sidecar["pins"].values()
+               for entry in [data["receiver"][edge] for edge in EDGES] + data["figures"]]
+    entries += [state for timing in sidecar["timing"] for table in timing["tables"].values()
+                for state in table["states"]]
+    for entry in entries:
+        if entry["state"]["key"] == key:
+            return entry["state"]
     raise BenchError(f"no state {key} in the sidecar")
 
 

@@ -103,7 +103,7 @@ def shipped():
 
 
 def test_write_cell_puts_figures_in_the_pin(shipped, tmp_path):
-    path = write_cell(shipped, capacitor_summary(), KIT, tmp_path, NAME)
+    [path] = write_cell(shipped, capacitor_summary(), KIT, tmp_path, NAME)
     assert sorted(p.name for p in tmp_path.iterdir()) == ["CAP1F.json", "CAP1F.lib"]
     cell = read(path).library.group("cell", "CAP1F")
     pin = cell.group("pin", "A")
@@ -119,13 +119,16 @@ def test_write_cell_puts_figures_in_the_pin(shipped, tmp_path):
 
 
 def test_write_cell_at_file_limit_passes(shipped, tmp_path, monkeypatch):
-    size = write_cell(shipped, capacitor_summary(), KIT, tmp_path / "first", NAME).stat().st_size
+    [path] = write_cell(shipped, capacitor_summary(), KIT, tmp_path / "first", NAME)
+    size = path.stat().st_size
     monkeypatch.setattr(libgen, "FILE_LIMIT", size)
-    assert write_cell(shipped, capacitor_summary(), KIT, tmp_path / "second", NAME).stat().st_size == size
+    [again] = write_cell(shipped, capacitor_summary(), KIT, tmp_path / "second", NAME)
+    assert again.stat().st_size == size
 
 
 def test_write_cell_past_file_limit_leaves_no_file(shipped, tmp_path, monkeypatch):
-    size = write_cell(shipped, capacitor_summary(), KIT, tmp_path / "first", NAME).stat().st_size
+    [path] = write_cell(shipped, capacitor_summary(), KIT, tmp_path / "first", NAME)
+    size = path.stat().st_size
     monkeypatch.setattr(libgen, "FILE_LIMIT", size - 1)
     folder = tmp_path / "second"
     with pytest.raises(LibgenError, match=f"{size} bytes, over {size - 1}"):
@@ -144,7 +147,8 @@ def test_write_cell_without_held_run_fails(shipped, tmp_path):
 
 @pytest.fixture
 def written(shipped, tmp_path):
-    return [write_cell(shipped, capacitor_summary(cell), KIT, tmp_path, NAME) for cell in ("CAP1F", "ASYMMETRIC")]
+    return [path for cell in ("CAP1F", "ASYMMETRIC")
+            for path in write_cell(shipped, capacitor_summary(cell), KIT, tmp_path, NAME)]
 
 
 def test_library_keeps_both_cells(written, tmp_path):

@@ -1,12 +1,13 @@
 import copy
 import json
+import math
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from recap import measure, netlist, spice
+from recap import characterise, measure, netlist, spice
 from recap.characterise import plan_cell
 from recap.kit import Kit
 from recap.liberty import LibertyError, read
@@ -152,25 +153,57 @@ def test_output_just_inside_rails_is_held():
     assert record["edges"][0]["outputs"]["Y"] == {"behaviour": "held"}
 
 
+SLEW_CROSSINGS = {"p0e1_y_slew_start": 226.0e-12, "p0e1_y_slew_end": 234.0e-12,
+                  "p0e2_y_slew_start": 341.75e-12, "p0e2_y_slew_end": 352.75e-12}
+
+
 def test_switching_output_delay_from_ramp_crossing():
     # the edge starts after one sequence step of 208 ps at 1 fF, its 12.5 ps ramp crosses 50% at 214.25 ps
     session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))], predicted=[{"Y": "rise"}, {"Y": "fall"}])
     values = printed_values(session, y=(0.0, 0.7, 0.7, 0.0))
     values.update({"p0e1_y_t50": 230.25e-12, "p0e1_y_t90": 234.25e-12,
                    "p0e2_y_t50": 346.75e-12, "p0e2_y_t90": 352.75e-12})
+    values.update(SLEW_CROSSINGS)
     [record] = spice.collect(session, values, DECK)
     first, second = (edge["outputs"]["Y"] for edge in record["edges"])
     assert first["behaviour"] == "rise" and second["behaviour"] == "fall"
     assert first["delay"] == pytest.approx(16.0, abs=1e-9)
     assert first["settle"] == pytest.approx(20.0, abs=1e-9)
+    assert first["transition"] == pytest.approx(8.0, abs=1e-9)
     assert second["delay"] == pytest.approx(20.0, abs=1e-9)
     assert second["settle"] == pytest.approx(26.0, abs=1e-9)
+    assert second["transition"] == pytest.approx(11.0, abs=1e-9)
+
+
+def test_transition_is_divided_by_the_derate():
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))], predicted=[{"Y": "rise"}, {"Y": "fall"}])
+    session.conditions = Conditions(vdd=VDD, slew_derate=0.5)
+    values = printed_values(session, y=(0.0, 0.7, 0.7, 0.0))
+    values.update({"p0e1_y_t50": 230.25e-12, "p0e1_y_t90": 234.25e-12,
+                   "p0e2_y_t50": 346.75e-12, "p0e2_y_t90": 352.75e-12})
+    values.update(SLEW_CROSSINGS)
+    [record] = spice.collect(session, values, DECK)
+    assert [edge["outputs"]["Y"]["transition"] for edge in record["edges"]] == pytest.approx([16.0, 22.0])
+
+
+@pytest.mark.parametrize("name", sorted(SLEW_CROSSINGS))
+def test_switching_output_without_slew_crossing_raises(name):
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))], predicted=[{"Y": "rise"}, {"Y": "fall"}])
+    values = printed_values(session, y=(0.0, 0.7, 0.7, 0.0))
+    values.update({"p0e1_y_t50": 230.25e-12, "p0e1_y_t90": 234.25e-12,
+                   "p0e2_y_t50": 346.75e-12, "p0e2_y_t90": 352.75e-12})
+    values.update(SLEW_CROSSINGS)
+    del values[name]
+    with pytest.raises(MeasureError, match=f"{name} is missing") as raised:
+        spice.collect(session, values, DECK)
+    assert str(DECK) in str(raised.value)
 
 
 def test_switching_output_without_crossing_measure_raises():
     session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))], predicted=[{"Y": "rise"}, {"Y": "fall"}])
     values = printed_values(session, y=(0.0, 0.7, 0.7, 0.0))
     values.update({"p0e1_y_t50": 230.25e-12, "p0e1_y_t90": 234.25e-12, "p0e2_y_t50": 346.75e-12})
+    values.update(SLEW_CROSSINGS)
     with pytest.raises(MeasureError, match="p0e2_y_t90"):
         spice.collect(session, values, DECK)
 
@@ -258,6 +291,82 @@ def test_ideal_capacitor_gives_one_femtofarad(tmp_path):
             for figure in ("c", "c1", "c2"):
                 assert edge[figure] == pytest.approx(1.0, rel=0.005), (point["slew"], figure, edge)
             assert edge["outputs"] == {"Y": {"behaviour": "held"}}
+
+
+FOLLOWS = [{"Y": "rise"}, {"Y": "fall"}]
+
+
+def run_follower(cell, build):
+    session = made_up_session([Point(10.0, 1.0, (200.0, 200.0)), Point(80.0, 1.0, (200.0, 200.0))],
+                              predicted=FOLLOWS, cell=cell, netlist_file="delays.sp", osdi=Kit().osdi)
+    return spice.run(session, build)
+
+
+def low_pass(t, ramp, tau):
+    # Share of the swing after a ramp of the given length through a first-order low-pass
+    if t <= ramp:
+        return (t - tau * (1.0 - math.exp(-t / tau))) / ramp
+    return 1.0 - tau / ramp * (math.exp(-(t - ramp) / tau) - math.exp(-t / tau))
+
+
+def crossing(share, ramp, tau):
+    low, high = 0.0, ramp + 30.0 * tau
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if low_pass(middle, ramp, tau) < share else (low, middle)
+    return (low + high) / 2
+
+
+def expected(slew, tau):
+    ramp = slew / 0.8
+    return crossing(0.5, ramp, tau) - ramp / 2, crossing(0.9, ramp, tau) - crossing(0.1, ramp, tau)
+
+
+def test_known_delay_and_slope_are_measured(tmp_path):
+    for point in run_follower("RC20", tmp_path):
+        delay, transition = expected(point["slew"], 20.0)
+        for edge in point["edges"]:
+            output = edge["outputs"]["Y"]
+            assert output["delay"] == pytest.approx(delay, rel=0.005), (point["slew"], edge["edge"])
+            assert output["transition"] == pytest.approx(transition, rel=0.005), (point["slew"], edge["edge"])
+
+
+def test_unequal_rise_and_fall_delays_keep_their_edges(tmp_path):
+    for point in run_follower("SKEWED", tmp_path):
+        rise, fall = (edge["outputs"]["Y"] for edge in point["edges"])
+        for output, tau in ((rise, 30.0), (fall, 10.0)):
+            delay, transition = expected(point["slew"], tau)
+            assert output["delay"] == pytest.approx(delay, rel=0.005), (point["slew"], tau)
+            assert output["transition"] == pytest.approx(transition, rel=0.005), (point["slew"], tau)
+
+
+def test_output_that_never_crosses_fails_naming_the_deck(tmp_path):
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))], predicted=FOLLOWS, osdi=Kit().osdi)
+    with pytest.raises((SpiceError, MeasureError)) as raised:
+        spice.run(session, tmp_path)
+    assert "CAP1F_A_" in str(raised.value) and ".sp" in str(raised.value)
+    assert not list(tmp_path.glob("cache/*"))
+
+
+def test_slowest_slew_keeps_every_window_inside_the_transient(tmp_path):
+    # An output that settled before its ramp ended gets only the margin as its gap, so the transient must
+    # still run past the end of each ramp
+    slowest = 320.0
+    gap = characterise._gaps([0.0, 0.0], 1.0, 1.0)
+    session = made_up_session([Point(slowest, 1.0, gap)], osdi=Kit().osdi)
+    ramp, first, second, stop = spice.edge_times(session, session.points[0])
+    assert second >= first + ramp + characterise.SETTLE_MARGIN_PS
+    assert stop >= second + ramp + characterise.SETTLE_MARGIN_PS
+
+    text = spice.deck_text(session)
+    [tran] = re.findall(r"^tran \S+ (\S+)p", text, re.M)
+    ends = [float(end) for end in re.findall(r"integ i\(VSENSE\) from=\S+p to=(\S+)p", text)]
+    assert len(ends) == 6 and max(ends) < float(tran)
+
+    [point] = spice.run(session, tmp_path)
+    for edge in point["edges"]:
+        for figure in ("c", "c1", "c2"):
+            assert edge[figure] == pytest.approx(1.0, rel=0.005), (edge["edge"], figure)
 
 
 def test_successful_run_is_cached(tmp_path, monkeypatch):

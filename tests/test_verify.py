@@ -1,6 +1,7 @@
 import copy
 import csv
 import json
+import math
 import re
 from pathlib import Path
 
@@ -60,6 +61,149 @@ def test_split_fixture_gives_each_value_on_its_own_edge(tmp_path):
         for figure in ("c", "c1", "c2"):
             assert edges["rise"][figure] == pytest.approx(1.0, rel=0.005), (first, figure)
             assert edges["fall"][figure] == pytest.approx(1.6, rel=0.005), (first, figure)
+
+
+# LOAD-INDEXED TABLES
+
+MILLER_SLEWS = [10.0, 20.0, 40.0, 80.0, 160.0]
+MILLER_LOADS = [1.0, 2.0, 4.0, 8.0, 16.0]
+MILLER_STATE = {"key": "A:rise::", "pin": "A", "first_edge": "rise", "side": {}, "stored": {},
+                "sequence": [{"A": 0}], "stored_between": {}, "outputs": {"Y": 1},
+                "predicted": [{"Y": "fall"}, {"Y": "rise"}]}
+
+
+def miller_charges(slew, load, vdd=0.7):
+    # MILLERCELL by hand: 1 fF to ground, 0.5 fF to Y, and Y driven through 5 kOhm from an ideal inverter.
+    # During a ramp of slope a, Y moves by -a t + a tau (1 + k)(1 - exp(-t / tau)), tau = R (load + Cm).
+    ramp, ground, miller = slew / 0.8, 1.0, 0.5
+    tau, k, slope = 5.0 * (load + miller), miller / (load + miller), vdd / ramp
+
+    def charge(t):
+        output = -slope * t + slope * tau * (1 + k) * (1 - math.exp(-t / tau))
+        return ground * slope * t + miller * (slope * t - output)
+
+    return {"c": charge(ramp) / vdd, "c1": charge(ramp / 2) / (vdd / 2),
+            "c2": (charge(ramp) - charge(ramp / 2)) / (vdd / 2)}
+
+
+def miller_library(tmp_path, transposed=False):
+    header = LIBRARY.read_text()
+    header = header[:header.index("  cell (CAPCELL)")]
+    slews, loads = MILLER_SLEWS, MILLER_LOADS
+    tables = []
+    for edge in ("rise", "fall"):
+        for window, figure in (("1", "c1"), ("2", "c2")):
+            rows = [[miller_charges(slew, load)[figure] for load in loads] for slew in slews]
+            first, second = slews, loads
+            if transposed:
+                first, second, rows = loads, slews, [list(column) for column in zip(*rows)]
+            tables.append(f"""        receiver_capacitance{window}_{edge} (miller_2d) {{
+          index_1 ("{', '.join(f'{x:g}' for x in first)}");
+          index_2 ("{', '.join(f'{x:g}' for x in second)}");
+          values ({', '.join('"' + ', '.join(f'{v:.6g}' for v in row) + '"' for row in rows)});
+        }}""")
+    text = header + f"""  lu_table_template (miller_2d) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{', '.join(f'{x:g}' for x in slews)}");
+    index_2 ("{', '.join(f'{x:g}' for x in loads)}");
+  }}
+  cell (MILLERCELL) {{
+    pg_pin (VDD) {{
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }}
+    pg_pin (VSS) {{
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }}
+    pin (A) {{
+      direction : input;
+    }}
+    pin (Y) {{
+      direction : output;
+      function : "!A";
+      timing () {{
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+{chr(10).join(tables)}
+      }}
+    }}
+  }}
+}}
+"""
+    path = tmp_path / ("miller_transposed.lib" if transposed else "miller.lib")
+    path.write_text(text)
+    return path
+
+
+def miller_sidecar(tmp_path):
+    tables = {f"receiver_capacitance{window}_{edge}": {"figure": figure, "edge": edge,
+                                                       "states": [{"state": MILLER_STATE, "index": index}]}
+              for index, edge in enumerate(("rise", "fall")) for window, figure in (("1", "c1"), ("2", "c2"))}
+    path = tmp_path / "MILLERCELL.json"
+    path.write_text(json.dumps({"cell": "MILLERCELL", "pins": {}, "timing": [
+        {"related_pin": "A", "output": "Y", "timing_type": "combinational", "timing_sense": "negative_unate",
+         "when": None, "slews": MILLER_SLEWS, "loads": MILLER_LOADS, "tables": tables}]}))
+    return path
+
+
+def test_miller_fixture_gives_the_hand_charges(tmp_path):
+    library = miller_library(tmp_path)
+    written = verify.load_library(library)
+    cell = verify.cell_setup(written, "MILLERCELL", NETLIST, HEADER, verify.osdi_path())
+    for slew, load in ((13.7, 1.37), (109.6, 10.96)):
+        records = verify.run_session(cell, MILLER_STATE, [(slew, load)], tmp_path / f"{slew:g}", "direct")
+        expected = miller_charges(slew, load)
+        for edge in records[0]["edges"]:
+            for figure in ("c", "c1", "c2"):
+                assert edge[figure] == pytest.approx(expected[figure], rel=0.005), (slew, load, edge["edge"], figure)
+
+
+def test_rx_bench_judges_load_indexed_tables_at_nine_points(tmp_path):
+    top, rows = verify.rx_bench("MILLERCELL", miller_library(tmp_path), miller_sidecar(tmp_path), NETLIST, HEADER,
+                                tmp_path, 2)
+    assert top["ratio"] < 1
+    tables = {}
+    for row in rows:
+        tables.setdefault(row["figure"], set()).add((round(row["slew"], 3), round(row["load"], 3)))
+    assert sorted(tables) == sorted(f"A->Y combinational: receiver_capacitance{window}_{edge}"
+                                    for window in "12" for edge in ("rise", "fall"))
+    expected = {(slew, load) for slew in (13.7, 27.4, 109.6) for load in (1.37, 2.74, 10.96)}
+    assert all(points == expected for points in tables.values())
+
+
+def test_rx_bench_catches_transposed_load_indexed_tables(tmp_path):
+    top, _ = verify.rx_bench("MILLERCELL", miller_library(tmp_path, transposed=True), miller_sidecar(tmp_path),
+                             NETLIST, HEADER, tmp_path, 2)
+    assert top["ratio"] > 1
+    assert top["figure"].startswith("A->Y combinational: receiver_capacitance")
+
+
+def test_rx_bench_fails_on_a_timing_table_the_sidecar_lacks(tmp_path):
+    path = miller_sidecar(tmp_path)
+    data = json.loads(path.read_text())
+    del data["timing"][0]["tables"]["receiver_capacitance2_fall"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(BenchError, match="receiver_capacitance2_fall.*does not cover"):
+        verify.rx_bench("MILLERCELL", miller_library(tmp_path), path, NETLIST, HEADER, tmp_path, 2)
+
+
+def test_rx_bench_fails_on_a_timing_group_missing_from_the_liberty(tmp_path):
+    path = miller_sidecar(tmp_path)
+    data = json.loads(path.read_text())
+    data["timing"].append({**data["timing"][0], "when": "B"})
+    path.write_text(json.dumps(data))
+    with pytest.raises(BenchError, match="0 timing groups"):
+        verify.rx_bench("MILLERCELL", miller_library(tmp_path), path, NETLIST, HEADER, tmp_path, 2)
+
+
+def test_sidecar_without_pins_or_timing_fails(tmp_path):
+    path = tmp_path / "MILLERCELL.json"
+    path.write_text(json.dumps({"cell": "MILLERCELL", "pins": {}, "timing": []}))
+    with pytest.raises(BenchError, match="names no pin and no timing group"):
+        verify.read_sidecar(path, "MILLERCELL")
 
 
 # WHOLE BENCH

@@ -17,7 +17,7 @@ VSENSE ${pin}_drive ${pin} 0
 XCELL ${ports} ${cell}
 ${loads}
 
-.options reltol=${reltol}
+.options reltol=${reltol} chgtol=${chgtol}
 .control
 set num_threads=1
 save ${saves}

@@ -14,3 +14,11 @@ VC MID VSS 0
 B1 A VSS I = i(VC) < 0 ? 0.6*i(VC) : 0
 R1 Y VDD 1k
 .ends
+
+* 1 fF to ground and 0.5 fF to output Y, which an ideal inverter drives through 5 kOhm into the load
+.subckt MILLERCELL VSS VDD A Y
+C1 A VSS 1f
+CM A Y 0.5f
+E1 DRIVE VSS VDD A 1
+R1 DRIVE Y 5k
+.ends

@@ -1,0 +1,98 @@
+import copy
+
+import pytest
+
+from recap import characterise, libgen
+from recap.kit import Kit
+from recap.liberty import differences, merge, read, write
+from recap.states import edge_states
+
+CELLS = ("ICGx2_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R")
+NAME = "recap_size"
+
+
+@pytest.fixture(scope="module")
+def shipped():
+    return read(Kit().liberty)
+
+
+def axis(first, count):
+    # Values of the widest written form at five significant digits, as a refined axis holds
+    return [round(first * 1.4 ** index, 3) + 0.00123 for index in range(count)]
+
+
+def synthetic_summary(library, cell):
+    # Every state of every pin on the largest refined grid, with made-up figures of five significant digits
+    plan = characterise.plan_cell(library, cell)
+    slews, loads = axis(5.1, characterise.MAX_AXIS), axis(0.731, characterise.MAX_AXIS)
+    nominal = [slews[len(slews) // 2], loads[len(loads) // 2]]
+    summary = {"cell": cell, "states": {}, "pins": {}, "runs": [], "slowest": []}
+    for pin in plan.inputs:
+        states = plan.states[pin]
+        summary["states"].update({state.key: state.to_dict() for state in states})
+        held = {}
+        for edge in ("rise", "fall"):
+            records = characterise.held_records(plan, pin, edge)
+            held[edge] = {role: {"state": record.state.key, "index": record.index}
+                          for role, record in (("greatest", records[0]), ("least", records[-1]))}
+        full = sorted({record.state.key for group in plan.groups_of(pin)
+                       for record in characterise.candidates(plan, group)})
+        summary["pins"][pin] = {"two_dimensional": plan.two_dimensional(pin), "slews": slews,
+                                "loads": loads if plan.two_dimensional(pin) else [nominal[1]],
+                                "nominal": nominal, "full": full, "corner": full, "held": held}
+        for number, state in enumerate(states):
+            for slew in slews:
+                for load in summary["pins"][pin]["loads"]:
+                    edges = []
+                    for record in [r for r in edge_states([state])]:
+                        outputs = {output: {"behaviour": response} if response == "held" else
+                                   {"behaviour": response, "delay": 123.45 + number, "transition": 67.891,
+                                    "settle": 99.0} for output, response in record.response.items()}
+                        edges.append({"edge": record.edge, "c": 0.41234 + 0.0001 * number, "c1": 0.43219,
+                                      "c2": 0.39876, "outputs": outputs})
+                    summary["runs"].append({"state": state.key, "slew": slew, "load": load, "points": 0,
+                                            "edges": edges})
+    for group in plan.groups:
+        for output_edge in ("rise", "fall"):
+            found = [record for record in characterise.candidates(plan, group)
+                     if record.response[group.output] == output_edge]
+            if found:
+                summary["slowest"].append({
+                    "pin": group.related_pin, "output": group.output, "timing_type": group.timing_type,
+                    "timing_sense": group.timing_sense, "when": group.when, "output_edge": output_edge,
+                    "states": [{"state": record.state.key, "index": record.index} for record in found]})
+    return summary
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_file_at_largest_grid_fits_one_file(shipped, tmp_path, cell):
+    paths = libgen.write_cell(shipped, synthetic_summary(shipped.library, cell), Kit(), tmp_path, NAME)
+    assert len(paths) == 1
+    assert paths[0].stat().st_size <= libgen.FILE_LIMIT
+
+
+def test_cell_past_the_limit_is_split_and_joins_back(shipped, tmp_path, monkeypatch):
+    cell = "ICGx2_ASAP7_75t_R"
+    summary = synthetic_summary(shipped.library, cell)
+    [whole] = libgen.write_cell(shipped, summary, Kit(), tmp_path / "whole", NAME)
+    limit = int(whole.stat().st_size * 0.75)
+    monkeypatch.setattr(libgen, "FILE_LIMIT", limit)
+    paths = libgen.write_cell(shipped, summary, Kit(), tmp_path / "split", NAME)
+    assert [path.name for path in paths] == [f"{cell}.lib", f"{cell}.2.lib"]
+    assert all(path.stat().st_size <= limit for path in paths)
+    documents = [read(path) for path in paths]
+    assert all(document.library.group("cell", cell).group("pin", "GCLK").groups("timing")
+               for document in documents)
+    for order in (documents, documents[::-1]):
+        assert differences(merge(copy.deepcopy(order), [str(path) for path in paths]), read(whole)) == []
+
+
+def test_timing_group_too_large_for_any_file_fails(shipped, tmp_path, monkeypatch):
+    cell = "ICGx2_ASAP7_75t_R"
+    summary = synthetic_summary(shipped.library, cell)
+    [whole] = libgen.write_cell(shipped, summary, Kit(), tmp_path / "whole", NAME)
+    document = read(whole)
+    bare = libgen._without_timing(document)
+    monkeypatch.setattr(libgen, "FILE_LIMIT", len(write(bare).encode()) + 100)
+    with pytest.raises(libgen.LibgenError, match="one timing group of pin GCLK"):
+        libgen.write_cell(shipped, summary, Kit(), tmp_path / "split", NAME)

@@ -1,0 +1,94 @@
+import re
+import subprocess
+from pathlib import Path
+from string import Template
+
+import numpy
+import pytest
+
+from recap import characterise, measure, spice
+from recap.kit import Kit
+from recap.liberty import read
+from recap.netlist import write_cell
+
+DECK = Path(__file__).parent / "cases" / "handcheck" / "icgx2_clk_rise.sp"
+CELL = "ICGx2_ASAP7_75t_R"
+STATE = "CLK:rise:ENA=1,SE=0:IQ=1"
+SLEW, LOAD = 40.0, 5.76
+START, RAMP, VDD = 400e-12, 50e-12, 0.7
+
+
+def charge(time, current, start, end):
+    inside = (time > start) & (time < end)
+    points = numpy.concatenate(([start], time[inside], [end]))
+    values = numpy.interp(points, time, current)
+    return numpy.trapezoid(values, points)
+
+
+@pytest.fixture(scope="module")
+def hand(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("hand")
+    kit = Kit()
+    netlist, _ = write_cell(kit, CELL, folder)
+    (folder / ".spiceinit").write_text(f"osdi {kit.osdi}\n")
+    deck = folder / "hand.sp"
+    deck.write_text(Template(DECK.read_text()).substitute(models=kit.models, netlist=netlist, output="hand.txt"))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, check=False,
+                            env=spice.ngspice_environment(), timeout=600)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    columns = numpy.loadtxt(folder / "hand.txt")
+    time, current, output = columns[:, 0], columns[:, 1], columns[:, 3]
+    assert output[time < START].max() < 0.07 and output[-1] < 0.07
+    assert output[numpy.searchsorted(time, 900e-12)] > 0.63
+    crossing = START + RAMP / 2
+    return {"c1": charge(time, current, START, crossing) / (VDD / 2) / 1e-15,
+            "c2": charge(time, current, crossing, START + RAMP) / (VDD / 2) / 1e-15}
+
+
+def session(folder, state_key, slew, load):
+    kit = Kit()
+    library = read(kit.liberty).library
+    plan = characterise.plan_cell(library, CELL)
+    state = next(state for state in plan.states["CLK"] if state.key == state_key)
+    path, prepared = write_cell(kit, CELL, folder / "netlist")
+    return spice.Session(
+        cell=CELL, netlist=path, ports=prepared.ports, models=kit.models, osdi=kit.osdi, pin="CLK",
+        inputs=tuple(plan.inputs), outputs=tuple(plan.outputs), sequence=list(state.sequence),
+        first_edge=state.first_edge, predicted=list(state.predicted),
+        points=[spice.Point(slew, load, (300.0, 300.0))], conditions=measure.Conditions.from_library(library),
+        state_key=state.key)
+
+
+@pytest.fixture(scope="module")
+def characterised(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("characterised")
+    return spice.run(session(folder, STATE, SLEW, LOAD), folder)[0]["edges"][0]
+
+
+def test_receiver_point_matches_a_hand_written_deck(hand, characterised):
+    # The CLK to GCLK group's rise tables at 40 ps and 5.76 fF hold this state's figures when it is the greatest
+    assert characterised["edge"] == "rise"
+    assert characterised["outputs"]["GCLK"]["behaviour"] == "rise"
+    for figure in ("c1", "c2"):
+        assert characterised[figure] == pytest.approx(hand[figure], rel=0.01), figure
+    assert abs(hand["c1"] - hand["c2"]) > 0.05 * hand["c2"]
+
+
+def test_fast_output_slew_matches_a_fine_step_run(tmp_path):
+    # The same deck with its largest step cut from 5 ps to 0.05 ps is the reference for the output's slew
+    fast = session(tmp_path, "CLK:fall:ENA=0,SE=0:IQ=1", 30.0, 1.44)
+    text = spice.deck_text(fast)
+    fine = re.sub(r"^(tran \S+ \S+ 0 )\S+( uic)$", r"\g<1>0.05p\2", text, flags=re.M)
+    assert fine != text
+    folder = tmp_path / "fine"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(f"osdi {fast.osdi}\n")
+    (folder / "fine.sp").write_text(fine)
+    result = subprocess.run(["ngspice", "-b", "fine.sp"], cwd=folder, capture_output=True, text=True,
+                            check=False, env=spice.ngspice_environment(), timeout=600)
+    assert result.returncode == 0
+    reference = spice.collect(fast, spice.parse_output(result.stdout, result.stderr, "fine.sp"), "fine.sp")
+    measured = spice.run(fast, tmp_path)
+    for figure in ("delay", "transition"):
+        expected = reference[0]["edges"][0]["outputs"]["GCLK"][figure]
+        assert measured[0]["edges"][0]["outputs"]["GCLK"][figure] == pytest.approx(expected, rel=0.02), figure

@@ -27,8 +27,8 @@ Both start from a fresh clone and do all set-up. `make lib` uses every core; `JO
 |---|---|
 | `build/lib/recap_asap7_seq_R_TT.lib` | the merged library |
 | `build/lib/recap_asap7_seq_R_TT_pf.lib` | the same library in pF and ns, written by the toolkit's scale |
-| `build/lib/cells/CELL.lib` | one cell with the header, each under 50 KB |
-| `build/lib/cells/CELL.json` | the sidecar: state, slew and load of every scalar and range end, and the state of each receiver table |
+| `build/lib/cells/CELL.lib` | one cell with the header, under 50 KB; a cell that would pass that is written as `CELL.lib`, `CELL.2.lib` and so on, with its timing groups dealt out |
+| `build/lib/cells/CELL.json` | the sidecar: state, slew and load of every scalar and range end, the state of each pin-level receiver table, and the grid and states of each timing group's receiver tables |
 | `build/char/CELL.json` | every measured point of the cell, with the planned and used transient counts |
 | `build/char/miller.csv` | the Miller part of each switching state and grid point |
 | `build/kit_cap.csv` | every capacitance figure against the shipped library |
