@@ -1,9 +1,11 @@
 import gzip
-import threading
+import re
+from functools import partial
 from pathlib import Path
 
-from lark import Lark, Transformer, v_args
-from lark.exceptions import UnexpectedCharacters, UnexpectedInput, UnexpectedToken
+from lark import Lark
+from lark.exceptions import GrammarError, UnexpectedToken
+from lark.parsers.lalr_parser_state import ParseConf, ParserState
 
 from recap.liberty.errors import LibertyError
 from recap.liberty.tree import Attribute, Comment, Complex, Document, Group
@@ -24,101 +26,228 @@ TOKEN_NAMES = {
 }
 
 
-# The grammar ignores comments and a lexer callback collects them. When a group
-# closes, the comments inside its braces not claimed by an inner group are
-# merged with its items by source position.
-@v_args(inline=True)
-class _Builder(Transformer):
-    def __init__(self):
-        super().__init__()
-        self.comments = []
+class Lexeme(str):
+    __slots__ = ("type", "start_pos")
 
-    def collect(self, token):
-        self.comments.append(token)
+
+def _line(text, position):
+    return text.count("\n", 0, position) + 1
+
+
+# SCANNERS
+
+def _pattern(terminals):
+    return re.compile("|".join(f"(?P<{terminal.name}>{terminal.pattern.to_regexp()})"
+                               for terminal in terminals)).match
+
+
+# Lark gives a literal that a pattern terminal also matches (a keyword) its own type after
+# the match. These scanners do not, so such a grammar is refused instead of read differently.
+def _refuse_keywords(terminals):
+    for literal in terminals:
+        if literal.pattern.type != "str":
+            continue
+        for terminal in terminals:
+            if (terminal.pattern.type == "re" and terminal.priority == literal.priority
+                    and re.fullmatch(terminal.pattern.to_regexp(), literal.pattern.value)):
+                raise GrammarError(f"literal {literal.name} is also a {terminal.name}, "
+                                   "which the Liberty scanner cannot tell apart")
+
+
+# One compiled pattern for each set of terminals the parser accepts in some state, ordered
+# as lark orders them, so that each token is the one lark's contextual lexer would give.
+# The pattern of all terminals names the token that is out of place when the state's fails.
+class Scanner:
+    def __init__(self, parser, table):
+        terminals = sorted(parser.terminals, key=lambda terminal: (
+            -terminal.priority, -terminal.pattern.max_width, -len(terminal.pattern.value), terminal.name))
+        _refuse_keywords(terminals)
+        names = {terminal.name for terminal in terminals}
+        self.ignored = frozenset(parser.ignore_tokens)
+        self.everything = _pattern(terminals)
+        self.patterns = {}
+        self.expected = {}
+        compiled = {}
+        for state, actions in table.states.items():
+            expected = frozenset(name for name in actions if name in names)
+            accepted = expected | self.ignored
+            if accepted not in compiled:
+                compiled[accepted] = _pattern([terminal for terminal in terminals if terminal.name in accepted])
+            self.patterns[state] = compiled[accepted]
+            self.expected[state] = expected
+
+    def misplaced(self, text, position, state, source):
+        match = self.everything(text, position)
+        line = _line(text, position)
+        if match is None:
+            return LibertyError(_unscannable(text, position), source, line)
+        return LibertyError(_unexpected(match.lastgroup, match.group(), self.expected[state]), source, line)
+
+
+# TREE
+
+# The grammar ignores comments and the scan collects them. When a group closes, the
+# comments inside its braces not claimed by an inner group are merged with its items
+# by source position. Every reduction but the last gives (start, item).
+class _Builder:
+    def __init__(self, text, source):
+        self.text = text
+        self.source = source
+        self.comments = []
 
     def claim(self, start, end):
         later = []
-        while self.comments and self.comments[-1].start_pos > end:
+        while self.comments and self.comments[-1][0] > end:
             later.append(self.comments.pop())
         inside = []
-        while self.comments and self.comments[-1].start_pos > start:
+        while self.comments and self.comments[-1][0] > start:
             inside.append(self.comments.pop())
         self.comments.extend(reversed(later))
         inside.reverse()
         return inside
 
-    def arguments(self, *values):
-        return [str(value) for value in values]
-
-    def simple(self, name, value, end):
-        return name.start_pos, Attribute(str(name), str(value))
-
-    def complex(self, name, arguments, end):
-        return name.start_pos, Complex(str(name), arguments or [])
-
-    def group(self, name, arguments, end, lbrace, *rest):
-        if end is not None and ";" in end:
-            raise LibertyError(f"';' before '{{' of group {name}", line=end.line)
-        rbrace = rest[-1]
-        comments = self.claim(name.start_pos, rbrace.start_pos)
-        items = []
-        position = 0
-        for start, item in rest[:-1]:
-            while position < len(comments) and comments[position].start_pos < start:
-                items.append(Comment(str(comments[position])))
-                position += 1
-            items.append(item)
-        items.extend(Comment(str(comment)) for comment in comments[position:])
-        return name.start_pos, Group(str(name), arguments or [], items)
-
-    def start(self, group):
-        start, library = group
-        leading = [Comment(str(c)) for c in self.comments if c.start_pos < start]
-        trailing = [Comment(str(c)) for c in self.comments if c.start_pos > start]
+    def start(self, children):
+        start, library = children[0]
+        leading = [Comment(text) for position, text in self.comments if position < start]
+        trailing = [Comment(text) for position, text in self.comments if position > start]
         return Document(library, leading, trailing)
 
+    def group(self, arguments, end, items, children):
+        name = children[0]
+        if end is not None and ";" in children[end]:
+            line = _line(self.text, children[end].start_pos)
+            raise LibertyError(f"';' before '{{' of group {name}", self.source, line)
+        rest = children[items] if items is not None else []
+        comments = self.claim(name.start_pos, children[-1].start_pos)
+        merged = []
+        position = 0
+        for start, item in rest:
+            while position < len(comments) and comments[position][0] < start:
+                merged.append(Comment(comments[position][1]))
+                position += 1
+            merged.append(item)
+        merged.extend(Comment(text) for _, text in comments[position:])
+        values = children[arguments] if arguments is not None else []
+        return name.start_pos, Group(str(name), values, merged)
 
-_builder = _Builder()
-_parser = Lark(
-    GRAMMAR.read_text(),
-    parser="lalr",
-    lexer="contextual",
-    maybe_placeholders=True,
-    transformer=_builder,
-    lexer_callbacks={"COMMENT": _builder.collect},
-)
-_lock = threading.Lock()
+    def simple(self, children):
+        name = children[0]
+        return name.start_pos, Attribute(str(name), str(children[2]))
+
+    def complex(self, arguments, children):
+        name = children[0]
+        return name.start_pos, Complex(str(name), children[arguments] if arguments is not None else [])
+
+    def arguments(self, children):
+        values = [str(children[0])]
+        if len(children) > 1:
+            values.extend(map(str, children[1]))
+        return values
+
+    def first(self, children):
+        return [children[-1]]
+
+    def append(self, children):
+        children[0].append(children[-1])
+        return children[0]
 
 
-def _explain(error, text):
-    if isinstance(error, UnexpectedCharacters):
-        if text.startswith("/*", error.pos_in_stream):
-            return "unterminated comment"
-        if text.startswith('"', error.pos_in_stream):
-            return "unterminated string"
-        return f"unexpected character {text[error.pos_in_stream]!r}"
-    if isinstance(error, UnexpectedToken):
-        expected = sorted(TOKEN_NAMES.get(name, name) for name in error.expected)
-        if error.token.type == "$END":
-            found = TOKEN_NAMES["$END"]
+def _index(rule, name):
+    names = [symbol.name for symbol in rule.expansion]
+    return names.index(name) if name in names else None
+
+
+# Which builder method reduces each rule of the grammar, with the child positions it needs.
+# Lark writes a repetition as a left-recursive rule whose name starts with two underscores,
+# and its one kept child comes last.
+def reductions(rules):
+    plan = []
+    for rule in rules:
+        name = rule.origin.name
+        if name.startswith("__"):
+            kept = [index for index, symbol in enumerate(rule.expansion)
+                    if symbol != rule.origin and not (symbol.is_term and symbol.filter_out)]
+            if kept != [len(rule.expansion) - 1]:
+                raise GrammarError(f"repetition {rule} keeps more than its last child")
+            plan.append((rule, "append" if rule.expansion[0] == rule.origin else "first", ()))
+        elif name == "group":
+            repeated = next((index for index, symbol in enumerate(rule.expansion)
+                             if symbol.name.startswith("__")), None)
+            plan.append((rule, "group", (_index(rule, "arguments"), _index(rule, "END"), repeated)))
+        elif name == "complex":
+            plan.append((rule, "complex", (_index(rule, "arguments"),)))
+        elif name in ("start", "simple", "arguments"):
+            plan.append((rule, name, ()))
         else:
-            found = repr(str(error.token).strip() or "newline")
-        return f"unexpected {found}, expected {' or '.join(expected)}"
-    return str(error)
+            raise GrammarError(f"no builder for rule {name}")
+    return plan
 
 
+_parser = Lark(GRAMMAR.read_text(), parser="lalr", lexer="contextual")
+_table = _parser.parse_interactive().parser_state.parse_conf.parse_table
+_scanner = Scanner(_parser, _table)
+_reductions = reductions(_parser.rules)
+
+
+def _callbacks(builder):
+    return {rule: partial(getattr(builder, method), *extra) if extra else getattr(builder, method)
+            for rule, method, extra in _reductions}
+
+
+# PARSE
+
+def _unscannable(text, position):
+    if text.startswith("/*", position):
+        return "unterminated comment"
+    if text.startswith('"', position):
+        return "unterminated string"
+    return f"unexpected character {text[position]!r}"
+
+
+def _unexpected(kind, value, expected):
+    found = TOKEN_NAMES["$END"] if kind == "$END" else repr(value.strip() or "newline")
+    names = sorted(TOKEN_NAMES.get(name, name) for name in expected)
+    return f"unexpected {found}, expected {' or '.join(names)}"
+
+
+# The scan feeds lark's LALR parser state directly, picking the pattern by the parser's
+# current state as lark's contextual lexer does. Lines are counted only for a message.
 def parse(text, source="<string>"):
-    with _lock:
-        _builder.comments = []
-        try:
-            return _parser.parse(text)
-        except LibertyError as error:
-            raise LibertyError(error.message, source, error.line) from None
-        except UnexpectedInput as error:
-            line = error.line if error.line != -1 else text.count("\n") + 1
-            raise LibertyError(_explain(error, text), source, line) from None
-        finally:
-            _builder.comments = []
+    builder = _Builder(text, source)
+    state = ParserState(ParseConf(_table, _callbacks(builder), "start"), None)
+    stack = state.state_stack
+    feed = state.feed_token
+    comments = builder.comments
+    patterns = _scanner.patterns
+    ignored = _scanner.ignored
+    position = 0
+    last = 0
+    end = len(text)
+    try:
+        while position < end:
+            match = patterns[stack[-1]](text, position)
+            if match is None:
+                raise _scanner.misplaced(text, position, stack[-1], source)
+            kind = match.lastgroup
+            start = position
+            position = match.end()
+            if kind in ignored:
+                if kind == "COMMENT":
+                    comments.append((start, match.group()))
+                continue
+            token = Lexeme(match.group())
+            token.type = kind
+            token.start_pos = last = start
+            feed(token)
+
+        # end of input, at the last token as lark places it
+        token = Lexeme("")
+        token.type = "$END"
+        token.start_pos = last
+        return feed(token, True)
+    except UnexpectedToken as error:
+        message = _unexpected(error.token.type, error.token, error.expected)
+        raise LibertyError(message, source, _line(text, error.token.start_pos)) from None
 
 
 def read(path):

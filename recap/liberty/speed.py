@@ -1,0 +1,127 @@
+import gzip
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import time
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+
+from recap.liberty.errors import LibertyError
+from recap.liberty.parse import read
+
+STA_TIMEOUT_S = 600.0
+STA_LINE = re.compile(r"read_liberty (\d+) us")
+
+
+@dataclass
+class Speed:
+    ours: float
+    liberty_parser: float
+    opensta: float
+    liberty_parser_ratio: float
+    opensta_ratio: float
+
+
+def best(times):
+    if not times:
+        raise LibertyError("no times to pick the best from")
+    if min(times) <= 0:
+        raise LibertyError(f"a parse took no measurable time: {min(times)} s")
+    return min(times)
+
+
+# OPENSTA
+
+def sta_seconds(output):
+    found = []
+    for line in output.splitlines():
+        if not line.strip():
+            continue
+        match = STA_LINE.fullmatch(line.strip())
+        if match is None:
+            raise LibertyError(f"unparsed line of sta output: {line.strip()}")
+        found.append(int(match.group(1)))
+    if len(found) != 1:
+        raise LibertyError(f"sta printed {len(found)} read_liberty times, expected one")
+    if found[0] <= 0:
+        raise LibertyError(f"sta timed read_liberty at {found[0]} us")
+    return found[0] / 1e6
+
+
+def opensta_seconds(sta, path, timeout=STA_TIMEOUT_S):
+    environment = dict(os.environ, RECAP_LIBERTY=str(path))
+    with resources.as_file(resources.files("recap.liberty").joinpath("read_time.tcl")) as script:
+        try:
+            result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
+                                    env=environment, stdin=subprocess.DEVNULL, capture_output=True,
+                                    text=True, timeout=timeout, check=False)
+        except subprocess.TimeoutExpired:
+            raise LibertyError(f"sta did not read {path} within {timeout:g} s") from None
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        errors = [line.strip() for line in output.splitlines() if line.strip()]
+        reason = f": {errors[0]}" if errors else ""
+        raise LibertyError(f"sta exited {result.returncode} on {path}{reason}")
+    return sta_seconds(output)
+
+
+# MEASUREMENT
+
+def _plain(path, folder):
+    if path.suffix != ".gz":
+        return path
+    plain = folder / path.name[:-len(".gz")]
+    try:
+        plain.write_bytes(gzip.decompress(path.read_bytes()))
+    except (OSError, EOFError, gzip.BadGzipFile) as error:
+        raise LibertyError(f"cannot decompress: {error}", str(path)) from None
+    return plain
+
+
+def _their_seconds(parse_liberty, path):
+    start = time.perf_counter()
+    try:
+        parse_liberty(path.read_text())
+    except Exception as error:
+        raise LibertyError(f"liberty-parser failed: {error}", str(path)) from error
+    return time.perf_counter() - start
+
+
+def _our_seconds(path):
+    start = time.perf_counter()
+    read(path)
+    return time.perf_counter() - start
+
+
+# Each round times the three readers one after the other, so that a change in the load of
+# the machine falls on all of them. A compressed file is first written out plain for all three.
+def measure(path, repeats=3):
+    path = Path(path)
+
+    # tools and input
+    if repeats < 1:
+        raise LibertyError(f"repeats must be at least 1, not {repeats}")
+    sta = shutil.which("sta")
+    if sta is None:
+        raise LibertyError("sta is not on PATH")
+    try:
+        from liberty.parser import parse_liberty
+    except ImportError as error:
+        raise LibertyError(f"liberty-parser is not installed: {error}") from None
+    if not path.is_file():
+        raise LibertyError("no such file", str(path))
+
+    # rounds
+    ours, theirs, opensta = [], [], []
+    with tempfile.TemporaryDirectory(prefix="recap-speed-") as folder:
+        plain = _plain(path, Path(folder))
+        for _ in range(repeats):
+            ours.append(_our_seconds(plain))
+            theirs.append(_their_seconds(parse_liberty, plain))
+            opensta.append(opensta_seconds(sta, plain))
+
+    ours, theirs, opensta = best(ours), best(theirs), best(opensta)
+    return Speed(ours, theirs, opensta, theirs / ours, opensta / ours)

@@ -18,6 +18,7 @@ Both start from a fresh clone and do all set-up. `make lib` uses every core; `JO
 - ngspice 45 on `PATH`, with `$PDK_ROOT/asap7` holding the kit netlist, models and OSDI.
 - `$FLOW_HOME/platforms/asap7` for the shipped Liberty and LEF.
 - Python 3.11 (`python3.11`), from which the Makefile builds `.venv`.
+- OpenSTA's `sta` on `PATH`, for the reader timing below and its tests.
 - `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending` with its reason, and is not a sign-off.
 
 ## Outputs
@@ -37,3 +38,4 @@ Both start from a fresh clone and do all set-up. `make lib` uses every core; `JO
 - `.venv/bin/recap plan` prints the planned transient counts of each cell and the stage limits.
 - `.venv/bin/recap lib ICGx2` characterises the named cells only. A cell is named short (`ICGx2`) or in full (`ICGx2_ASAP7_75t_R`), and a full name must be of the selected flavour (`--flavour`, R by default).
 - `.venv/bin/recap bench rx CELL --lib LIB --sidecar JSON` and `.venv/bin/recap bench kit_cap --lib LIB --shipped LIB --csv CSV` are the benches that signoff runs.
+- `recap.liberty.speed.measure(PATH, repeats=3)` times our Liberty reader, liberty-parser and OpenSTA's `read_liberty` on one file and gives the best time of each and the ratios of theirs to ours.
