@@ -18,7 +18,7 @@ Both start from a fresh clone and do all set-up. `make lib` uses every core; `JO
 - ngspice 45 on `PATH`, with `$PDK_ROOT/asap7` holding the kit netlist, models and OSDI.
 - `$FLOW_HOME/platforms/asap7` for the shipped Liberty and LEF.
 - Python 3.11 (`python3.11`), from which the Makefile builds `.venv`.
-- OpenSTA (`sta`), which the toolkit's tests use to read every library they write.
+- OpenSTA (`sta`), which the toolkit's tests use to read every library they write, and which `recap liberty bench` times.
 - `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending` with its reason, and is not a sign-off.
 
 ## Outputs
