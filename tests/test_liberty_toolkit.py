@@ -297,3 +297,9 @@ def test_gzip_is_read_and_written(tmp_path):
     assert main(["subset", str(packed), str(output), "--cell", "buf_a"]) == 0
     assert parse(gzip.decompress(output.read_bytes()).decode()).library.group("cell", "buf_a")
     assert resolve(read(output), "cell(buf_a)/area").item.value == "0.125"
+
+
+def test_bench_prints_three_times_and_two_ratios(capsys):
+    assert main(["bench", str(TOOLKIT), "--repeats", "1"]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert names == ["ours_s", "liberty_parser_s", "opensta_s", "liberty_parser_ratio", "opensta_ratio"]

@@ -8,6 +8,7 @@ from recap.liberty.merge import merge
 from recap.liberty.parse import parse, read
 from recap.liberty.path import is_table, remove, set_value, show, split_assignment
 from recap.liberty.scale import normalise, scale
+from recap.liberty.speed import measure
 from recap.liberty.subset import subset
 from recap.liberty.write import write, write_file
 
@@ -108,10 +109,12 @@ def verb_scale(arguments):
 
 
 def verb_bench(arguments):
-    from recap.liberty import speed
-    figures = speed.measure(arguments.file, arguments.repeats)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    figures = measure(arguments.file, arguments.repeats)
+    print(f"ours_s = {figures.ours:.4g}")
+    print(f"liberty_parser_s = {figures.liberty_parser:.4g}")
+    print(f"opensta_s = {figures.opensta:.4g}")
+    print(f"liberty_parser_ratio = {figures.liberty_parser_ratio:.3g}")
+    print(f"opensta_ratio = {figures.opensta_ratio:.3g}")
     return 0
 
 

@@ -56,3 +56,5 @@ A path names groups by their arguments and, for repeated groups, by their keys: 
 | merge | `recap liberty merge out.lib build/lib/cells/*.lib` joins per-cell files of under 50 KB with equal headers; files of one cell are joined when they differ only in disjoint timing groups |
 | scale | `recap liberty scale in.lib out_pf.lib --capacitance pf --time ns` converts every value that carries those units, indices included, and internal power with the capacitance unit |
 | bench | `recap liberty bench lib.lib` times our reader, liberty-parser and OpenSTA's read_liberty on one file |
+
+`recap liberty bench` on the shipped SEQ RVT TT library (1.5 MB), best of five rounds, with the command pinned to one core (`taskset -c 5 .venv/bin/recap liberty bench FILE --repeats 5`) on a machine running other jobs, gave 0.46 to 0.62 s for our reader, 1.54 to 1.85 s for liberty-parser and 0.080 to 0.104 s for OpenSTA's read_liberty, so liberty-parser took 2.9 to 3.4 times as long as ours in three runs. One run spread over six busy cores gave 1.99, as our reader suffers more from load. OpenSTA's C++ reader is still five to eight times faster than ours.
