@@ -111,7 +111,7 @@ Second review
        output, from the group's own whole-grid states. A cell whose file would pass 50 KB is split over
        several files of the cell, which the merge joins.
      - rx_ICGx2 and rx_DFFHQNx2, which judge every load-indexed table of every group at nine off-grid points
-       against direct runs of the group's states, on the library and its pF copy; ``tests/test_verify.py``
+       against direct runs of the group's states, on the library and its pF copy; ``tests/test_bench.py``
        (an analytic Miller fixture, a table the sidecar lacks, a group missing from the file);
        ``tests/test_cell_size.py`` (the split and its join in both orders).
    * - 13
@@ -191,11 +191,14 @@ Review of the changed plan
        values to fit, against the unchanged template. The rx bench takes its off-grid points from the grid
        that the sidecar records, so it looks the tables up where the direct runs are and fails on a value.
      - fault ``transposed_axes``, whose build first shows that the library parses and reads in OpenSTA with
-       no warning (``tests/faults/reads_in_opensta.py``); ``tests/test_verify.py`` (a transposed analytic
+       no warning (``tests/faults/reads_in_opensta.py``); ``tests/test_bench.py`` (a transposed analytic
        table fails the bench).
    * - 22
      - The parser speed goal has no check.
      - medium
      - ``recap liberty bench`` times our reader, liberty-parser and OpenSTA's read_liberty in one run. While
-       the ratio to liberty-parser is under 2, it stands on the pending list with the measured figures.
-     - PARSER_SPEED_ROW
+       the ratio to liberty-parser is under 2, it stands on the pending list with the measured figures. The
+       reader now scans with one pattern for each parser state and feeds lark's LALR parser directly, which
+       brought the ratio from about 1 to between 2.9 and 3.4 on the SEQ library (the README gives the runs).
+     - ``tests/test_liberty_speed.py`` (the bench's own parsing and failures, with no bound on a time) and
+       the README's figures. No row is pending while the ratio holds.

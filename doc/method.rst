@@ -162,3 +162,30 @@ The worker processes of the characteriser and of the rx bench ask the kernel, wh
 when the build process dies. A build ended by SIGKILL, a CI time-out or an out-of-memory kill therefore leaves
 no worker behind. An ngspice run that a worker had started may finish on its own, bounded by its time-point
 limit. ``tests/test_pool.py`` kills a build whose workers are running ngspice and polls until they are gone.
+
+Timed paths
+-----------
+
+The paths bench asks whether a flow gets the right answer from the library. Yosys maps a four-bit shift
+register behind a clock gate (``tests/cases/paths/gated_shift.v``) with ``synth``, ``clockgate -liberty`` and
+``dfflibmap -liberty`` onto ICGx2 and DFFHQNx2 alone. Each stage stores the complement of the one before, so
+the inversions of the QN-only flops cancel and no other cell lies on a timed path. A mapping that leaves a
+cell outside the written library, or places no clock gate of ours, fails.
+
+OpenSTA reads the library, the mapped netlist, an SDC of the bench's own (a 500 ps clock, 20 ps input
+transitions, 2 fF on the output, propagated clocks) and a SPEF of its own that puts 0.5 fF on every net and
+joins each load to its driver through 1 ohm. It reports the rise and fall arrival at every flop D pin that a
+flop drives and at the output, from the clock edge at the port, and writes an SDF that a second session reads
+back. Any warning, a net that the SPEF leaves unannotated, or an arrival line it cannot parse fails the bench.
+
+ngspice runs the same netlist at transistor level: the kit's cell subcircuits, a 0.5 fF capacitor on every net,
+2 fF on the output, and the ports driven by straight ramps of the same transition. Data flips between clock
+edges, so every stage flips on every edge and two measured cycles give each path a rising and a falling
+arrival, taken at the library's delay thresholds. The bench compares the greater (max) arrival of OpenSTA with
+ngspice and prints ``worst_err_pct`` over all paths, for the library and for its pF copy. Yosys must also read
+every Liberty file that the build writes.
+
+The sdf_cond of the ICGx2 group ``(ENA) | (~ENA & SE)`` is written as ``ENA | ~ENA & SE``. OpenSTA puts an
+sdf_cond into SDF as it stands but matches no COND that holds both ``|`` and parentheses when it reads the
+file back, so the shipped form left that arc unannotated. The meaning is unchanged, since ``&`` binds tighter
+than ``|``.

@@ -5,6 +5,7 @@ import time
 from pathlib import Path
 
 from recap import characterise, libgen
+from recap.bench import command as bench_command
 from recap.characterise import CharacteriseError
 from recap.kit import Kit, KitError
 from recap.liberty import LibertyError, read
@@ -84,8 +85,7 @@ def command_benchmark(arguments):
 
 
 def command_bench(arguments):
-    from recap import verify
-    return verify.main(arguments.rest)
+    return bench_command.main(arguments.rest)
 
 
 def command_liberty(arguments):

@@ -1,7 +1,7 @@
 import copy
 import csv
 import json
-import os
+import re
 from pathlib import Path
 
 from recap.characterise import DELAY_TYPES
@@ -119,6 +119,19 @@ def pin_figures(summary, pin):
 
 # TIMING GROUPS
 
+def sdf_condition(condition):
+    # OpenSTA writes an sdf_cond into SDF as it stands, but reads back no COND that holds both '|' and
+    # parentheses. Where every parenthesised term is a plain conjunction, the parentheses go, which keeps the
+    # meaning because '&' binds tighter than '|'.
+    text = condition.strip()
+    terms = re.findall(r"\(([^()]*)\)", text)
+    nested = re.search(r"\([^()]*\(", text)
+    negated = re.search(r"[~!]\s*\(", text)
+    if "|" not in text or nested or negated or any("|" in term or "^" in term for term in terms):
+        return text
+    return " ".join(text.replace("(", " ").replace(")", " ").split())
+
+
 def group_key(timing, output):
     when = timing.attribute("when")
     return (unquote(timing.attribute("related_pin") or ""), output,
@@ -194,6 +207,9 @@ def timing_group(shipped_timing, summary, runs, output):
     for item in shipped_timing.items:
         if isinstance(item, Group):
             tables[item.name] = item
+            continue
+        if isinstance(item, Attribute) and item.name == "sdf_cond":
+            group.items.append(Attribute("sdf_cond", quote(sdf_condition(unquote(item.value)))))
             continue
         group.items.append(copy.deepcopy(item))
     for output_edge, (delay_name, transition_name) in DELAY_TABLES.items():

@@ -167,3 +167,17 @@ def test_picofarad_copy_converts_capacitance_and_time(written, tmp_path):
     assert float(show(scaled, f"{pin}/capacitance").split(":")[1]) == pytest.approx(
         1e-3 * float(show(fresh, f"{pin}/capacitance").split(":")[1]), rel=1e-12)
     assert differences(fresh, normalise(scaled, fresh)) == []
+
+
+# SDF CONDITIONS
+
+@pytest.mark.parametrize("condition, written", [
+    ("(ENA) | (~ENA & SE)", "ENA | ~ENA & SE"),
+    ("(~ENA & ~SE)", "(~ENA & ~SE)"),
+    ("(A | B) & C", "(A | B) & C"),
+    ("~(A & B) | C", "~(A & B) | C"),
+    ("((A & B)) | C", "((A & B)) | C"),
+    ("(A ^ B) | C", "(A ^ B) | C"),
+])
+def test_sdf_condition_drops_parentheses_only_where_meaning_stays(condition, written):
+    assert libgen.sdf_condition(condition) == written

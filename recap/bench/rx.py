@@ -1,10 +1,6 @@
-import argparse
-import csv
 import json
 import math
-import os
 import re
-import statistics
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -12,16 +8,15 @@ from importlib import resources
 from pathlib import Path
 from string import Template
 
-from recap.liberty import Complex, LibertyError, Table, numbers, read, unquote
+from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, EDGES, FAILURE, FIGURES, NUMBER, BenchError,
+                                find_group, has_figure, load_library, ngspice_environment, off_grid, osdi_path,
+                                ratio, worst, write_csv, written_figure, written_range)
+from recap.liberty import Complex, LibertyError, Table, numbers, unquote
 from recap.liberty.path import expression
 from recap.measure import Conditions, MeasureError, capacitances
 from recap.pool import worker_pool
 
-BOUND_FRACTION = 0.05
-BOUND_FLOOR_FF = 0.02
-OFF_GRID_FRACTION = 0.37
 RAIL_FRACTION = 0.1
-
 RAMP_STEPS = 20
 SETTLE_PS = 200.0
 SETTLE_PS_PER_FF = 8.0
@@ -30,102 +25,13 @@ MAX_STEP_PS = 5.0
 TAIL_PS = 1.0
 STEP_LIMIT = 200000
 INTEGRATOR_F = 1e-15
-
-FIGURES = ("capacitance", "rise_capacitance", "fall_capacitance",
-           "rise_capacitance_range.min", "rise_capacitance_range.max",
-           "fall_capacitance_range.min", "fall_capacitance_range.max")
-EDGES = ("rise", "fall")
 WINDOWS = (("1", "c1"), ("2", "c2"))
-CAPACITANCE_UNITS = {"ff": 1.0, "pf": 1e3, "nf": 1e6}
-TIME_UNITS = {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6}
-
 RX_COLUMNS = ("library", "pin", "figure", "edge", "slew", "load", "written", "direct", "ratio", "state")
-KIT_COLUMNS = ("cell", "pin", "figure", "ours", "shipped", "err_pct")
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE_LINE = re.compile(rf"^(p\d+(?:e[12])?_\w+)\s*=\s*({NUMBER})\s*$")
 MEASURE_START = re.compile(r"^p\d+(?:e[12])?_")
-FAILURE = re.compile(r"error|timestep too small|aborted|failed|singular matrix", re.I)
-
-
-class BenchError(Exception):
-    pass
 
 
 # LIBERTY SIDE
-
-@dataclass
-class Written:
-    path: Path
-    library: object
-    conditions: Conditions
-    farad: float
-    second: float
-
-
-def load_library(path):
-    path = Path(path)
-    try:
-        library = read(path).library
-        conditions = Conditions.from_library(library)
-        farad = _capacitance_unit(library)
-        second = _time_unit(library)
-    except (LibertyError, MeasureError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    return Written(path, library, conditions, farad, second)
-
-
-def _capacitance_unit(library):
-    values = library.complex("capacitive_load_unit")
-    if values is None or len(values) != 2:
-        raise LibertyError("no capacitive_load_unit (scale, unit)")
-    unit = unquote(values[1]).strip().lower()
-    if unit not in CAPACITANCE_UNITS:
-        raise LibertyError(f"capacitive_load_unit {unit} is not known")
-    return numbers(values[0])[0] * CAPACITANCE_UNITS[unit]
-
-
-def _time_unit(library):
-    value = library.attribute("time_unit")
-    match = re.fullmatch(rf"\s*({NUMBER})\s*([a-z]+)\s*", unquote(value or "").lower())
-    if match is None or match.group(2) not in TIME_UNITS:
-        raise LibertyError(f"time_unit {value} is not known")
-    return float(match.group(1)) * TIME_UNITS[match.group(2)]
-
-
-def find_group(parent, path, name, *args):
-    try:
-        return parent.group(name, *args)
-    except LibertyError as error:
-        raise BenchError(f"{path}: {error}") from None
-
-
-def has_figure(pin_group, name):
-    base, _, end = name.partition(".")
-    if end:
-        return pin_group.complex(base) is not None
-    return pin_group.attribute(base) is not None
-
-
-def written_figure(written, pin_group, name):
-    base, _, end = name.partition(".")
-    try:
-        if not end:
-            return pin_group.number(base) * written.farad
-        values = pin_group.complex(base)
-        if values is None:
-            raise LibertyError(f"no {base} in {pin_group.label()}")
-        ends = [value for text in values for value in numbers(text)]
-        if len(ends) != 2:
-            raise LibertyError(f"{pin_group.label()}: {base} has {len(ends)} values, not 2")
-    except LibertyError as error:
-        raise BenchError(f"{written.path}: {error}") from None
-    return ends[0 if end == "min" else 1] * written.farad
-
-
-def written_range(written, pin_group, edge):
-    return tuple(written_figure(written, pin_group, f"{edge}_capacitance_range.{end}") for end in ("min", "max"))
-
 
 def receiver_tables(written, pin_group, edge):
     group = find_group(pin_group, written.path, "receiver_capacitance")
@@ -146,28 +52,8 @@ def receiver_tables(written, pin_group, edge):
     return tables
 
 
-def off_grid(axis):
-    if len(axis) < 2:
-        raise BenchError(f"an axis of {len(axis)} points has no interval")
-    last = len(axis) - 2
-    intervals = sorted({0, len(axis) // 2 - 1, last})
-    return [axis[i] + OFF_GRID_FRACTION * (axis[i + 1] - axis[i]) for i in intervals]
-
-
-# FIGURES AND BOUND
-
-def ratio(written, direct):
-    return abs(written - direct) / max(BOUND_FRACTION * abs(direct), BOUND_FLOOR_FF)
-
-
 def range_error(direct, low, high):
     return max(low - direct, direct - high, 0.0)
-
-
-def worst(rows):
-    if not rows:
-        raise BenchError("no comparison was made")
-    return max(rows, key=lambda row: row["ratio"])
 
 
 def same_written(a, b):
@@ -176,12 +62,6 @@ def same_written(a, b):
     if scale == 0.0:
         return True
     return abs(a - b) <= 10.0 ** (math.floor(math.log10(scale)) - 4) * (1 + 1e-9)
-
-
-def median(values):
-    if not values:
-        raise BenchError("no figure was compared")
-    return statistics.median(values)
 
 
 # NETLIST SIDE
@@ -218,16 +98,6 @@ def _voltage_map(library):
         if isinstance(item, Complex) and item.name == "voltage_map" and len(item.values) == 2:
             levels[unquote(item.values[0])] = numbers(item.values[1])[0]
     return levels
-
-
-def osdi_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set, so bsimcmg.osdi cannot be found")
-    path = Path(root) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    if not path.is_file():
-        raise BenchError(f"{path} does not exist")
-    return path
 
 
 def cell_setup(written, name, netlist, header, osdi):
@@ -459,12 +329,6 @@ def collect(cell, state, points, values, deck):
 
 # SESSIONS
 
-def ngspice_environment():
-    environment = dict(os.environ)
-    environment.pop("SPICE_USERINIT_DIR", None)
-    return environment
-
-
 def run_session(cell, state, points, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -624,6 +488,8 @@ def load_points(written, entry):
     return sorted(points.items())
 
 
+# COMPARISON
+
 def _row(written, pin, figure, edge, slew, load, value, direct, state, score=None):
     return {"library": written.path.name, "pin": pin, "figure": figure, "edge": edge, "slew": slew,
             "load": load, "written": value, "direct": direct,
@@ -737,19 +603,6 @@ def _state_of(sidecar, key):
     raise BenchError(f"no state {key} in the sidecar")
 
 
-def write_csv(path, columns, rows):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    with temporary.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=columns)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({name: f"{value:.6g}" if isinstance(value, float) else value
-                             for name, value in row.items()})
-    temporary.replace(path)
-
-
 def rx_bench(cell, lib_path, sidecar_path, netlist, header, folder, jobs, vdd=None):
     paths = [lib_path] if isinstance(lib_path, (str, Path)) else list(lib_path)
     libraries = [load_library(path) for path in paths]
@@ -766,95 +619,3 @@ def rx_bench(cell, lib_path, sidecar_path, netlist, header, folder, jobs, vdd=No
     rows = compare(libraries, sidecar, sidecar_path, results)
     write_csv(Path(folder) / f"rx_{cell}.csv", RX_COLUMNS, rows)
     return worst(rows), rows
-
-
-# KIT_CAP BENCH
-
-def kit_cap(lib_path, shipped_path, csv_path):
-    ours = load_library(lib_path)
-    shipped = _shipped_library(shipped_path)
-    rows = []
-    for cell_group in ours.library.groups("cell"):
-        cell = unquote(cell_group.args[0])
-        shipped_cell = find_group(shipped.library, shipped.path, "cell", cell)
-        for pin_group in cell_group.groups("pin"):
-            pin = unquote(pin_group.args[0])
-            present = [name for name in FIGURES if has_figure(pin_group, name)]
-            if not present:
-                continue
-            shipped_pin = find_group(shipped_cell, shipped.path, "pin", pin)
-            for name in present:
-                value = written_figure(ours, pin_group, name)
-                reference = written_figure(shipped, shipped_pin, name)
-                if reference <= 0.0:
-                    raise BenchError(f"{shipped.path}: {cell} {pin} {name} is {reference}, no base for a percentage")
-                rows.append({"cell": cell, "pin": pin, "figure": name, "ours": value, "shipped": reference,
-                             "err_pct": 100.0 * abs(value - reference) / reference})
-    if not rows:
-        raise BenchError(f"{ours.path} holds no pin capacitance to compare")
-    write_csv(csv_path, KIT_COLUMNS, rows)
-    return median([row["err_pct"] for row in rows]), rows
-
-
-def _shipped_library(path):
-    # The shipped header is read only for its units, so thresholds it may lack do not matter here
-    path = Path(path)
-    try:
-        library = read(path).library
-        return Written(path, library, None, _capacitance_unit(library), _time_unit(library))
-    except LibertyError as error:
-        raise BenchError(f"{path}: {error}") from None
-
-
-# COMMAND
-
-def _environment(name, value):
-    if value is None:
-        value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set and no option gives it")
-    return value
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="recap bench")
-    benches = parser.add_subparsers(dest="bench", required=True)
-    rx = benches.add_parser("rx", help="direct ngspice runs against the written receiver figures of one cell")
-    rx.add_argument("cell")
-    rx.add_argument("--lib", action="append", required=True, help="written library, once per copy")
-    rx.add_argument("--sidecar", required=True)
-    rx.add_argument("--netlist", help="default $SIGNOFF_NETLIST")
-    rx.add_argument("--header", help="default $SIGNOFF_HEADER")
-    rx.add_argument("--folder", help="default $SIGNOFF_DIR")
-    rx.add_argument("--vdd", help="default $SIGNOFF_VDD")
-    rx.add_argument("-j", "--jobs", type=int, default=min(4, os.cpu_count() or 1))
-    kit = benches.add_parser("kit_cap", help="pin capacitances against the shipped library")
-    kit.add_argument("--lib", required=True)
-    kit.add_argument("--shipped", required=True)
-    kit.add_argument("--csv", required=True)
-    arguments = parser.parse_args(argv)
-
-    try:
-        if arguments.bench == "rx":
-            top, rows = rx_bench(
-                arguments.cell, arguments.lib, arguments.sidecar,
-                _environment("SIGNOFF_NETLIST", arguments.netlist),
-                _environment("SIGNOFF_HEADER", arguments.header),
-                _environment("SIGNOFF_DIR", arguments.folder),
-                arguments.jobs, vdd=_environment("SIGNOFF_VDD", arguments.vdd))
-            print(f"worst at {top['library']} {top['pin']} {top['figure']} {top['slew']:g} ps "
-                  f"{top['load']:g} fF: written {top['written']:.5g} fF, direct {top['direct']:.5g} fF")
-            print(f"worst_ratio = {top['ratio']:.6g}")
-            print(f"points = {len(rows)}")
-        else:
-            middle, rows = kit_cap(arguments.lib, arguments.shipped, arguments.csv)
-            print(f"median_err_pct = {middle:.6g}")
-            print(f"figures = {len(rows)}")
-    except (BenchError, LibertyError, MeasureError) as error:
-        print(f"recap bench {arguments.bench}: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from recap import verify
-from recap.verify import BenchError
+from recap.bench import command, common, kit_cap, rx
+from recap.bench.common import BenchError
 
 CASES = Path(__file__).parent / "cases" / "verify"
 LIBRARY = CASES / "cells.lib"
@@ -19,8 +19,8 @@ PICOFARAD = CASES / "cells_pf.lib"
 
 
 def setup(cell, library=LIBRARY, header=HEADER):
-    written = verify.load_library(library)
-    return verify.cell_setup(written, cell, NETLIST, header, verify.osdi_path())
+    written = common.load_library(library)
+    return rx.cell_setup(written, cell, NETLIST, header, common.osdi_path())
 
 
 def sidecar(cell):
@@ -33,7 +33,7 @@ def receiver_state(cell, edge):
 
 def run_edges(cell, edge, tmp_path, state=None, header=HEADER):
     state = state or receiver_state(cell, edge)
-    records = verify.run_session(setup(cell, header=header), state, [(40.0, 5.76)], tmp_path, "direct")
+    records = rx.run_session(setup(cell, header=header), state, [(40.0, 5.76)], tmp_path, "direct")
     return {record["edge"]: record for record in records[0]["edges"]}
 
 
@@ -151,10 +151,10 @@ def miller_sidecar(tmp_path):
 
 def test_miller_fixture_gives_the_hand_charges(tmp_path):
     library = miller_library(tmp_path)
-    written = verify.load_library(library)
-    cell = verify.cell_setup(written, "MILLERCELL", NETLIST, HEADER, verify.osdi_path())
+    written = common.load_library(library)
+    cell = rx.cell_setup(written, "MILLERCELL", NETLIST, HEADER, common.osdi_path())
     for slew, load in ((13.7, 1.37), (109.6, 10.96)):
-        records = verify.run_session(cell, MILLER_STATE, [(slew, load)], tmp_path / f"{slew:g}", "direct")
+        records = rx.run_session(cell, MILLER_STATE, [(slew, load)], tmp_path / f"{slew:g}", "direct")
         expected = miller_charges(slew, load)
         for edge in records[0]["edges"]:
             for figure in ("c", "c1", "c2"):
@@ -162,7 +162,7 @@ def test_miller_fixture_gives_the_hand_charges(tmp_path):
 
 
 def test_rx_bench_judges_load_indexed_tables_at_nine_points(tmp_path):
-    top, rows = verify.rx_bench("MILLERCELL", miller_library(tmp_path), miller_sidecar(tmp_path), NETLIST, HEADER,
+    top, rows = rx.rx_bench("MILLERCELL", miller_library(tmp_path), miller_sidecar(tmp_path), NETLIST, HEADER,
                                 tmp_path, 2)
     assert top["ratio"] < 1
     tables = {}
@@ -175,7 +175,7 @@ def test_rx_bench_judges_load_indexed_tables_at_nine_points(tmp_path):
 
 
 def test_rx_bench_catches_transposed_load_indexed_tables(tmp_path):
-    top, _ = verify.rx_bench("MILLERCELL", miller_library(tmp_path, transposed=True), miller_sidecar(tmp_path),
+    top, _ = rx.rx_bench("MILLERCELL", miller_library(tmp_path, transposed=True), miller_sidecar(tmp_path),
                              NETLIST, HEADER, tmp_path, 2)
     assert top["ratio"] > 1
     assert top["figure"].startswith("A->Y combinational: receiver_capacitance")
@@ -187,7 +187,7 @@ def test_rx_bench_fails_on_a_timing_table_the_sidecar_lacks(tmp_path):
     del data["timing"][0]["tables"]["receiver_capacitance2_fall"]
     path.write_text(json.dumps(data))
     with pytest.raises(BenchError, match="receiver_capacitance2_fall.*does not cover"):
-        verify.rx_bench("MILLERCELL", miller_library(tmp_path), path, NETLIST, HEADER, tmp_path, 2)
+        rx.rx_bench("MILLERCELL", miller_library(tmp_path), path, NETLIST, HEADER, tmp_path, 2)
 
 
 def test_rx_bench_fails_on_a_timing_group_missing_from_the_liberty(tmp_path):
@@ -196,20 +196,20 @@ def test_rx_bench_fails_on_a_timing_group_missing_from_the_liberty(tmp_path):
     data["timing"].append({**data["timing"][0], "when": "B"})
     path.write_text(json.dumps(data))
     with pytest.raises(BenchError, match="0 timing groups"):
-        verify.rx_bench("MILLERCELL", miller_library(tmp_path), path, NETLIST, HEADER, tmp_path, 2)
+        rx.rx_bench("MILLERCELL", miller_library(tmp_path), path, NETLIST, HEADER, tmp_path, 2)
 
 
 def test_sidecar_without_pins_or_timing_fails(tmp_path):
     path = tmp_path / "MILLERCELL.json"
     path.write_text(json.dumps({"cell": "MILLERCELL", "pins": {}, "timing": []}))
     with pytest.raises(BenchError, match="names no pin and no timing group"):
-        verify.read_sidecar(path, "MILLERCELL")
+        rx.read_sidecar(path, "MILLERCELL")
 
 
 # WHOLE BENCH
 
 def test_rx_bench_passes_a_true_library(tmp_path):
-    top, rows = verify.rx_bench("SPLITCELL", LIBRARY, CASES / "SPLITCELL.json", NETLIST, HEADER, tmp_path, 2)
+    top, rows = rx.rx_bench("SPLITCELL", LIBRARY, CASES / "SPLITCELL.json", NETLIST, HEADER, tmp_path, 2)
     assert top["ratio"] < 0.01
     figures = {row["figure"] for row in rows}
     assert {"receiver_capacitance1_rise", "receiver_capacitance2_fall", "capacitance",
@@ -222,7 +222,7 @@ def test_rx_bench_passes_a_true_library(tmp_path):
 
 
 def test_rx_bench_reads_a_copy_in_picofarads_and_nanoseconds(tmp_path):
-    top, rows = verify.rx_bench("SPLITCELL", [LIBRARY, PICOFARAD], CASES / "SPLITCELL.json", NETLIST, HEADER,
+    top, rows = rx.rx_bench("SPLITCELL", [LIBRARY, PICOFARAD], CASES / "SPLITCELL.json", NETLIST, HEADER,
                                 tmp_path, 2)
     assert top["ratio"] < 0.01
     copies = {library: sorted((row["figure"], round(row["slew"], 6)) for row in rows if row["library"] == library)
@@ -236,7 +236,7 @@ def test_rx_bench_command_prints_its_figures(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(NETLIST))
     monkeypatch.setenv("SIGNOFF_HEADER", str(HEADER))
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-    assert verify.main(["rx", "CAPCELL", "--lib", str(LIBRARY), "--sidecar", str(CASES / "CAPCELL.json")]) == 0
+    assert command.main(["rx", "CAPCELL", "--lib", str(LIBRARY), "--sidecar", str(CASES / "CAPCELL.json")]) == 0
     out = capsys.readouterr().out
     assert re.search(r"^worst_ratio = [0-9.e+-]+$", out, re.M)
     assert re.search(r"^points = [1-9]\d*$", out, re.M)
@@ -245,7 +245,7 @@ def test_rx_bench_command_prints_its_figures(tmp_path, capsys, monkeypatch):
 def test_rx_bench_catches_swapped_receiver_edges(tmp_path):
     library = edited(tmp_path, r"(cell \(SPLITCELL\).*?receiver_capacitance1_)rise(.*?receiver_capacitance1_)fall",
                      r"\1fall\2rise")
-    top, _ = verify.rx_bench("SPLITCELL", library, CASES / "SPLITCELL.json", NETLIST, HEADER, tmp_path, 2)
+    top, _ = rx.rx_bench("SPLITCELL", library, CASES / "SPLITCELL.json", NETLIST, HEADER, tmp_path, 2)
     assert top["figure"].startswith("receiver_capacitance1")
     assert top["ratio"] > 1
 
@@ -258,7 +258,7 @@ def test_rx_bench_catches_a_swapped_range(tmp_path):
             figure["name"], figure["value"])
     path = tmp_path / "CAPCELL.json"
     path.write_text(json.dumps(data))
-    top, rows = verify.rx_bench("CAPCELL", library, path, NETLIST, HEADER, tmp_path, 2)
+    top, rows = rx.rx_bench("CAPCELL", library, path, NETLIST, HEADER, tmp_path, 2)
     assert top["figure"].startswith("rise_capacitance_range")
     assert top["ratio"] == pytest.approx(0.2 / 0.05, rel=0.01)
     inside = [row for row in rows if row["edge"] == "rise" and row["figure"].startswith("rise_capacitance_range")]
@@ -267,14 +267,14 @@ def test_rx_bench_catches_a_swapped_range(tmp_path):
 
 def test_rx_bench_catches_a_range_swapped_in_the_liberty_alone(tmp_path, capsys):
     library = edited(tmp_path, r"(cell \(SPLITCELL\).*?fall_capacitance_range) \(1.6, 1.6\)", r"\1 (1.7, 1.6)")
-    top, _ = verify.rx_bench("SPLITCELL", library, CASES / "SPLITCELL.json", NETLIST, HEADER, tmp_path, 1)
+    top, _ = rx.rx_bench("SPLITCELL", library, CASES / "SPLITCELL.json", NETLIST, HEADER, tmp_path, 1)
     assert top["ratio"] > 1
     assert "fall_capacitance_range.min is 1.7 fF in the Liberty and 1.6 fF" in capsys.readouterr().err
 
 
 def test_rx_bench_catches_a_library_in_unrelabelled_picofarads(tmp_path):
     library = edited(tmp_path, r"capacitive_load_unit \(1, ff\)", "capacitive_load_unit (1, pf)")
-    top, _ = verify.rx_bench("CAPCELL", library, CASES / "CAPCELL.json", NETLIST, HEADER, tmp_path, 1)
+    top, _ = rx.rx_bench("CAPCELL", library, CASES / "CAPCELL.json", NETLIST, HEADER, tmp_path, 1)
     assert top["ratio"] > 100
 
 
@@ -282,7 +282,7 @@ def test_rx_bench_fails_on_a_missing_table(tmp_path):
     library = edited(tmp_path, r"(cell \(SPLITCELL\).*?)receiver_capacitance2_fall \(recap_receiver_slew\) \{.*?\}",
                      r"\1")
     with pytest.raises(BenchError, match=r"no group receiver_capacitance2_fall\(\)"):
-        verify.rx_bench("SPLITCELL", library, CASES / "SPLITCELL.json", NETLIST, HEADER, tmp_path, 1)
+        rx.rx_bench("SPLITCELL", library, CASES / "SPLITCELL.json", NETLIST, HEADER, tmp_path, 1)
 
 
 def test_rx_bench_fails_on_a_pin_missing_from_the_liberty(tmp_path):
@@ -291,7 +291,7 @@ def test_rx_bench_fails_on_a_pin_missing_from_the_liberty(tmp_path):
     path = tmp_path / "CAPCELL.json"
     path.write_text(json.dumps(data))
     with pytest.raises(BenchError, match=r"no group pin\(B\)"):
-        verify.rx_bench("CAPCELL", LIBRARY, path, NETLIST, HEADER, tmp_path, 1)
+        rx.rx_bench("CAPCELL", LIBRARY, path, NETLIST, HEADER, tmp_path, 1)
 
 
 def test_rx_bench_fails_on_a_figure_without_a_recorded_point(tmp_path):
@@ -301,7 +301,7 @@ def test_rx_bench_fails_on_a_figure_without_a_recorded_point(tmp_path):
     path = tmp_path / "CAPCELL.json"
     path.write_text(json.dumps(data))
     with pytest.raises(BenchError, match="fall_capacitance_range.max'\\] have no recorded point"):
-        verify.rx_bench("CAPCELL", LIBRARY, path, NETLIST, HEADER, tmp_path, 1)
+        rx.rx_bench("CAPCELL", LIBRARY, path, NETLIST, HEADER, tmp_path, 1)
 
 
 def test_rx_bench_judges_the_liberty_when_the_sidecar_disagrees(tmp_path, capsys):
@@ -309,14 +309,14 @@ def test_rx_bench_judges_the_liberty_when_the_sidecar_disagrees(tmp_path, capsys
     data["pins"]["A"]["figures"][1]["value"] = 1.0002
     path = tmp_path / "SPLITCELL.json"
     path.write_text(json.dumps(data))
-    top, _ = verify.rx_bench("SPLITCELL", LIBRARY, path, NETLIST, HEADER, tmp_path, 1)
+    top, _ = rx.rx_bench("SPLITCELL", LIBRARY, path, NETLIST, HEADER, tmp_path, 1)
     assert top["ratio"] < 1
     assert "rise_capacitance is 1 fF in the Liberty and 1.0002 fF" in capsys.readouterr().err
 
 
 def test_rx_bench_fails_on_a_wrong_supply(tmp_path):
     with pytest.raises(BenchError, match="the supply is 0.75 V"):
-        verify.rx_bench("CAPCELL", LIBRARY, CASES / "CAPCELL.json", NETLIST, HEADER, tmp_path, 1, vdd="0.75")
+        rx.rx_bench("CAPCELL", LIBRARY, CASES / "CAPCELL.json", NETLIST, HEADER, tmp_path, 1, vdd="0.75")
 
 
 # OUTPUT CHECKS
@@ -336,10 +336,10 @@ def test_an_ngspice_error_fails_and_names_the_deck(tmp_path):
 
 
 def test_rail_limits():
-    assert verify.rail(0.0699, 0.7) == 0
-    assert verify.rail(0.0701, 0.7) is None
-    assert verify.rail(0.6301, 0.7) == 1
-    assert verify.rail(0.6299, 0.7) is None
+    assert rx.rail(0.0699, 0.7) == 0
+    assert rx.rail(0.0701, 0.7) is None
+    assert rx.rail(0.6301, 0.7) == 1
+    assert rx.rail(0.6299, 0.7) is None
 
 
 def printed(steps=500.0, after=0.0):
@@ -352,17 +352,17 @@ def printed(steps=500.0, after=0.0):
 
 def test_step_count_limit():
     cell, state = setup("CAPCELL"), receiver_state("CAPCELL", "rise")
-    records = verify.collect(cell, state, [(40.0, 5.76)], printed(verify.STEP_LIMIT), "deck.sp")
+    records = rx.collect(cell, state, [(40.0, 5.76)], printed(rx.STEP_LIMIT), "deck.sp")
     assert records[0]["edges"][0]["c"] == pytest.approx(1.0)
     with pytest.raises(BenchError, match="over the limit"):
-        verify.collect(cell, state, [(40.0, 5.76)], printed(verify.STEP_LIMIT + 1), "deck.sp")
+        rx.collect(cell, state, [(40.0, 5.76)], printed(rx.STEP_LIMIT + 1), "deck.sp")
 
 
 def test_an_output_off_its_rail_fails():
     cell, state = setup("CAPCELL"), receiver_state("CAPCELL", "rise")
-    verify.collect(cell, state, [(40.0, 5.76)], printed(after=0.0699), "deck.sp")
+    rx.collect(cell, state, [(40.0, 5.76)], printed(after=0.0699), "deck.sp")
     with pytest.raises(BenchError, match="Y is not within 10% of a rail"):
-        verify.collect(cell, state, [(40.0, 5.76)], printed(after=0.0701), "deck.sp")
+        rx.collect(cell, state, [(40.0, 5.76)], printed(after=0.0701), "deck.sp")
 
 
 NAMES = ["p0_steps", "p0e1_qs", "p0e1_qc"]
@@ -370,7 +370,7 @@ GOOD = "p0_steps = 4.0e+02\np0e1_qs = 1.5e-01\np0e1_qc             =  -2.0e-02\n
 
 
 def test_good_output_parses():
-    assert verify.parse_output(GOOD, "", NAMES, "deck.sp") == {
+    assert rx.parse_output(GOOD, "", NAMES, "deck.sp") == {
         "p0_steps": 400.0, "p0e1_qs": 0.15, "p0e1_qc": -0.02}
 
 
@@ -387,74 +387,74 @@ def test_good_output_parses():
 ])
 def test_bad_output_fails(stdout, stderr, message):
     with pytest.raises(BenchError, match=message):
-        verify.parse_output(stdout, stderr, NAMES, "deck.sp")
+        rx.parse_output(stdout, stderr, NAMES, "deck.sp")
 
 
 # RATIO AND WORST
 
 def test_ratio_against_five_percent_of_the_direct_value():
-    assert verify.ratio(1.0501, 1.0) > 1
-    assert verify.ratio(1.0499, 1.0) < 1
-    assert verify.ratio(0.9499, 1.0) > 1
+    assert common.ratio(1.0501, 1.0) > 1
+    assert common.ratio(1.0499, 1.0) < 1
+    assert common.ratio(0.9499, 1.0) > 1
 
 
 def test_ratio_against_the_floor():
-    assert verify.ratio(0.1201, 0.1) > 1
-    assert verify.ratio(0.1199, 0.1) < 1
+    assert common.ratio(0.1201, 0.1) > 1
+    assert common.ratio(0.1199, 0.1) < 1
 
 
 def test_worst_picks_the_greatest_in_either_order():
     rows = [{"ratio": 0.3, "pin": "A"}, {"ratio": 1.2, "pin": "B"}]
-    assert verify.worst(rows)["pin"] == "B"
-    assert verify.worst(rows[::-1])["pin"] == "B"
+    assert common.worst(rows)["pin"] == "B"
+    assert common.worst(rows[::-1])["pin"] == "B"
     with pytest.raises(BenchError):
-        verify.worst([])
+        common.worst([])
 
 
 def test_range_error():
-    assert verify.range_error(0.95, 0.9, 1.0) == 0.0
-    assert verify.range_error(1.0001, 0.9, 1.0) == pytest.approx(0.0001)
-    assert verify.range_error(0.8999, 0.9, 1.0) == pytest.approx(0.0001)
-    assert verify.range_error(0.95, 1.0, 0.9) == pytest.approx(0.05)
+    assert rx.range_error(0.95, 0.9, 1.0) == 0.0
+    assert rx.range_error(1.0001, 0.9, 1.0) == pytest.approx(0.0001)
+    assert rx.range_error(0.8999, 0.9, 1.0) == pytest.approx(0.0001)
+    assert rx.range_error(0.95, 1.0, 0.9) == pytest.approx(0.05)
 
 
 def test_sidecar_agreement_is_to_five_digits():
-    assert verify.same_written(0.47486, 0.47486000000000004)
-    assert verify.same_written(0.47486, 0.47487)
-    assert not verify.same_written(0.47486, 0.47488)
-    assert not verify.same_written(0.47486, 474.86)
+    assert rx.same_written(0.47486, 0.47486000000000004)
+    assert rx.same_written(0.47486, 0.47487)
+    assert not rx.same_written(0.47486, 0.47488)
+    assert not rx.same_written(0.47486, 474.86)
 
 
 # OFF-GRID POINTS
 
 def test_off_grid_on_seven_points():
     axis = [5, 10, 20, 40, 80, 160, 320]
-    assert verify.off_grid(axis) == pytest.approx([6.85, 27.4, 219.2])
+    assert common.off_grid(axis) == pytest.approx([6.85, 27.4, 219.2])
 
 
 def test_off_grid_on_eight_points():
     axis = [5, 10, 20, 40, 60, 80, 160, 320]
-    assert verify.off_grid(axis) == pytest.approx([6.85, 47.4, 219.2])
+    assert common.off_grid(axis) == pytest.approx([6.85, 47.4, 219.2])
 
 
 def test_off_grid_needs_an_interval():
     with pytest.raises(BenchError):
-        verify.off_grid([5])
+        common.off_grid([5])
 
 
 # KIT_CAP
 
 def test_median_in_either_order():
-    assert verify.median([30.0, 10.0, 20.0]) == 20.0
-    assert verify.median([10.0, 20.0, 30.0]) == 20.0
-    assert verify.median([4.0, 1.0, 3.0, 2.0]) == 2.5
+    assert common.median([30.0, 10.0, 20.0]) == 20.0
+    assert common.median([10.0, 20.0, 30.0]) == 20.0
+    assert common.median([4.0, 1.0, 3.0, 2.0]) == 2.5
     with pytest.raises(BenchError):
-        verify.median([])
+        common.median([])
 
 
 def test_kit_cap_against_a_library_in_other_units(tmp_path, capsys):
     path = tmp_path / "kit_cap.csv"
-    assert verify.main(["kit_cap", "--lib", str(LIBRARY), "--shipped", str(SHIPPED), "--csv", str(path)]) == 0
+    assert command.main(["kit_cap", "--lib", str(LIBRARY), "--shipped", str(SHIPPED), "--csv", str(path)]) == 0
     out = capsys.readouterr().out
     assert "figures = 14" in out
     middle = float(re.search(r"^median_err_pct = (\S+)$", out, re.M).group(1))
@@ -469,16 +469,16 @@ def test_kit_cap_against_a_library_in_other_units(tmp_path, capsys):
 def test_kit_cap_fails_on_a_missing_shipped_figure(tmp_path):
     shipped = edited(tmp_path, r"(cell \(SPLITCELL\).*?)fall_capacitance_range \([^)]*\);", r"\1", SHIPPED)
     with pytest.raises(BenchError, match="no fall_capacitance_range in pin"):
-        verify.kit_cap(LIBRARY, shipped, tmp_path / "kit_cap.csv")
+        kit_cap.kit_cap(LIBRARY, shipped, tmp_path / "kit_cap.csv")
 
 
 def test_kit_cap_fails_on_a_missing_shipped_cell(tmp_path):
     shipped = edited(tmp_path, r"cell \(CAPCELL\)", "cell (nokit_CAPCELL)", SHIPPED)
     with pytest.raises(BenchError, match=r"no group cell\(CAPCELL\)"):
-        verify.kit_cap(LIBRARY, shipped, tmp_path / "kit_cap.csv")
+        kit_cap.kit_cap(LIBRARY, shipped, tmp_path / "kit_cap.csv")
 
 
 def test_kit_cap_fails_on_an_empty_comparison(tmp_path):
     library = edited(tmp_path, r"cell \(CAPCELL\).*?\n  \}\n  cell \(SPLITCELL\).*\n  \}\n", "", LIBRARY)
     with pytest.raises(BenchError, match="no pin capacitance"):
-        verify.kit_cap(library, SHIPPED, tmp_path / "kit_cap.csv")
+        kit_cap.kit_cap(library, SHIPPED, tmp_path / "kit_cap.csv")

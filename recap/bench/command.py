@@ -1,0 +1,75 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from recap.bench import paths
+from recap.bench.common import BenchError, environment, write_csv
+from recap.bench.kit_cap import kit_cap
+from recap.bench.rx import rx_bench
+from recap.liberty import LibertyError
+from recap.measure import MeasureError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="recap bench")
+    benches = parser.add_subparsers(dest="bench", required=True)
+    rx = benches.add_parser("rx", help="direct ngspice runs against the written receiver figures of one cell")
+    rx.add_argument("cell")
+    rx.add_argument("--lib", action="append", required=True, help="written library, once per copy")
+    rx.add_argument("--sidecar", required=True)
+    rx.add_argument("--netlist", help="default $SIGNOFF_NETLIST")
+    rx.add_argument("--header", help="default $SIGNOFF_HEADER")
+    rx.add_argument("--folder", help="default $SIGNOFF_DIR")
+    rx.add_argument("--vdd", help="default $SIGNOFF_VDD")
+    rx.add_argument("-j", "--jobs", type=int, default=min(4, os.cpu_count() or 1))
+    timed = benches.add_parser("paths", help="a design mapped by Yosys and timed by OpenSTA against ngspice")
+    timed.add_argument("--lib", action="append", required=True, help="library to map and time, once per copy")
+    timed.add_argument("--read", action="append", default=[], help="more Liberty files that Yosys must read")
+    timed.add_argument("--design", default=str(paths.DESIGN))
+    timed.add_argument("--header", help="default $SIGNOFF_HEADER")
+    timed.add_argument("--folder", help="default $SIGNOFF_DIR")
+    kit = benches.add_parser("kit_cap", help="pin capacitances against the shipped library")
+    kit.add_argument("--lib", required=True)
+    kit.add_argument("--shipped", required=True)
+    kit.add_argument("--csv", required=True)
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.bench == "rx":
+            top, rows = rx_bench(
+                arguments.cell, arguments.lib, arguments.sidecar,
+                environment("SIGNOFF_NETLIST", arguments.netlist),
+                environment("SIGNOFF_HEADER", arguments.header),
+                environment("SIGNOFF_DIR", arguments.folder),
+                arguments.jobs, vdd=environment("SIGNOFF_VDD", arguments.vdd))
+            print(f"worst at {top['library']} {top['pin']} {top['figure']} {top['slew']:g} ps "
+                  f"{top['load']:g} fF: written {top['written']:.5g} fF, direct {top['direct']:.5g} fF")
+            print(f"worst_ratio = {top['ratio']:.6g}")
+            print(f"points = {len(rows)}")
+        elif arguments.bench == "paths":
+            read = [str(path) for pattern in arguments.read for path in sorted(Path().glob(pattern))]
+            if len(read) < len(arguments.read):
+                raise BenchError(f"--read {arguments.read} names fewer files than patterns: {read}")
+            folder = environment("SIGNOFF_DIR", arguments.folder)
+            top, rows = paths.paths_bench(arguments.lib, arguments.lib + read,
+                                          environment("SIGNOFF_HEADER", arguments.header), folder, arguments.design)
+            write_csv(Path(folder) / "paths.csv", paths.COLUMNS, rows)
+            print("every timed cell is ours; no kit cell is used")
+            for row in rows:
+                print(f"path {row['library']} {row['endpoint']} {row['edge']}: STA {row['sta_ps']:.2f} ps, "
+                      f"ngspice {row['ngspice_ps']:.2f} ps, error {row['err_pct']:.2f}%")
+            print(f"worst_err_pct = {top['err_pct']:.6g}")
+            print(f"paths = {len(rows)}")
+        else:
+            middle, rows = kit_cap(arguments.lib, arguments.shipped, arguments.csv)
+            print(f"median_err_pct = {middle:.6g}")
+            print(f"figures = {len(rows)}")
+    except (BenchError, LibertyError, MeasureError) as error:
+        print(f"recap bench {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -38,7 +38,7 @@ Both start from a fresh clone and do all set-up. `make lib` uses every core; `JO
 
 - `.venv/bin/recap plan` prints the planned transient counts of each cell and the stage limits.
 - `.venv/bin/recap lib ICGx2` characterises the named cells only. A cell is named short (`ICGx2`) or in full (`ICGx2_ASAP7_75t_R`), and a full name must be of the selected flavour (`--flavour`, R by default).
-- `.venv/bin/recap bench rx CELL --lib LIB --sidecar JSON` and `.venv/bin/recap bench kit_cap --lib LIB --shipped LIB --csv CSV` are the benches that signoff runs.
+- `.venv/bin/recap bench rx CELL --lib LIB --sidecar JSON`, `.venv/bin/recap bench kit_cap --lib LIB --shipped LIB --csv CSV` and `.venv/bin/recap bench paths --lib LIB --read 'build/lib/cells/*.lib'` are the benches that signoff runs; `doc/method.rst` describes each.
 
 ## Liberty toolkit
 
