@@ -88,12 +88,12 @@ def test_bad_sta_output_fails(output, words):
 
 
 def test_spice_output_is_parsed():
-    assert paths.parse_spice("c4_0_cross = 1.2e-09\n", "d.sp") == {"c4_0_cross": 1.2e-09}
+    assert paths.parse_spice("c4_0_rise = 1.2e-09\n", "d.sp") == {"c4_0_rise": 1.2e-09}
 
 
 @pytest.mark.parametrize("output, words", [
-    ("c4_0_cross = nothing\n", "unparsed measure line"),
-    ("c4_0_cross = 1e-9\nError: measure c4_1_cross out of interval\n", "ngspice failed on d.sp"),
+    ("c4_0_rise = nothing\n", "unparsed measure line"),
+    ("c4_0_rise = 1e-9\nError: measure c4_1_fall out of interval\n", "ngspice failed on d.sp"),
 ])
 def test_bad_spice_output_fails(output, words):
     with pytest.raises(BenchError, match=words):

@@ -20,7 +20,6 @@ MEASURED_CYCLES = 2
 MAX_STEP_PS = 5.0
 CHGTOL = "1e-17"
 TIMEOUT_S = 1800
-BOUND_PCT = 10.0
 COLUMNS = ("library", "endpoint", "edge", "cycle", "sta_ps", "ngspice_ps", "err_pct")
 
 SCRIPTS = Path(__file__).resolve().parent.parent.parent / "sta"
@@ -82,7 +81,7 @@ def parse_netlist(text, top, source):
         found = [re.fullmatch(r"\.(\w+)\(([^()]*)\)", part.strip()) for part in connections.split(",")]
         if not all(found):
             raise BenchError(f"{source}: unparsed connections of {name}: {connections.strip()!r}")
-        pins = dict(match.groups() for match in found)
+        pins = dict(part.groups() for part in found)
         netlist.instances.append(Instance(cell, name, {pin: net.strip() for pin, net in pins.items()}))
     return netlist
 
@@ -126,7 +125,7 @@ def write_sdc(path):
         f"set_output_delay 0 -clock {CLOCK} [all_outputs]\n")
 
 
-def write_spef(netlist, pin_directions, path):
+def write_spef(netlist, directions, path):
     lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{netlist.top}"', '*DATE ""', '*VENDOR "Recap"',
              '*PROGRAM "recap bench paths"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"', "*DIVIDER /",
              "*DELIMITER :", "*BUS_DELIMITER [ ]", "*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 KOHM",
@@ -141,7 +140,7 @@ def write_spef(netlist, pin_directions, path):
         for instance in netlist.instances:
             for pin, connected in instance.pins.items():
                 if connected == net:
-                    connections.append(("*I", f"{instance.name}:{pin}", pin_directions[instance.cell][pin]))
+                    connections.append(("*I", f"{instance.name}:{pin}", directions[instance.cell][pin]))
         # The wire capacitance sits on the driver, and 1 ohm joins each load to it, so that OpenSTA finds the
         # net fully annotated while the ngspice deck may lump the net into one node
         drivers = [node for kind, node, direction in connections if (kind == "*P") == (direction == "I")]
@@ -325,7 +324,10 @@ def deck_text(netlist, subckts, ports, header, conditions, measured):
             prefix = f"c{cycle}_{index}"
             lines.append(f"meas tran {prefix}_before find v({net}) at={start:g}p")
             lines.append(f"meas tran {prefix}_after find v({net}) at={end:g}p")
-            lines.append(f"meas tran {prefix}_cross when v({net})={vdd / 2:g} cross=1 from={start:g}p to={end:g}p")
+            # The net crosses each threshold once per cycle, so both measures succeed whichever way it moves
+            for edge in ("rise", "fall"):
+                lines.append(f"meas tran {prefix}_{edge} when v({net})={conditions.output_level(edge):.6g} "
+                             f"cross=1 from={start:g}p to={end:g}p")
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -343,15 +345,16 @@ def ngspice_arrivals(netlist, subckts, ports, header, conditions, measured, fold
         for index, (name, _) in enumerate(measured):
             prefix = f"c{cycle}_{index}"
             try:
-                before, after, cross = (values[f"{prefix}_{part}"] for part in ("before", "after", "cross"))
+                before, after = (values[f"{prefix}_{part}"] for part in ("before", "after"))
+                low, high = _rail(before, conditions.vdd), _rail(after, conditions.vdd)
+                if low is None or high is None or low == high:
+                    raise BenchError(f"{deck}: {name} did not switch between the rails in cycle {cycle} "
+                                     f"({before:.3g} V before, {after:.3g} V after)")
+                edge = "rise" if high > low else "fall"
+                cross = values[f"{prefix}_{edge}"]
             except KeyError as error:
                 raise BenchError(f"{deck}: measure {error.args[0]} of {name} is missing") from None
-            low, high = _rail(before, conditions.vdd), _rail(after, conditions.vdd)
-            if low is None or high is None or low == high:
-                raise BenchError(f"{deck}: {name} did not switch between the rails in cycle {cycle} "
-                                 f"({before:.3g} V before, {after:.3g} V after)")
-            arrivals.append({"endpoint": name, "edge": "rise" if high > low else "fall", "cycle": cycle,
-                             "ngspice_ps": cross * 1e12 - clock_cross})
+            arrivals.append({"endpoint": name, "edge": edge, "cycle": cycle, "ngspice_ps": cross * 1e12 - clock_cross})
     return arrivals
 
 
@@ -361,7 +364,7 @@ def parse_spice(output, deck):
         raise BenchError(f"ngspice failed on {deck}: {failures[0].strip()}")
     values = {}
     for line in output.splitlines():
-        if re.match(r"^c\d+_", line.strip()):
+        if re.match(r"^c\d+_\d+_", line.strip()):
             match = MEASURE.match(line.strip())
             if match is None:
                 raise BenchError(f"{deck}: unparsed measure line: {line.strip()}")

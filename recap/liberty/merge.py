@@ -14,7 +14,7 @@ def header(library):
                                                  if not (isinstance(item, Group) and item.name == "cell")])
 
 
-def _without_timing(cell):
+def without_timing(cell):
     stripped = copy.deepcopy(cell)
     for pin in stripped.groups():
         pin.items[:] = [item for item in pin.items if not (isinstance(item, Group) and item.name == "timing")]
@@ -27,8 +27,8 @@ def _timing_key(group):
 
 
 def _join(cell, cell_source, other, other_source):
-    found = differences(Group("library", ["cells"], [_without_timing(cell)]),
-                        Group("library", ["cells"], [_without_timing(other)]))
+    found = differences(Group("library", ["cells"], [without_timing(cell)]),
+                        Group("library", ["cells"], [without_timing(other)]))
     if found:
         raise LibertyError(f"{cell.label()} differs between {cell_source} and {other_source} "
                            f"apart from its timing groups: {found[0]}")
