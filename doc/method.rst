@@ -136,6 +136,37 @@ before any run. Each stage stops with an error naming the count when it would pa
 library limit (nominal 150, grid 1,200, held 250, 1-D pins 120, refinement 400). A transient stops with an error
 past 40,000 accepted time points. CI characterises every cell of the library afresh, with no fixed subset.
 
+The stage limits are budgets for the CI time, not bounds on accuracy. The delay and transition probes share the
+diagonal transients of the capacitance probes, so the timing groups needed no new stage. The fresh-clone CI
+run of commit ef7f088 used these counts, against the planned counts in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - nominal
+     - grid
+     - held
+     - 1-D pins
+     - refinement
+   * - ICGx2
+     - 20 (20)
+     - 248 (371)
+     - 7 (16)
+     - 26 (32)
+     - 210 (648)
+   * - DFFHQNx2
+     - 10 (10)
+     - 192 (212)
+     - 13 (16)
+     - 13 (16)
+     - 76 (380)
+
+The two cells hold 286 of the library's 400 refinement transients, so the issue that adds the other four cells
+must make its probes cheaper or re-derive that budget. That run took 22 minutes 40 seconds on two cores
+(``taskset -c 0,1 .ci/run``): 2 minutes 46 seconds of unit tests, 11 minutes 40 seconds of ``make lib`` and the
+rest in signoff with its six fault builds, against the 60 minutes that bind.
+
 Sessions
 --------
 
