@@ -482,3 +482,19 @@ def test_kit_cap_fails_on_an_empty_comparison(tmp_path):
     library = edited(tmp_path, r"cell \(CAPCELL\).*?\n  \}\n  cell \(SPLITCELL\).*\n  \}\n", "", LIBRARY)
     with pytest.raises(BenchError, match="no pin capacitance"):
         kit_cap.kit_cap(library, SHIPPED, tmp_path / "kit_cap.csv")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_table_of_two_states_is_judged_against_the_greater(order):
+    states = [dict(MILLER_STATE, key="A:rise:B=0:"), dict(MILLER_STATE, key="A:rise:B=1:")]
+    values = [0.5, 0.8] if order == 0 else [0.8, 0.5]
+    results = {state["key"]: {rx.point_key(13.7, 1.37): {"edges": [{"edge": "rise", "c1": value}]}}
+               for state, value in zip(states, values)}
+    table = {"figure": "c1", "edge": "rise", "states": [{"state": state, "index": 0} for state in states]}
+    direct, state = rx.greatest_direct(results, table, 13.7, 1.37, "here")
+    assert direct == 0.8 and state["key"] == states[values.index(0.8)]["key"]
+
+
+def test_table_naming_no_state_fails():
+    with pytest.raises(BenchError, match="names no state"):
+        rx.greatest_direct({}, {"figure": "c1", "edge": "rise", "states": []}, 13.7, 1.37, "here")

@@ -181,3 +181,43 @@ def test_picofarad_copy_converts_capacitance_and_time(written, tmp_path):
 ])
 def test_sdf_condition_drops_parentheses_only_where_meaning_stays(condition, written):
     assert libgen.sdf_condition(condition) == written
+
+
+# TIMING TABLES
+
+def timing_runs(first, second):
+    # Two switching states on a 1 x 2 grid; each point gives (delay, transition, c1) of each state
+    runs = []
+    for state, values in (("A:rise:B=0:", first), ("A:rise:B=1:", second)):
+        for load, (delay, transition, c1) in zip((1.0, 2.0), values):
+            output = {"behaviour": "rise", "delay": delay, "transition": transition, "settle": delay}
+            runs.append({"state": state, "slew": 10.0, "load": load, "points": 300,
+                         "edges": [{"edge": "rise", "c": c1, "c1": c1, "c2": c1, "outputs": {"Y": output}},
+                                   {"edge": "fall", "c": c1, "c1": c1, "c2": c1,
+                                    "outputs": {"Y": {"behaviour": "fall", "delay": 1.0, "transition": 1.0,
+                                                      "settle": 1.0}}}]})
+    return libgen.Runs({"cell": "MADEUP", "runs": runs})
+
+
+STATES = [{"state": "A:rise:B=0:", "index": 0}, {"state": "A:rise:B=1:", "index": 0}]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_delay_table_takes_the_slowest_state_and_its_own_transition(order):
+    slow, fast = [(30.0, 7.0, 0.5), (40.0, 9.0, 0.6)], [(20.0, 12.0, 0.7), (45.0, 5.0, 0.4)]
+    runs = timing_runs(*((slow, fast) if order == 0 else (fast, slow)))
+    delays, transitions = libgen.delay_tables(runs, STATES, "Y", [10.0], [1.0, 2.0])
+    assert delays == [[30.0, 45.0]] and transitions == [[7.0, 5.0]]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_receiver_table_takes_the_greatest_state_at_each_point(order):
+    first, second = [(30.0, 7.0, 0.5), (40.0, 9.0, 0.6)], [(20.0, 12.0, 0.7), (45.0, 5.0, 0.4)]
+    runs = timing_runs(*((first, second) if order == 0 else (second, first)))
+    assert libgen.load_receiver_table(runs, STATES, "c1", [10.0], [1.0, 2.0]) == [[0.7, 0.6]]
+
+
+def test_timing_table_without_a_run_fails_naming_the_point():
+    runs = timing_runs([(30.0, 7.0, 0.5), (40.0, 9.0, 0.6)], [(20.0, 12.0, 0.7), (45.0, 5.0, 0.4)])
+    with pytest.raises(LibgenError, match="no run at 10.0 ps and 4.0 fF"):
+        libgen.delay_tables(runs, STATES, "Y", [10.0], [1.0, 4.0])

@@ -584,12 +584,20 @@ def compare_timing(written, sidecar, sidecar_path, results):
         for name, table_data in entry["tables"].items():
             table = load_table(written, timing, name, f"{cell} {label}")
             for (slew, load), (x, y) in load_points(written, entry):
-                direct = max(_direct(results, state["state"], slew, load, state["index"], table_data["edge"],
-                                     f"{written.path} {cell} {label} {name}")[table_data["figure"]]
-                             for state in table_data["states"])
+                place = f"{written.path} {cell} {label} {name}"
+                direct, state = greatest_direct(results, table_data, slew, load, place)
                 rows.append(_row(written, entry["related_pin"], f"{label}: {name}", table_data["edge"], slew, load,
-                                 table.lookup(x, y) * written.farad, direct, table_data["states"][0]["state"]))
+                                 table.lookup(x, y) * written.farad, direct, state))
     return rows
+
+
+def greatest_direct(results, table_data, slew, load, place):
+    # A table of several switching states holds the greatest of them at each point, as the library writes it
+    found = [(_direct(results, state["state"], slew, load, state["index"], table_data["edge"], place)
+              [table_data["figure"]], state["state"]) for state in table_data["states"]]
+    if not found:
+        raise BenchError(f"{place}: the table names no state")
+    return max(found, key=lambda pair: pair[0])
 
 
 def _state_of(sidecar, key):
