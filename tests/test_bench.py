@@ -336,10 +336,10 @@ def test_an_ngspice_error_fails_and_names_the_deck(tmp_path):
 
 
 def test_rail_limits():
-    assert rx.rail(0.0699, 0.7) == 0
-    assert rx.rail(0.0701, 0.7) is None
-    assert rx.rail(0.6301, 0.7) == 1
-    assert rx.rail(0.6299, 0.7) is None
+    assert common.rail(0.0699, 0.7) == 0
+    assert common.rail(0.0701, 0.7) is None
+    assert common.rail(0.6301, 0.7) == 1
+    assert common.rail(0.6299, 0.7) is None
 
 
 def printed(steps=500.0, after=0.0):

@@ -11,6 +11,7 @@ from recap.measure import Conditions, MeasureError
 BOUND_FRACTION = 0.05
 BOUND_FLOOR_FF = 0.02
 OFF_GRID_FRACTION = 0.37
+RAIL_FRACTION = 0.1
 FIGURES = ("capacitance", "rise_capacitance", "fall_capacitance",
            "rise_capacitance_range.min", "rise_capacitance_range.max",
            "fall_capacitance_range.min", "fall_capacitance_range.max")
@@ -137,6 +138,16 @@ def write_csv(path, columns, rows):
             writer.writerow({name: f"{value:.6g}" if isinstance(value, float) else value
                              for name, value in row.items()})
     temporary.replace(path)
+
+
+# NGSPICE OUTPUT
+
+def rail(volts, vdd):
+    if volts < RAIL_FRACTION * vdd:
+        return 0
+    if volts > (1 - RAIL_FRACTION) * vdd:
+        return 1
+    return None
 
 
 # ENVIRONMENT

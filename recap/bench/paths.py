@@ -4,7 +4,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from recap.bench.common import FAILURE, NUMBER, BenchError, load_library, ngspice_environment, osdi_path
+from recap.bench.common import (FAILURE, NUMBER, BenchError, load_library, ngspice_environment, osdi_path,
+                                rail)
 from recap.kit import Kit
 
 DESIGN = Path("tests/cases/paths/gated_shift.v")
@@ -346,7 +347,7 @@ def ngspice_arrivals(netlist, subckts, ports, header, conditions, measured, fold
             prefix = f"c{cycle}_{index}"
             try:
                 before, after = (values[f"{prefix}_{part}"] for part in ("before", "after"))
-                low, high = _rail(before, conditions.vdd), _rail(after, conditions.vdd)
+                low, high = rail(before, conditions.vdd), rail(after, conditions.vdd)
                 if low is None or high is None or low == high:
                     raise BenchError(f"{deck}: {name} did not switch between the rails in cycle {cycle} "
                                      f"({before:.3g} V before, {after:.3g} V after)")
@@ -370,14 +371,6 @@ def parse_spice(output, deck):
                 raise BenchError(f"{deck}: unparsed measure line: {line.strip()}")
             values[match.group(1)] = float(match.group(2))
     return values
-
-
-def _rail(volts, vdd):
-    if volts < 0.1 * vdd:
-        return 0
-    if volts > 0.9 * vdd:
-        return 1
-    return None
 
 
 # COMPARISON

@@ -9,14 +9,13 @@ from pathlib import Path
 from string import Template
 
 from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, EDGES, FAILURE, FIGURES, NUMBER, BenchError,
-                                find_group, has_figure, load_library, ngspice_environment, off_grid, osdi_path,
+                                find_group, has_figure, load_library, ngspice_environment, off_grid, osdi_path, rail,
                                 ratio, worst, write_csv, written_figure, written_range)
 from recap.liberty import Complex, LibertyError, Table, numbers, unquote
 from recap.liberty.path import expression
 from recap.measure import Conditions, MeasureError, capacitances
 from recap.pool import worker_pool
 
-RAIL_FRACTION = 0.1
 RAMP_STEPS = 20
 SETTLE_PS = 200.0
 SETTLE_PS_PER_FF = 8.0
@@ -284,14 +283,6 @@ def parse_output(stdout, stderr, names, deck):
     if missing:
         raise BenchError(f"{deck}: measure {missing[0]} is missing ({len(missing)} of {len(names)} missing)")
     return values
-
-
-def rail(volts, vdd):
-    if volts < RAIL_FRACTION * vdd:
-        return 0
-    if volts > (1 - RAIL_FRACTION) * vdd:
-        return 1
-    return None
 
 
 def collect(cell, state, points, values, deck):

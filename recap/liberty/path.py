@@ -265,36 +265,37 @@ def _insert_attribute(group, item):
         group.items.insert(position, item)
 
 
+def _checked_values(name, text):
+    values = _complex_values(text)
+    for value in values:
+        _check_value(name, value)
+    return values
+
+
 def set_value(document, text, value):
     value = value.strip()
     target = resolve(document, text)
     item, parent = target.item, target.parent
-    place = f"{parent.label()}/{parse_path(text)[-1].text}"
-    name = parse_path(text)[-1].name
+    last = parse_path(text)[-1]
+    place = f"{parent.label()}/{last.text}"
     if isinstance(item, Group):
         if not is_table(item):
             raise LibertyError(f"{place} is a group with no values; set takes an attribute or a table")
         _set_table(document, item, value, place)
     elif isinstance(item, Complex):
-        values = _complex_values(value)
         if item.name in TABLE_INDICES:
             raise LibertyError(f"{place}: an index is not edited alone, since the values would no longer fit it")
-        for one in values:
-            _check_value(item.name, one)
-        item.values = values
+        item.values = _checked_values(item.name, value)
     elif isinstance(item, Attribute):
         if item.value.startswith('"') and not value.startswith('"'):
             value = quote(value)
         _check_value(item.name, value)
         item.value = value
-    elif value.strip().startswith("("):
-        values = _complex_values(value)
-        for one in values:
-            _check_value(name, one)
-        _insert_attribute(parent, Complex(name, values))
+    elif value.startswith("("):
+        _insert_attribute(parent, Complex(last.name, _checked_values(last.name, value)))
     else:
-        _check_value(name, value)
-        _insert_attribute(parent, Attribute(name, value))
+        _check_value(last.name, value)
+        _insert_attribute(parent, Attribute(last.name, value))
 
 
 def remove(document, text):
