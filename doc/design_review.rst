@@ -202,3 +202,62 @@ Review of the changed plan
        brought the ratio from about 1 to between 2.9 and 3.4 on the SEQ library (the README gives the runs).
      - ``tests/test_liberty_speed.py`` (the bench's own parsing and failures, with no bound on a time) and
        the README's figures. No row is pending while the ratio holds.
+
+Review of the changed plan (netlist merge, extracted-RC bounds, the four cells, the report)
+------------------------------------------------------------------------------------------
+
+The micro-ohm row was found while timing the flop's transients, and carries no number in the design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 34 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - kit
+     - A DFFHQNx2 transient cost twelve times one of ICGx2, most of it Newton iterations through the three
+       10 micro-ohm resistors of its parasitics.
+     - high
+     - Netlist preparation merges the nodes of every resistor under 1 milli-ohm and records the count. The
+       benches merge the same resistors in signoff's netlist with their own code.
+     - ``tests/test_netlist.py`` (resistors just under and at the limit, a port pair joined inside a
+       parasitic subckt, two pins joined, a garbled value), ``tests/test_merge_proof.py`` (every library
+       cell at the four corners on both netlists, within 0.1% or 0.01 fF or 0.05 ps, and each allowance
+       just met and just passed), ``tests/test_bench_merge.py`` (the benches' merge takes the same
+       resistors from all six kit cells), and each bench's own proof on the full netlist in every run.
+   * - 23
+     - Two libraries in one OpenSTA session hide a unit error.
+     - high
+     - Each file is read in its own session with command units fixed after ``read_liberty``, as built for
+       case 4. The plan's words now say so.
+     - ``tests/test_liberty_opensta.py`` (a relabelled capacitance and time unit change the delay and power
+       reports of their own session, and the listed report_lib_cell case for time), and the faults
+       ``capacitance_unit_1000_ICGx2`` and ``capacitance_unit_1000_DFFHQNx2``.
+   * - 24
+     - Range ends scored with no tolerance would fail a correct library.
+     - medium
+     - The rx bench scores the distance of a direct value outside its range against the bound, 5% or
+       0.02 fF, as built. The plan's words now say so.
+     - ``tests/test_bench.py`` (``range_error`` inside, below and above a range, and a range swapped in the
+       library and in the Liberty alone), and the fault ``range_min_max_swapped``.
+   * - 25
+     - The merge does not reach the benches, so their direct runs on the full netlist would take most of the
+       CI time on 2 cores.
+     - high
+     - The rx and paths benches flatten their cells, merge the same resistors and prove the merge by a
+       second simulation on signoff's netlist as given. The rx bench caches its direct runs by deck under
+       ``build/rx_cache``, so a fault in Liberty writing reruns only new points. ``recap plan`` prints each
+       cell's rx direct runs and fault transients with their processor time.
+     - ``tests/test_bench_merge.py`` (flattening, the limit, both proofs just inside and past their
+       allowance and in both orders, the cache's hit, key, damage and failure cases), and the CI time
+       of this change on 2 cores in its closing note.
+   * - 27
+     - One session for each cell, pin and state loads the models many times a cell, where the
+       specification asks for once a cell.
+     - medium
+     - We keep sessions per state so that a cell's states share every core, and record the deviation with
+       the measured load cost and the session count per cell.
+     - ``doc/method.rst``, section Sessions, with the figures of a named build.

@@ -167,12 +167,54 @@ must make its probes cheaper or re-derive that budget. That run took 22 minutes 
 (``taskset -c 0,1 .ci/run``): 2 minutes 46 seconds of unit tests, 11 minutes 40 seconds of ``make lib`` and the
 rest in signoff with its six fault builds, against the 60 minutes that bind.
 
+Netlist preparation
+-------------------
+
+The kit's ``.sp`` netlist is an extracted one. Each cell instantiates ``PM_`` subcircuits of resistors and
+capacitors that carry layer tags, and carries ``cc_`` coupling capacitors, while the ``.cdl`` holds the plain
+devices and is not used. signoff simulates the ``.sp`` netlist, so the locked limits hold both kit medians,
+our pin capacitances and signoff's delays and slews, to the 10% bound of extracted netlists.
+
+Every cell has three or four resistors of 10 micro-ohm among its parasitics, and at reltol 1e-4 ngspice's
+Newton loop barely converges through them. Netlist preparation therefore merges the two nodes of every
+resistor under 1 milli-ohm. A node that is a port of its subcircuit keeps its name. Where such a resistor
+joins two ports of a parasitic subcircuit, one port goes and the cell body joins the two nets that its
+instance connects there. A resistor that would join two pins of the cell stops the preparation. The prepared
+netlist's first line records how many resistors went (three in ICGx2 and DFFHQNx2).
+
+A second simulation proves the merge on every cell of the library. ``recap benchmark --full`` runs the four
+corner points of the delay grid on the merged and on the full netlist, and
+``tests/test_merge_proof.py`` requires every charge figure within 0.1% or 0.01 fF, and every delay and slew
+within 0.1% or 0.05 ps, of the full netlist's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - resistors merged
+     - median transient, full netlist
+     - median transient, merged
+   * - ICGx2
+     - 3
+     - 1.01 s
+     - 0.80 s
+   * - DFFHQNx2
+     - 3
+     - 8.72 s
+     - 1.73 s
+
 Sessions
 --------
 
 One ngspice batch process runs up to eight points of one cell, pin and state through ``alterparam``,
 ``reset``, ``tran`` and ``destroy all``, with ``set num_threads=1``, in the worker's run folder under
-``build/runs``. It saves the sense current and the outputs only. ngspice's default trapezoidal integration is
+``build/runs``. It saves the sense current and the outputs only.
+
+A session loads the models once, so a cell loads them once for each of its sessions, where the specification
+asks for once a cell. We keep a session to one pin and state so that the states of one cell run on every
+core. Loading the models and a flop's netlist took 0.04 to 0.07 s a session, against 1 to 3 s a transient,
+and the build of commit COMMIT ran 95 sessions for ICGx2 and 56 for DFFHQNx2, so the loads cost about
+5 s and 3 s of processor time. ngspice's default trapezoidal integration is
 used, because Gear integration stopped with ``Timestep too small`` on DFFHQNx2 during an initialising
 sequence. The charge tolerance ``chgtol`` is 1e-17 C. ngspice's default of 1e-14 C is ten times the charge of a
 1 fF node at 0.7 V, so its time-step control let 5 ps steps pass over an output edge of 9 ps and the slew came
@@ -193,6 +235,27 @@ The worker processes of the characteriser and of the rx bench ask the kernel, wh
 when the build process dies. A build ended by SIGKILL, a CI time-out or an out-of-memory kill therefore leaves
 no worker behind. An ngspice run that a worker had started may finish on its own, bounded by its time-point
 limit. ``tests/test_pool.py`` kills a build whose workers are running ngspice and polls until they are gone.
+
+Benches and their netlist
+-------------------------
+
+The rx and paths benches take signoff's netlist and share no netlist preparation with the characteriser.
+Each flattens the cells it runs into one subcircuit and joins the nodes of every resistor under 1 milli-ohm
+with its own code (``recap/bench/common.py``), and proves that merge by its own second simulation on the
+netlist as given. The rx bench runs the first point of its first state on both and stops if any charge
+figure differs by more than 0.1% or 0.01 fF. The paths bench runs the whole design on both and stops if any
+arrival differs by more than 0.1% or 0.05 ps.
+
+The rx bench caches its direct runs under ``build/rx_cache`` by the SHA-256 of the deck, with paths left
+out, and of the netlist, the header, the model files that the header includes and the OSDI file, with the
+ngspice version. signoff plants each fault in a copy of the project and its build, so a fault in Liberty
+writing finds the clean run's direct runs there and runs only points that are new. A damaged entry is
+named in a warning and run again, and a failed run is not cached.
+
+``recap plan`` prints, next to the characteriser's counts, an upper bound on each cell's rx direct runs,
+the transients that the faults of ``signoff/recap.toml`` add for it (a fault patched into a file that
+shapes the characteriser's decks rebuilds the cell it must fail on), and their processor time at the
+measured time of one transient.
 
 Timed paths
 -----------

@@ -227,6 +227,63 @@ def planned_counts(plan):
     return counts
 
 
+# BENCH AND FAULT COUNTS
+
+RX_SLEWS = 3
+RX_SCALARS = 7
+RX_TABLE_POINTS = 9
+
+# Files whose change alters the characteriser's decks; a fault patched into one of them re-characterises the
+# cells that it must fail on, while any other fault finds every transient in the cache
+DECK_SOURCES = ("recap/netlist.py", "recap/spice.py", "recap/decks/", "recap/characterise.py",
+                "recap/states.py", "recap/measure.py", "recap/logic.py")
+
+
+# Median seconds of one transient at the four corner points, on the merged and on the full netlist, from
+# `recap benchmark --full` run alone on this machine's kind
+SECONDS = {
+    "ICGx2": (0.80, 1.01),
+    "DFFHQNx2": (1.73, 8.72),
+}
+
+
+def rate(cell):
+    short = cell.split("_ASAP7_")[0]
+    if short not in SECONDS:
+        raise CharacteriseError(f"{cell} has no measured transient time; run recap benchmark --full {short}")
+    return SECONDS[short]
+
+
+def rx_counts(plan):
+    # At most: each pin-level edge at three off-grid slews, each scalar and range end at its own point, and
+    # each switching state of a pin's timing groups at the nine off-grid points of their tables, with one more
+    # point on the full netlist as the merge proof
+    direct = 0
+    for pin in plan.inputs:
+        direct += 2 * RX_SLEWS + RX_SCALARS
+        states = {record.state.key for group in plan.groups_of(pin) for record in candidates(plan, group)}
+        direct += RX_TABLE_POINTS * len(states)
+    return {"rx": direct, "rx_full": 1}
+
+
+def fault_counts(plan, faults, root):
+    # Transients that the faults add for this cell: a re-characterisation wherever a patch alters its decks
+    counts = {}
+    short = plan.cell.split("_ASAP7_")[0]
+    for fault in faults:
+        try:
+            patch = (Path(root) / fault["patch"]).read_text()
+            fails = fault["fails"]
+        except (KeyError, OSError) as error:
+            raise CharacteriseError(f"fault {fault.get('name')}: {error}") from None
+        touched = [line[6:] for line in patch.splitlines() if line.startswith("+++ b/")]
+        if not touched:
+            raise CharacteriseError(f"fault {fault.get('name')}: its patch names no file")
+        if fails.endswith(f"_{short}") and any(path.startswith(DECK_SOURCES) for path in touched):
+            counts[fault["name"]] = sum(planned_counts(plan).values()) + rx_counts(plan)["rx"]
+    return counts
+
+
 # RUNNING SESSIONS
 
 @dataclass
@@ -584,31 +641,96 @@ def default_jobs():
     return len(os.sched_getaffinity(0))
 
 
-# BENCHMARK
+# BENCHMARK AND MERGE PROOF
 
-def benchmark(kit, library, cells, build):
-    # Each corner point runs as its own uncached session, so the time is that of one transient and its set-up.
+MERGE_FRACTION = 0.001
+MERGE_FLOOR_FF = 0.01
+MERGE_FLOOR_PS = 0.05
+
+
+def corner_sessions(kit, library, cell, build, merge=True):
+    # One uncached session a corner point, so that its time is that of one transient and its set-up
     build = Path(build).resolve()
-    conditions = measure.Conditions.from_library(library)
-    rows = []
-    for cell in cells:
-        plan = plan_cell(library, cell)
-        path, prepared = write_cell(kit, cell, build / "netlist")
-        context = Context(kit=kit, build=build / "benchmark", conditions=conditions,
-                          netlists={cell: (path, prepared)}, jobs=1)
-        pin = next((p for p in plan.inputs if plan.two_dimensional(p)), plan.inputs[0])
-        found = [r for g in plan.groups_of(pin) for r in candidates(plan, g)]
-        state = found[0].state if found else plan.states[pin][0]
-        for slew in (plan.slews[0], plan.slews[-1]):
-            for load in (plan.loads[0], plan.loads[-1]):
-                point = spice.Point(slew, load, (NOMINAL_GAP_PS + 8.0 * load, NOMINAL_GAP_PS + 8.0 * load))
-                session = _session(context, plan, state, [point])
-                cache = build / "benchmark" / "cache"
-                if cache.exists():
-                    for item in cache.iterdir():
-                        item.unlink()
-                started = time.monotonic()
-                result = spice.run(session, build / "benchmark")[0]
-                rows.append({"cell": cell, "state": state.key, "slew": slew, "load": load,
-                             "seconds": time.monotonic() - started, "points": result["points"]})
+    plan = plan_cell(library, cell)
+    path, prepared = write_cell(kit, cell, build / "netlist", merge)
+    context = Context(kit=kit, build=build, conditions=measure.Conditions.from_library(library),
+                      netlists={cell: (path, prepared)}, jobs=1)
+    pin = next((p for p in plan.inputs if plan.two_dimensional(p)), plan.inputs[0])
+    found = [r for g in plan.groups_of(pin) for r in candidates(plan, g)]
+    state = found[0].state if found else plan.states[pin][0]
+    sessions = []
+    for slew in (plan.slews[0], plan.slews[-1]):
+        for load in (plan.loads[0], plan.loads[-1]):
+            point = spice.Point(slew, load, (NOMINAL_GAP_PS + 8.0 * load, NOMINAL_GAP_PS + 8.0 * load))
+            sessions.append(_session(context, plan, state, [point]))
+    return sessions
+
+
+def timed_run(arguments):
+    session, build = arguments
+    folder = Path(build) / f"{session.cell}_{session.points[0].slew:g}_{session.points[0].load:g}"
+    cache = folder / "cache"
+    if cache.exists():
+        for item in cache.iterdir():
+            item.unlink()
+    started = time.monotonic()
+    result = spice.run(session, folder)[0]
+    return {"cell": session.cell, "state": session.state_key, "slew": session.points[0].slew,
+            "load": session.points[0].load, "seconds": time.monotonic() - started,
+            "points": result["points"], "result": result}
+
+
+def benchmark(kit, library, cells, build, full=False, jobs=1):
+    build = Path(build).resolve() / "benchmark"
+    work, labels = [], []
+    kinds = [("merged", True)] + ([("full", False)] if full else [])
+    for label, merge in kinds:
+        for cell in cells:
+            for session in corner_sessions(kit, library, cell, build / label, merge):
+                work.append((session, str(build / label)))
+                labels.append(label)
+    with worker_pool(jobs) as pool:
+        rows = list(pool.map(timed_run, work))
+    for row, label in zip(rows, labels):
+        row["netlist"] = label
     return rows
+
+
+def merge_proof(rows):
+    # Each corner point of the merged netlist against the same point of the full one, as (ratio, text) with
+    # the ratio of each difference to its allowance, worst first
+    full = {(row["cell"], row["slew"], row["load"]): row for row in rows if row["netlist"] == "full"}
+    merged = {(row["cell"], row["slew"], row["load"]): row for row in rows if row["netlist"] == "merged"}
+    if not full or set(full) != set(merged):
+        raise CharacteriseError("the merge proof needs each corner point on both netlists")
+    found = []
+    for key in sorted(full):
+        cell, slew, load = key
+        found += merge_differences(full[key]["result"], merged[key]["result"], f"{cell} {slew:g} ps {load:g} fF")
+    return sorted(found, key=lambda item: -item[0])
+
+
+def _ratio(full, merged, floor):
+    return abs(merged - full) / max(MERGE_FRACTION * abs(full), floor)
+
+
+def merge_differences(full, merged, place):
+    if len(full["edges"]) != len(merged["edges"]) or not full["edges"]:
+        raise CharacteriseError(f"{place}: {len(full['edges'])} edges on the full netlist, "
+                                f"{len(merged['edges'])} on the merged")
+    found = []
+    for number, (a, b) in enumerate(zip(full["edges"], merged["edges"]), 1):
+        for figure in ("c", "c1", "c2"):
+            found.append((_ratio(a[figure], b[figure], MERGE_FLOOR_FF),
+                          f"{place} edge {number} {figure}: full {a[figure]:.6g} fF, merged {b[figure]:.6g} fF"))
+        for output, entry in a["outputs"].items():
+            for figure in ("delay", "transition"):
+                if figure not in entry:
+                    continue
+                other = b["outputs"][output].get(figure)
+                if other is None:
+                    raise CharacteriseError(f"{place} edge {number} {output}: no {figure} on the merged netlist")
+                found.append((_ratio(entry[figure], other, MERGE_FLOOR_PS),
+                              f"{place} edge {number} {output} {figure}: full {entry[figure]:.6g} ps, "
+                              f"merged {other:.6g} ps"))
+    return found

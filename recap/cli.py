@@ -1,7 +1,9 @@
 import argparse
 import shutil
+import statistics
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 from recap import characterise, libgen
@@ -37,14 +39,31 @@ def command_plan(arguments):
     kit = _kit(arguments)
     cells = _cells(kit, arguments)
     shipped = read(kit.liberty)
+    try:
+        faults = tomllib.loads(Path(arguments.signoff).read_text()).get("fault", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"cannot read the faults of {arguments.signoff}: {error}") from None
     totals = {stage: 0 for stage in characterise.LIMITS}
+    seconds = 0.0
     for cell in cells:
-        counts = characterise.planned_counts(characterise.plan_cell(shipped.library, cell))
+        plan = characterise.plan_cell(shipped.library, cell)
+        counts = characterise.planned_counts(plan)
         print(f"{cell}: " + ", ".join(f"{stage} {count}" for stage, count in counts.items()))
         for stage, count in counts.items():
             totals[stage] += count
+        bench = characterise.rx_counts(plan)
+        faults_run = characterise.fault_counts(plan, faults, Path(arguments.signoff).parent.parent)
+        merged, full = characterise.rate(cell)
+        cost = (sum(counts.values()) + bench["rx"] + sum(faults_run.values())) * merged + bench["rx_full"] * full
+        seconds += cost
+        print(f"{cell}: rx bench at most {bench['rx']} direct runs and {bench['rx_full']} on the full netlist; "
+              f"faults {sum(faults_run.values())} transients"
+              + (f" ({', '.join(f'{name} {count}' for name, count in faults_run.items())})" if faults_run else "")
+              + f"; at {merged:g} s a transient ({full:g} s on the full netlist) at most "
+              f"{cost / 60:.0f} core-minutes")
     print("library: " + ", ".join(f"{stage} {count} (limit {characterise.LIMITS[stage]})"
                                   for stage, count in totals.items()))
+    print(f"library: at most {seconds / 60:.0f} core-minutes of transients, {seconds / 120:.0f} minutes on 2 cores")
 
 
 def command_lib(arguments):
@@ -73,15 +92,24 @@ def command_lib(arguments):
 def command_benchmark(arguments):
     kit = _kit(arguments)
     cells = _cells(kit, arguments)
-    rows = characterise.benchmark(kit, read(kit.liberty).library, cells, arguments.build)
+    rows = characterise.benchmark(kit, read(kit.liberty).library, cells, arguments.build, arguments.full,
+                                  arguments.jobs)
     for row in rows:
-        print(f"{row['cell']} {row['state']} slew {row['slew']:g} ps load {row['load']:g} fF: "
+        print(f"{row['cell']} {row['netlist']} {row['state']} slew {row['slew']:g} ps load {row['load']:g} fF: "
               f"{row['seconds']:.2f} s, {row['points']} time points")
     for cell in cells:
-        times = sorted(row["seconds"] for row in rows if row["cell"] == cell)
-        middle = len(times) // 2
-        median = (times[middle - 1] + times[middle]) / 2 if len(times) % 2 == 0 else times[middle]
-        print(f"{cell}: median {median:.2f} s a transient at the four corners")
+        for netlist in dict.fromkeys(row["netlist"] for row in rows):
+            times = sorted(row["seconds"] for row in rows if row["cell"] == cell and row["netlist"] == netlist)
+            print(f"{cell} {netlist}: median {statistics.median(times):.2f} s a transient at the four corners")
+    if arguments.full:
+        compared = characterise.merge_proof(rows)
+        beyond = [text for ratio, text in compared if ratio > 1.0]
+        for text in beyond:
+            print(f"merge moves {text}")
+        print(f"merge proof: worst {compared[0][1]}, {compared[0][0]:.3g} of the allowance of "
+              f"{characterise.MERGE_FRACTION:.1%}, {characterise.MERGE_FLOOR_FF} fF or {characterise.MERGE_FLOOR_PS} ps")
+        print(f"merge proof: {len(beyond)} of {len(compared)} figures beyond the allowance")
+        return 1 if beyond else 0
 
 
 def command_bench(arguments):
@@ -103,6 +131,7 @@ def parser():
 
     plan = commands.add_parser("plan", help="print the planned transient counts")
     plan.add_argument("cells", nargs="*")
+    plan.add_argument("--signoff", default="signoff/recap.toml", help="sign-off configuration whose faults count")
     plan.set_defaults(run=command_plan)
 
     lib = commands.add_parser("lib", help="characterise the cells and write the library")
@@ -114,6 +143,10 @@ def parser():
     timing = commands.add_parser("benchmark", help="time one transient of each cell at the corner points")
     timing.add_argument("cells", nargs="*")
     timing.add_argument("--build", default="build")
+    timing.add_argument("--full", action="store_true",
+                        help="also run the full netlist, with its milli-ohm resistors, and compare the figures")
+    timing.add_argument("-j", "--jobs", type=int, default=1,
+                        help="parallel transients (default 1, so that each is timed alone)")
     timing.set_defaults(run=command_benchmark)
 
     bench = commands.add_parser("bench", help="run a verification bench", add_help=False)

@@ -2,6 +2,14 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+# Every kit cell carries three or four parasitic resistors of 10 micro-ohm. At reltol 1e-4 ngspice's Newton
+# loop barely converges through them, so their two nodes are merged; any resistor under this value goes.
+MERGE_OHMS = 1e-3
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "a": 1e-18}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
+
 
 class NetlistError(Exception):
     pass
@@ -13,6 +21,7 @@ class CellNetlist:
     ports: tuple
     text: str
     devices: tuple
+    merged: int = 0
 
 
 def _logical_lines(text):
@@ -35,7 +44,120 @@ def _prepare_line(line):
     return line
 
 
-def extract(netlist_text, cell):
+def spice_number(text):
+    match = SPICE_NUMBER.fullmatch(text.lower())
+    if match is None:
+        raise NetlistError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+# MILLI-OHM MERGE
+
+def _node_positions(words):
+    kind = words[0][:1].lower()
+    if kind in "rclvi":
+        return range(1, 3)
+    if kind in "mn":
+        return range(1, 5)
+    if kind == "x":
+        return [i for i in range(1, len(words) - 1) if "=" not in words[i]]
+    raise NetlistError(f"element {words[0]} is of a kind that netlist preparation does not know")
+
+
+def _is_small_resistor(words):
+    return words[0][:1] in "Rr" and len(words) >= 4 and spice_number(words[3]) < MERGE_OHMS
+
+
+class _Classes:
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        self.parent.setdefault(node, node)
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, a, b):
+        self.parent[self.find(a)] = self.find(b)
+
+    def members(self):
+        found = {}
+        for node in list(self.parent):
+            found.setdefault(self.find(node), []).append(node)
+        return list(found.values())
+
+
+def _rename(line, names):
+    words = line.split()
+    for i in _node_positions(words):
+        words[i] = names.get(words[i], words[i])
+    return " ".join(words)
+
+
+def _merge_block(block, joins, ports, pins):
+    # A class of merged nodes keeps the name of its first port; two ports of the cell itself in one class
+    # would short two pins and stop the preparation.
+    classes = _Classes()
+    for a, b in joins:
+        classes.join(a, b)
+    body = []
+    merged = 0
+    for line in block[1:-1]:
+        words = line.split()
+        if _is_small_resistor(words):
+            classes.join(words[1], words[2])
+            merged += 1
+        else:
+            body.append(line)
+    names, dropped = {}, {}
+    for members in classes.members():
+        on_ports = [port for port in ports if port in members]
+        keep = on_ports[0] if on_ports else sorted(members)[0]
+        if pins and len(on_ports) > 1:
+            raise NetlistError(f"a resistor under {MERGE_OHMS:g} ohm joins the pins {', '.join(on_ports)}")
+        for node in members:
+            if node != keep:
+                names[node] = keep
+        for port in on_ports[1:]:
+            dropped[port] = keep
+    return body, names, dropped, merged
+
+
+def _merge(blocks, cell, parasitic):
+    # Merging inside a parasitic subckt can join two of its ports, which drops one of them and joins the
+    # two nets of the cell that its instance connects there.
+    count = 0
+    instances = {}
+    for sub in parasitic:
+        header = blocks[sub][0].split()
+        ports = header[2:]
+        body, names, dropped, merged = _merge_block(blocks[sub], (), ports, pins=False)
+        count += merged
+        kept = [port for port in ports if port not in dropped]
+        blocks[sub] = [" ".join(header[:2] + kept)] + [_rename(line, names) for line in body] + [blocks[sub][-1]]
+        instances[sub] = (ports, dropped)
+
+    joins, lines = [], []
+    for line in blocks[cell][1:-1]:
+        words = line.split()
+        if words[0][:1] in "xX" and words[-1] in instances:
+            ports, dropped = instances[words[-1]]
+            nets = dict(zip(ports, words[1:-1]))
+            joins.extend((nets[port], nets[keep]) for port, keep in dropped.items())
+            words = [words[0]] + [nets[port] for port in ports if port not in dropped] + [words[-1]]
+        lines.append(" ".join(words))
+    cell_ports = blocks[cell][0].split()[2:]
+    block = [blocks[cell][0]] + lines + [blocks[cell][-1]]
+    body, names, _, merged = _merge_block(block, joins, cell_ports, pins=True)
+    blocks[cell] = [blocks[cell][0]] + [_rename(line, names) for line in body] + [blocks[cell][-1]]
+    return count + merged
+
+
+# CELL EXTRACTION
+
+def extract(netlist_text, cell, merge=True):
     blocks = {}
     name = None
     for line in _logical_lines(netlist_text):
@@ -63,17 +185,19 @@ def extract(netlist_text, cell):
     if missing:
         raise NetlistError(f"cell {cell} instantiates undefined subckts: {', '.join(missing)}")
 
+    merged = _merge(blocks, cell, parasitic) if merge else 0
+    body = blocks[cell]
     ports = tuple(body[0].split()[2:])
     devices = tuple(line.split()[0] for line in body if line[:2] in ("NM", "Nm"))
-    lines = []
+    lines = [f"* {cell}: {merged} resistors under {MERGE_OHMS:g} ohm merged"]
     for sub in parasitic:
         lines.extend(blocks[sub])
     lines.extend(body)
-    return CellNetlist(cell=cell, ports=ports, text="\n".join(lines) + "\n", devices=devices)
+    return CellNetlist(cell=cell, ports=ports, text="\n".join(lines) + "\n", devices=devices, merged=merged)
 
 
-def write_cell(kit, cell, folder):
-    prepared = extract(Path(kit.netlist).read_text(), cell)
+def write_cell(kit, cell, folder, merge=True):
+    prepared = extract(Path(kit.netlist).read_text(), cell, merge)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{cell}.sp"

@@ -19,8 +19,9 @@ def row(endpoint, edge, sta, spice):
 
 
 def spec_bound():
-    data = tomllib.loads((ROOT / "signoff" / "recap.toml").read_text())
-    [bound] = [spec["max"] for spec in data["spec"] if spec["figure"] == "paths.worst_err_pct"]
+    data = tomllib.loads((ROOT / "signoff" / "recap.limits.toml").read_text())
+    [bound] = [spec["max"] for spec in data["spec"]
+               if spec["figure"] == "paths.worst_err_pct" and not spec.get("stretch")]
     return bound
 
 

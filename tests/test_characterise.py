@@ -102,3 +102,42 @@ def test_within_full_bound():
     assert within_bound(10.0, 10.499, 1.0)
     assert not within_bound(10.0, 10.501, 1.0)
     assert characterise.BOUND_PCT == 5.0 and characterise.BOUND_FF == 0.02
+
+
+# BENCH AND FAULT COUNTS
+
+def test_rx_counts_of_the_flop(shipped):
+    # CLK and D: two edges at three slews and seven scalars each; CLK's group: four switching states at nine
+    # points
+    plan = plan_cell(shipped, "DFFHQNx2_ASAP7_75t_R")
+    assert len({r.state.key for r in characterise.candidates(plan, plan.groups[0])}) == 4
+    assert characterise.rx_counts(plan) == {"rx": 2 * (2 * 3 + 7) + 4 * 9, "rx_full": 1}
+
+
+def fault(tmp_path, name, touched, fails):
+    patch = tmp_path / f"{name}.patch"
+    patch.write_text(f"Deliberate test bug\n--- a/{touched}\n+++ b/{touched}\n")
+    return {"name": name, "patch": patch.name, "fails": fails}
+
+
+def test_only_a_deck_fault_on_the_cell_adds_transients(shipped, tmp_path):
+    plan = plan_cell(shipped, "ICGx2_ASAP7_75t_R")
+    rebuild = sum(planned_counts(plan).values()) + characterise.rx_counts(plan)["rx"]
+    faults = [fault(tmp_path, "netlist", "recap/netlist.py", "spec:rx_offgrid_ICGx2"),
+              fault(tmp_path, "writer", "recap/libgen.py", "spec:rx_offgrid_ICGx2"),
+              fault(tmp_path, "other", "recap/spice.py", "spec:rx_offgrid_DFFHQNx2")]
+    assert characterise.fault_counts(plan, faults, tmp_path) == {"netlist": rebuild}
+
+
+def test_fault_with_a_missing_or_empty_patch_fails(shipped, tmp_path):
+    plan = plan_cell(shipped, "ICGx2_ASAP7_75t_R")
+    with pytest.raises(CharacteriseError, match="fault lost"):
+        characterise.fault_counts(plan, [{"name": "lost", "patch": "none.patch", "fails": "x"}], tmp_path)
+    (tmp_path / "empty.patch").write_text("Deliberate test bug\n")
+    with pytest.raises(CharacteriseError, match="names no file"):
+        characterise.fault_counts(plan, [{"name": "empty", "patch": "empty.patch", "fails": "x"}], tmp_path)
+
+
+def test_cell_without_a_measured_rate_fails():
+    with pytest.raises(CharacteriseError, match="run recap benchmark --full NOKITx1"):
+        characterise.rate("NOKITx1_ASAP7_75t_R")

@@ -40,14 +40,28 @@ def test_plan_prints_counts_of_named_cell(capsys):
     assert cli.main(["plan", "DFFHQNx2"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "DFFHQNx2_ASAP7_75t_R: nominal 10, grid 212, held 16, one_d 16, refinement 380"
-    assert lines[1].startswith("library: nominal 10 (limit 150)")
+    assert lines[1].startswith("DFFHQNx2_ASAP7_75t_R: rx bench at most 62 direct runs and 1 on the full netlist; "
+                               "faults 0 transients;")
+    assert lines[2].startswith("library: nominal 10 (limit 150)")
+    assert lines[3].startswith("library: at most ")
+
+
+def test_plan_counts_the_netlist_fault_on_its_cell(capsys):
+    assert cli.main(["plan", "ICGx2"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "faults 1189 transients (icg_clock_gate_length 1189)" in lines[1]
+
+
+def test_plan_without_the_signoff_configuration_fails(tmp_path, capsys):
+    assert cli.main(["plan", "ICGx2", "--signoff", str(tmp_path / "none.toml")]) == 1
+    assert "cannot read the faults of" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("names", [["DFFHQNx2"], ["DFFHQNx2_ASAP7_75t_R"], ["DFFHQNx2", "DFFHQNx2_ASAP7_75t_R"]])
 def test_plan_takes_short_and_full_names(capsys, names):
     assert cli.main(["plan", *names]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 2 and lines[0].startswith("DFFHQNx2_ASAP7_75t_R: nominal 10")
+    assert len(lines) == 4 and lines[0].startswith("DFFHQNx2_ASAP7_75t_R: nominal 10")
 
 
 def test_lib_of_another_flavour_fails_before_any_build(tmp_path, capsys):

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from recap.kit import Kit
-from recap.netlist import NetlistError, extract, write_cell
+from recap.netlist import NetlistError, extract, spice_number, write_cell
 
 CELL = "ICGx2_ASAP7_75t_R"
 
@@ -75,7 +75,8 @@ def test_every_subckt_is_closed(icg):
     opened = sum(1 for line in lines if line.lower().startswith(".subckt"))
     closed = sum(1 for line in lines if line.lower().startswith(".ends"))
     assert opened == closed
-    assert lines[0].lower().startswith(".subckt") and lines[-1].lower().startswith(".ends")
+    assert lines[0].startswith("*") and lines[1].lower().startswith(".subckt")
+    assert lines[-1].lower().startswith(".ends")
 
 
 def test_write_cell_leaves_only_the_prepared_file(tmp_path):
@@ -121,3 +122,89 @@ def test_undefined_parasitic_subckt_fails():
     text = MADE_UP.replace(".subckt PM_CAP1F%A vss 1 2", ".subckt PM_CAP1F%B vss 1 2")
     with pytest.raises(NetlistError, match="PM_CAP1F%A"):
         extract(text, "CAP1F")
+
+
+# MILLI-OHM MERGE
+
+SHORTED = """.subckt PM_TWO%A vss 1 2 3
+c1 1 vss 0.01f
+c2 3 vss 0.02f
+r1 2 1 10u
+r2 3 4 0.00099
+r3 4 1 0.001
+.ends
+
+.subckt TWO VSS VDD A Y
+M0 Y N_2 VSS VSS nmos_rvt L=2e-08 nfin=2
+M1 Y N_3 VDD VDD pmos_rvt L=2e-08 nfin=2
+x_PM_TWO%A vss A N_2 N_3 PM_TWO%A
+r9 N_3 N_5 1e-05
+c9 N_5 VSS 0.03f
+.ends
+"""
+
+
+def lines_of(text):
+    return text.splitlines()
+
+
+def test_resistors_under_a_milliohm_are_merged_and_counted():
+    prepared = extract(SHORTED, "TWO")
+    assert prepared.merged == 3
+    assert lines_of(prepared.text)[0] == "* TWO: 3 resistors under 0.001 ohm merged"
+    body = lines_of(prepared.text)
+    assert ".subckt PM_TWO%A vss 1 3" in body
+    assert "c2 3 vss 0.02f" in body
+    assert "r3 3 1 0.001" in body
+    assert not any(line.startswith(("r1 ", "r2 ", "r9 ")) for line in body)
+
+
+def test_joined_ports_join_the_nets_of_the_instance():
+    body = lines_of(extract(SHORTED, "TWO").text)
+    assert "x_PM_TWO%A vss A N_3 PM_TWO%A" in body
+    assert "NM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=2" in body
+    assert "c9 N_3 VSS 0.03f" in body
+
+
+def test_full_netlist_keeps_every_resistor():
+    prepared = extract(SHORTED, "TWO", merge=False)
+    assert prepared.merged == 0
+    assert lines_of(prepared.text)[0] == "* TWO: 0 resistors under 0.001 ohm merged"
+    assert "r1 2 1 10u" in lines_of(prepared.text)
+
+
+def test_a_pin_keeps_its_name():
+    text = SHORTED.replace("r9 N_3 N_5 1e-05", "r9 N_5 Y 1e-05")
+    body = lines_of(extract(text, "TWO").text)
+    assert "c9 Y VSS 0.03f" in body
+
+
+def test_two_pins_joined_fail():
+    text = SHORTED.replace("r9 N_3 N_5 1e-05", "r9 A Y 1e-05")
+    with pytest.raises(NetlistError, match="joins the pins A, Y"):
+        extract(text, "TWO")
+
+
+def test_garbled_resistance_fails():
+    with pytest.raises(NetlistError, match="'1x0' is not a SPICE number"):
+        extract(SHORTED.replace("r3 4 1 0.001", "r3 4 1 1x0"), "TWO")
+
+
+def test_unknown_element_fails():
+    with pytest.raises(NetlistError, match="element K1"):
+        extract(SHORTED.replace("c2 3 vss 0.02f", "K1 L1 L2 0.5"), "TWO")
+
+
+@pytest.mark.parametrize("text, value", [("10u", 1e-5), ("1m", 1e-3), ("2.5MEG", 2.5e6), ("1e-05", 1e-5),
+                                         ("3k", 3e3), ("0.62963", 0.62963)])
+def test_spice_numbers(text, value):
+    assert spice_number(text) == pytest.approx(value)
+
+
+def test_every_library_cell_merges_its_micro_ohm_resistors(kit_text):
+    for cell in ("ICGx2_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R"):
+        full = extract(kit_text, cell, merge=False)
+        merged = extract(kit_text, cell)
+        assert merged.merged == 3
+        assert len(lines_of(full.text)) - len(lines_of(merged.text)) == 3
+        assert merged.devices == full.devices and merged.ports == full.ports

@@ -23,6 +23,7 @@ def main(argv=None):
     rx.add_argument("--folder", help="default $SIGNOFF_DIR")
     rx.add_argument("--vdd", help="default $SIGNOFF_VDD")
     rx.add_argument("-j", "--jobs", type=int, default=min(4, os.cpu_count() or 1))
+    rx.add_argument("--cache", default="build/rx_cache", help="folder of the direct runs cached by deck")
     timed = benches.add_parser("paths", help="a design mapped by Yosys and timed by OpenSTA against ngspice")
     timed.add_argument("--lib", action="append", required=True, help="library to map and time, once per copy")
     timed.add_argument("--read", action="append", default=[], help="more Liberty files that Yosys must read")
@@ -42,7 +43,7 @@ def main(argv=None):
                 environment("SIGNOFF_NETLIST", arguments.netlist),
                 environment("SIGNOFF_HEADER", arguments.header),
                 environment("SIGNOFF_DIR", arguments.folder),
-                arguments.jobs, vdd=environment("SIGNOFF_VDD", arguments.vdd))
+                arguments.jobs, vdd=environment("SIGNOFF_VDD", arguments.vdd), cache=arguments.cache)
             print(f"worst at {top['library']} {top['pin']} {top['figure']} {top['slew']:g} ps "
                   f"{top['load']:g} fF: written {top['written']:.5g} fF, direct {top['direct']:.5g} fF")
             print(f"worst_ratio = {top['ratio']:.6g}")

@@ -12,6 +12,12 @@ BOUND_FRACTION = 0.05
 BOUND_FLOOR_FF = 0.02
 OFF_GRID_FRACTION = 0.37
 RAIL_FRACTION = 0.1
+MERGE_OHMS = 1e-3
+MERGE_FRACTION = 0.001
+MERGE_FLOOR_FF = 0.01
+MERGE_FLOOR_PS = 0.05
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+               "f": 1e-15, "a": 1e-18}
 FIGURES = ("capacitance", "rise_capacitance", "fall_capacitance",
            "rise_capacitance_range.min", "rise_capacitance_range.max",
            "fall_capacitance_range.min", "fall_capacitance_range.max")
@@ -148,6 +154,117 @@ def rail(volts, vdd):
     if volts > (1 - RAIL_FRACTION) * vdd:
         return 1
     return None
+
+
+# MILLI-OHM MERGE
+# The benches share no netlist preparation with the characteriser. They flatten each cell and join the two
+# nodes of every resistor under 1 milli-ohm, and prove it by a second simulation on the netlist as given.
+
+def spice_value(text, place):
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    if match is None:
+        raise BenchError(f"{place}: {text!r} is not a SPICE number")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def _subckts(text):
+    found, name = {}, None
+    for line in re.sub(r"\r?\n\+", " ", text).splitlines():
+        line = re.sub(r"\s\$.*", "", line).strip()
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            found[name][1].append(words)
+    return found
+
+
+def _nodes(words, place):
+    kind = words[0][0].lower()
+    if kind in "rclvibfh":
+        return [1, 2]
+    if kind in "mneg":
+        return [1, 2, 3, 4]
+    if kind == "x":
+        return [i for i in range(1, len(words) - 1) if "=" not in words[i]]
+    raise BenchError(f"{place}: element {words[0]} is of a kind that the merge does not know")
+
+
+def _flatten(subckts, name, nets, prefix, out, depth=0):
+    # Node names are compared in lower case, as ngspice does; an inner node takes its instance's name
+    if depth > 8:
+        raise BenchError(f"subckt {name} nests too deep")
+    ports, elements = subckts[name]
+    local = dict(zip((port.lower() for port in ports), nets))
+    for words in elements:
+        positions = _nodes(words, name)
+        mapped = {}
+        for i in positions:
+            node = words[i].lower()
+            mapped[i] = local.get(node, f"{node}_{prefix}" if prefix else node)
+        if words[0][0].lower() == "x":
+            child = words[-1]
+            if child not in subckts:
+                raise BenchError(f"{name}: {words[0]} instantiates {child}, which the netlist does not define")
+            inner = f"{words[0]}_{prefix}" if prefix else words[0]
+            _flatten(subckts, child, [mapped[i] for i in positions], inner.lower(), out, depth + 1)
+            continue
+        if prefix and words[0][0].lower() in "bfh":
+            raise BenchError(f"{name}: {words[0]} names other elements, so its subckt cannot be flattened")
+        renamed = list(words)
+        renamed[0] = f"{words[0]}_{prefix}" if prefix else words[0]
+        for i, node in mapped.items():
+            renamed[i] = node
+        out.append(renamed)
+
+
+def merged_cell(text, cell):
+    # Returns the cell as one flat subckt with the small resistors gone, and how many went
+    subckts = _subckts(text)
+    if cell not in subckts:
+        raise BenchError(f"the netlist has no .subckt {cell}")
+    ports = subckts[cell][0]
+    pins = [port.lower() for port in ports]
+    elements = []
+    _flatten(subckts, cell, pins, "", elements)
+    names = [words[0].lower() for words in elements]
+    if len(set(names)) != len(names):
+        raise BenchError(f"flattening {cell} gives two elements of one name")
+
+    joined = {}
+
+    def root(node):
+        while joined.get(node, node) != node:
+            node = joined[node]
+        return node
+
+    kept, count = [], 0
+    for words in elements:
+        if words[0][0].lower() == "r" and spice_value(words[3], f"{cell} {words[0]}") < MERGE_OHMS:
+            a, b = root(words[1]), root(words[2])
+            if a in pins and b in pins and a != b:
+                raise BenchError(f"{cell}: {words[0]} joins the pins {a} and {b}")
+            if a in pins:
+                a, b = b, a
+            joined[a] = b
+            count += 1
+        else:
+            kept.append(words)
+    lines = [f".subckt {cell} {' '.join(pins)}"]
+    for words in kept:
+        positions = _nodes(words, cell)
+        lines.append(" ".join(root(word) if i in positions else word for i, word in enumerate(words)))
+    lines.append(".ends")
+    return "\n".join(lines) + "\n", count
+
+
+def merge_ratio(full, merged, floor):
+    return abs(merged - full) / max(MERGE_FRACTION * abs(full), floor)
 
 
 # ENVIRONMENT

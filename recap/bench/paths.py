@@ -1,11 +1,12 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from recap.bench.common import (FAILURE, NUMBER, BenchError, load_library, ngspice_environment, osdi_path,
-                                rail)
+from recap.bench.common import (FAILURE, MERGE_FLOOR_PS, MERGE_FRACTION, NUMBER, BenchError, load_library,
+                                merge_ratio, merged_cell, ngspice_environment, osdi_path, rail)
 from recap.kit import Kit
 
 DESIGN = Path("tests/cases/paths/gated_shift.v")
@@ -422,9 +423,36 @@ def paths_bench(libraries, all_libraries, header, folder, design=DESIGN):
         key = repr((netlist, measured, written.conditions))
         if key not in simulated:
             cells = sorted({instance.cell for instance in netlist.instances})
-            subckts, ports = subcircuits(kit.netlist, cells)
-            run = folder / f"ngspice{len(simulated)}"
-            run.mkdir(exist_ok=True)
-            simulated[key] = ngspice_arrivals(netlist, subckts, ports, header, written.conditions, measured, run)
+            full, ports = subcircuits(kit.netlist, cells)
+            merged = "".join(merged_cell(full, cell)[0] for cell in cells)
+            runs = {}
+            with ThreadPoolExecutor(2) as pool:
+                for kind, subckts in (("merged", merged), ("full", full)):
+                    run = folder / f"ngspice{len(simulated)}_{kind}"
+                    run.mkdir(exist_ok=True)
+                    runs[kind] = pool.submit(ngspice_arrivals, netlist, subckts, ports, header, written.conditions,
+                                             measured, run)
+                runs = {kind: future.result() for kind, future in runs.items()}
+            proof_ratio, proof_text = merge_proof(runs["full"], runs["merged"])
+            print(f"merge: worst of the proof {proof_text}, {proof_ratio:.3g} of its allowance")
+            if proof_ratio > 1.0:
+                raise BenchError(f"merge proof: {proof_text} differs by more than {MERGE_FRACTION:.1%} or "
+                                 f"{MERGE_FLOOR_PS} ps")
+            simulated[key] = runs["merged"]
         rows += compare(sta, simulated[key], library.name)
     return worst(rows), rows
+
+
+def merge_proof(full, merged):
+    # Every arrival of the merged netlist against the same arrival of the full one
+    pairs = {(row["endpoint"], row["edge"], row["cycle"]): row["ngspice_ps"] for row in full}
+    found = []
+    for row in merged:
+        key = (row["endpoint"], row["edge"], row["cycle"])
+        if key not in pairs:
+            raise BenchError(f"merge proof: {key} has no arrival on the full netlist")
+        found.append((merge_ratio(pairs[key], row["ngspice_ps"], MERGE_FLOOR_PS),
+                      f"{key[0]} {key[1]} cycle {key[2]}: full {pairs[key]:.4f} ps, merged {row['ngspice_ps']:.4f} ps"))
+    if not found or len(found) != len(pairs):
+        raise BenchError(f"merge proof: {len(pairs)} arrivals on the full netlist, {len(found)} on the merged")
+    return max(found)

@@ -1,20 +1,24 @@
+import hashlib
 import json
 import math
+import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from importlib import resources
 from pathlib import Path
 from string import Template
 
-from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, EDGES, FAILURE, FIGURES, NUMBER, BenchError,
-                                find_group, has_figure, load_library, ngspice_environment, off_grid, osdi_path, rail,
-                                ratio, worst, write_csv, written_figure, written_range)
+from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, EDGES, FAILURE, FIGURES, MERGE_FLOOR_FF,
+                                MERGE_FRACTION, MERGE_OHMS, NUMBER, BenchError, find_group, has_figure, load_library,
+                                merge_ratio, merged_cell, ngspice_environment, off_grid, osdi_path, rail, ratio, worst, write_csv,
+                                written_figure, written_range)
 from recap.liberty import Complex, LibertyError, Table, numbers, unquote
 from recap.liberty.path import expression
 from recap.measure import Conditions, MeasureError, capacitances
 from recap.pool import worker_pool
+from recap.spice import SpiceError, ngspice_version
 
 RAMP_STEPS = 20
 SETTLE_PS = 200.0
@@ -320,12 +324,68 @@ def collect(cell, state, points, values, deck):
 
 # SESSIONS
 
-def run_session(cell, state, points, folder, name):
+def _digest(path):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+
+
+def included(header):
+    # The header names the model file, whose text must enter the key as well as its name
+    found = []
+    for line in Path(header).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in (".include", ".inc", ".lib"):
+            found.append(Path(header).parent / words[1].strip("'\""))
+    return found
+
+
+def deck_key(cell, text):
+    # Paths are left out of the key, so that a copy of the project in another folder finds the same runs
+    try:
+        version = ngspice_version()
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
+    text = text.replace(cell.header, "HEADER").replace(cell.netlist, "NETLIST")
+    files = [cell.netlist, cell.header, cell.osdi] + included(cell.header)
+    return hashlib.sha256("\n".join([text, version] + [_digest(path) for path in files]).encode()).hexdigest()
+
+
+def cached_records(path, state, points):
+    # A damaged entry is a miss, never a value
+    try:
+        records = json.loads(Path(path).read_text())
+        edges = [state["first_edge"], other(state["first_edge"])]
+        if not isinstance(records, list) or len(records) != len(points):
+            raise ValueError(f"it does not hold the {len(points)} points of the deck")
+        for (slew, load), record in zip(points, records):
+            if (record["slew"], record["load"]) != (slew, load) or [e["edge"] for e in record["edges"]] != edges:
+                raise ValueError(f"it does not hold the point {slew:g} ps {load:g} fF with its two edges")
+            for entry in record["edges"]:
+                for figure in ("c", "c1", "c2"):
+                    if isinstance(entry[figure], bool) or not isinstance(entry[figure], (int, float)) \
+                            or not math.isfinite(entry[figure]):
+                        raise ValueError(f"{figure} is {entry[figure]!r}")
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        print(f"recap bench rx: warning: cache entry {path} is damaged ({error!r}); it is run again",
+              file=sys.stderr, flush=True)
+        return None
+    return records
+
+
+def run_session(cell, state, points, folder, name, cache=None):
+    text = deck_text(cell, state, points)
+    entry = Path(cache) / f"{deck_key(cell, text)}.json" if cache else None
+    if entry is not None and entry.is_file():
+        records = cached_records(entry, state, points)
+        if records is not None:
+            return records
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"osdi {cell.osdi}\nset num_threads=1\n")
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(cell, state, points))
+    deck.write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                                 env=ngspice_environment(), check=False)
@@ -337,19 +397,31 @@ def run_session(cell, state, points, folder, name):
         reason = f": {failures[0]}" if failures else ""
         raise BenchError(f"ngspice exited {result.returncode} on {deck}{reason}")
     values = parse_output(result.stdout, result.stderr, measure_names(cell, points), deck)
-    return collect(cell, state, points, values, deck)
+    records = collect(cell, state, points, values, deck)
+    if entry is not None:
+        entry.parent.mkdir(parents=True, exist_ok=True)
+        temporary = entry.with_suffix(f".{os.getpid()}.tmp")
+        temporary.write_text(json.dumps(records))
+        temporary.replace(entry)
+    return records
 
 
-def run_sessions(cell, plan, folder, jobs):
+def run_sessions(cell, plan, folder, jobs, cache=None, full=None):
+    # With the full netlist given, the first point of the first state runs on it too, as the merge proof
     results = {}
     errors = []
+    proof = None
     with worker_pool(max(1, jobs)) as pool:
         futures = {}
         for number, (key, (state, points)) in enumerate(sorted(plan.items())):
             name = f"rx_{cell.name}_{state['pin']}_{number}"
             ordered = sorted(points.values())
             futures[key] = (ordered, pool.submit(run_session, cell, state, ordered, Path(folder) / "runs" / name,
-                                                 name))
+                                                 name, cache))
+            if full is not None and proof is None:
+                proof = (key, ordered[0], pool.submit(run_session, full, state, ordered[:1],
+                                                      Path(folder) / "runs" / f"{name}_full", f"{name}_full",
+                                                      cache))
         for key, (ordered, future) in futures.items():
             try:
                 records = future.result()
@@ -357,9 +429,29 @@ def run_sessions(cell, plan, folder, jobs):
                 errors.append(str(error))
                 continue
             results[key] = {point_key(*point): record for point, record in zip(ordered, records)}
+        if proof is not None:
+            try:
+                proof = (proof[0], proof[1], proof[2].result()[0])
+            except (BenchError, MeasureError) as error:
+                errors.append(f"merge proof: {error}")
     if errors:
         raise BenchError("\n".join(errors))
-    return results
+    return results, proof
+
+
+def merge_proof(results, proof):
+    # The proof point on the full netlist against the same point on the merged one
+    key, point, full = proof
+    merged = results[key][point_key(*point)]
+    rows = []
+    for a, b in zip(full["edges"], merged["edges"]):
+        for figure in ("c", "c1", "c2"):
+            rows.append((merge_ratio(a[figure], b[figure], MERGE_FLOOR_FF),
+                         f"{key} {point[0]:g} ps {point[1]:g} fF {a['edge']} {figure}: full {a[figure]:.6g} fF, "
+                         f"merged {b[figure]:.6g} fF"))
+    if len(rows) != 6:
+        raise BenchError(f"merge proof: {key} does not hold two edges on both netlists")
+    return max(rows)
 
 
 # RX BENCH
@@ -602,7 +694,19 @@ def _state_of(sidecar, key):
     raise BenchError(f"no state {key} in the sidecar")
 
 
-def rx_bench(cell, lib_path, sidecar_path, netlist, header, folder, jobs, vdd=None):
+def merged_setup(setup, folder):
+    try:
+        text = Path(setup.netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error}") from None
+    merged, count = merged_cell(text, setup.name)
+    path = Path(folder) / f"{setup.name}.merged.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {setup.name} with {count} resistors under {MERGE_OHMS:g} ohm merged\n{merged}")
+    return replace(setup, netlist=str(path.resolve())), count
+
+
+def rx_bench(cell, lib_path, sidecar_path, netlist, header, folder, jobs, vdd=None, cache=None):
     paths = [lib_path] if isinstance(lib_path, (str, Path)) else list(lib_path)
     libraries = [load_library(path) for path in paths]
     for written in libraries[1:]:
@@ -612,9 +716,16 @@ def rx_bench(cell, lib_path, sidecar_path, netlist, header, folder, jobs, vdd=No
         raise BenchError(f"the supply is {vdd} V, {libraries[0].path} was written at "
                          f"{libraries[0].conditions.vdd} V")
     sidecar = read_sidecar(sidecar_path, cell)
-    setup = cell_setup(libraries[0], cell, netlist, header, osdi_path())
+    full = cell_setup(libraries[0], cell, netlist, header, osdi_path())
+    setup, count = merged_setup(full, folder)
     plan = rx_plan(libraries, sidecar, sidecar_path)
-    results = run_sessions(setup, plan.states, folder, jobs)
+    results, proof = run_sessions(setup, plan.states, folder, jobs, cache, full)
+    proof_ratio, proof_text = merge_proof(results, proof)
+    print(f"merge: {count} resistors under {MERGE_OHMS:g} ohm merged; worst of the proof {proof_text}, "
+          f"{proof_ratio:.3g} of its allowance")
+    if proof_ratio > 1.0:
+        raise BenchError(f"merge proof: {proof_text} differs by more than {MERGE_FRACTION:.1%} or "
+                         f"{MERGE_FLOOR_FF} fF")
     rows = compare(libraries, sidecar, sidecar_path, results)
     write_csv(Path(folder) / f"rx_{cell}.csv", RX_COLUMNS, rows)
     return worst(rows), rows

@@ -1,0 +1,108 @@
+import copy
+
+import pytest
+
+from recap import characterise
+from recap.characterise import CharacteriseError, benchmark, merge_differences, merge_proof
+from recap.cli import LIBRARY_CELLS
+from recap.kit import Kit
+from recap.liberty import read
+
+
+def transient(c=1.0, delay=20.0, transition=10.0):
+    edge = {"edge": "rise", "c": c, "c1": c, "c2": c,
+            "outputs": {"QN": {"behaviour": "fall", "delay": delay, "transition": transition}}}
+    held = {"edge": "fall", "c": c, "c1": c, "c2": c, "outputs": {"QN": {"behaviour": "held"}}}
+    return {"edges": [edge, held]}
+
+
+def row(netlist, cell="CELL", slew=5.0, **figures):
+    return {"netlist": netlist, "cell": cell, "slew": slew, "load": 1.44, "result": transient(**figures)}
+
+
+def beyond(full, merged):
+    return [text for ratio, text in merge_differences(full, merged, "here") if ratio > 1.0]
+
+
+# ALLOWANCES
+
+def test_equal_transients_pass():
+    assert beyond(transient(), transient()) == []
+
+
+@pytest.mark.parametrize("c, step, passes", [
+    (20.0, 0.0199, True), (20.0, 0.0201, False),
+    (2.0, 0.0099, True), (2.0, 0.0101, False),
+])
+def test_capacitance_just_inside_and_past_its_allowance(c, step, passes):
+    found = beyond(transient(c=c), transient(c=c + step))
+    assert (found == []) == passes
+    if not passes:
+        assert len(found) == 6 and "edge 1 c:" in found[0]
+
+
+@pytest.mark.parametrize("figure, base, step, passes", [
+    ("delay", 20.0, 0.0499, True), ("delay", 20.0, 0.0501, False),
+    ("delay", 100.0, 0.0999, True), ("delay", 100.0, 0.1001, False),
+    ("transition", 10.0, -0.0501, False), ("transition", 10.0, -0.0499, True),
+])
+def test_timing_just_inside_and_past_its_allowance(figure, base, step, passes):
+    found = beyond(transient(**{figure: base}), transient(**{figure: base + step}))
+    assert (found == []) == passes
+    if not passes:
+        assert found == [found[0]] and f"QN {figure}" in found[0]
+
+
+def test_missing_figure_on_the_merged_netlist_fails():
+    merged = transient()
+    del merged["edges"][0]["outputs"]["QN"]["delay"]
+    with pytest.raises(CharacteriseError, match="no delay on the merged netlist"):
+        merge_differences(transient(), merged, "here")
+
+
+def test_missing_edge_fails():
+    merged = transient()
+    merged["edges"].pop()
+    with pytest.raises(CharacteriseError, match="2 edges on the full netlist, 1 on the merged"):
+        merge_differences(transient(), merged, "here")
+
+
+def test_garbled_transient_fails():
+    merged = copy.deepcopy(transient())
+    merged["edges"][0]["c"] = "0.5"
+    with pytest.raises(TypeError):
+        merge_differences(transient(), merged, "here")
+
+
+# WORST OF SEVERAL POINTS
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_comes_first_in_either_order(order):
+    rows = [row("full", slew=5.0), row("merged", slew=5.0, delay=20.2),
+            row("full", slew=320.0), row("merged", slew=320.0, delay=20.06)][::order]
+    compared = merge_proof(rows)
+    assert "5 ps" in compared[0][1] and compared[0][0] == pytest.approx(4.0)
+    assert "320 ps" in compared[1][1] and compared[1][0] == pytest.approx(1.2)
+
+
+def test_point_without_its_full_twin_fails():
+    with pytest.raises(CharacteriseError, match="both netlists"):
+        merge_proof([row("full"), row("merged"), row("merged", slew=320.0)])
+
+
+def test_no_full_run_fails():
+    with pytest.raises(CharacteriseError, match="both netlists"):
+        merge_proof([row("merged")])
+
+
+# SECOND SIMULATION ON EVERY CELL
+
+def test_merge_moves_no_figure_of_any_library_cell(tmp_path):
+    kit = Kit()
+    cells = [kit.cell(name) for name in LIBRARY_CELLS]
+    rows = benchmark(kit, read(kit.liberty).library, cells, tmp_path, full=True,
+                     jobs=characterise.default_jobs())
+    assert {row["cell"] for row in rows} == set(cells)
+    compared = merge_proof(rows)
+    assert len(compared) >= 4 * len(cells) * 6
+    assert [text for ratio, text in compared if ratio > 1.0] == []

@@ -15,7 +15,7 @@ Both start from a fresh clone and do all set-up. `make lib` uses every core; `JO
 
 ## Tools the project needs
 
-- ngspice 45 on `PATH`, with `$PDK_ROOT/asap7` holding the kit netlist, models and OSDI.
+- ngspice 45 on `PATH`, with `$PDK_ROOT/asap7` holding the kit netlist, models and OSDI. The kit's `.sp` netlist carries extracted RC (`PM_` subcircuits of resistors and capacitors with layer tags, and `cc_` coupling capacitors), while the `.cdl` holds the plain devices. We characterise the `.sp` netlist, as signoff simulates it, so the bound of extracted netlists (10%) holds for both kit medians.
 - `$FLOW_HOME/platforms/asap7` for the shipped Liberty and LEF.
 - Python 3.11 (`python3.11`), from which the Makefile builds `.venv`.
 - OpenSTA (`sta`), which the toolkit's tests use to read every library they write, and which `recap liberty bench` times.
@@ -36,7 +36,8 @@ Both start from a fresh clone and do all set-up. `make lib` uses every core; `JO
 
 ## Other commands
 
-- `.venv/bin/recap plan` prints the planned transient counts of each cell and the stage limits.
+- `.venv/bin/recap plan` prints the planned transient counts of each cell and the stage limits, an upper bound on each cell's rx bench direct runs, the transients that the planted faults add, and their processor time.
+- `.venv/bin/recap benchmark CELL --full` times one transient at each corner of the delay grid on the prepared netlist, whose resistors under 1 milli-ohm are merged, and on the kit's full netlist, and exits 1 if the merge moves any figure by more than 0.1% or 0.01 fF or 0.05 ps.
 - `.venv/bin/recap lib ICGx2` characterises the named cells only. A cell is named short (`ICGx2`) or in full (`ICGx2_ASAP7_75t_R`), and a full name must be of the selected flavour (`--flavour`, R by default).
 - `.venv/bin/recap bench rx CELL --lib LIB --sidecar JSON`, `.venv/bin/recap bench kit_cap --lib LIB --shipped LIB --csv CSV` and `.venv/bin/recap bench paths --lib LIB --read 'build/lib/cells/*.lib'` are the benches that signoff runs; `doc/method.rst` describes each.
 
