@@ -185,7 +185,8 @@ netlist's first line records how many resistors went (three in ICGx2 and DFFHQNx
 A second simulation proves the merge on every cell of the library. ``recap benchmark --full`` runs the four
 corner points of the delay grid on the merged and on the full netlist, and
 ``tests/test_merge_proof.py`` requires every charge figure within 0.1% or 0.01 fF, and every delay and slew
-within 0.1% or 0.05 ps, of the full netlist's.
+within 0.1% or 0.05 ps, of the full netlist's. The table gives the medians of one such run at commit
+54fe23b, one transient at a time.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +214,7 @@ One ngspice batch process runs up to eight points of one cell, pin and state thr
 A session loads the models once, so a cell loads them once for each of its sessions, where the specification
 asks for once a cell. We keep a session to one pin and state so that the states of one cell run on every
 core. Loading the models and a flop's netlist took 0.04 to 0.07 s a session, against 1 to 3 s a transient,
-and the build of commit COMMIT ran 95 sessions for ICGx2 and 56 for DFFHQNx2, so the loads cost about
+and the build of commit 54fe23b ran 95 sessions for ICGx2 and 56 for DFFHQNx2, so the loads cost about
 5 s and 3 s of processor time. ngspice's default trapezoidal integration is
 used, because Gear integration stopped with ``Timestep too small`` on DFFHQNx2 during an initialising
 sequence. The charge tolerance ``chgtol`` is 1e-17 C. ngspice's default of 1e-14 C is ten times the charge of a

@@ -240,7 +240,7 @@ DECK_SOURCES = ("recap/netlist.py", "recap/spice.py", "recap/decks/", "recap/cha
 
 
 # Median seconds of one transient at the four corner points, on the merged and on the full netlist, from
-# `recap benchmark --full` run alone on this machine's kind
+# `recap benchmark --full` at commit 54fe23b, one transient at a time
 SECONDS = {
     "ICGx2": (0.80, 1.01),
     "DFFHQNx2": (1.73, 8.72),
