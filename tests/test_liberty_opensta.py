@@ -117,6 +117,16 @@ def test_subset_that_would_warn_is_refused(tmp_path, capsys):
     assert not kept.exists()
 
 
+def test_comment_byte_that_is_not_utf8_survives_and_reads_as_the_original(tmp_path):
+    source = tmp_path / "comment.lib"
+    source.write_bytes(TOOLKIT.read_bytes().replace(b"Made-up", b"Made\xa5up"))
+    written = tmp_path / "written.lib"
+    assert main(["subset", str(source), str(written), "--cell", "buf_a", "--cell", "latch_a"]) == 0
+    assert written.read_bytes().startswith(b"/* Made\xa5up library")
+    original = cells_report(TOOLKIT)
+    assert original[0] == [] and cells_report(source) == original and cells_report(written) == original
+
+
 # MERGE
 
 def test_merged_split_cell_reads_and_prints_as_the_original(tmp_path):

@@ -93,7 +93,7 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_compressed_file_fails(tmp_path):
     packed = tmp_path / "receiver.lib.gz"
     packed.write_bytes(CASE.read_bytes())
-    with pytest.raises(LibertyError, match="cannot decompress"):
+    with pytest.raises(LibertyError, match="compressed data ends early or is damaged"):
         measure(packed)
 
 

@@ -115,12 +115,12 @@ def test_scalar_table():
 
 
 def test_missing_index_fails():
-    with pytest.raises(LibertyError, match="3 values for 1 points"):
+    with pytest.raises(LibertyError, match="3 values do not fit its indices, which need 1"):
         Table.from_group(group("fall_power"))
 
 
 def test_short_row_fails():
-    with pytest.raises(LibertyError, match="not 3 rows of 3"):
+    with pytest.raises(LibertyError, match="3 rows of 3/2/3 values do not fit its indices, which need 3 rows of 3"):
         Table.from_group(group("cell_rise", TABLE.replace('"2, 5, 11"', '"2, 5"')))
 
 

@@ -2,6 +2,7 @@ import copy
 from pathlib import Path
 
 import pytest
+from liberty_verbs import verbs
 
 from recap.liberty import (LibertyError, differences, parse, read, remove, resolve, set_value, show, subset,
                            write)
@@ -246,19 +247,6 @@ def test_diff_in_both_orders(tmp_path, capsys):
 
 
 GARBLED = "library (toolkit) {\n  cell (a) {\n    area 1;\n  }\n}\n"
-
-
-def verbs(source, folder):
-    output = str(folder / "out.lib")
-    return {
-        "check": ["check", source],
-        "diff": ["diff", source, str(TOOLKIT)],
-        "get": ["get", source, "cell(buf_a)/area"],
-        "edit": ["edit", source, output, "--set", "cell(buf_a)/area=1"],
-        "subset": ["subset", source, output, "--cell", "buf_a"],
-        "merge": ["merge", output, str(TOOLKIT), source],
-        "scale": ["scale", source, output, "--capacitance", "pf"],
-    }
 
 
 @pytest.mark.parametrize("verb", ["check", "diff", "get", "edit", "subset", "merge", "scale"])

@@ -1,16 +1,17 @@
 import argparse
 import os
 import sys
+import traceback
 
 from recap.liberty.compare import differences
 from recap.liberty.errors import LibertyError
 from recap.liberty.merge import merge
 from recap.liberty.parse import parse, read
-from recap.liberty.path import is_table, remove, set_value, show, split_assignment
+from recap.liberty.path import check_tables, is_table, remove, set_value, show, split_assignment
 from recap.liberty.scale import normalise, scale
 from recap.liberty.speed import measure
 from recap.liberty.subset import subset
-from recap.liberty.write import write, write_file
+from recap.liberty.write import encode, write, write_file
 
 
 class _Operation(argparse.Action):
@@ -35,6 +36,12 @@ def counts(library):
     return tally
 
 
+def _read(path):
+    document = read(path)
+    check_tables(document)
+    return document
+
+
 def _write(document, path):
     try:
         write_file(document, path)
@@ -45,7 +52,7 @@ def _write(document, path):
 # VERBS
 
 def verb_check(arguments):
-    document = read(arguments.file)
+    document = _read(arguments.file)
     again = parse(write(document), f"{arguments.file} as written")
     found = differences(document, again)
     tally = counts(document.library)
@@ -69,7 +76,10 @@ def verb_diff(arguments):
 
 
 def verb_get(arguments):
-    print(show(read(arguments.file), arguments.path))
+    # a group's comments may hold bytes that are not UTF-8, which go out as they came in
+    sys.stdout.flush()
+    sys.stdout.buffer.write(encode(show(read(arguments.file), arguments.path) + "\n"))
+    sys.stdout.flush()
     return 0
 
 
@@ -77,26 +87,26 @@ def verb_edit(arguments):
     operations = getattr(arguments, "operations", None)
     if not operations:
         raise LibertyError("edit needs at least one --set or --remove")
-    document = read(arguments.input)
+    document = _read(arguments.input)
     for operation, text in operations:
         if operation == "set":
             path, value = split_assignment(text)
             set_value(document, path, value)
         else:
             remove(document, text)
-    parse(write(document), f"{arguments.output} as edited")
+    check_tables(parse(write(document), f"{arguments.output} as edited"))
     _write(document, arguments.output)
     return 0
 
 
 def verb_subset(arguments):
-    document = subset(read(arguments.input), arguments.cell, arguments.pin)
+    document = subset(_read(arguments.input), arguments.cell, arguments.pin)
     _write(document, arguments.output)
     return 0
 
 
 def verb_merge(arguments):
-    documents = [read(path) for path in arguments.inputs]
+    documents = [_read(path) for path in arguments.inputs]
     _write(merge(documents, arguments.inputs, arguments.name), arguments.output)
     return 0
 
@@ -104,7 +114,7 @@ def verb_merge(arguments):
 def verb_scale(arguments):
     if not (arguments.capacitance or arguments.time):
         raise LibertyError("scale needs --capacitance, --time or both")
-    _write(scale(read(arguments.input), arguments.capacitance, arguments.time), arguments.output)
+    _write(scale(_read(arguments.input), arguments.capacitance, arguments.time), arguments.output)
     return 0
 
 
@@ -185,3 +195,8 @@ def main(argv=None):
         # a reader such as head went away; the rest of the output is not wanted
         os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
         return 1
+    except Exception:
+        # exit 1 means that diff or check found a difference, so a crash exits 2
+        traceback.print_exc()
+        print(f"recap liberty {arguments.verb}: error: the run failed unexpectedly", file=sys.stderr)
+        return 2

@@ -1,5 +1,7 @@
 import gzip
 import re
+import zlib
+from bisect import bisect_right
 from functools import partial
 from pathlib import Path
 
@@ -8,7 +10,7 @@ from lark.exceptions import GrammarError, UnexpectedToken
 from lark.parsers.lalr_parser_state import ParseConf, ParserState
 
 from recap.liberty.errors import LibertyError
-from recap.liberty.tree import Attribute, Comment, Complex, Document, Group
+from recap.liberty.tree import Attribute, Comment, Complex, Document, Group, unquote
 
 GRAMMAR = Path(__file__).with_name("liberty.lark")
 
@@ -24,6 +26,12 @@ TOKEN_NAMES = {
     "WORD": "word",
     "$END": "end of file",
 }
+
+# Groups whose members must have distinct names within one file
+DISTINCT = {"library": ("cell",), "cell": ("pin", "pg_pin", "bus", "bundle"), "bus": ("pin",)}
+
+# Bytes that are not UTF-8 are read as these surrogates and written back as the same bytes
+FOREIGN = re.compile("[\udc80-\udcff]")
 
 
 class Lexeme(str):
@@ -94,6 +102,29 @@ class _Builder:
         self.text = text
         self.source = source
         self.comments = []
+        self.counted = 0
+        self.lines = 1
+
+    # Closing braces are reduced in the order of the text, so lines are counted forward to
+    # each one and back to the start of its group
+    def line(self, start, close):
+        self.lines += self.text.count("\n", self.counted, close)
+        self.counted = close
+        return self.lines - self.text.count("\n", start, close)
+
+    def distinct(self, name, rest):
+        kinds = DISTINCT.get(name)
+        if kinds is None:
+            return
+        first = {}
+        for _, item in rest:
+            if not (isinstance(item, Group) and item.name in kinds):
+                continue
+            key = item.name, tuple(unquote(arg) for arg in item.args)
+            if key in first:
+                raise LibertyError(f"{item.label()} is defined again, first at line {first[key]}",
+                                   self.source, item.line)
+            first[key] = item.line
 
     def claim(self, start, end):
         later = []
@@ -110,7 +141,7 @@ class _Builder:
         start, library = children[0]
         leading = [Comment(text) for position, text in self.comments if position < start]
         trailing = [Comment(text) for position, text in self.comments if position > start]
-        return Document(library, leading, trailing)
+        return Document(library, leading, trailing, self.source)
 
     def group(self, arguments, end, items, children):
         name = children[0]
@@ -118,7 +149,9 @@ class _Builder:
             line = _line(self.text, children[end].start_pos)
             raise LibertyError(f"';' before '{{' of group {name}", self.source, line)
         rest = children[items] if items is not None else []
-        comments = self.claim(name.start_pos, children[-1].start_pos)
+        self.distinct(name, rest)
+        close = children[-1].start_pos
+        comments = self.claim(name.start_pos, close)
         merged = []
         position = 0
         for start, item in rest:
@@ -128,7 +161,7 @@ class _Builder:
             merged.append(item)
         merged.extend(Comment(text) for _, text in comments[position:])
         values = children[arguments] if arguments is not None else []
-        return name.start_pos, Group(str(name), values, merged)
+        return name.start_pos, Group(str(name), values, merged, self.line(name.start_pos, close))
 
     def simple(self, children):
         name = children[0]
@@ -210,14 +243,27 @@ def _unexpected(kind, value, expected):
     return f"unexpected {found}, expected {' or '.join(names)}"
 
 
+def _refuse_foreign(text, spans, end, source):
+    starts = [start for start, _ in spans]
+    for match in FOREIGN.finditer(text, 0, end):
+        at = bisect_right(starts, match.start()) - 1
+        if at < 0 or match.start() >= spans[at][1]:
+            byte = ord(match.group()) - 0xDC00
+            raise LibertyError(f"byte 0x{byte:02x} is not UTF-8, which only a comment may hold",
+                               source, _line(text, match.start()))
+
+
 # The scan feeds lark's LALR parser state directly, picking the pattern by the parser's
 # current state as lark's contextual lexer does. Lines are counted only for a message.
+# A byte that is not UTF-8 outside a comment is named before any error that follows it.
 def parse(text, source="<string>"):
     builder = _Builder(text, source)
     state = ParserState(ParseConf(_table, _callbacks(builder), "start"), None)
     stack = state.state_stack
     feed = state.feed_token
     comments = builder.comments
+    spans = []
+    foreign = FOREIGN.search(text) is not None
     patterns = _scanner.patterns
     ignored = _scanner.ignored
     position = 0
@@ -234,6 +280,7 @@ def parse(text, source="<string>"):
             if kind in ignored:
                 if kind == "COMMENT":
                     comments.append((start, match.group()))
+                    spans.append((start, position))
                 continue
             token = Lexeme(match.group())
             token.type = kind
@@ -244,19 +291,35 @@ def parse(text, source="<string>"):
         token = Lexeme("")
         token.type = "$END"
         token.start_pos = last
-        return feed(token, True)
+        document = feed(token, True)
     except UnexpectedToken as error:
+        if foreign:
+            _refuse_foreign(text, spans, position, source)
         message = _unexpected(error.token.type, error.token, error.expected)
         raise LibertyError(message, source, _line(text, error.token.start_pos)) from None
+    except LibertyError:
+        if foreign:
+            _refuse_foreign(text, spans, position, source)
+        raise
+    if foreign:
+        _refuse_foreign(text, spans, end, source)
+    return document
+
+
+def decompress(data, path):
+    try:
+        return gzip.decompress(data)
+    except (EOFError, zlib.error, gzip.BadGzipFile) as error:
+        raise LibertyError(f"cannot read: the compressed data ends early or is damaged ({error})",
+                           str(path)) from None
 
 
 def read(path):
     path = Path(path)
     try:
         data = path.read_bytes()
-        if path.suffix == ".gz":
-            data = gzip.decompress(data)
-        text = data.decode("utf-8")
-    except (OSError, UnicodeDecodeError) as error:
+    except OSError as error:
         raise LibertyError(f"cannot read: {error}", str(path)) from None
-    return parse(text, str(path))
+    if path.suffix == ".gz":
+        data = decompress(data, path)
+    return parse(data.decode("utf-8", "surrogateescape"), str(path))

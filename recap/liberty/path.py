@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from recap.liberty.compare import KEYS
 from recap.liberty.errors import LibertyError
 from recap.liberty.parse import parse
-from recap.liberty.table import Table
+from recap.liberty.table import Table, check_fit, misfit
 from recap.liberty.tree import Attribute, Complex, Group, quote, unquote
 from recap.liberty.write import write_group
 
@@ -162,18 +162,45 @@ def resolve(document, text):
                        f"{'; '.join(label(group) for group in groups) or last.name}")
 
 
-def _template(document, group):
+def _templates(document):
+    return {unquote(group.args[0]): group for group in document.library.groups()
+            if group.name.endswith("_template") and group.args}
+
+
+def _template(document, group, templates=None):
     if not group.args:
         return None
     name = unquote(group.args[0])
-    for template in document.library.groups():
-        if template.name.endswith("_template") and template.args and unquote(template.args[0]) == name:
-            return template
-    return None
+    template = (templates if templates is not None else _templates(document)).get(name)
+    if template is None and group.complex("index_1") is None and name != "scalar":
+        raise LibertyError(f"{group.label()}: template {name} is not in the library")
+    return template
 
 
 def is_table(group):
     return group.complex("values") is not None
+
+
+def _table_error(document, group, place, error):
+    line = group.line if document.source is not None else None
+    return LibertyError(f"{place}/{error.message}" if place else error.message, document.source, line)
+
+
+# TABLE SHAPES
+
+def check_tables(document):
+    templates = _templates(document)
+
+    def walk(group, place):
+        for child in group.groups():
+            if is_table(child):
+                try:
+                    check_fit(child, _template(document, child, templates))
+                except LibertyError as error:
+                    raise _table_error(document, child, place, error) from None
+            walk(child, f"{place}/{label(child)}" if place else label(child))
+
+    walk(document.library, "")
 
 
 # GET
@@ -189,7 +216,11 @@ def show(document, text):
         return f"{item.name} ({', '.join(item.values)})"
     if not is_table(item):
         return write_group(item)
-    table = Table.from_group(item, _template(document, item))
+    try:
+        table = Table.from_group(item, _template(document, item))
+    except LibertyError as error:
+        raise _table_error(document, item, "/".join(segment.text for segment in parse_path(text)[:-1]),
+                           error) from None
     lines = [f"index_1: {' '.join(_number(x) for x in table.index_1)}"]
     if table.index_2 is not None:
         lines.append(f"index_2: {' '.join(_number(x) for x in table.index_2)}")
@@ -243,15 +274,11 @@ def _set_table(document, group, text, place):
         raise LibertyError(f"{place}: three-dimensional tables are not edited")
     rows = _rows(text)
     table = Table.from_group(group, _template(document, group))
-    if table.index_2 is None:
-        expected = f"1 row of {len(table.index_1) or 1}"
-        fits = len(rows) == 1 and len(rows[0]) == max(1, len(table.index_1))
-    else:
-        expected = f"{len(table.index_1)} rows of {len(table.index_2)}"
-        fits = len(rows) == len(table.index_1) and all(len(row) == len(table.index_2) for row in rows)
-    if not fits:
-        raise LibertyError(f"{place}: {len(rows)} rows of {'/'.join(str(len(r)) for r in rows)} values do not fit "
-                           f"its indices, which need {expected}")
+    problem = misfit(rows, table.index_1, table.index_2)
+    if table.index_2 is None and len(rows) > 1:
+        problem = f"{len(rows)} rows do not fit its one index"
+    if problem is not None:
+        raise LibertyError(f"{place}: {problem}")
     for item in group.items:
         if isinstance(item, Complex) and item.name == "values":
             item.values = [quote(", ".join(row)) for row in rows]

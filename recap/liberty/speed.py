@@ -1,4 +1,3 @@
-import gzip
 import os
 import re
 import shutil
@@ -10,7 +9,7 @@ from importlib import resources
 from pathlib import Path
 
 from recap.liberty.errors import LibertyError
-from recap.liberty.parse import read
+from recap.liberty.parse import decompress, read
 
 STA_TIMEOUT_S = 600.0
 STA_LINE = re.compile(r"read_liberty (\d+) us")
@@ -75,16 +74,17 @@ def _plain(path, folder):
         return path
     plain = folder / path.name[:-len(".gz")]
     try:
-        plain.write_bytes(gzip.decompress(path.read_bytes()))
-    except (OSError, EOFError, gzip.BadGzipFile) as error:
-        raise LibertyError(f"cannot decompress: {error}", str(path)) from None
+        data = path.read_bytes()
+    except OSError as error:
+        raise LibertyError(f"cannot read: {error}", str(path)) from None
+    plain.write_bytes(decompress(data, path))
     return plain
 
 
 def _their_seconds(parse_liberty, path):
     start = time.perf_counter()
     try:
-        parse_liberty(path.read_text())
+        parse_liberty(path.read_text(errors="surrogateescape"))
     except Exception as error:
         raise LibertyError(f"liberty-parser failed: {error}", str(path)) from error
     return time.perf_counter() - start

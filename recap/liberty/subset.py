@@ -71,4 +71,4 @@ def subset(document, cells, pins=None):
             item = _keep_pins(item, pins) if pins else item
         kept.items.append(copy.deepcopy(item))
     return Document(library=kept, leading=copy.deepcopy(document.leading),
-                    trailing=copy.deepcopy(document.trailing))
+                    trailing=copy.deepcopy(document.trailing), source=document.source)

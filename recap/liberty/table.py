@@ -19,6 +19,50 @@ def _increasing(axis, name, label):
         raise LibertyError(f"{label}: {name} is not strictly increasing")
 
 
+def misfit(rows, index_1, index_2=None, index_3=None):
+    # The values of a table as Liberty lays them out, one row for each point of all but the last axis
+    if index_2 is None:
+        width = len(index_1) or 1
+        count = sum(len(row) for row in rows)
+        return None if count == width else f"{count} values do not fit its indices, which need {width}"
+    height = len(index_1) * (len(index_2) if index_3 is not None else 1)
+    width = len(index_3 if index_3 is not None else index_2)
+    if len(rows) == height and all(len(row) == width for row in rows):
+        return None
+    found = "/".join(str(len(row)) for row in rows)
+    return (f"{len(rows)} {'row' if len(rows) == 1 else 'rows'} of {found} values do not fit its indices, "
+            f"which need {height} rows of {width}")
+
+
+def axes(group, template=None):
+    label = group.label()
+    found = []
+    for name in ("index_1", "index_2", "index_3"):
+        values = None
+        for source in (group, template):
+            values = source.complex(name) if source is not None else None
+            if values is not None:
+                break
+        if values is not None and len(values) != 1:
+            raise LibertyError(f"{label}: {name} has {len(values)} values, expected 1")
+        found.append(numbers(values[0]) if values is not None else None)
+    return found
+
+
+def rows(group):
+    values = group.complex("values")
+    if values is None:
+        raise LibertyError(f"{group.label()}: no values")
+    return [numbers(row) for row in values]
+
+
+def check_fit(group, template=None):
+    index_1, index_2, index_3 = axes(group, template)
+    problem = misfit(rows(group), index_1 or [], index_2, index_3)
+    if problem is not None:
+        raise LibertyError(f"{group.label()}: {problem}")
+
+
 @dataclass
 class Table:
     index_1: list[float]
@@ -28,37 +72,18 @@ class Table:
     @classmethod
     def from_group(cls, group, template=None):
         label = group.label()
-
-        def axis(name):
-            for source in (group, template):
-                found = source.complex(name) if source is not None else None
-                if found is not None:
-                    if len(found) != 1:
-                        raise LibertyError(f"{label}: {name} has {len(found)} values, expected 1")
-                    return numbers(found[0])
-            return None
-
-        index_1 = axis("index_1") or []
-        index_2 = axis("index_2")
-        values = group.complex("values")
-        if values is None:
-            raise LibertyError(f"{label}: no values")
-        rows = [numbers(row) for row in values]
-
+        index_1, index_2, _ = axes(group, template)
+        index_1 = index_1 or []
+        values = rows(group)
+        problem = misfit(values, index_1, index_2)
+        if problem is not None:
+            raise LibertyError(f"{label}: {problem}")
         if index_2 is None:
-            width = len(index_1) if index_1 else 1
-            flat = [value for row in rows for value in row]
-            if len(flat) != width:
-                raise LibertyError(f"{label}: {len(flat)} values for {width} points")
-            rows = [flat]
-        else:
-            if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
-                raise LibertyError(
-                    f"{label}: values are not {len(index_1)} rows of {len(index_2)}")
+            values = [[value for row in values for value in row]]
 
         _increasing(index_1, "index_1", label)
         _increasing(index_2 or [], "index_2", label)
-        return cls(index_1, index_2, rows)
+        return cls(index_1, index_2, values)
 
     def lookup(self, x, y=None):
         if self.index_2 is None:

@@ -29,6 +29,7 @@ class Group:
     name: str
     args: list[str] = field(default_factory=list)
     items: list = field(default_factory=list)
+    line: int | None = field(default=None, compare=False, repr=False)
 
     def label(self):
         return f"{self.name}({', '.join(unquote(arg) for arg in self.args)})"
@@ -89,6 +90,7 @@ class Document:
     library: Group
     leading: list[Comment] = field(default_factory=list)
     trailing: list[Comment] = field(default_factory=list)
+    source: str | None = field(default=None, compare=False, repr=False)
 
 
 def unquote(text):

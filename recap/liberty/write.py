@@ -46,9 +46,13 @@ def write(document):
     return "\n".join(lines) + "\n"
 
 
+def encode(text):
+    return text.encode("utf-8", "surrogateescape")
+
+
 def write_file(document, path):
     path = Path(path)
-    data = write(document).encode("utf-8")
+    data = encode(write(document))
     if path.suffix == ".gz":
         data = gzip.compress(data, mtime=0)
     mode = path.stat().st_mode & 0o777 if path.exists() else 0o644

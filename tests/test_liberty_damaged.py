@@ -1,0 +1,240 @@
+import gzip
+from pathlib import Path
+
+import pytest
+from liberty_verbs import verbs
+
+from recap.liberty import LibertyError, parse, read, show
+from recap.liberty import command
+from recap.liberty.command import main
+
+TOOLKIT = Path(__file__).parent / "cases" / "liberty" / "toolkit.lib"
+TEXT = TOOLKIT.read_text()
+VERBS = ("check", "diff", "get", "edit", "subset", "merge", "scale", "bench")
+WRITERS = ("edit", "subset", "merge", "scale")
+BUFFER_Y = "cell(buf_a)/pin(Y)/timing(related_pin=A,timing_type=combinational,timing_sense=positive_unate)"
+RECEIVER = "cell(buf_a)/pin(A)/receiver_capacitance()/receiver_capacitance1_rise(receiver_3)"
+
+
+def line_of(text, fragment, after=0):
+    return text.count("\n", 0, text.index(fragment, after)) + 1
+
+
+def cell_text(name):
+    start = TEXT.index(f"  cell ({name}) {{")
+    return TEXT[start:TEXT.index("\n  }\n", start) + len("\n  }\n")]
+
+
+def refused(tmp_path, capsys, verb, source):
+    # The verb exits 2 with no traceback and writes nothing
+    assert main(verbs(str(source), tmp_path)[verb]) == 2
+    error = capsys.readouterr().err
+    assert "Traceback" not in error
+    assert not (tmp_path / "out.lib").exists()
+    return error
+
+
+# COMPRESSED INPUT
+
+def truncated(data):
+    return data[:len(data) // 2]
+
+
+def bad_block(data):
+    # The first deflate block after the ten-byte header is given the reserved block type
+    damaged = bytearray(data)
+    damaged[10] |= 0b110
+    return bytes(damaged)
+
+
+def bad_checksum(data):
+    damaged = bytearray(data)
+    damaged[-8] ^= 0xFF
+    return bytes(damaged)
+
+
+@pytest.mark.parametrize("damage", [truncated, bad_block, bad_checksum])
+@pytest.mark.parametrize("verb", VERBS)
+def test_damaged_gzip_fails_naming_the_file(tmp_path, capsys, verb, damage):
+    packed = tmp_path / "cut.lib.gz"
+    packed.write_bytes(damage(gzip.compress(TOOLKIT.read_bytes(), mtime=0)))
+    error = refused(tmp_path, capsys, verb, packed)
+    assert f"{packed}: cannot read: the compressed data ends early or is damaged" in error
+
+
+# DUPLICATE GROUPS
+
+DOUBLED_CELL = TEXT.replace(cell_text("latch_a"), cell_text("latch_a") + cell_text("buf_a"))
+PIN_G = TEXT[TEXT.index("    pin (G) {"):TEXT.index("    pin (Q) {")]
+DOUBLED_PIN = TEXT.replace(PIN_G, PIN_G + PIN_G)
+
+
+@pytest.mark.parametrize("verb", VERBS)
+def test_cell_defined_twice_in_one_file_fails_at_its_second_line(tmp_path, capsys, verb):
+    doubled = tmp_path / "doubled.lib"
+    doubled.write_text(DOUBLED_CELL)
+    second = line_of(DOUBLED_CELL, "cell (buf_a)", DOUBLED_CELL.index("cell (latch_a)"))
+    error = refused(tmp_path, capsys, verb, doubled)
+    assert f"{doubled}:{second}: cell(buf_a) is defined again, first at line {line_of(TEXT, 'cell (buf_a)')}" in error
+
+
+def test_pin_defined_twice_in_one_cell_fails_at_its_second_line():
+    second = line_of(DOUBLED_PIN, "pin (G)", DOUBLED_PIN.index("pin (G)") + 1)
+    with pytest.raises(LibertyError) as raised:
+        parse(DOUBLED_PIN, "doubled.lib")
+    assert str(raised.value) == (f"doubled.lib:{second}: pin(G) is defined again, "
+                                 f"first at line {line_of(TEXT, 'pin (G)')}")
+
+
+def test_copies_under_other_names_pass(capsys, tmp_path):
+    renamed = tmp_path / "renamed.lib"
+    copy = cell_text("buf_a").replace("cell (buf_a)", "cell (buf_A)")
+    renamed.write_text(TEXT.replace(cell_text("latch_a"), cell_text("latch_a") + copy)
+                       .replace(PIN_G, PIN_G + PIN_G.replace("pin (G)", "pin (H)")))
+    assert main(["check", str(renamed)]) == 0
+    assert capsys.readouterr().out == "3 cells, 14 pins, 5 timing groups, 30 tables\n"
+
+
+# TABLES THAT DO NOT FIT THEIR INDICES
+
+RISE = '          values ("11.5, 14.25, 25.5", "15.75, 18.5, 30.125");'
+DELAY = f"{BUFFER_Y}/cell_rise(delay_2x3)"
+MISFITS = {
+    "row missing": (RISE, '          values ("11.5, 14.25, 25.5");', DELAY,
+                    "1 row of 3 values do not fit its indices, which need 2 rows of 3"),
+    "value missing": (RISE, '          values ("11.5, 14.25", "15.75, 18.5, 30.125");', DELAY,
+                      "2 rows of 2/3 values do not fit its indices, which need 2 rows of 3"),
+    "row too many": (RISE, '          values ("11.5, 14.25, 25.5", "15.75, 18.5, 30.125", "1, 2, 3");', DELAY,
+                     "3 rows of 3/3/3 values do not fit its indices, which need 2 rows of 3"),
+    "one-dimensional": ('values ("0.71, 0.74, 0.79");', 'values ("0.71, 0.74");', RECEIVER,
+                        "2 values do not fit its indices, which need 3"),
+}
+
+
+def misfit(case):
+    old, new, _, _ = MISFITS[case]
+    assert TEXT.count(old) == 1
+    return TEXT.replace(old, new)
+
+
+def table_line(place):
+    # The first table of that name in the file is the damaged one
+    name, template = place.rsplit("/", 1)[1].rstrip(")").split("(")
+    return line_of(TEXT, f"{name} ({template})")
+
+
+@pytest.mark.parametrize("case", MISFITS)
+def test_check_names_file_line_and_table_that_does_not_fit(tmp_path, capsys, case):
+    _, _, place, words = MISFITS[case]
+    damaged = tmp_path / "damaged.lib"
+    damaged.write_text(misfit(case))
+    error = refused(tmp_path, capsys, "check", damaged)
+    assert f"{damaged}:{table_line(place)}: {place}: {words}" in error
+
+
+@pytest.mark.parametrize("verb", WRITERS)
+def test_writing_verbs_refuse_a_table_that_does_not_fit(tmp_path, capsys, verb):
+    damaged = tmp_path / "damaged.lib"
+    damaged.write_text(misfit("row missing"))
+    error = refused(tmp_path, capsys, verb, damaged)
+    assert f"{damaged}:{table_line(DELAY)}: {DELAY}: 1 row of 3" in error
+
+
+def test_get_of_a_table_that_does_not_fit_names_file_and_line(tmp_path):
+    damaged = tmp_path / "damaged.lib"
+    damaged.write_text(misfit("row missing"))
+    with pytest.raises(LibertyError) as raised:
+        show(read(damaged), "cell(buf_a)/pin(Y)/timing(related_pin=A)/cell_rise")
+    assert str(raised.value) == (f"{damaged}:{table_line(DELAY)}: cell(buf_a)/pin(Y)/"
+                                 "timing(related_pin=A)/cell_rise(delay_2x3): 1 row of 3 values do not fit its "
+                                 "indices, which need 2 rows of 3")
+
+
+def test_table_on_its_template_index_passes_and_fails_once_the_template_differs(tmp_path, capsys):
+    own = '          index_1 ("10, 40, 160");\n          values ("0.71, 0.74, 0.79");'
+    assert TEXT.count(own) == 1
+    on_template = tmp_path / "template.lib"
+    on_template.write_text(TEXT.replace(own, '          values ("0.71, 0.74, 0.79");'))
+    assert main(["check", str(on_template)]) == 0
+    shorter = tmp_path / "shorter.lib"
+    shorter.write_text(on_template.read_text().replace('    index_1 ("10, 40, 160");\n  }',
+                                                       '    index_1 ("10, 40");\n  }'))
+    error = refused(tmp_path, capsys, "check", shorter)
+    assert f"{RECEIVER}: 3 values do not fit its indices, which need 2" in error
+
+
+def test_edit_that_leaves_a_table_off_its_indices_is_refused(tmp_path, capsys):
+    # Removing a table's own index falls back to its template's, which is shorter here
+    longer = tmp_path / "longer.lib"
+    longer.write_text(TEXT.replace('index_1 ("10, 40, 160");\n          values ("0.71, 0.74, 0.79");',
+                                   'index_1 ("10, 40, 160, 320");\n          values ("0.71, 0.74, 0.79, 0.8");'))
+    assert main(["check", str(longer)]) == 0
+    capsys.readouterr()
+    output = tmp_path / "out.lib"
+    assert main(["edit", str(longer), str(output), "--remove", f"{RECEIVER}/index_1"]) == 2
+    error = capsys.readouterr().err
+    assert f"{output} as edited:" in error and "4 values do not fit its indices, which need 3" in error
+    assert not output.exists()
+
+
+# BYTES THAT ARE NOT UTF-8
+
+def with_byte(text, where):
+    data = text.encode()
+    return data.replace(where.encode(), where.encode().replace(b"#", b"\xa5"), 1)
+
+
+@pytest.mark.parametrize("verb", ["edit", "subset", "scale"])
+def test_byte_in_a_comment_is_written_back_unchanged(tmp_path, verb):
+    source = tmp_path / "comment.lib"
+    text = TEXT.replace("    area : 0.125;\n", "    area : 0.125;\n    /* drawn by# hand */\n", 1)
+    source.write_bytes(with_byte(text, "by#"))
+    assert main(["check", str(source)]) == 0
+    assert main(verbs(str(source), tmp_path)[verb]) == 0
+    written = (tmp_path / "out.lib").read_bytes()
+    assert written.count(b"\xa5") == 1 and b"/* drawn by\xa5 hand */" in written
+
+
+def test_byte_in_the_leading_comment_is_kept(tmp_path):
+    source = tmp_path / "leading.lib"
+    source.write_bytes(with_byte(TEXT.replace("Made-up", "Made#up"), "Made#up"))
+    assert main(["subset", str(source), str(tmp_path / "out.lib"), "--cell", "latch_a"]) == 0
+    assert (tmp_path / "out.lib").read_bytes().startswith(b"/* Made\xa5up library")
+
+
+PLACES = {
+    "word": ("area : 0.125;", "area : 0.1#25;"),
+    "string": ('function : "A";', 'function : "A#";'),
+    "between tokens": ("    area : 0.25;\n", "    area : 0.25;\n  #\n"),
+}
+
+
+@pytest.mark.parametrize("place", PLACES)
+def test_byte_outside_comments_fails_naming_its_line(place):
+    old, new = PLACES[place]
+    text = TEXT.replace(old, new, 1)
+    data = with_byte(text, "#")
+    with pytest.raises(LibertyError) as raised:
+        parse(data.decode("utf-8", "surrogateescape"), "foreign.lib")
+    assert str(raised.value) == (f"foreign.lib:{line_of(text, '#')}: byte 0xa5 is not UTF-8, "
+                                 "which only a comment may hold")
+
+
+@pytest.mark.parametrize("verb", VERBS)
+def test_every_verb_names_the_line_of_the_byte(tmp_path, capsys, verb):
+    source = tmp_path / "foreign.lib"
+    source.write_bytes(with_byte(TEXT.replace("area : 0.125;", "area : 0.1#25;"), "#"))
+    error = refused(tmp_path, capsys, verb, source)
+    assert f"{source}:{line_of(TEXT, 'area : 0.125;')}: byte 0xa5 is not UTF-8" in error
+
+
+# CRASHES
+
+def test_crash_in_diff_exits_2_not_1(capsys, monkeypatch):
+    def broken(first, second):
+        raise KeyError("made-up fault")
+
+    monkeypatch.setattr(command, "differences", broken)
+    assert main(["diff", str(TOOLKIT), str(TOOLKIT)]) == 2
+    error = capsys.readouterr().err
+    assert "KeyError: 'made-up fault'" in error and "recap liberty diff: error: the run failed unexpectedly" in error

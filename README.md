@@ -44,6 +44,13 @@ Both start from a fresh clone and do all set-up. `make lib` uses every core; `JO
 
 `recap liberty VERB` reads, edits and writes any Liberty file, `.lib` or `.lib.gz`, and `recap.liberty` offers the same operations to Python callers. Every verb that writes goes through a temporary file and a rename, so a failed run leaves no output. A verb that cannot do its work exits 2 and names the file and line, or the path, at fault.
 
+A damaged file fails with exit 2 and leaves no output. Exit 1 stays reserved for the differences that check and diff find, so a crash of the toolkit itself exits 2 too, after its traceback.
+
+- Every verb fails on a `.lib.gz` whose compressed data ends early or is damaged, and says so.
+- Every verb fails on a cell defined twice in one file, or a pin twice in one cell, at the line of the second definition. Files of one cell given to merge are not duplicates.
+- Every verb fails on a byte that is not UTF-8, at its line, unless the byte lies inside a comment. There it is kept and written back unchanged, as OpenSTA reads such a file.
+- check, edit, subset, merge and scale fail on a table whose values do not fit its indices, naming the file, the line and the table's path. get does the same when asked for that table.
+
 A path names groups by their arguments and, for repeated groups, by their keys: `related_pin`, `timing_type`, `timing_sense` and `when` for timing groups. Expressions match without regard to spacing or enclosing parentheses, and an empty key (`when=`) matches a group that has none. A path that matches no group, or several, fails and lists the candidates.
 
 | verb | example |
