@@ -167,8 +167,10 @@ Review of the changed plan
        each, and its timing groups are disjoint by related_pin, timing_type, timing_sense and when. A group
        carried twice, or a differing attribute, fails and is named.
      - ``tests/test_liberty_merge.py`` (the join in both orders, a shared group, a differing cell and pin
-       attribute, an input just at and just past 50 KB) and ``tests/test_liberty_opensta.py`` (the joined
-       library prints as the original).
+       attribute, and the halves of our own library and of the shipped SEQ library, each half over 50 KB,
+       joined back with no semantic difference), ``tests/test_cell_size.py`` (a cell file just at and just
+       past its 50 KB limit, which belongs to the files of ``recap lib`` and not to the merge) and
+       ``tests/test_liberty_opensta.py`` (the joined library prints as the original).
    * - 19
      - The first build's figures break the count caps.
      - high

@@ -96,3 +96,12 @@ def test_timing_group_too_large_for_any_file_fails(shipped, tmp_path, monkeypatc
     monkeypatch.setattr(libgen, "FILE_LIMIT", len(write(bare).encode()) + 100)
     with pytest.raises(libgen.LibgenError, match="one timing group of pin GCLK"):
         libgen.write_cell(shipped, summary, Kit(), tmp_path / "split", NAME)
+
+
+def test_cell_file_at_the_limit_is_one_file_and_past_it_two(shipped, tmp_path):
+    [whole] = libgen.write_cell(shipped, synthetic_summary(shipped.library, "ICGx2_ASAP7_75t_R"), Kit(), tmp_path, NAME)
+    document = read(whole)
+    size = whole.stat().st_size
+    assert libgen.FILE_LIMIT == 50 * 1024
+    assert len(libgen.split(document, size)) == 1
+    assert len(libgen.split(document, size - 1)) == 2

@@ -1,13 +1,17 @@
 import copy
+import importlib.util
 from pathlib import Path
 
 import pytest
 
-from recap.liberty import Comment, LibertyError, differences, merge, read, subset, write, write_file
+from recap.kit import Kit
+from recap.libgen import FILE_LIMIT
+from recap.liberty import LibertyError, differences, merge, read, subset, write_file
 from recap.liberty.command import main
-from recap.liberty.merge import FILE_LIMIT
 
-TOOLKIT = Path(__file__).parent / "cases" / "liberty" / "toolkit.lib"
+CASES = Path(__file__).parent / "cases" / "liberty"
+TOOLKIT = CASES / "toolkit.lib"
+WIDE = CASES / "wide.lib"
 
 
 @pytest.fixture
@@ -114,22 +118,35 @@ def test_library_names_must_agree_unless_one_is_given(toolkit):
     assert merge([buffer, latch], ["a.lib", "b.lib"], name="joined").library.args == ["joined"]
 
 
-# LIMITS AND FILES
+# SIZES AND FILES
 
-def padded(document, size):
-    grown = copy.deepcopy(document)
-    base = len(write(grown).encode())
-    filler = "x" * (size - base - len("\n    /**/"))
-    grown.library.group("cell", "buf_a").items.append(Comment(f"/*{filler}*/"))
-    assert len(write(grown).encode()) == size
-    return grown
+def test_wide_library_is_its_generator_output():
+    spec = importlib.util.spec_from_file_location("wide", CASES / "wide.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert WIDE.read_text() == generator.text()
 
 
-def test_input_at_file_limit_passes_and_past_it_fails(toolkit):
-    buffer = subset(toolkit, ["buf_a"])
-    merge([padded(buffer, FILE_LIMIT)], ["a.lib"])
-    with pytest.raises(LibertyError, match=f"a.lib is {FILE_LIMIT + 1} bytes, over the {FILE_LIMIT}"):
-        merge([padded(buffer, FILE_LIMIT + 1)], ["a.lib"])
+@pytest.mark.parametrize("library", [WIDE, Kit().liberty], ids=["wide", "shipped"])
+def test_halves_of_a_library_over_the_cell_file_limit_join_back(tmp_path, library):
+    names = cells(read(library))
+    halves = [tmp_path / "first.lib", tmp_path / "second.lib"]
+    for half, kept in zip(halves, (names[:len(names) // 2], names[len(names) // 2:])):
+        assert main(["subset", str(library), str(half), *[word for name in kept for word in ("--cell", name)]]) == 0
+    assert all(half.stat().st_size > FILE_LIMIT for half in halves)
+    joined = tmp_path / "joined.lib"
+    assert main(["merge", str(joined), *map(str, halves)]) == 0
+    assert main(["diff", str(library), str(joined)]) == 0
+    assert cells(read(joined)) == names
+
+
+def test_split_cell_files_join_through_the_command(tmp_path, toolkit):
+    paths = [tmp_path / "one.lib", tmp_path / "two.lib"]
+    for document, path in zip(split_latch(toolkit), paths):
+        write_file(document, path)
+    joined = tmp_path / "joined.lib"
+    assert main(["merge", str(joined), *map(str, paths)]) == 0
+    assert differences(read(joined), subset(toolkit, ["latch_a"])) == []
 
 
 def test_nothing_to_merge_fails():

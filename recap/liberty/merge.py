@@ -4,9 +4,6 @@ from recap.liberty.compare import KEYS, differences
 from recap.liberty.errors import LibertyError
 from recap.liberty.path import expression, label
 from recap.liberty.tree import Document, Group, unquote
-from recap.liberty.write import write
-
-FILE_LIMIT = 50 * 1024
 
 
 def header(library):
@@ -48,10 +45,6 @@ def _join(cell, cell_source, other, other_source):
 def merge(documents, sources, name=None):
     if not documents:
         raise LibertyError("nothing to merge")
-    for document, source in zip(documents, sources):
-        size = len(write(document).encode("utf-8"))
-        if size > FILE_LIMIT:
-            raise LibertyError(f"{source} is {size} bytes, over the {FILE_LIMIT} bytes of a per-cell file")
 
     first = header(documents[0].library)
     if name is not None:

@@ -60,7 +60,7 @@ A path names groups by their arguments and, for repeated groups, by their keys: 
 | get | `recap liberty get lib.lib 'cell(DFFASRHQNx1_ASAP7_75t_R)/pin(QN)/timing(related_pin=SETN,timing_type=clear,when=(CLK * RESETN))/cell_fall'` prints the table's indices and values |
 | edit | `recap liberty edit in.lib out.lib --set 'cell(DFFHQNx2_ASAP7_75t_R)/pin(CLK)/capacitance=0.48' --remove 'cell(DFFHQNx2_ASAP7_75t_R)/pin(CLK)/receiver_capacitance'` applies each change in order; a table is set as rows separated by `;` and must fit its indices |
 | subset | `recap liberty subset in.lib out.lib --cell ICGx2_ASAP7_75t_R --cell DFFHQNx2_ASAP7_75t_R` keeps the named cells; `--pin` keeps only the named pins, and is refused while a kept group names a dropped pin |
-| merge | `recap liberty merge out.lib build/lib/cells/*.lib` joins per-cell files of under 50 KB with equal headers; files of one cell are joined when they differ only in disjoint timing groups |
+| merge | `recap liberty merge out.lib build/lib/cells/*.lib` joins files of one library with equal headers, of any size; files of one cell are joined when they differ only in disjoint timing groups |
 | scale | `recap liberty scale in.lib out_pf.lib --capacitance pf --time ns` converts every value that carries those units, indices included, and internal power with the capacitance unit |
 | bench | `recap liberty bench lib.lib` times our reader, liberty-parser and OpenSTA's read_liberty on one file |
 
