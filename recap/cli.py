@@ -7,7 +7,7 @@ from pathlib import Path
 from recap import characterise, libgen
 from recap.bench import command as bench_command
 from recap.characterise import CharacteriseError
-from recap.kit import Kit, KitError
+from recap.kit import CORNERS, FLAVOURS, Kit, KitError
 from recap.liberty import LibertyError, read
 from recap.liberty import command as liberty_command
 from recap.libgen import LibgenError
@@ -95,27 +95,31 @@ def command_liberty(arguments):
 # ENTRY
 
 def parser():
+    cells = f"cells by short or full name (default: {' '.join(LIBRARY_CELLS)})"
+    build = "build folder (default: %(default)s)"
     top = argparse.ArgumentParser(prog="recap")
-    top.add_argument("--kit", default="asap7")
-    top.add_argument("--flavour", default="R")
-    top.add_argument("--corner", default="TT")
+    top.add_argument("--kit", default="asap7", help="kit of the cells (default: %(default)s)")
+    top.add_argument("--flavour", default="R", help=f"threshold flavour, {', '.join(FLAVOURS)} (default: %(default)s)")
+    top.add_argument("--corner", default="TT", help=f"process corner, {', '.join(CORNERS)} (default: %(default)s)")
     commands = top.add_subparsers(dest="command", required=True)
 
     plan = commands.add_parser("plan", help="print the planned transient counts")
-    plan.add_argument("cells", nargs="*")
+    plan.add_argument("cells", nargs="*", help=cells)
     plan.set_defaults(run=command_plan)
 
     lib = commands.add_parser("lib", help="characterise the cells and write the library")
-    lib.add_argument("cells", nargs="*")
-    lib.add_argument("-j", "--jobs", type=int, default=characterise.default_jobs())
-    lib.add_argument("--build", default="build")
+    lib.add_argument("cells", nargs="*", help=cells)
+    lib.add_argument("-j", "--jobs", type=int, default=characterise.default_jobs(),
+                     help="ngspice workers (default: the cores available, %(default)s here)")
+    lib.add_argument("--build", default="build", help=build)
     lib.set_defaults(run=command_lib)
 
     timing = commands.add_parser("benchmark", help="time one transient of each cell at the corner points")
-    timing.add_argument("cells", nargs="*")
-    timing.add_argument("--build", default="build")
+    timing.add_argument("cells", nargs="*", help=cells)
+    timing.add_argument("--build", default="build", help=build)
     timing.set_defaults(run=command_benchmark)
 
+    # The bench and liberty commands parse their own arguments, --help included
     bench = commands.add_parser("bench", help="run a verification bench", add_help=False)
     bench.add_argument("rest", nargs=argparse.REMAINDER)
     bench.set_defaults(run=command_bench)
@@ -128,7 +132,13 @@ def parser():
 
 
 def main(argv=None):
-    arguments = parser().parse_args(argv)
+    top = parser()
+    arguments, unknown = top.parse_known_args(argv)
+    # argparse leaves an option that comes first after the command, such as --help, out of the remainder
+    if arguments.command in ("bench", "liberty"):
+        arguments.rest = unknown + arguments.rest
+    elif unknown:
+        top.error(f"unrecognized arguments: {' '.join(unknown)}")
     try:
         result = arguments.run(arguments)
     except FAILURES as error:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from recap import cli
+from recap import characterise, cli
 
 RECAP = Path(sys.executable).parent / "recap"
 
@@ -63,3 +63,39 @@ def test_liberty_verbs_run_from_the_command(tmp_path):
     assert result.returncode == 0 and result.stdout == "2 cells, 9 pins, 4 timing groups, 20 tables\n"
     result = run(["liberty", "get", str(library), "cell(nocell)/area"], tmp_path)
     assert result.returncode == 2 and "no group cell(nocell)" in result.stderr
+
+
+@pytest.mark.parametrize("command, names", [
+    (["bench", "--help"], ["usage: recap bench", "rx", "paths", "kit_cap"]),
+    (["liberty", "--help"], ["usage: recap liberty", "check", "merge", "bench"]),
+    (["--kit", "asap7", "liberty", "-h"], ["usage: recap liberty"]),
+    (["bench", "rx", "--help"], ["usage: recap bench rx", "--sidecar"]),
+])
+def test_help_of_commands_that_parse_their_own_arguments(tmp_path, command, names):
+    result = run(command, tmp_path)
+    assert result.returncode == 0 and result.stderr == ""
+    assert all(name in result.stdout for name in names)
+
+
+def option_lines(text):
+    # Each option or positional of argparse's help starts a line at two spaces
+    return [line.strip() for line in text.splitlines() if line.startswith("  ") and not line.startswith("   ")]
+
+
+@pytest.mark.parametrize("command, options", [
+    (["--help"], {"--kit KIT": "asap7", "--flavour FLAVOUR": "R", "--corner CORNER": "TT"}),
+    (["lib", "--help"], {"cells": "ICGx2 DFFHQNx2", "-j JOBS, --jobs JOBS": f"{characterise.default_jobs()} here",
+                         "--build BUILD": "build"}),
+])
+def test_every_option_has_help_with_its_default(tmp_path, command, options):
+    result = run(command, tmp_path)
+    assert result.returncode == 0
+    lines = {line.split("  ")[0]: line for line in option_lines(result.stdout)}
+    for option, default in options.items():
+        assert option in lines and "(default: " in lines[option], lines.get(option)
+        assert default in lines[option].split("(default: ")[1]
+
+
+def test_unknown_option_of_another_command_fails(tmp_path):
+    result = run(["plan", "--bogus"], tmp_path)
+    assert result.returncode == 2 and "unrecognized arguments: --bogus" in result.stderr

@@ -179,7 +179,8 @@ def parser():
 
     bench = verbs.add_parser("bench", help="time our reader against liberty-parser and OpenSTA")
     bench.add_argument("file")
-    bench.add_argument("--repeats", type=int, default=3)
+    bench.add_argument("--repeats", type=int, default=3,
+                       help="rounds, of which the best is kept (default: %(default)s)")
     bench.set_defaults(run=verb_bench)
     return top
 
