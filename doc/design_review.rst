@@ -204,3 +204,31 @@ Review of the changed plan
        brought the ratio from about 1 to between 2.9 and 3.4 on the SEQ library (the README gives the runs).
      - ``tests/test_liberty_speed.py`` (the bench's own parsing and failures, with no bound on a time) and
        the README's figures. No row is pending while the ratio holds.
+
+Review of the changed plan (netlist merge, extracted-RC bounds, the four cells, the report)
+------------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 34 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 26
+     - Driver waveform times have no hand-calculated check, and the scale proof normalises both files with the
+       same unit rule, so a value class that the rule left out would agree with itself.
+     - medium
+     - A test scales the shipped SEQ library to pF and ns, and to each unit alone since pF and ns move values by
+       the same factor, and reads back one value of every class that scale converts against a figure worked by
+       hand. The classes are a delay value with its slew index, a load index of a table and of a template, a
+       constraint, a pin capacitance, a range end, max_capacitance, a receiver_capacitance value, an
+       internal_power energy, max_transition, default_max_transition, and the time of PreDriver20.5:rise at
+       0.32 ns and normalized voltage 1, which reads 0.426 ns. A normalized voltage and a leakage value read
+       back unchanged. The shipped library has no receiver table, so the test adds one scalar table to the CLK
+       pin of DFFHQNx2 before scaling.
+     - ``tests/test_liberty_scale.py`` (hand figures on the shipped library). Trial runs that moved the driver
+       waveform into the capacitance tables, gave internal power the time factor or gave normalized voltage
+       the time unit each failed it.

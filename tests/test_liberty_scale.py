@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from recap.liberty import LibertyError, differences, parse, read, scale, show
+from recap.kit import Kit
+from recap.liberty import LibertyError, Table, differences, numbers, parse, read, resolve, scale, show
 from recap.liberty.command import main
 from recap.liberty.scale import convert_text, normalise
 
@@ -143,3 +144,77 @@ def test_diff_normalise_command(tmp_path, capsys):
     assert main(["diff", "--normalise", str(TOOLKIT), str(scaled)]) == 0
     assert main(["diff", str(TOOLKIT), str(scaled)]) == 1
     assert "capacitive_load_unit" in capsys.readouterr().out
+
+
+# HAND FIGURES ON THE SHIPPED LIBRARY
+
+FLOP = "cell(DFFHQNx2_ASAP7_75t_R)"
+CLK_TO_QN = f"{FLOP}/pin(QN)/timing(related_pin=CLK,timing_type=rising_edge)"
+WAVEFORM = "normalized_driver_waveform(driver_waveform_name=PreDriver20.5:rise)"
+RECEIVER_TABLE = """library (receiver) {
+  receiver_capacitance () {
+    receiver_capacitance1_rise (scalar) {
+      values ("0.4625");
+    }
+  }
+}
+"""
+
+# Path, item, position, the unit it follows, the shipped figure in fF and ps, and the same by hand in pF and ns
+CLASSES = {
+    "delay value": (f"{CLK_TO_QN}/cell_rise", "values", (0, 0), "time", 54.122, 0.054122),
+    "slew index": (f"{CLK_TO_QN}/cell_rise", "index_1", (0, 6), "time", 320, 0.32),
+    "load index": (f"{CLK_TO_QN}/cell_rise", "index_2", (0, 6), "capacitance", 92.16, 0.09216),
+    "template load index": ("lu_table_template(delay_template_7x7)", "index_2", (0, 0), "capacitance", 0.72, 0.00072),
+    "constraint value": (f"{FLOP}/pin(D)/timing(related_pin=CLK,timing_type=hold_rising)/rise_constraint",
+                         "values", (0, 0), "time", -0.721738, -0.000721738),
+    "pin capacitance": (f"{FLOP}/pin(CLK)", "capacitance", (0, 0), "capacitance", 0.474859, 0.000474859),
+    "range end": (f"{FLOP}/pin(CLK)", "rise_capacitance_range", (0, 0), "capacitance", 0.355278, 0.000355278),
+    "max_capacitance": (f"{FLOP}/pin(QN)", "max_capacitance", (0, 0), "capacitance", 92.16, 0.09216),
+    "receiver_capacitance value": (f"{FLOP}/pin(CLK)/receiver_capacitance/receiver_capacitance1_rise", "values",
+                                   (0, 0), "capacitance", 0.4625, 0.0004625),
+    "internal_power energy": (f"{FLOP}/pin(QN)/internal_power(related_pin=CLK,related_pg_pin=VDD)/rise_power",
+                              "values", (0, 0), "capacitance", 0.579509, 0.000579509),
+    "max_transition": (f"{FLOP}/pin(CLK)", "max_transition", (0, 0), "time", 320, 0.32),
+    "default_max_transition": ("", "default_max_transition", (0, 0), "time", 320, 0.32),
+    "driver waveform time": (WAVEFORM, "values", (6, 16), "time", 426, 0.426),
+    "driver waveform slew": (WAVEFORM, "index_1", (0, 6), "time", 320, 0.32),
+    "normalized voltage": (WAVEFORM, "index_2", (0, 16), None, 1, 1),
+    "leakage": (f"{FLOP}/leakage_power(when=(CLK * D * !QN),related_pg_pin=VDD)", "value", (0, 0), None,
+                241.224, 241.224),
+}
+# pF and ns scale by the same factor, so each unit is also changed alone to tell a time from a capacitance
+UNITS = {"pf and ns": ("pf", "ns"), "pf": ("pf", None), "ns": (None, "ns")}
+
+
+@pytest.fixture(scope="module")
+def shipped_copies():
+    shipped = read(Kit().liberty)
+    # The shipped library has no receiver table, so the test adds one to a pin
+    receiver = parse(RECEIVER_TABLE).library.groups()[0]
+    shipped.library.group("cell", "DFFHQNx2_ASAP7_75t_R").group("pin", "CLK").items.append(receiver)
+    return {name: scale(shipped, capacitance, time) for name, (capacitance, time) in UNITS.items()}
+
+
+def figure(document, path, name, position):
+    group = resolve(document, path).item if path else document.library
+    text = group.attribute(name)
+    values = [text] if text is not None else group.complex(name)
+    row, column = position
+    return numbers(values[row])[column]
+
+
+@pytest.mark.parametrize("units", UNITS)
+@pytest.mark.parametrize("kind", CLASSES)
+def test_shipped_library_in_other_units_gives_the_hand_figure(shipped_copies, kind, units):
+    path, name, position, unit, shipped, converted = CLASSES[kind]
+    capacitance, time = UNITS[units]
+    changed = {"capacitance": capacitance, "time": time}.get(unit) is not None
+    assert figure(shipped_copies[units], path, name, position) == (converted if changed else shipped)
+
+
+def test_driver_waveform_reads_the_hand_time_at_its_last_point(shipped_copies):
+    document = shipped_copies["pf and ns"]
+    template = document.library.group("lu_table_template", "waveform_template_name")
+    table = Table.from_group(resolve(document, WAVEFORM).item, template)
+    assert table.lookup(0.32, 1) == pytest.approx(0.426, abs=1e-12)
