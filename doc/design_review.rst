@@ -167,8 +167,10 @@ Review of the changed plan
        each, and its timing groups are disjoint by related_pin, timing_type, timing_sense and when. A group
        carried twice, or a differing attribute, fails and is named.
      - ``tests/test_liberty_merge.py`` (the join in both orders, a shared group, a differing cell and pin
-       attribute, an input just at and just past 50 KB) and ``tests/test_liberty_opensta.py`` (the joined
-       library prints as the original).
+       attribute, and the halves of our own library and of the shipped SEQ library, each half over 50 KB,
+       joined back with no semantic difference), ``tests/test_cell_size.py`` (a cell file just at and just
+       past its 50 KB limit, which belongs to the files of ``recap lib`` and not to the merge) and
+       ``tests/test_liberty_opensta.py`` (the joined library prints as the original).
    * - 19
      - The first build's figures break the count caps.
      - high
@@ -254,6 +256,21 @@ The micro-ohm row was found while timing the flop's transients, and carries no n
      - ``tests/test_bench_merge.py`` (flattening, the limit, both proofs just inside and past their
        allowance and in both orders, the cache's hit, key, damage and failure cases), and the CI time
        of this change on 2 cores in its closing note.
+   * - 26
+     - Driver waveform times have no hand-calculated check, and the scale proof normalises both files with the
+       same unit rule, so a value class that the rule left out would agree with itself.
+     - medium
+     - A test scales the shipped SEQ library to pF and ns, and to each unit alone since pF and ns move values by
+       the same factor, and reads back one value of every class that scale converts against a figure worked by
+       hand. The classes are a delay value with its slew index, a load index of a table and of a template, a
+       constraint, a pin capacitance, a range end, max_capacitance, a receiver_capacitance value, an
+       internal_power energy, max_transition, default_max_transition, and the time of PreDriver20.5:rise at
+       0.32 ns and normalized voltage 1, which reads 0.426 ns. A normalized voltage and a leakage value read
+       back unchanged. The shipped library has no receiver table, so the test adds one scalar table to the CLK
+       pin of DFFHQNx2 before scaling.
+     - ``tests/test_liberty_scale.py`` (hand figures on the shipped library). Trial runs that moved the driver
+       waveform into the capacitance tables, gave internal power the time factor or gave normalized voltage
+       the time unit each failed it.
    * - 27
      - One session for each cell, pin and state loads the models many times a cell, where the
        specification asks for once a cell.

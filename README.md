@@ -45,6 +45,13 @@ Both start from a fresh clone and do all set-up. `make lib` uses every core; `JO
 
 `recap liberty VERB` reads, edits and writes any Liberty file, `.lib` or `.lib.gz`, and `recap.liberty` offers the same operations to Python callers. Every verb that writes goes through a temporary file and a rename, so a failed run leaves no output. A verb that cannot do its work exits 2 and names the file and line, or the path, at fault.
 
+A damaged file fails with exit 2 and leaves no output. Exit 1 stays reserved for the differences that check and diff find, so a crash of the toolkit itself exits 2 too, after its traceback.
+
+- Every verb fails on a `.lib.gz` whose compressed data ends early or is damaged, and says so.
+- Every verb fails on a cell defined twice in one file, or a pin twice in one cell, at the line of the second definition. Files of one cell given to merge are not duplicates.
+- Every verb fails on a byte that is not UTF-8, at its line, unless the byte lies inside a comment. There it is kept and written back unchanged, as OpenSTA reads such a file.
+- check, edit, subset, merge and scale fail on a table whose values do not fit its indices, naming the file, the line and the table's path. get does the same when asked for that table.
+
 A path names groups by their arguments and, for repeated groups, by their keys: `related_pin`, `timing_type`, `timing_sense` and `when` for timing groups. Expressions match without regard to spacing or enclosing parentheses, and an empty key (`when=`) matches a group that has none. A path that matches no group, or several, fails and lists the candidates.
 
 | verb | example |
@@ -54,7 +61,7 @@ A path names groups by their arguments and, for repeated groups, by their keys: 
 | get | `recap liberty get lib.lib 'cell(DFFASRHQNx1_ASAP7_75t_R)/pin(QN)/timing(related_pin=SETN,timing_type=clear,when=(CLK * RESETN))/cell_fall'` prints the table's indices and values |
 | edit | `recap liberty edit in.lib out.lib --set 'cell(DFFHQNx2_ASAP7_75t_R)/pin(CLK)/capacitance=0.48' --remove 'cell(DFFHQNx2_ASAP7_75t_R)/pin(CLK)/receiver_capacitance'` applies each change in order; a table is set as rows separated by `;` and must fit its indices |
 | subset | `recap liberty subset in.lib out.lib --cell ICGx2_ASAP7_75t_R --cell DFFHQNx2_ASAP7_75t_R` keeps the named cells; `--pin` keeps only the named pins, and is refused while a kept group names a dropped pin |
-| merge | `recap liberty merge out.lib build/lib/cells/*.lib` joins per-cell files of under 50 KB with equal headers; files of one cell are joined when they differ only in disjoint timing groups |
+| merge | `recap liberty merge out.lib build/lib/cells/*.lib` joins files of one library with equal headers, of any size; files of one cell are joined when they differ only in disjoint timing groups |
 | scale | `recap liberty scale in.lib out_pf.lib --capacitance pf --time ns` converts every value that carries those units, indices included, and internal power with the capacitance unit |
 | bench | `recap liberty bench lib.lib` times our reader, liberty-parser and OpenSTA's read_liberty on one file |
 
