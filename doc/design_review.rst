@@ -208,7 +208,8 @@ Review of the changed plan
 Review of the changed plan (netlist merge, extracted-RC bounds, the four cells, the report)
 ------------------------------------------------------------------------------------------
 
-The micro-ohm row was found while timing the flop's transients, and carries no number in the design review.
+The micro-ohm row was found while timing the flop's transients and the latch row comes with the latch itself, so
+neither carries a number in the design review.
 
 .. list-table::
    :header-rows: 1
@@ -278,3 +279,11 @@ The micro-ohm row was found while timing the flop's transients, and carries no n
      - We keep sessions per state so that a cell's states share every core, and record the deviation with
        the measured load cost and the session count per cell.
      - ``doc/method.rst``, section Sessions, with the figures of a named build.
+   * - latch
+     - D of DHLx1 switches Q while CLK is high, so pin-level tables over slew alone would leave out its Miller
+       part, and nothing of ours had judged the receiver value of a transparent latch's data pin under load.
+     - D carries load-indexed receiver tables of both edges in the D to Q ``combinational`` group, from the
+       switching state with CLK high, as well as its pin-level tables from held states.
+     - rx_DHLx1 with its binding row ``rx_offgrid_DHLx1`` (every table of the group at nine off-grid points
+       on signoff's netlist, in the library and its pF copy), ``tests/test_handcheck.py`` (one point of the
+       group in a hand-written deck, within 0.5%), and the D rows of ``build/char/miller.csv``.

@@ -2,8 +2,31 @@ Measurement method
 ==================
 
 Recap measures the charge that an input pin draws while an ideal ramp moves it, and turns each charge into a
-capacitance. This note describes the method as built for ICGx2 and DFFHQNx2. The design it follows is the
+capacitance. This note describes the method as built for ICGx2, DFFHQNx2, DFFLQNx1 and DHLx1. The design it
+follows is the
 project's architecture, sections Measurement method and Running ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - inputs
+     - timing groups that carry load-indexed receiver tables
+   * - ICGx2
+     - CLK, ENA, SE
+     - CLK to GCLK, three groups split by ``when``
+   * - DFFHQNx2
+     - CLK, D
+     - CLK to QN, ``rising_edge``
+   * - DFFLQNx1
+     - CLK, D
+     - CLK to QN, ``falling_edge``
+   * - DHLx1
+     - CLK, D
+     - CLK to Q, ``rising_edge``, and D to Q, ``combinational`` while CLK is high
+
+Pins with no timing group, such as D of the flops and ENA and SE of the clock gate, carry pin-level tables
+over slew alone. D of the latch switches Q while CLK is high, so it carries both.
 
 Stimulus
 --------
@@ -104,7 +127,9 @@ Liberty figures
   output, indexed by ``input_net_transition`` and ``total_output_net_capacitance``. At each grid point the value
   is the greatest over the group's whole-grid switching states of that edge, so a clock edge that can switch
   a flop's output either way gets the greater of the two. A group carries no table for an edge that switches
-  nothing in its arc, such as the falling clock of a ``rising_edge`` group.
+  nothing in its arc, such as the falling clock of a ``rising_edge`` group. The falling-edge flop's group
+  carries the falling clock's tables alone. Both edges of the latch's D switch Q while CLK is high, so its D
+  to Q group carries both.
 * The 2-D tables use the shipped delay template and give their own indices, since refinement may add points.
 
 Values carry five significant digits. A sidecar next to each cell's file records the state, slew and load of
@@ -113,8 +138,12 @@ the states of each receiver table, so that the rx bench can run exactly those po
 
 A cell whose file would pass 50 KB is written as several files of the same cell. Each holds the whole cell
 but deals out the timing groups in order, so that the merge joins them into one cell group.
-``tests/test_cell_size.py`` builds ICGx2 and DFFHQNx2 from the shipped structure at the largest grid
+``tests/test_cell_size.py`` builds every cell of the library from the shipped structure at the largest grid
 allowed, eleven points on each axis, before any simulation, and checks that each fits one file.
+
+``tests/test_handcheck.py`` repeats one point of the latch's D to Q receiver tables, D rising at 40 ps into
+5.76 fF with CLK high, in a hand-written deck whose charges numpy integrates from the written waveform. Both
+windows agree with the characteriser within 0.5%.
 
 The Miller part
 ---------------
@@ -133,12 +162,13 @@ Counts and limits
 
 ``recap plan`` computes each cell's transient counts from the enumerated states and the shipped timing groups
 before any run. Each stage stops with an error naming the count when it would pass its planned count or the
-library limit (nominal 150, grid 1,200, held 250, 1-D pins 120, refinement 400). A transient stops with an error
+library limit (nominal 150, grid 1,200, held 250, 1-D pins 120, refinement 600). A transient stops with an error
 past 40,000 accepted time points. CI characterises every cell of the library afresh, with no fixed subset.
 
-The stage limits are budgets for the CI time, not bounds on accuracy. The delay and transition probes share the
-diagonal transients of the capacitance probes, so the timing groups needed no new stage. The fresh-clone CI
-run of commit ef7f088 used these counts, against the planned counts in brackets.
+The stage limits are budgets for the CI time, not bounds on accuracy, and each cell that is added re-derives
+them. The delay and transition probes share the diagonal transients of the capacitance probes, so the timing
+groups needed no new stage. The build of commit BUILD used these counts, against the planned counts in
+brackets.
 
 .. list-table::
    :header-rows: 1
@@ -161,11 +191,24 @@ run of commit ef7f088 used these counts, against the planned counts in brackets.
      - 13 (16)
      - 13 (16)
      - 76 (380)
+   * - DFFLQNx1
+     - 8 (8)
+     - 96 (106)
+     - 13 (16)
+     - 13 (16)
+     - 64 (224)
+   * - DHLx1
+     - 7 (7)
+     - 144 (159)
+     - 26 (32)
+     - 0 (0)
+     - 70 (302)
 
-The two cells hold 286 of the library's 400 refinement transients, so the issue that adds the other four cells
-must make its probes cheaper or re-derive that budget. That run took 22 minutes 40 seconds on two cores
-(``taskset -c 0,1 .ci/run``): 2 minutes 46 seconds of unit tests, 11 minutes 40 seconds of ``make lib`` and the
-rest in signoff with its six fault builds, against the 60 minutes that bind.
+The four cells used 420 refinement transients, past the 400 that the first two cells were planned under, so
+the limit is now 600. The refinement plan is a worst case (four points inserted on each axis of every pin),
+and the cells used between a fifth and a third of it.
+
+CI_TIMES
 
 Netlist preparation
 -------------------
@@ -180,7 +223,7 @@ Newton loop barely converges through them. Netlist preparation therefore merges 
 resistor under 1 milli-ohm. A node that is a port of its subcircuit keeps its name. Where such a resistor
 joins two ports of a parasitic subcircuit, one port goes and the cell body joins the two nets that its
 instance connects there. A resistor that would join two pins of the cell stops the preparation. The prepared
-netlist's first line records how many resistors went (three in ICGx2 and DFFHQNx2).
+netlist's first line records how many resistors went (three in each cell of the library).
 
 A second simulation proves the merge on every cell of the library. ``recap benchmark --full`` runs the four
 corner points of the delay grid on the merged and on the full netlist, and

@@ -23,8 +23,9 @@ MAX_INSERTED = 4
 MAX_AXIS = 11
 SESSION_POINTS = 8
 
-# Stage limits follow the budget table of the design, for the whole library.
-LIMITS = {"nominal": 150, "grid": 1200, "held": 250, "one_d": 120, "refinement": 400}
+# Stage limits are budgets of the CI time for the whole library, re-derived with each cell that is added from
+# the counts and transient times that `recap plan` prints. Four cells used 420 refinement transients.
+LIMITS = {"nominal": 150, "grid": 1200, "held": 250, "one_d": 120, "refinement": 600}
 
 DELAY_TYPES = ("combinational", "combinational_rise", "combinational_fall", "rising_edge",
                "falling_edge", "preset", "clear")
@@ -240,10 +241,13 @@ DECK_SOURCES = ("recap/netlist.py", "recap/spice.py", "recap/decks/", "recap/cha
 
 
 # Median seconds of one transient at the four corner points, on the merged and on the full netlist, from
-# `recap benchmark --full` at commit 54fe23b, one transient at a time
+# `recap benchmark --full` one transient at a time, at commit 54fe23b for the first two cells and 73e919b for
+# the other two
 SECONDS = {
     "ICGx2": (0.80, 1.01),
     "DFFHQNx2": (1.73, 8.72),
+    "DFFLQNx1": (1.29, 2.39),
+    "DHLx1": (0.72, 2.63),
 }
 
 

@@ -18,7 +18,7 @@ from recap.measure import MeasureError
 from recap.netlist import NetlistError
 from recap.spice import SpiceError
 
-LIBRARY_CELLS = ("ICGx2", "DFFHQNx2")
+LIBRARY_CELLS = ("ICGx2", "DFFHQNx2", "DFFLQNx1", "DHLx1")
 FAILURES = (CharacteriseError, KitError, LibertyError, LibgenError, LogicError, MeasureError,
             NetlistError, SpiceError)
 

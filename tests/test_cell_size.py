@@ -3,11 +3,12 @@ import copy
 import pytest
 
 from recap import characterise, libgen
+from recap.cli import LIBRARY_CELLS
 from recap.kit import Kit
 from recap.liberty import differences, merge, read, write
 from recap.states import edge_states
 
-CELLS = ("ICGx2_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R")
+CELLS = tuple(Kit().cell(name) for name in LIBRARY_CELLS)
 NAME = "recap_size"
 
 

@@ -12,6 +12,8 @@ from recap.liberty import read
 PLANNED = {
     "ICGx2_ASAP7_75t_R": {"nominal": 20, "grid": 371, "held": 16, "one_d": 32, "refinement": 648},
     "DFFHQNx2_ASAP7_75t_R": {"nominal": 10, "grid": 212, "held": 16, "one_d": 16, "refinement": 380},
+    "DFFLQNx1_ASAP7_75t_R": {"nominal": 8, "grid": 106, "held": 16, "one_d": 16, "refinement": 224},
+    "DHLx1_ASAP7_75t_R": {"nominal": 7, "grid": 159, "held": 32, "one_d": 0, "refinement": 302},
 }
 
 

@@ -16,6 +16,9 @@ CELL = "ICGx2_ASAP7_75t_R"
 STATE = "CLK:rise:ENA=1,SE=0:IQ=1"
 SLEW, LOAD = 40.0, 5.76
 START, RAMP, VDD = 400e-12, 50e-12, 0.7
+LATCH_DECK = Path(__file__).parent / "cases" / "handcheck" / "dhlx1_d_rise.sp"
+LATCH = "DHLx1_ASAP7_75t_R"
+LATCH_STATE = "D:rise:CLK=1:IQ=0,IQN=1"
 
 
 def charge(time, current, start, end):
@@ -25,15 +28,13 @@ def charge(time, current, start, end):
     return numpy.trapezoid(values, points)
 
 
-@pytest.fixture(scope="module")
-def hand(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("hand")
+def hand_run(folder, deck, cell):
     kit = Kit()
-    netlist, _ = write_cell(kit, CELL, folder)
+    netlist, _ = write_cell(kit, cell, folder)
     (folder / ".spiceinit").write_text(f"osdi {kit.osdi}\n")
-    deck = folder / "hand.sp"
-    deck.write_text(Template(DECK.read_text()).substitute(models=kit.models, netlist=netlist, output="hand.txt"))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, check=False,
+    (folder / "hand.sp").write_text(Template(deck.read_text()).substitute(models=kit.models, netlist=netlist,
+                                                                         output="hand.txt"))
+    result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True, check=False,
                             env=spice.ngspice_environment(), timeout=600)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     columns = numpy.loadtxt(folder / "hand.txt")
@@ -45,14 +46,20 @@ def hand(tmp_path_factory):
             "c2": charge(time, current, crossing, START + RAMP) / (VDD / 2) / 1e-15}
 
 
-def session(folder, state_key, slew, load):
+@pytest.fixture(scope="module")
+def hand(tmp_path_factory):
+    return hand_run(tmp_path_factory.mktemp("hand"), DECK, CELL)
+
+
+def session(folder, state_key, slew, load, cell=CELL):
     kit = Kit()
     library = read(kit.liberty).library
-    plan = characterise.plan_cell(library, CELL)
-    state = next(state for state in plan.states["CLK"] if state.key == state_key)
-    path, prepared = write_cell(kit, CELL, folder / "netlist")
+    plan = characterise.plan_cell(library, cell)
+    pin = state_key.split(":")[0]
+    state = next(state for state in plan.states[pin] if state.key == state_key)
+    path, prepared = write_cell(kit, cell, folder / "netlist")
     return spice.Session(
-        cell=CELL, netlist=path, ports=prepared.ports, models=kit.models, osdi=kit.osdi, pin="CLK",
+        cell=cell, netlist=path, ports=prepared.ports, models=kit.models, osdi=kit.osdi, pin=pin,
         inputs=tuple(plan.inputs), outputs=tuple(plan.outputs), sequence=list(state.sequence),
         first_edge=state.first_edge, predicted=list(state.predicted),
         points=[spice.Point(slew, load, (300.0, 300.0))], conditions=measure.Conditions.from_library(library),
@@ -72,6 +79,15 @@ def test_receiver_point_matches_a_hand_written_deck(hand, characterised):
     for figure in ("c1", "c2"):
         assert characterised[figure] == pytest.approx(hand[figure], rel=0.01), figure
     assert abs(hand["c1"] - hand["c2"]) > 0.05 * hand["c2"]
+
+
+def test_latch_data_receiver_point_matches_a_hand_written_deck(tmp_path):
+    # The D to Q group of the transparent latch holds this state's figures at 40 ps and 5.76 fF, a grid point
+    hand = hand_run(tmp_path, LATCH_DECK, LATCH)
+    measured = spice.run(session(tmp_path, LATCH_STATE, SLEW, LOAD, LATCH), tmp_path)[0]["edges"][0]
+    assert measured["edge"] == "rise" and measured["outputs"]["Q"]["behaviour"] == "rise"
+    for figure in ("c1", "c2"):
+        assert measured[figure] == pytest.approx(hand[figure], rel=0.005), figure
 
 
 def test_fast_output_slew_matches_a_fine_step_run(tmp_path):

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from recap.characterise import DELAY_TYPES
+from recap.cli import LIBRARY_CELLS
 from recap.kit import Kit
 from recap.liberty import differences, read, unquote
 
@@ -32,7 +33,7 @@ def pins(cell):
 
 def test_written_cells_keep_the_shipped_structure(libraries):
     written, shipped = libraries
-    assert set(cells(written)) == {"ICGx2_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R"}
+    assert set(cells(written)) == {Kit().cell(name) for name in LIBRARY_CELLS}
     for name, cell in cells(written).items():
         original = cells(shipped)[name]
         for attribute in CELL_ATTRIBUTES:
