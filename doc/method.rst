@@ -167,7 +167,7 @@ past 40,000 accepted time points. CI characterises every cell of the library afr
 
 The stage limits are budgets for the CI time, not bounds on accuracy, and each cell that is added re-derives
 them. The delay and transition probes share the diagonal transients of the capacitance probes, so the timing
-groups needed no new stage. The build of commit BUILD used these counts, against the planned counts in
+groups needed no new stage. The build of commit 4e403a4 used these counts, against the planned counts in
 brackets.
 
 .. list-table::
@@ -208,7 +208,10 @@ The four cells used 420 refinement transients, past the 400 that the first two c
 the limit is now 600. The refinement plan is a worst case (four points inserted on each axis of every pin),
 and the cells used between a fifth and a third of it.
 
-CI_TIMES
+The fresh-clone CI run of commit 4e403a4 on two cores (``fresh-ci 0,1``) took 20 minutes: 3 minutes
+26 seconds of unit tests, 9 minutes 23 seconds of ``make lib`` for the four cells and about 7 minutes in
+signoff, of which 5 minutes went to the seven fault builds. Before the milli-ohm merge the same run for two
+cells took 22 minutes 40 seconds.
 
 Netlist preparation
 -------------------
