@@ -208,8 +208,8 @@ Review of the changed plan
 Review of the changed plan (netlist merge, extracted-RC bounds, the four cells, the report)
 ------------------------------------------------------------------------------------------
 
-The micro-ohm row was found while timing the flop's transients and the latch row comes with the latch itself, so
-neither carries a number in the design review.
+The micro-ohm row was found while timing the flop's transients, and the latch and scan rows come with their cells, so
+none carries a number in the design review.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +229,8 @@ neither carries a number in the design review.
      - ``tests/test_netlist.py`` (resistors just under and at the limit, a port pair joined inside a
        parasitic subckt, two pins joined, a garbled value), ``tests/test_merge_proof.py`` (every library
        cell at the four corners on both netlists, within 0.1% or 0.01 fF or 0.05 ps, and each allowance
-       just met and just passed), ``tests/test_bench_merge.py`` (the benches' merge takes the same
+       just met and just passed; SDFHx1 at its corner of the shortest transient alone, since its full
+       netlist took 353 s to over 20 minutes a transient at reltol 1e-4), ``tests/test_bench_merge.py`` (the benches' merge takes the same
        resistors from all six kit cells), and each bench's own proof on the full netlist in every run.
    * - 23
      - Two libraries in one OpenSTA session hide a unit error.
@@ -287,3 +288,14 @@ neither carries a number in the design review.
      - rx_DHLx1 with its binding row ``rx_offgrid_DHLx1`` (every table of the group at nine off-grid points
        on signoff's netlist, in the library and its pF copy), ``tests/test_handcheck.py`` (one point of the
        group in a hand-written deck, within 0.5%), and the D rows of ``build/char/miller.csv``.
+   * - scan
+     - SDFHx1 enumerates 72 input states, 24 of them on CLK, and every switching clock state would run at the
+       four corners and could join the whole grid.
+     - States that differ only in side inputs that cannot reach the pin's transistors are pruned as twins,
+       from a walk of the prepared netlist's channels and driving stages. Each twin still runs at the nominal
+       point, and one whose figures differ there by more than 0.5% (or 0.1 ps) is kept after all. ``recap
+       plan`` prints the states of each pin before and after pruning.
+     - ``tests/test_prune.py`` (reach on a made-up netlist and on the kit cells, the twin allowance just
+       inside and past and in both orders, a twin kept when its nominal run differs, and a pruned SDFHx1
+       clock state against its twin in ngspice within 0.5%), and the twins of each build in
+       ``build/char/CELL.json``.

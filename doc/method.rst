@@ -2,8 +2,8 @@ Measurement method
 ==================
 
 Recap measures the charge that an input pin draws while an ideal ramp moves it, and turns each charge into a
-capacitance. This note describes the method as built for ICGx2, DFFHQNx2, DFFLQNx1 and DHLx1. The design it
-follows is the
+capacitance. This note describes the method as built for ICGx2, DFFHQNx2, DFFLQNx1, DHLx1 and SDFHx1. The
+design it follows is the
 project's architecture, sections Measurement method and Running ngspice.
 
 .. list-table::
@@ -24,9 +24,12 @@ project's architecture, sections Measurement method and Running ngspice.
    * - DHLx1
      - CLK, D
      - CLK to Q, ``rising_edge``, and D to Q, ``combinational`` while CLK is high
+   * - SDFHx1
+     - CLK, D, SE, SI
+     - CLK to QN, ``rising_edge``, with no ``when``
 
-Pins with no timing group, such as D of the flops and ENA and SE of the clock gate, carry pin-level tables
-over slew alone. D of the latch switches Q while CLK is high, so it carries both.
+Pins with no timing group, such as D of the flops, D, SE and SI of the scan flop and ENA and SE of the clock
+gate, carry pin-level tables over slew alone. D of the latch switches Q while CLK is high, so it carries both.
 
 Stimulus
 --------
@@ -100,6 +103,43 @@ The nominal point is the middle slew and middle load of the cell's delay tables.
 * The greatest and the least held state are the transients whose two edges are both held, ranked by the sum
   of their two capacitances. Both run on the slew axis at the middle load, and the greatest also runs once at
   the greatest load. A held state that moves by more than the bound there stops the build.
+
+Pruning twin states
+-------------------
+
+Many states differ only in a side input that cannot reach the measured pin's transistors. On the prepared
+netlist we join each parasitic subckt into one net, start from the transistors that the pin gates, walk
+their channels to every channel-connected node short of the supplies, and from each gate found there back
+through the stage that drives it. A side input met on that walk is reached. Coupling capacitors are no path,
+since a side input is held while the pin moves.
+
+Two states of a pin are twins when they differ only in side inputs that are not reached, and agree in the
+stored values before and between the edges, in every predicted response, and in which of the pin's timing
+groups allow each edge. The first in enumeration order stays and the others are pruned.
+
+Every twin still runs at the nominal point, and its figures enter the ``_range`` groups. A twin whose charges
+there differ from its kept state's by more than 0.5%, or whose delay or transition differs by more than 0.5%
+or 0.1 ps, is kept after all and the cell's planned counts are taken again. The nominal run thus tests each
+pruning before any corner or grid run relies on it. ``build/char/CELL.json`` lists each twin with its ratio to
+that allowance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - states before pruning
+     - after pruning
+   * - ICGx2
+     - CLK 8, ENA 6, SE 6
+     - CLK 8, ENA 5, SE 5
+   * - SDFHx1
+     - CLK 24, D 16, SE 16, SI 16
+     - CLK 6, D 16, SE 16, SI 16
+
+The clock of the scan flop drives only its first inverter, so D, SE and SI reach nothing that the clock's
+charge depends on. Its 24 states fall to six, four rising first, one for each stored and captured value, and
+two falling first, and the grid stage of the cell plans 212 transients instead of 848. ``tests/test_prune.py`` runs one pruned clock state
+and its twin in ngspice and finds every charge within 0.5%.
 
 Refinement
 ----------
@@ -226,13 +266,22 @@ Newton loop barely converges through them. Netlist preparation therefore merges 
 resistor under 1 milli-ohm. A node that is a port of its subcircuit keeps its name. Where such a resistor
 joins two ports of a parasitic subcircuit, one port goes and the cell body joins the two nets that its
 instance connects there. A resistor that would join two pins of the cell stops the preparation. The prepared
-netlist's first line records how many resistors went (three in each cell of the library).
+netlist's first line records how many resistors went.
 
 A second simulation proves the merge on every cell of the library. ``recap benchmark --full`` runs the four
 corner points of the delay grid on the merged and on the full netlist, and
 ``tests/test_merge_proof.py`` requires every charge figure within 0.1% or 0.01 fF, and every delay and slew
-within 0.1% or 0.05 ps, of the full netlist's. The table gives the medians of one such run at commit
-54fe23b, one transient at a time.
+within 0.1% or 0.05 ps, of the full netlist's.
+
+SDFHx1 is the exception. Its full netlist took 353 s a transient at 5 ps and 0.72 fF, 13 minutes and 39,274
+time points at 320 ps and 0.72 fF, and had not finished after 20 minutes at 46.08 fF, against about 2 s for
+the merged netlist. Its proof therefore runs the full netlist at the corner of the shortest transient alone,
+where the two netlists gave the same charges and delay to five digits. The two light-load corners that
+finished outside CI agreed to five digits as well.
+
+The table gives the medians of such runs, one transient at a time, at commit 54fe23b for ICGx2 and DFFHQNx2
+and at 73e919b for DFFLQNx1 and DHLx1. The SDFHx1 figures are from three transients at a time, and its full
+figure is the one corner that its proof runs.
 
 .. list-table::
    :header-rows: 1
@@ -249,6 +298,18 @@ within 0.1% or 0.05 ps, of the full netlist's. The table gives the medians of on
      - 3
      - 8.72 s
      - 1.73 s
+   * - DFFLQNx1
+     - 3
+     - 2.39 s
+     - 1.29 s
+   * - DHLx1
+     - 3
+     - 2.63 s
+     - 0.72 s
+   * - SDFHx1
+     - 4
+     - 353 s
+     - 1.91 s
 
 Sessions
 --------

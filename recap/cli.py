@@ -15,10 +15,10 @@ from recap.liberty import command as liberty_command
 from recap.libgen import LibgenError
 from recap.logic import LogicError
 from recap.measure import MeasureError
-from recap.netlist import NetlistError
+from recap.netlist import NetlistError, extract
 from recap.spice import SpiceError
 
-LIBRARY_CELLS = ("ICGx2", "DFFHQNx2", "DFFLQNx1", "DHLx1")
+LIBRARY_CELLS = ("ICGx2", "DFFHQNx2", "DFFLQNx1", "DHLx1", "SDFHx1")
 FAILURES = (CharacteriseError, KitError, LibertyError, LibgenError, LogicError, MeasureError,
             NetlistError, SpiceError)
 
@@ -43,12 +43,16 @@ def command_plan(arguments):
         faults = tomllib.loads(Path(arguments.signoff).read_text()).get("fault", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CharacteriseError(f"cannot read the faults of {arguments.signoff}: {error}") from None
+    netlist = Path(kit.netlist).read_text()
     totals = {stage: 0 for stage in characterise.LIMITS}
     seconds = 0.0
     for cell in cells:
-        plan = characterise.plan_cell(shipped.library, cell)
+        plan = characterise.plan_cell(shipped.library, cell, extract(netlist, cell))
         counts = characterise.planned_counts(plan)
         print(f"{cell}: " + ", ".join(f"{stage} {count}" for stage, count in counts.items()))
+        print(f"{cell}: states " + ", ".join(
+            f"{pin} {len(plan.enumerated(pin))}" + (f" ({len(plan.states[pin])} after pruning)"
+                                                     if plan.twins[pin] else "") for pin in plan.inputs))
         for stage, count in counts.items():
             totals[stage] += count
         bench = characterise.rx_counts(plan)
@@ -102,6 +106,10 @@ def command_benchmark(arguments):
             times = sorted(row["seconds"] for row in rows if row["cell"] == cell and row["netlist"] == netlist)
             print(f"{cell} {netlist}: median {statistics.median(times):.2f} s a transient at the four corners")
     if arguments.full:
+        for cell in cells:
+            reason = characterise.SHORTEST_CORNER_PROOF.get(cell.split("_ASAP7_")[0])
+            if reason:
+                print(f"{cell}: the full netlist runs at the least slew and load alone, since {reason}")
         compared = characterise.merge_proof(rows)
         beyond = [text for ratio, text in compared if ratio > 1.0]
         for text in beyond:

@@ -205,3 +205,66 @@ def write_cell(kit, cell, folder, merge=True):
     temporary.write_text(prepared.text)
     temporary.replace(path)
     return path, prepared
+
+
+# INPUTS THAT REACH A PIN
+
+SUPPLIES = ("vdd", "vss")
+
+
+def reached_inputs(prepared, pin):
+    # The inputs whose level can reach the transistors that the pin drives: through their channels to every
+    # channel-connected node, and from each gate there back through the stages that drive it. Each parasitic
+    # subckt is one net, so its nodes are joined; coupling capacitors are left out, since a side input is held
+    # while the pin moves.
+    nets = _Classes()
+    devices = []
+    body = prepared.text.split(f".subckt {prepared.cell} ", 1)[1].splitlines()[1:]
+    for line in body:
+        words = line.split()
+        if not words or words[0].lower() == ".ends":
+            continue
+        kind = words[0][0].lower()
+        if kind == "x":
+            nodes = [word.lower() for word in words[1:-1] if "=" not in word and word.lower() not in SUPPLIES]
+            for node in nodes[1:]:
+                nets.join(node, nodes[0])
+        elif kind == "r":
+            nets.join(words[1].lower(), words[2].lower())
+        elif kind == "n":
+            devices.append([word.lower() for word in words[1:5]])
+    supplies = {nets.find(name) for name in SUPPLIES}
+    inputs = {nets.find(name.lower()): name for name in prepared.ports}
+    if nets.find(pin.lower()) not in inputs or inputs[nets.find(pin.lower())] != pin:
+        raise NetlistError(f"{pin} is not a port of {prepared.cell}, or shares its net with another")
+
+    stages = _Classes()
+    for drain, _, source, _ in devices:
+        a, b = nets.find(drain), nets.find(source)
+        if a not in supplies and b not in supplies:
+            stages.join(a, b)
+        for net in (a, b):
+            if net not in supplies:
+                stages.find(net)
+    gates = {}
+    for drain, gate, source, _ in devices:
+        for net in (nets.find(drain), nets.find(source)):
+            if net not in supplies:
+                gates.setdefault(stages.find(net), set()).add(nets.find(gate))
+    driver = {net: stages.find(net) for net in stages.parent}
+
+    start = nets.find(pin.lower())
+    waiting = [stages.find(nets.find(net)) for drain, gate, source, _ in devices if nets.find(gate) == start
+               for net in (drain, source) if nets.find(net) not in supplies]
+    seen, reached = set(), set()
+    while waiting:
+        stage = waiting.pop()
+        if stage in seen:
+            continue
+        seen.add(stage)
+        for gate in gates.get(stage, ()):
+            if gate in inputs:
+                reached.add(inputs[gate])
+            elif gate in driver:
+                waiting.append(driver[gate])
+    return sorted(reached - {pin})

@@ -234,3 +234,12 @@ def test_failed_run_is_not_cached(tmp_path):
     with pytest.raises(BenchError, match="Y was held, predicted rise"):
         rx.run_session(capcell(), wrong, POINTS, tmp_path / "one", "direct", tmp_path / "cache")
     assert entries(tmp_path / "cache") == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rx_proof_runs_the_shortest_transient(order):
+    long_sequence = {**STATE, "key": "B", "sequence": [{"A": 0}, {"A": 1}, {"A": 0}]}
+    points = [(5.0, 46.08), (320.0, 0.72), (40.0, 0.72), (5.0, 5.76)][::order]
+    plan = {"B": (long_sequence, {rx.point_key(*p): p for p in points}),
+            "A": ({**STATE, "key": "A"}, {rx.point_key(*p): p for p in points})}
+    assert rx.proof_point(capcell(), plan) == ("A", (40.0, 0.72))

@@ -40,16 +40,24 @@ def test_plan_prints_counts_of_named_cell(capsys):
     assert cli.main(["plan", "DFFHQNx2"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "DFFHQNx2_ASAP7_75t_R: nominal 10, grid 212, held 16, one_d 16, refinement 380"
-    assert lines[1].startswith("DFFHQNx2_ASAP7_75t_R: rx bench at most 62 direct runs and 1 on the full netlist; "
+    assert lines[1] == "DFFHQNx2_ASAP7_75t_R: states CLK 6, D 4"
+    assert lines[2].startswith("DFFHQNx2_ASAP7_75t_R: rx bench at most 62 direct runs and 1 on the full netlist; "
                                "faults 0 transients;")
-    assert lines[2].startswith("library: nominal 10 (limit 150)")
-    assert lines[3].startswith("library: at most ")
+    assert lines[3].startswith("library: nominal 10 (limit 150)")
+    assert lines[4].startswith("library: at most ")
+
+
+def test_plan_prints_the_states_left_by_pruning(capsys):
+    assert cli.main(["plan", "SDFHx1"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "SDFHx1_ASAP7_75t_R: nominal 72, grid 212, held 16, one_d 48, refinement 448"
+    assert lines[1] == "SDFHx1_ASAP7_75t_R: states CLK 24 (6 after pruning), D 16, SE 16, SI 16"
 
 
 def test_plan_counts_the_netlist_fault_on_its_cell(capsys):
     assert cli.main(["plan", "ICGx2"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert "faults 1189 transients (icg_clock_gate_length 1189)" in lines[1]
+    assert "faults 1189 transients (icg_clock_gate_length 1189)" in lines[2]
 
 
 def test_plan_without_the_signoff_configuration_fails(tmp_path, capsys):
@@ -61,7 +69,7 @@ def test_plan_without_the_signoff_configuration_fails(tmp_path, capsys):
 def test_plan_takes_short_and_full_names(capsys, names):
     assert cli.main(["plan", *names]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 4 and lines[0].startswith("DFFHQNx2_ASAP7_75t_R: nominal 10")
+    assert len(lines) == 5 and lines[0].startswith("DFFHQNx2_ASAP7_75t_R: nominal 10")
 
 
 def test_lib_of_another_flavour_fails_before_any_build(tmp_path, capsys):

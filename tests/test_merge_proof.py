@@ -86,13 +86,28 @@ def test_worst_point_comes_first_in_either_order(order):
 
 
 def test_point_without_its_full_twin_fails():
-    with pytest.raises(CharacteriseError, match="both netlists"):
+    with pytest.raises(CharacteriseError, match="lacks the full netlist at"):
         merge_proof([row("full"), row("merged"), row("merged", slew=320.0)])
 
 
 def test_no_full_run_fails():
     with pytest.raises(CharacteriseError, match="both netlists"):
         merge_proof([row("merged")])
+
+
+def test_cell_without_any_full_run_fails():
+    rows = [row("full"), row("merged"), row("merged", cell="OTHER")]
+    with pytest.raises(CharacteriseError, match="every cell"):
+        merge_proof(rows)
+
+
+def test_only_a_listed_cell_may_leave_out_its_slow_corners():
+    light, heavy = dict(row("merged"), load=1.44), dict(row("merged"), load=46.08)
+    rows = [dict(light, netlist="full"), light, heavy]
+    with pytest.raises(CharacteriseError, match="lacks the full netlist"):
+        merge_proof(rows)
+    listed = [dict(item, cell="SDFHx1_ASAP7_75t_R") for item in rows]
+    assert len(merge_proof(listed)) == 8
 
 
 # SECOND SIMULATION ON EVERY CELL
@@ -103,6 +118,9 @@ def test_merge_moves_no_figure_of_any_library_cell(tmp_path):
     rows = benchmark(kit, read(kit.liberty).library, cells, tmp_path, full=True,
                      jobs=characterise.default_jobs())
     assert {row["cell"] for row in rows} == set(cells)
+    full = [row for row in rows if row["netlist"] == "full"]
+    assert len(full) == sum(1 if cell.split("_ASAP7_")[0] in characterise.SHORTEST_CORNER_PROOF else 4
+                            for cell in cells)
     compared = merge_proof(rows)
-    assert len(compared) >= 4 * len(cells) * 6
+    assert len(compared) >= len(full) * 6
     assert [text for ratio, text in compared if ratio > 1.0] == []

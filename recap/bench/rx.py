@@ -406,22 +406,29 @@ def run_session(cell, state, points, folder, name, cache=None):
     return records
 
 
+def proof_point(cell, plan):
+    # The full netlist's cost grows with the length of the transient (SDFHx1 took minutes where the merged
+    # netlist took seconds), so the proof runs the point whose transient is shortest
+    return min(((key, point) for key, (_, points) in plan.items() for point in points.values()),
+               key=lambda item: (edge_times(cell, plan[item[0]][0], *item[1])[4], item[1], item[0]))
+
+
 def run_sessions(cell, plan, folder, jobs, cache=None, full=None):
-    # With the full netlist given, the first point of the first state runs on it too, as the merge proof
+    # With the full netlist given, one point runs on it too, as the merge proof
     results = {}
     errors = []
     proof = None
     with worker_pool(max(1, jobs)) as pool:
+        if full is not None:
+            key, point = proof_point(full, plan)
+            proof = (key, point, pool.submit(run_session, full, plan[key][0], [point],
+                                             Path(folder) / "runs" / "proof_full", "proof_full", cache))
         futures = {}
         for number, (key, (state, points)) in enumerate(sorted(plan.items())):
             name = f"rx_{cell.name}_{state['pin']}_{number}"
             ordered = sorted(points.values())
             futures[key] = (ordered, pool.submit(run_session, cell, state, ordered, Path(folder) / "runs" / name,
                                                  name, cache))
-            if full is not None and proof is None:
-                proof = (key, ordered[0], pool.submit(run_session, full, state, ordered[:1],
-                                                      Path(folder) / "runs" / f"{name}_full", f"{name}_full",
-                                                      cache))
         for key, (ordered, future) in futures.items():
             try:
                 records = future.result()
