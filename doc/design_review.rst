@@ -25,7 +25,7 @@ First review
        four corners, and the slowest at the nominal point or at any corner runs on the whole grid.
      - ``tests/test_states.py`` (``allowed`` and ``matches`` on the shipped ``when`` strings of ICGx2), and
        signoff's arcs check, which simulates the slowest allowed state of each delay and transition table of
-       ICGx2 and DFFHQNx2. DFFASRHQNx1 is not built yet.
+       every cell, the sixteen QN groups of DFFASRHQNx1 among them.
    * - 2
      - Scalars taken at a slow slew compared with off-grid runs would fail a correct library.
      - high
@@ -55,7 +55,10 @@ First review
      - medium
      - Legality comes from the cell's ``ff`` group with ``clear_preset_var1`` and ``2``. The state is
        enumerated.
-     - ``tests/test_states.py`` (the clear and preset case). The cell itself is not built yet.
+     - ``tests/test_states.py`` (the clear and preset case), and on the built DFFASRHQNx1 the SETN preset
+       groups, whose states release clear while RESETN is low: signoff's arcs check, rx_DFFASRHQNx1, and
+       ``tests/test_handcheck.py`` (one receiver point of the group with when ``CLK * !RESETN`` in a
+       hand-written deck, within 0.5%).
    * - 6
      - Scalar rise and fall capacitances differ by under 3%, so swapping them can fail nothing.
      - medium
@@ -71,9 +74,11 @@ First review
    * - 8
      - DFFASRHQNx1 passes the 50 KB file limit.
      - high
-     - Values carry five significant digits and a cell file over 50 KB stops the build. The timing groups
-       and their size test come with the timing-groups issue.
-     - ``tests/test_libgen.py`` (a file over the limit fails and leaves nothing).
+     - Values carry five significant digits, and a cell whose file would pass 50 KB is written as several
+       files of the cell that the merge joins. DFFASRHQNx1 is written as two files.
+     - ``tests/test_cell_size.py`` (every cell built from its planned structure at eleven points an axis
+       before any simulation; DFFASRHQNx1 takes three files under the limit, which join back to the unsplit
+       cell in either order) and ``tests/test_libgen.py`` (a file over the limit fails and leaves nothing).
    * - 9
      - Refinement passes its cap.
      - high
@@ -110,16 +115,18 @@ Second review
      - Every timing group carries load-indexed receiver tables for each related-pin edge that switches its
        output, from the group's own whole-grid states. A cell whose file would pass 50 KB is split over
        several files of the cell, which the merge joins.
-     - rx_ICGx2 and rx_DFFHQNx2, which judge every load-indexed table of every group at nine off-grid points
-       against direct runs of the group's states, on the library and its pF copy; ``tests/test_bench.py``
+     - The rx benches of every cell, which judge every load-indexed table of every group at nine off-grid
+       points against direct runs of the group's states, on the library and its pF copy, the sixteen QN
+       groups of DFFASRHQNx1 among them; ``tests/test_bench.py``
        (an analytic Miller fixture, a table the sidecar lacks, a group missing from the file);
        ``tests/test_cell_size.py`` (the split and its join in both orders).
    * - 13
      - The four other cells and the timed paths have no binding sign-off row.
      - high
-     - Not built yet. Each cell's issue adds its rx bench with a binding row of the same bound, and the
-       paths bench adds its own.
-     - pending rows for the four cells and ``benches:paths``.
+     - Each cell landed with its rx bench and a binding row of the same bound, and the paths bench with its
+       own. The rows of the first two cells and of the paths bench are in the locked limits.
+     - the binding rows of all six rx benches and the paths bench, in ``signoff/recap.toml`` and the locked
+       limits file.
    * - 14
      - Scaling fF to pF leaves internal power 1000 times too high.
      - medium
@@ -145,8 +152,10 @@ Second review
      - The path carries timing_sense and when as keys, and a path that matches more than one group fails
        and lists the matches in path form.
      - ``tests/test_liberty_toolkit.py`` (a path matching two groups lists both) and
-       ``tests/test_liberty_opensta.py`` (one of the seven SETN clear groups of DFFASRHQNx1 is edited, the
-       semantic difference names only its 49 values, and OpenSTA reads the result with no warning).
+       ``tests/test_liberty_opensta.py`` (one of the seven SETN clear groups of the shipped DFFASRHQNx1 is
+       edited, the semantic difference names only its 49 values, and OpenSTA reads the result with no
+       warning; one value of one of the four SETN preset groups of our written DFFASRHQNx1 is edited, and the
+       difference is that value alone).
 
 Review of the changed plan
 --------------------------
@@ -170,7 +179,8 @@ Review of the changed plan
        attribute, and the halves of our own library and of the shipped SEQ library, each half over 50 KB,
        joined back with no semantic difference), ``tests/test_cell_size.py`` (a cell file just at and just
        past its 50 KB limit, which belongs to the files of ``recap lib`` and not to the merge) and
-       ``tests/test_liberty_opensta.py`` (the joined library prints as the original).
+       ``tests/test_liberty_opensta.py`` (the joined library prints as the original). Every build joins the
+       two files of DFFASRHQNx1 into the library that signoff reads.
    * - 19
      - The first build's figures break the count caps.
      - high

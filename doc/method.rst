@@ -2,8 +2,8 @@ Measurement method
 ==================
 
 Recap measures the charge that an input pin draws while an ideal ramp moves it, and turns each charge into a
-capacitance. This note describes the method as built for ICGx2, DFFHQNx2, DFFLQNx1, DHLx1 and SDFHx1. The
-design it follows is the
+capacitance. This note describes the method as built for the six cells of the library. The design it follows
+is the
 project's architecture, sections Measurement method and Running ngspice.
 
 .. list-table::
@@ -27,6 +27,14 @@ project's architecture, sections Measurement method and Running ngspice.
    * - SDFHx1
      - CLK, D, SE, SI
      - CLK to QN, ``rising_edge``, with no ``when``
+   * - DFFASRHQNx1
+     - CLK, D, RESETN, SETN
+     - all sixteen QN groups: CLK ``rising_edge``, four RESETN ``preset``, seven SETN ``clear`` and four
+       SETN ``preset`` groups, split by ``when``
+
+DFFASRHQNx1 stands in for ASYNC_DFFHx1, which the kit does not hold. Its ``ff`` group sets
+``clear_preset_var1`` and ``2`` to L, so RESETN and SETN low together is a defined state, and releasing SETN
+while RESETN stays low switches QN through the SETN ``preset`` groups.
 
 Pins with no timing group, such as D of the flops, D, SE and SI of the scan flop and ENA and SE of the clock
 gate, carry pin-level tables over slew alone. D of the latch switches Q while CLK is high, so it carries both.
@@ -202,12 +210,12 @@ Counts and limits
 
 ``recap plan`` computes each cell's transient counts from the enumerated states and the shipped timing groups
 before any run. Each stage stops with an error naming the count when it would pass its planned count or the
-library limit (nominal 150, grid 1,200, held 250, 1-D pins 120, refinement 600). A transient stops with an error
+library limit (nominal 170, grid 2,000, held 250, 1-D pins 130, refinement 1,000). A transient stops with an error
 past 40,000 accepted time points. CI characterises every cell of the library afresh, with no fixed subset.
 
 The stage limits are budgets for the CI time, not bounds on accuracy, and each cell that is added re-derives
 them. The delay and transition probes share the diagonal transients of the capacitance probes, so the timing
-groups needed no new stage. The build of commit 4e403a4 used these counts, against the planned counts in
+groups needed no new stage. The builds named below the table used these counts, against the planned counts in
 brackets.
 
 .. list-table::
@@ -243,10 +251,26 @@ brackets.
      - 26 (32)
      - 0 (0)
      - 70 (302)
+   * - SDFHx1
+     - 72 (72)
+     - 192 (212)
+     - 13 (16)
+     - 39 (48)
+     - 72 (448)
+   * - DFFASRHQNx1
+     - 46 (46)
+     - 724 (848)
+     - 39 (48)
+     - 13 (16)
+     - 476 (1,384)
 
-The four cells used 420 refinement transients, past the 400 that the first two cells were planned under, so
-the limit is now 600. The refinement plan is a worst case (four points inserted on each axis of every pin),
-and the cells used between a fifth and a third of it.
+The first four rows are from the build of commit 4e403a4 and the last two from the six-cell build of this
+change, whose first four rows were the same. The six cells used 968 refinement transients, where the first two
+were planned under 400, so the limit is now 1,000. After pruning the six cells plan 163, 1,908, 144 and 128
+transients for the first four stages, which set those limits. The refinement plan is a worst case (four points
+inserted on each axis of every pin), and the cells used between a sixth and a third of it. DFFASRHQNx1 alone
+used 1,298 transients, since its sixteen QN groups put about fourteen states on the whole grid of RESETN and
+SETN, and refinement added two slews and two loads to SETN's.
 
 The fresh-clone CI run of commit 4e403a4 on two cores (``fresh-ci 0,1``) took 20 minutes: 3 minutes
 26 seconds of unit tests, 9 minutes 23 seconds of ``make lib`` for the four cells and about 7 minutes in

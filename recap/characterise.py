@@ -26,8 +26,9 @@ MAX_AXIS = 11
 SESSION_POINTS = 8
 
 # Stage limits are budgets of the CI time for the whole library, re-derived with each cell that is added from
-# the counts and transient times that `recap plan` prints. Four cells used 420 refinement transients.
-LIMITS = {"nominal": 150, "grid": 1200, "held": 250, "one_d": 120, "refinement": 600}
+# the counts and transient times that `recap plan` prints. The six cells plan 163, 1,908, 144 and 128
+# transients for the first four stages after pruning, and used 968 in refinement.
+LIMITS = {"nominal": 170, "grid": 2000, "held": 250, "one_d": 130, "refinement": 1000}
 
 DELAY_TYPES = ("combinational", "combinational_rise", "combinational_fall", "rising_edge",
                "falling_edge", "preset", "clear")
@@ -290,14 +291,15 @@ DECK_SOURCES = ("recap/netlist.py", "recap/spice.py", "recap/decks/", "recap/cha
 
 # Median seconds of one transient at the four corner points, on the merged and on the full netlist, from
 # `recap benchmark --full` one transient at a time, at commit 54fe23b for the first two cells and 73e919b for
-# the next two; SDFHx1's merged figure is from three transients at a time, and its full figure is the one
-# light-load corner that had finished
+# the next two; the last two cells' merged figures are from three transients at a time, SDFHx1's full figure is
+# its one proof corner, and DFFASRHQNx1's is from six at a time
 SECONDS = {
     "ICGx2": (0.80, 1.01),
     "DFFHQNx2": (1.73, 8.72),
     "DFFLQNx1": (1.29, 2.39),
     "DHLx1": (0.72, 2.63),
     "SDFHx1": (1.91, 353.0),
+    "DFFASRHQNx1": (1.47, 9.45),
 }
 
 

@@ -18,7 +18,7 @@ from recap.measure import MeasureError
 from recap.netlist import NetlistError, extract
 from recap.spice import SpiceError
 
-LIBRARY_CELLS = ("ICGx2", "DFFHQNx2", "DFFLQNx1", "DHLx1", "SDFHx1")
+LIBRARY_CELLS = ("ICGx2", "DFFHQNx2", "DFFLQNx1", "DHLx1", "SDFHx1", "DFFASRHQNx1")
 FAILURES = (CharacteriseError, KitError, LibertyError, LibgenError, LogicError, MeasureError,
             NetlistError, SpiceError)
 

@@ -65,11 +65,22 @@ def synthetic_summary(library, cell):
     return summary
 
 
+# The asynchronous flop carries receiver tables in all sixteen QN groups, too many for one file
+SPLIT = {"DFFASRHQNx1_ASAP7_75t_R": 3}
+
+
 @pytest.mark.parametrize("cell", CELLS)
-def test_cell_file_at_largest_grid_fits_one_file(shipped, tmp_path, cell):
-    paths = libgen.write_cell(shipped, synthetic_summary(shipped.library, cell), Kit(), tmp_path, NAME)
-    assert len(paths) == 1
-    assert paths[0].stat().st_size <= libgen.FILE_LIMIT
+def test_cell_files_at_largest_grid_fit_the_limit(shipped, tmp_path, cell, monkeypatch):
+    summary = synthetic_summary(shipped.library, cell)
+    paths = libgen.write_cell(shipped, summary, Kit(), tmp_path / "cells", NAME)
+    assert len(paths) == SPLIT.get(cell, 1)
+    assert all(path.stat().st_size <= libgen.FILE_LIMIT for path in paths)
+    if len(paths) > 1:
+        monkeypatch.setattr(libgen, "FILE_LIMIT", 10 * libgen.FILE_LIMIT)
+        [whole] = libgen.write_cell(shipped, summary, Kit(), tmp_path / "whole", NAME)
+        documents = [read(path) for path in paths]
+        for order in (documents, documents[::-1]):
+            assert differences(merge(copy.deepcopy(order), [str(path) for path in paths]), read(whole)) == []
 
 
 def test_cell_past_the_limit_is_split_and_joins_back(shipped, tmp_path, monkeypatch):

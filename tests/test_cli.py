@@ -43,7 +43,7 @@ def test_plan_prints_counts_of_named_cell(capsys):
     assert lines[1] == "DFFHQNx2_ASAP7_75t_R: states CLK 6, D 4"
     assert lines[2].startswith("DFFHQNx2_ASAP7_75t_R: rx bench at most 62 direct runs and 1 on the full netlist; "
                                "faults 0 transients;")
-    assert lines[3].startswith("library: nominal 10 (limit 150)")
+    assert lines[3].startswith("library: nominal 10 (limit 170)")
     assert lines[4].startswith("library: at most ")
 
 

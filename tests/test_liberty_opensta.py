@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 from opensta import messages, report, run
 
-from recap.liberty import differences, read, scale, subset, write_file
+from recap.liberty import differences, read, scale, show, subset, write_file
 from recap.liberty.command import main
 
 SHIPPED = Path(os.environ.get("FLOW_HOME", "")) / "platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
@@ -205,3 +205,24 @@ def test_committed_picofarad_copy_is_the_scaled_library_and_reads_without_warnin
     warnings, lines = cells_report(picofarad)
     assert warnings == []
     assert lines == cells_report(library)[1]
+
+
+def test_edit_of_one_value_in_a_written_when_split_group_touches_nothing_else(tmp_path):
+    # Four SETN preset groups of the written asynchronous flop differ only in when; one value of one goes
+    group = ("cell(DFFASRHQNx1_ASAP7_75t_R)/pin(QN)/"
+             "timing(related_pin=SETN,timing_type=preset,when=(CLK * !RESETN))/receiver_capacitance1_rise")
+    written = Path(__file__).parent.parent / "liberty" / "recap_asap7_seq_R_TT.lib"
+    lines = show(read(written), group).splitlines()
+    rows = [line.split() for line in lines[lines.index("values:") + 1:]]
+    old = rows[2][3]
+    rows[2][3] = "9.875"
+    edited = tmp_path / "edited.lib"
+    assert main(["edit", str(written), str(edited), "--set",
+                 f"{group}={'; '.join(', '.join(row) for row in rows)}"]) == 0
+
+    found = differences(read(written), read(edited))
+    assert len(found) == 1
+    assert "when=(CLK * !RESETN))/receiver_capacitance1_rise(" in found[0]
+    assert found[0].endswith(f"values[2][3] {old} != 9.875")
+    warnings, _ = cells_report(edited)
+    assert warnings == []

@@ -12,6 +12,10 @@ BOUND_FRACTION = 0.05
 BOUND_FLOOR_FF = 0.02
 OFF_GRID_FRACTION = 0.37
 RAIL_FRACTION = 0.1
+# The default charge tolerance of 1e-14 C is ten times the charge of 1 fF at 0.7 V. With it ngspice stopped
+# with "timestep too small" at the rx integrator while SETN released clear into 31.6 fF in an initialising
+# sequence of DFFASRHQNx1, and 1e-17 C ran the same point in 711 steps. The rx bench keeps signoff's reltol.
+CHGTOL = "1e-17"
 MERGE_OHMS = 1e-3
 MERGE_FRACTION = 0.001
 MERGE_FLOOR_FF = 0.01

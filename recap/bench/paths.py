@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from recap.bench.common import (FAILURE, MERGE_FLOOR_PS, MERGE_FRACTION, NUMBER, BenchError, load_library,
+from recap.bench.common import (CHGTOL, FAILURE, MERGE_FLOOR_PS, MERGE_FRACTION, NUMBER, BenchError, load_library,
                                 merge_ratio, merged_cell, ngspice_environment, osdi_path, rail)
 from recap.kit import Kit
 
@@ -20,7 +20,6 @@ WIRE_KOHM = 0.001
 WARM_CYCLES = 4
 MEASURED_CYCLES = 2
 MAX_STEP_PS = 5.0
-CHGTOL = "1e-17"
 TIMEOUT_S = 1800
 COLUMNS = ("library", "endpoint", "edge", "cycle", "sta_ps", "ngspice_ps", "err_pct")
 

@@ -10,7 +10,7 @@ from importlib import resources
 from pathlib import Path
 from string import Template
 
-from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, EDGES, FAILURE, FIGURES, MERGE_FLOOR_FF,
+from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, CHGTOL, EDGES, FAILURE, FIGURES, MERGE_FLOOR_FF,
                                 MERGE_FRACTION, MERGE_OHMS, NUMBER, BenchError, find_group, has_figure, load_library,
                                 merge_ratio, merged_cell, ngspice_environment, off_grid, osdi_path, rail, ratio, worst, write_csv,
                                 written_figure, written_range)
@@ -260,7 +260,7 @@ def deck_text(cell, state, points):
         ramp=f"{ramp:.12g}p", gap=f"{gap:.12g}p", load=f"{load:.12g}f",
         supplies="\n".join(supplies), inputs="\n".join(inputs) or "* none",
         wave=_pin_wave(cell, state, vdd), ports=" ".join(cell.ports), loads="\n".join(loads),
-        saves=" ".join(saves),
+        saves=" ".join(saves), chgtol=CHGTOL,
         points="\n".join(_point_block(cell, state, index, point) for index, point in enumerate(points)),
     )
 

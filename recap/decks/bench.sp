@@ -24,6 +24,8 @@ RRXQ rxq 0 1e15
 XRXCELL ${ports} ${cell}
 ${loads}
 
+.options chgtol=${chgtol}
+
 .control
 set num_threads=1
 save ${saves}
