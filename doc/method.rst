@@ -264,8 +264,8 @@ brackets.
      - 13 (16)
      - 476 (1,384)
 
-The first four rows are from the build of commit 4e403a4 and the last two from the six-cell build of this
-change, whose first four rows were the same. The six cells used 968 refinement transients, where the first two
+The first four rows are from the build of commit 4e403a4 and the last two from the six-cell build of commit
+175e68e, whose first four rows were the same. The six cells used 968 refinement transients, where the first two
 were planned under 400, so the limit is now 1,000. After pruning the six cells plan 163, 1,908, 144 and 128
 transients for the first four stages, which set those limits. The refinement plan is a worst case (four points
 inserted on each axis of every pin), and the cells used between a sixth and a third of it. DFFASRHQNx1 alone
