@@ -15,24 +15,7 @@ LIBRARY = CASES / "cells.lib"
 NETLIST = CASES / "cells.sp"
 HEADER = CASES / "header.sp"
 
-SHORTED = """* A cell of two parasitic subckts, with a micro-ohm resistor between two ports of one
-.subckt PM_TWO%A vss 1 2 3
-c1 1 vss 0.01f $X=0.1
-c2 3 vss 0.02f
-r1 2 1 10u
-r2 3 4 0.00099
-r3 4 1 0.001
-.ends
-
-.subckt TWO VSS VDD A Y
-NM0 Y N_2 VSS VSS nmos_rvt l=2e-08 nfin=2
-NM1 Y N_3 VDD VDD pmos_rvt l=2e-08 nfin=2
-x_PM_TWO%A vss A N_2 N_3
-+ PM_TWO%A
-r9 N_3 N_5 1e-05
-c9 N_5 vss 0.03f
-.ends
-"""
+SHORTED = (CASES.parent / "netlist" / "two_stage.sp").read_text()
 
 
 def body(text):
@@ -46,8 +29,8 @@ def test_small_resistors_go_and_their_nodes_join():
     assert count == 3
     assert text.splitlines()[0] == ".subckt TWO vss vdd a y"
     assert body(text) == [
-        "NM0 y a vss vss nmos_rvt l=2e-08 nfin=2",
-        "NM1 y n_5 vdd vdd pmos_rvt l=2e-08 nfin=2",
+        "M0 y a vss vss nmos_rvt L=2e-08 W=5.4e-08 nfin=2",
+        "M1 y n_5 vdd vdd pmos_rvt L=2e-08 W=5.4e-08 nfin=2",
         "c1_x_pm_two%a a vss 0.01f",
         "c2_x_pm_two%a n_5 vss 0.02f",
         "r3_x_pm_two%a n_5 a 0.001",
@@ -56,7 +39,7 @@ def test_small_resistors_go_and_their_nodes_join():
 
 
 def test_names_differing_in_case_are_one_node():
-    text, _ = merged_cell(SHORTED.replace("c9 N_5 vss", "c9 N_5 VSS"), "TWO")
+    text, _ = merged_cell(SHORTED.replace("c9 N_5 VSS", "c9 N_5 vss"), "TWO")
     assert "c9 n_5 vss 0.03f" in body(text)
 
 

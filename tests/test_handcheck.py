@@ -16,12 +16,6 @@ CELL = "ICGx2_ASAP7_75t_R"
 STATE = "CLK:rise:ENA=1,SE=0:IQ=1"
 SLEW, LOAD = 40.0, 5.76
 START, RAMP, VDD = 400e-12, 50e-12, 0.7
-LATCH_DECK = Path(__file__).parent / "cases" / "handcheck" / "dhlx1_d_rise.sp"
-LATCH = "DHLx1_ASAP7_75t_R"
-LATCH_STATE = "D:rise:CLK=1:IQ=0,IQN=1"
-RELEASE_DECK = Path(__file__).parent / "cases" / "handcheck" / "dffasrhqnx1_setn_rise.sp"
-ASYNC = "DFFASRHQNx1_ASAP7_75t_R"
-RELEASE_STATE = "SETN:rise:CLK=1,D=0,RESETN=0:IQN=0,IQNN=0"
 
 
 def charge(time, current, start, end):
@@ -84,20 +78,16 @@ def test_receiver_point_matches_a_hand_written_deck(hand, characterised):
     assert abs(hand["c1"] - hand["c2"]) > 0.05 * hand["c2"]
 
 
-def test_latch_data_receiver_point_matches_a_hand_written_deck(tmp_path):
-    # The D to Q group of the transparent latch holds this state's figures at 40 ps and 5.76 fF, a grid point
-    hand = hand_run(tmp_path, LATCH_DECK, LATCH)
-    measured = spice.run(session(tmp_path, LATCH_STATE, SLEW, LOAD, LATCH), tmp_path)[0]["edges"][0]
-    assert measured["edge"] == "rise" and measured["outputs"]["Q"]["behaviour"] == "rise"
-    for figure in ("c1", "c2"):
-        assert measured[figure] == pytest.approx(hand[figure], rel=0.005), figure
-
-
-def test_release_of_clear_receiver_point_matches_a_hand_written_deck(tmp_path):
-    # The SETN preset group with when CLK * !RESETN holds this state's figures at 40 ps and 5.76 fF, a grid point
-    hand = hand_run(tmp_path, RELEASE_DECK, ASYNC)
-    measured = spice.run(session(tmp_path, RELEASE_STATE, SLEW, LOAD, ASYNC), tmp_path)[0]["edges"][0]
-    assert measured["edge"] == "rise" and measured["outputs"]["QN"]["behaviour"] == "rise"
+# The latch's D to Q group and the SETN preset group with when CLK * !RESETN hold these states' figures at
+# 40 ps and 5.76 fF, a grid point
+@pytest.mark.parametrize("deck, cell, state, output", [
+    ("dhlx1_d_rise.sp", "DHLx1_ASAP7_75t_R", "D:rise:CLK=1:IQ=0,IQN=1", "Q"),
+    ("dffasrhqnx1_setn_rise.sp", "DFFASRHQNx1_ASAP7_75t_R", "SETN:rise:CLK=1,D=0,RESETN=0:IQN=0,IQNN=0", "QN"),
+])
+def test_new_kind_of_receiver_point_matches_a_hand_written_deck(tmp_path, deck, cell, state, output):
+    hand = hand_run(tmp_path, DECK.parent / deck, cell)
+    measured = spice.run(session(tmp_path, state, SLEW, LOAD, cell), tmp_path)[0]["edges"][0]
+    assert measured["edge"] == "rise" and measured["outputs"][output]["behaviour"] == "rise"
     for figure in ("c1", "c2"):
         assert measured[figure] == pytest.approx(hand[figure], rel=0.005), figure
 

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import pytest
 
@@ -126,22 +127,7 @@ def test_undefined_parasitic_subckt_fails():
 
 # MILLI-OHM MERGE
 
-SHORTED = """.subckt PM_TWO%A vss 1 2 3
-c1 1 vss 0.01f
-c2 3 vss 0.02f
-r1 2 1 10u
-r2 3 4 0.00099
-r3 4 1 0.001
-.ends
-
-.subckt TWO VSS VDD A Y
-M0 Y N_2 VSS VSS nmos_rvt L=2e-08 nfin=2
-M1 Y N_3 VDD VDD pmos_rvt L=2e-08 nfin=2
-x_PM_TWO%A vss A N_2 N_3 PM_TWO%A
-r9 N_3 N_5 1e-05
-c9 N_5 VSS 0.03f
-.ends
-"""
+SHORTED = (Path(__file__).parent / "cases" / "netlist" / "two_stage.sp").read_text()
 
 
 def lines_of(text):
