@@ -1,0 +1,357 @@
+import csv
+import json
+import shutil
+import statistics
+import subprocess
+from pathlib import Path
+
+from recap.bench.common import BenchError
+from recap.bench.kit_cap import kit_cap
+
+# The reference's figures at 65 nm (Modeling Input Slew and Output Load Dependent Input Pin Capacitance of a
+# CMOS Gate using RC-Branch Trees, Abstract and Introduction)
+REFERENCE_SLEW_PCT = 55.0
+REFERENCE_LOAD_PCT = 25.0
+BIN_PCT = 1.0
+MILLER_COLUMNS = ("cell", "pin", "edge", "state", "slew_ps", "load_ff", "switching_ff", "held_ff", "miller_ff")
+VARIATION_COLUMNS = ("cell", "pin", "axis", "variation_pct", "state", "edge", "at")
+
+
+class ReportError(Exception):
+    pass
+
+
+# FIGURES
+
+def variation(values):
+    # (greatest - least) / least over one axis, in percent
+    if len(values) < 2:
+        raise ReportError(f"a variation needs two values or more, not {len(values)}")
+    least = min(values)
+    if least <= 0.0:
+        raise ReportError(f"a capacitance of {least} fF leaves no base for a variation")
+    return 100.0 * (max(values) - least) / least
+
+
+def bin_counts(values, width=BIN_PCT):
+    # Bins of equal width from zero, each closed below and open above
+    if not values:
+        raise ReportError("no value to count")
+    if min(values) < 0.0:
+        raise ReportError("an error below zero is not a magnitude")
+    top = int(max(values) // width) + 1
+    counts = [0] * top
+    for value in values:
+        counts[int(value // width)] += 1
+    return [index * width for index in range(top + 1)], counts
+
+
+def worst(found):
+    if not found:
+        raise ReportError("no figure to rank")
+    return max(found, key=lambda item: (item["variation_pct"], item["state"], item["edge"], item["at"]))
+
+
+# MEASURED POINTS OF A PIN
+
+def _summary(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ReportError(f"cannot read {path}: {error}") from None
+
+
+def pin_series(summary, pin):
+    # Pin capacitance of each state and edge of the pin at every point on the pin's axes
+    data = summary["pins"][pin]
+    slews, loads = set(data["slews"]), set(data["loads"])
+    held = {entry["state"] for roles in data["held"].values() for entry in roles.values()}
+    states = set(data["full"]) | held
+    series = {}
+    for run in summary["runs"]:
+        if run["state"] not in states or run["slew"] not in slews or run["load"] not in loads:
+            continue
+        for index, record in enumerate(run["edges"]):
+            series.setdefault((run["state"], index, record["edge"]), {})[(run["slew"], run["load"])] = record["c"]
+    if not series:
+        raise ReportError(f"{summary['cell']} {pin}: no measured point on the pin's axes")
+    return series
+
+
+def pin_variation(summary, pin, axis):
+    # Worst variation over one axis, taken at each value of the other axis where two points or more exist
+    found = []
+    for (state, _, edge), points in pin_series(summary, pin).items():
+        others = sorted({point[1 if axis == "slew" else 0] for point in points})
+        for other in others:
+            values = [value for point, value in sorted(points.items())
+                      if point[1 if axis == "slew" else 0] == other]
+            if len(values) >= 2:
+                found.append({"cell": summary["cell"], "pin": pin, "axis": axis, "variation_pct": variation(values),
+                              "state": state, "edge": edge, "at": other})
+    return worst(found)
+
+
+def variations(summaries):
+    rows = []
+    for summary in summaries:
+        for pin in summary["pins"]:
+            for axis in ("slew", "load"):
+                rows.append(pin_variation(summary, pin, axis))
+    return rows
+
+
+def median_pin(rows, axis):
+    values = [row["variation_pct"] for row in rows if row["axis"] == axis]
+    if not values:
+        raise ReportError(f"no pin varies over {axis}")
+    return statistics.median(values)
+
+
+# MILLER PART
+
+def read_miller(path):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error}") from None
+    if not rows or tuple(rows[0]) != MILLER_COLUMNS:
+        raise ReportError(f"{path} is not a Miller table with the columns {', '.join(MILLER_COLUMNS)}")
+    try:
+        return [{**row, **{name: float(row[name]) for name in MILLER_COLUMNS[4:]}} for row in rows]
+    except ValueError as error:
+        raise ReportError(f"{path}: {error}") from None
+
+
+def miller_over_load(rows):
+    # For each pin, edge and state, the Miller part across the load axis at the middle of the measured slews
+    grouped = {}
+    for row in rows:
+        grouped.setdefault((row["cell"], row["pin"], row["edge"], row["state"]), []).append(row)
+    table = []
+    for (cell, pin, edge, state), found in sorted(grouped.items()):
+        slews = sorted({row["slew_ps"] for row in found})
+        slew = slews[(len(slews) - 1) // 2]
+        line = sorted((row["load_ff"], row["miller_ff"]) for row in found if row["slew_ps"] == slew)
+        if len(line) < 2:
+            raise ReportError(f"{cell} {pin} {edge} {state}: {len(line)} loads at {slew} ps, not an axis")
+        table.append({"cell": cell, "pin": pin, "edge": edge, "state": state, "slew_ps": slew,
+                      "loads": [load for load, _ in line], "miller": [value for _, value in line]})
+    if not table:
+        raise ReportError("the Miller table holds no switching state")
+    return table
+
+
+# PLOTS
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    return pyplot
+
+
+def histogram_png(values, title, path):
+    edges, counts = bin_counts(values)
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=(6, 3.5))
+    axes.bar(edges[:-1], counts, width=BIN_PCT, align="edge", edgecolor="black")
+    axes.set_xlabel("error against the shipped library (%)")
+    axes.set_ylabel("capacitance figures")
+    axes.set_title(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+    if not Path(path).is_file():
+        raise ReportError(f"{path} was not written")
+    return edges, counts
+
+
+def miller_png(table, path):
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=(7, 4.5))
+    for line in table:
+        axes.plot(line["loads"], line["miller"], marker=".",
+                  label=f"{line['cell'].split('_ASAP7_')[0]} {line['pin']} {line['edge']}")
+    axes.set_xscale("log")
+    axes.set_xlabel("output load (fF)")
+    axes.set_ylabel("Miller part (fF)")
+    handles, labels = axes.get_legend_handles_labels()
+    unique = dict(zip(labels, handles))
+    axes.legend(unique.values(), unique.keys(), fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+    if not Path(path).is_file():
+        raise ReportError(f"{path} was not written")
+
+
+def write_rows(path, columns, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({name: f"{value:.6g}" if isinstance(value, float) else value for name, value in row.items()})
+
+
+# REPORT
+
+def capacitance_section(library, shipped, folder):
+    try:
+        middle, rows = kit_cap(library, shipped, folder / "capacitance_errors.csv")
+    except BenchError as error:
+        raise ReportError(f"capacitance figures: {error}") from None
+    lines = ["## Capacitance figures against the shipped library", "",
+             "Every written capacitance, rise and fall capacitance and range end of every input pin, against the "
+             "same figure of the shipped library.", "",
+             "| cell | figures | median error | worst error | worst figure |", "|---|---|---|---|---|"]
+    cells = sorted({row["cell"] for row in rows})
+    for cell in cells + [None]:
+        found = [row for row in rows if cell is None or row["cell"] == cell]
+        top = max(found, key=lambda row: (row["err_pct"], row["pin"], row["figure"]))
+        name = cell.split("_ASAP7_")[0] if cell else "library"
+        histogram_png([row["err_pct"] for row in found], f"{name}: capacitance error",
+                      folder / f"capacitance_{name}.png")
+        lines.append(f"| {name} | {len(found)} | {statistics.median(row['err_pct'] for row in found):.2f}% | "
+                     f"{top['err_pct']:.2f}% | {top['cell'].split('_ASAP7_')[0]} {top['pin']} {top['figure']} |")
+    lines += ["", "![library](capacitance_library.png)", ""]
+    return lines, {"median_pct": middle, "figures": len(rows)}
+
+
+def variation_section(summaries, folder):
+    rows = variations(summaries)
+    write_rows(folder / "variation.csv", VARIATION_COLUMNS, rows)
+    lines = ["## Variation of pin capacitance with slew and load", "",
+             "For each input pin, edge and state whose table we measured, the variation over one axis is "
+             "(greatest - least) / least of the pin capacitance along that axis, taken at each value of the "
+             "other axis. The table gives the worst over the pin's states, edges and values of the other axis. "
+             "Pins with no timing group were measured over load at the middle slew and two loads only (the "
+             "held-state load check).", "",
+             "| cell | pin | with slew | state, edge, at load (fF) | with load | state, edge, at slew (ps) |",
+             "|---|---|---|---|---|---|"]
+    for summary in summaries:
+        for pin in summary["pins"]:
+            slew, load = (next(row for row in rows if row["cell"] == summary["cell"] and row["pin"] == pin
+                               and row["axis"] == axis) for axis in ("slew", "load"))
+            lines.append(f"| {summary['cell'].split('_ASAP7_')[0]} | {pin} | {slew['variation_pct']:.1f}% | "
+                         f"{slew['state']}, {slew['edge']}, {slew['at']:g} | {load['variation_pct']:.2f}% | "
+                         f"{load['state']}, {load['edge']}, {load['at']:g} |")
+    findings = {}
+    for axis, reference in (("slew", REFERENCE_SLEW_PCT), ("load", REFERENCE_LOAD_PCT)):
+        top = worst([row for row in rows if row["axis"] == axis])
+        findings[axis] = {"worst": top, "median_pct": median_pin(rows, axis), "reference_pct": reference}
+    lines += ["", "## The reference's figures on ASAP7", "",
+              "The disclosure on RC-branch trees (Abstract and Introduction) found at 65 nm that pin capacitance "
+              "varied by up to 55% with input slew and 25% with output load. These are findings of ours on the "
+              "same definition as above, not pass marks.", "",
+              "| axis | 65 nm | worst pin here | where | median pin here |", "|---|---|---|---|---|"]
+    for axis, found in findings.items():
+        top = found["worst"]
+        lines.append(f"| {axis} | {found['reference_pct']:g}% | {top['variation_pct']:.1f}% | "
+                     f"{top['cell'].split('_ASAP7_')[0]} {top['pin']}, {top['state']}, {top['edge']} | "
+                     f"{found['median_pct']:.1f}% |")
+    lines.append("")
+    return lines, findings
+
+
+def miller_section(miller_csv, folder):
+    table = miller_over_load(read_miller(miller_csv))
+    miller_png(table, folder / "miller.png")
+    rows = [{"cell": line["cell"], "pin": line["pin"], "edge": line["edge"], "state": line["state"],
+             "slew_ps": line["slew_ps"], "least_ff": min(line["miller"]), "greatest_ff": max(line["miller"]),
+             "at_least_load_ff": line["miller"][0], "at_greatest_load_ff": line["miller"][-1]} for line in table]
+    write_rows(folder / "miller_over_load.csv", tuple(rows[0]), rows)
+    lines = ["## Miller part", "",
+             "The Miller part is a switching state's pin capacitance minus that of the greatest held state of the "
+             "same pin and edge at the same slew. The table gives it across the load axis at the middle of the "
+             "pin's slews, for the state of each pin and edge whose Miller part is greatest.", "",
+             "| cell | pin | edge | state | slew (ps) | least load | greatest load | range over load |",
+             "|---|---|---|---|---|---|---|---|"]
+    picked = {}
+    for row in rows:
+        key = (row["cell"], row["pin"], row["edge"])
+        if key not in picked or (abs(row["greatest_ff"]), row["state"]) > (abs(picked[key]["greatest_ff"]),
+                                                                        picked[key]["state"]):
+            picked[key] = row
+    for row in picked.values():
+        lines.append(f"| {row['cell'].split('_ASAP7_')[0]} | {row['pin']} | {row['edge']} | {row['state']} | "
+                     f"{row['slew_ps']:g} | {row['at_least_load_ff']:.3f} fF | {row['at_greatest_load_ff']:.3f} fF | "
+                     f"{row['least_ff']:.3f} to {row['greatest_ff']:.3f} fF |")
+    lines += ["", "![Miller part](miller.png)", ""]
+    return lines, list(picked.values())
+
+
+def commit():
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=False)
+    except FileNotFoundError:
+        raise ReportError("git is not on PATH, so the report cannot name its commit") from None
+    if result.returncode != 0:
+        raise ReportError(f"git cannot name the commit: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def build_report(build, shipped, sections, command):
+    # Every section must be written; the first that cannot be stops the report and names itself
+    build = Path(build)
+    folder = build / "report"
+    staging = build / "report.partial"
+    if staging.exists():
+        shutil.rmtree(staging)
+    staging.mkdir(parents=True)
+    library = build / "lib" / "recap_asap7_seq_R_TT.lib"
+    summaries = [_summary(path) for path in sorted((build / "char").glob("*_ASAP7_*.json"))]
+    if not summaries:
+        raise ReportError(f"{build / 'char'} holds no cell summary; run recap lib first")
+    made = commit()
+    lines = ["# Recap report", "", f"Made by `{command}` at commit {made} from the build in `{build}`.", ""]
+    findings = {"commit": made, "command": command}
+    steps = [("capacitance", lambda: capacitance_section(library, shipped, staging)),
+             ("variation", lambda: variation_section(summaries, staging)),
+             ("miller", lambda: miller_section(build / "char" / "miller.csv", staging))]
+    steps += [(name, lambda section=section: section(build, staging)) for name, section in sections]
+    for name, step in steps:
+        try:
+            section_lines, findings[name] = step()
+        except (ReportError, BenchError, OSError) as error:
+            raise ReportError(f"section {name}: {error}") from None
+        lines += section_lines
+    (staging / "report.md").write_text("\n".join(lines) + "\n")
+    if folder.exists():
+        shutil.rmtree(folder)
+    staging.rename(folder)
+    return folder / "report.md", findings
+
+
+def write_doc(findings, sections, path):
+    # The short committed copy: the figures of this run, with the commit and command that made them
+    capacitance = findings["capacitance"]
+    lines = ["# Recap report", "",
+             f"These figures come from `{findings['command']}` at commit {findings['commit']}, on the library "
+             "that the same commit builds. The full report, with every table, figure and CSV, is "
+             "`build/report/report.md`.", "",
+             "## Capacitance against the shipped library", "",
+             f"The median error of the {capacitance['figures']} written capacitance figures is "
+             f"{capacitance['median_pct']:.2f}%.", "",
+             "## The reference's figures on ASAP7", "",
+             "| axis | 65 nm, from the reference | worst pin here | where | median pin here |",
+             "|---|---|---|---|---|"]
+    for axis, found in findings["variation"].items():
+        top = found["worst"]
+        lines.append(f"| {axis} | {found['reference_pct']:g}% | {top['variation_pct']:.1f}% | "
+                     f"{top['cell'].split('_ASAP7_')[0]} {top['pin']}, {top['state']}, {top['edge']} | "
+                     f"{found['median_pct']:.1f}% |")
+    lines += ["", "## Miller part at the middle slew", "", "| cell | pin | edge | at the least load | at the greatest load |",
+              "|---|---|---|---|---|"]
+    for row in findings["miller"]:
+        lines.append(f"| {row['cell'].split('_ASAP7_')[0]} | {row['pin']} | {row['edge']} | "
+                     f"{row['at_least_load_ff']:.3f} fF | {row['at_greatest_load_ff']:.3f} fF |")
+    lines.append("")
+    for name, summarise in sections:
+        lines += summarise(findings[name])
+    path = Path(path)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text("\n".join(lines) + "\n")
+    temporary.replace(path)
+    return path
