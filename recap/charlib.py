@@ -11,7 +11,7 @@ from recap import characterise, measure, spice
 from recap.kit import Kit, KitError
 from recap.liberty import LibertyError, Table, numbers, parse, unquote
 from recap.netlist import write_cell
-from recap.report import ReportError
+from recap.report import ReportError, write_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 VERSIONS = {"charlib": "1.0.0", "PySpice": "1.5"}
@@ -35,6 +35,10 @@ ERROR_LINES = 8
 LOG_FIELDS = {"runs": ("analysis", "title"), "capacitance": ("cell", "pin", "farad"),
               "points": ("harness", "slew", "load", "runs", "measures")}
 POINT_MEASURES = ("prop_in_out", "trans_out", "t_setup")
+CAPACITANCE_COLUMNS = ("cell", "pin", "edge", "charlib_written_ff", "charlib_fit_ff", "ours_ff", "least_ff",
+                       "greatest_ff", "shipped_ff", "direct_ff", "state", "slew_ps", "load_ff")
+DELAY_COLUMNS = ("cell", "output_edge", "slew_ps", "load_ff", "charlib_delay_ps", "ours_delay_ps",
+                 "direct_delay_ps", "charlib_transition_ps", "ours_transition_ps", "direct_transition_ps", "state")
 NGSPICE_FAILURE = re.compile(r"error|timestep too small|aborted|failed|out of interval|singular matrix", re.I)
 
 
@@ -432,13 +436,53 @@ def charlib_section(build, folder):
     except CharlibFailure as failure:
         findings["install"] = {"step": failure.step, "command": failure.command, "lines": failure.lines}
         findings["status"] = "failed"
+        write_rows(folder / "charlib_capacitance.csv", CAPACITANCE_COLUMNS, capacitance_rows(findings))
+        write_rows(folder / "charlib_delay.csv", DELAY_COLUMNS, delay_rows(findings))
         return section_lines(findings), findings
     for cell, (slew, loads) in grids.items():
         findings["cells"][cell]["charlib"] = charlib_cell(python, kit, conditions, cell, slew, loads,
                                                           work / short(cell) / "charlib")
     statuses = {entry["charlib"]["status"] for entry in findings["cells"].values()}
     findings["status"] = statuses.pop() if len(statuses) == 1 else "partial"
+    write_rows(folder / "charlib_capacitance.csv", CAPACITANCE_COLUMNS, capacitance_rows(findings))
+    write_rows(folder / "charlib_delay.csv", DELAY_COLUMNS, delay_rows(findings))
     return section_lines(findings), findings
+
+
+def capacitance_rows(findings):
+    rows = []
+    for cell, entry in findings["cells"].items():
+        for pin in PINS:
+            written, fitted = charlib_capacitance(entry.get("charlib") or {}, pin)
+            for edge in EDGES:
+                ours = entry["ours"]["pins"][pin]
+                key, slew, load, _, direct = ours["points"][edge]
+                rows.append({"cell": cell, "pin": pin, "edge": edge, "charlib_written_ff": written,
+                             "charlib_fit_ff": fitted, "ours_ff": ours["ours"][f"{edge}_capacitance"],
+                             "least_ff": ours["ours"][f"{edge}_capacitance_range.min"],
+                             "greatest_ff": ours["ours"][f"{edge}_capacitance_range.max"],
+                             "shipped_ff": ours["shipped"][f"{edge}_capacitance"], "direct_ff": direct,
+                             "state": key, "slew_ps": slew, "load_ff": load})
+    return [_blank(row) for row in rows]
+
+
+def delay_rows(findings):
+    rows = []
+    for cell, entry in findings["cells"].items():
+        theirs = charlib_delays(entry["charlib"]) if entry.get("charlib") else {}
+        for (edge, load), arc in sorted(entry["ours"]["arcs"].items()):
+            delay, transition = theirs.get((edge, load), (None, None))
+            rows.append({"cell": cell, "output_edge": edge, "slew_ps": entry["slew"], "load_ff": load,
+                         "charlib_delay_ps": delay, "ours_delay_ps": arc["delay"],
+                         "direct_delay_ps": arc["direct_delay"], "charlib_transition_ps": transition,
+                         "ours_transition_ps": arc["transition"], "direct_transition_ps": arc["direct_transition"],
+                         "state": arc["state"]})
+    return [_blank(row) for row in rows]
+
+
+def _blank(row):
+    # A figure that CharLib did not give is an empty cell of the CSV
+    return {name: "" if value is None else value for name, value in row.items()}
 
 
 # LINES

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from recap import charlib
-from recap.charlib_run.measures import measure_values
+from recap.charlib_run.output import command_failed, measure_values
 from recap.report import ReportError
 
 FIXTURES = Path(__file__).parent / "fixtures" / "charlib"
@@ -127,6 +127,17 @@ def test_measures_are_read_by_name_in_either_order(order):
 def test_a_measure_printed_twice_fails():
     with pytest.raises(ValueError, match="printed twice"):
         measure_values(LINES + LINES[2:3], ["prop_in_out"])
+
+
+# NOTES AND ERRORS ON STDERR
+
+def test_notes_and_warnings_do_not_fail_a_command():
+    notes = ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
+             "Warning: Model issue on line 99 :"]
+    assert not command_failed(False, notes)
+    assert command_failed(False, notes + ["doAnalyses: TRAN:  Timestep too small; time = 2.54227e-08"])
+    assert command_failed(True, notes)
+    assert not command_failed(False, [])
 
 
 # FAILURE LINES

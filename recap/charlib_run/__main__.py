@@ -8,12 +8,11 @@ from PySpice.Spice.NgSpice.Simulation import NgSpiceSharedCircuitSimulator
 from charlib.characterizer import run
 from charlib.characterizer.TestManager import SequentialTestManager, TestManager
 
-from recap.charlib_run.measures import measure_values
+from recap.charlib_run.output import NOTES, command_failed, measure_values
 
 LIMIT = int(os.environ["RECAP_CHARLIB_RUNS"])
 OSDI = os.environ["RECAP_CHARLIB_OSDI"]
 LOG = os.environ["RECAP_CHARLIB_LOG"]
-NOTES = ("Warning:", "Note:")
 log = {"runs": [], "capacitance": [], "points": []}
 
 original_init = NgSpiceShared.__init__
@@ -38,13 +37,11 @@ def init(self, *args, **kwargs):
 
 # NOTES ON STDERR
 
-# ngspice 45 prints notes such as "Note: Starting dynamic gmin stepping" on stderr, which PySpice 1.5 takes
-# for an error of the command. A command fails here only on a line that is neither a note nor a warning.
 def command(self, text, join_lines=True):
     try:
         return original_command(self, text, join_lines)
     except NgSpiceCommandError:
-        if self._error_in_stdout or any(not line.startswith(NOTES) for line in self._stderr):
+        if command_failed(self._error_in_stdout, self._stderr):
             raise
     return self.stdout if join_lines else self._stdout
 
