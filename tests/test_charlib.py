@@ -149,6 +149,15 @@ def test_exception_follows_its_traceback():
     assert charlib.exception_lines("") == ["no output"]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_install_failure_starts_at_its_first_error(order):
+    errors = ["ERROR: Could not find a version that satisfies the requirement charlib==1.0.0",
+              "ERROR: No matching distribution found for PySpice==1.5"][::order]
+    text = "\n".join(["Looking in indexes: the registry", "Collecting numpy", *errors, ""])
+    assert charlib.first_lines(text) == errors
+    assert charlib.first_lines("one\ntwo\n", count=1) == ["two"]
+
+
 def test_install_failure_names_the_command_and_gives_no_charlib_figure():
     ours = {"pins": {pin: {"ours": {f"{edge}_capacitance{end}": 0.5 for edge in charlib.EDGES
                                     for end in ("", "_range.min", "_range.max")},
