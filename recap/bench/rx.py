@@ -413,14 +413,14 @@ def proof_point(cell, plan):
                key=lambda item: (edge_times(cell, plan[item[0]][0], *item[1])[4], item[1], item[0]))
 
 
-def run_sessions(cell, plan, folder, jobs, cache=None, full=None):
-    # With the full netlist given, one point runs on it too, as the merge proof
+def run_sessions(cell, plan, folder, jobs, cache=None, full=None, proof_at=None):
+    # With the full netlist given, one point runs on it too, as the merge proof, at proof_at when it is given
     results = {}
     errors = []
     proof = None
     with worker_pool(max(1, jobs)) as pool:
         if full is not None:
-            key, point = proof_point(full, plan)
+            key, point = proof_at or proof_point(full, plan)
             proof = (key, point, pool.submit(run_session, full, plan[key][0], [point],
                                              Path(folder) / "runs" / "proof_full", "proof_full", cache))
         futures = {}
@@ -548,6 +548,10 @@ def entry_key(entry):
             _key_text(entry["timing_sense"]), _key_text(entry["when"]))
 
 
+def timing_label(entry):
+    return f"{entry['related_pin']}->{entry['output']} {entry['timing_type']} {entry['when'] or ''}".strip()
+
+
 def timing_group(written, cell, entry):
     matches = [timing for key, timing in timing_groups(written, cell) if key == entry_key(entry)]
     if len(matches) != 1:
@@ -659,7 +663,7 @@ def compare(libraries, sidecar, sidecar_path, results):
     return rows
 
 
-def compare_timing(written, sidecar, sidecar_path, results):
+def check_timing_cover(written, sidecar, sidecar_path):
     cell = sidecar["cell"]
     covered = {entry_key(entry): set(entry["tables"]) for entry in sidecar["timing"]}
     for key, timing in timing_groups(written, cell):
@@ -667,10 +671,15 @@ def compare_timing(written, sidecar, sidecar_path, results):
         if tables - covered.get(key, set()):
             raise BenchError(f"{written.path}: {cell} timing group {key} carries "
                              f"{sorted(tables - covered.get(key, set()))}, which {sidecar_path} does not cover")
+
+
+def compare_timing(written, sidecar, sidecar_path, results):
+    cell = sidecar["cell"]
+    check_timing_cover(written, sidecar, sidecar_path)
     rows = []
     for entry in sidecar["timing"]:
         timing = timing_group(written, cell, entry)
-        label = f"{entry['related_pin']}->{entry['output']} {entry['timing_type']} {entry['when'] or ''}".strip()
+        label = timing_label(entry)
         for name, table_data in entry["tables"].items():
             table = load_table(written, timing, name, f"{cell} {label}")
             for (slew, load), (x, y) in load_points(written, entry):
