@@ -10,7 +10,8 @@ import pytest
 from test_bench import MILLER_LOADS, MILLER_SLEWS, miller_charges, miller_library, miller_sidecar
 
 from recap.bench import rx, score
-from recap.bench.common import BenchError
+from recap.bench.common import BenchError, load_library
+from recap.kit import Kit
 from recap.liberty import Table
 
 CASES = Path(__file__).parent / "cases" / "verify"
@@ -175,6 +176,44 @@ def test_a_library_not_of_the_kit_needs_its_netlist_and_header(tmp_path, monkeyp
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(BenchError, match="--netlist and --header must be given"):
         score.score(LIBRARY, CASES, 17, 1, header=HEADER, folder=tmp_path)
+
+
+# NETLIST AND HEADER
+
+def kit_library(tmp_path):
+    path = tmp_path / "kit.lib"
+    path.write_text(LIBRARY.read_text().replace("library (verify_cases)", "library (recap_asap7_seq_R_TT)"))
+    return load_library(path)
+
+
+def test_outside_signoff_the_kit_gives_netlist_and_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    (netlist, netlist_source), (header, header_source) = score.spice_files(
+        kit_library(tmp_path), ["DFFHQNx2_ASAP7_75t_R"], None, None, tmp_path / "run")
+    assert netlist_source == "the kit's asap7sc7p5t_28_R.sp"
+    assert header_source == "the kit's 7nm_TT.pm at 25 C"
+    subckts = [line.split()[1] for line in netlist.read_text().splitlines() if line.startswith(".subckt")]
+    assert "DFFHQNx2_ASAP7_75t_R" in subckts
+    assert all(name == "DFFHQNx2_ASAP7_75t_R" or name.startswith("PM_DFFHQNx2_ASAP7_75t_R%") for name in subckts)
+    lines = header.read_text().splitlines()
+    assert f'.include "{Kit().models}"' in lines and ".temp 25" in lines
+
+
+def test_signoff_files_come_before_the_kit_and_options_before_both(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(NETLIST))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(HEADER))
+    written = kit_library(tmp_path)
+    assert score.spice_files(written, ["CAPCELL"], None, None, tmp_path) == \
+        ((NETLIST, "$SIGNOFF_NETLIST"), (HEADER, "$SIGNOFF_HEADER"))
+    other = tmp_path / "header.sp"
+    other.write_text(HEADER.read_text())
+    assert score.spice_files(written, ["CAPCELL"], None, other, tmp_path)[1] == (other, "--header")
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(BenchError, match="nokit_cells.sp does not exist"):
+        score.spice_files(kit_library(tmp_path), ["CAPCELL"], tmp_path / "nokit_cells.sp", HEADER, tmp_path)
 
 
 # HAND VALUES

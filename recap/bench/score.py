@@ -15,7 +15,6 @@ from recap.measure import MeasureError
 # Drawn values are rounded to 0.1 fs and 0.1 aF, so that the printed point is the point that ran
 DECIMALS = 4
 DRAW_LIMIT = 100
-KIT_RELTOL = "1e-4"
 COLUMNS = ("cell", "table", "state", "slew", "load", "written", "direct", "ratio")
 
 
@@ -151,9 +150,8 @@ def spice_files(written, cells, netlist, header, folder):
             raise BenchError(f"{kit.models} does not exist")
         temperature = written.conditions.temperature
         header = folder / "kit_header.sp"
-        # reltol is the characteriser's and the paths bench's, since the bench deck sets chgtol alone
         header.write_text(f"* {kit.models.name} at {temperature:g} C\n.include \"{kit.models}\"\n"
-                          f".temp {temperature:g}\n.options reltol={KIT_RELTOL}\n")
+                          f".temp {temperature:g}\n")
         header_source = f"the kit's {kit.models.name} at {temperature:g} C"
     # given files
     for path in (netlist, header):
@@ -251,7 +249,7 @@ def report(rows, top, seed, count):
               f"written {row['written']:.5g} fF, direct {row['direct']:.5g} fF, "
               f"error {abs(row['written'] - row['direct']):.4g} fF, ratio {row['ratio']:.4g}")
     print(f"above the bound: {len(above)} of {len(rows)}")
-    print(f"seed = {seed}, {count} points a table")
+    print(f"seed = {seed}, {count} point{'s' if count > 1 else ''} a table")
     print(f"worst at {top['cell']} {top['table']} {top['slew']:.4f} ps {top['load']:.4f} fF: "
           f"written {top['written']:.5g} fF, direct {top['direct']:.5g} fF")
     print(f"worst_ratio = {top['ratio']:.6g}")
