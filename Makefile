@@ -2,7 +2,7 @@ PYTHON ?= python3.11
 VENV := .venv
 JOBS ?= $(shell nproc)
 
-.PHONY: lib test unit signoff clean
+.PHONY: lib test unit signoff report clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,7 +19,10 @@ unit: $(VENV)/installed
 signoff:
 	signoff run signoff/recap.toml
 
-test: unit lib signoff
+report: $(VENV)/installed
+	$(VENV)/bin/python -m recap report -j $(JOBS)
+
+test: unit lib signoff report
 
 clean:
 	rm -rf build

@@ -277,6 +277,12 @@ The fresh-clone CI run of commit 4e403a4 on two cores (``fresh-ci 0,1``) took 20
 signoff, of which 5 minutes went to the seven fault builds. Before the milli-ohm merge the same run for two
 cells took 22 minutes 40 seconds.
 
+The same run of commit ebebb9f, with all six cells, took 45 minutes: 8 minutes 7 seconds of unit tests, of
+which about 6 went to the full netlist of SDFHx1 in the merge proof, 26 minutes 36 seconds of ``make lib``, and
+about 10 minutes in signoff, which ended SIGNOFF PASS. DFFASRHQNx1 alone took about 13 minutes of the build.
+The report that ``make test`` runs after signoff adds the stage study's 84 transients, the random score and the
+CharLib comparison, about 8 minutes of processor time.
+
 Netlist preparation
 -------------------
 

@@ -769,7 +769,8 @@ def timed_run(arguments):
 def benchmark(kit, library, cells, build, full=False, jobs=1):
     build = Path(build).resolve() / "benchmark"
     work, labels = [], []
-    kinds = [("merged", True)] + ([("full", False)] if full else [])
+    # The full netlist's transients are the long ones, so they start first and the short ones fill the cores
+    kinds = ([("full", False)] if full else []) + [("merged", True)]
     for label, merge in kinds:
         for cell in cells:
             for session in corner_sessions(kit, library, cell, build / label, merge):

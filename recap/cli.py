@@ -6,8 +6,9 @@ import time
 import tomllib
 from pathlib import Path
 
-from recap import characterise, libgen
+from recap import characterise, charlib, libgen, report
 from recap.bench import command as bench_command
+from recap.bench import score
 from recap.characterise import CharacteriseError
 from recap.kit import CORNERS, FLAVOURS, Kit, KitError
 from recap.liberty import LibertyError, read
@@ -16,11 +17,14 @@ from recap.libgen import LibgenError
 from recap.logic import LogicError
 from recap.measure import MeasureError
 from recap.netlist import NetlistError, extract
+from recap.report import ReportError
 from recap.spice import SpiceError
 
+REPORT_SEED = 17
+REPORT_POINTS = 1
 LIBRARY_CELLS = ("ICGx2", "DFFHQNx2", "DFFLQNx1", "DHLx1", "SDFHx1", "DFFASRHQNx1")
 FAILURES = (CharacteriseError, KitError, LibertyError, LibgenError, LogicError, MeasureError,
-            NetlistError, SpiceError)
+            NetlistError, ReportError, SpiceError)
 
 
 def _kit(arguments):
@@ -46,8 +50,10 @@ def command_plan(arguments):
     netlist = Path(kit.netlist).read_text()
     totals = {stage: 0 for stage in characterise.LIMITS}
     seconds = 0.0
+    plans = []
     for cell in cells:
         plan = characterise.plan_cell(shipped.library, cell, extract(netlist, cell))
+        plans.append(plan)
         counts = characterise.planned_counts(plan)
         print(f"{cell}: " + ", ".join(f"{stage} {count}" for stage, count in counts.items()))
         print(f"{cell}: states " + ", ".join(
@@ -67,6 +73,9 @@ def command_plan(arguments):
               f"{cost / 60:.0f} core-minutes")
     print("library: " + ", ".join(f"{stage} {count} (limit {characterise.LIMITS[stage]})"
                                   for stage, count in totals.items()))
+    charlib_runs = len(charlib.CELLS) * charlib.run_limit(charlib.LOAD_INDICES)
+    print(f"report: stage study {report.stage_transients(len(cells))} transients, random score at most "
+          f"{report.score_points(plans, REPORT_POINTS)} points, CharLib at most {charlib_runs} ngspice runs")
     print(f"library: at most {seconds / 60:.0f} core-minutes of transients, {seconds / 120:.0f} minutes on 2 cores")
 
 
@@ -128,6 +137,27 @@ def command_liberty(arguments):
     return liberty_command.main(arguments.rest)
 
 
+def command_verify(arguments):
+    return score.main(arguments.rest)
+
+
+def command_report(arguments):
+    kit = _kit(arguments)
+    jobs = arguments.jobs
+    sections = [("stage", lambda build, folder: report.stage_section(build, folder, jobs)),
+                ("score", lambda build, folder: report.score_section(build, folder, arguments.seed, arguments.points,
+                                                                     jobs)),
+                ("charlib", charlib.charlib_section)]
+    command = f"recap report --seed {arguments.seed} --points {arguments.points}"
+    path, findings = report.build_report(Path(arguments.build), kit.liberty, sections, command)
+    summaries = [("stage", report.stage_summary), ("score", report.score_summary),
+                 ("charlib", charlib.charlib_summary)]
+    doc = report.write_doc(findings, summaries, arguments.doc)
+    for name, summarise in summaries[1:]:
+        print("\n".join(summarise(findings[name])))
+    print(f"recap: wrote {path} and {doc}")
+
+
 # ENTRY
 
 def parser():
@@ -165,6 +195,22 @@ def parser():
     bench = commands.add_parser("bench", help="run a verification bench", add_help=False)
     bench.add_argument("rest", nargs=argparse.REMAINDER)
     bench.set_defaults(run=command_bench)
+
+    verify = commands.add_parser("verify", help="random off-grid points of every receiver table, as a score",
+                                 add_help=False)
+    verify.add_argument("rest", nargs=argparse.REMAINDER)
+    verify.set_defaults(run=command_verify)
+
+    written = commands.add_parser("report", help="write the report of the build, with its ngspice studies")
+    written.add_argument("--build", default="build", help=build)
+    written.add_argument("--doc", default="doc/report.md",
+                         help="short copy of the findings to write (default: %(default)s)")
+    written.add_argument("--seed", type=int, default=REPORT_SEED, help="seed of the random score (default: %(default)s)")
+    written.add_argument("--points", type=int, default=REPORT_POINTS,
+                         help="random points a receiver table (default: %(default)s)")
+    written.add_argument("-j", "--jobs", type=int, default=characterise.default_jobs(),
+                         help="ngspice workers (default: the core count, %(default)s)")
+    written.set_defaults(run=command_report)
 
     toolkit = commands.add_parser("liberty", help="check, diff, get, edit, subset, merge, scale or time Liberty",
                                   add_help=False)

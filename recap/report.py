@@ -6,7 +6,12 @@ import subprocess
 from pathlib import Path
 
 from recap.bench.common import BenchError
+from recap import stage
+from recap.bench import score
 from recap.bench.kit_cap import kit_cap
+from recap.kit import KitError
+from recap.liberty import LibertyError
+from recap.measure import MeasureError
 
 # The reference's figures at 65 nm (Modeling Input Slew and Output Load Dependent Input Pin Capacitance of a
 # CMOS Gate using RC-Branch Trees, Abstract and Introduction)
@@ -19,6 +24,18 @@ VARIATION_COLUMNS = ("cell", "pin", "axis", "variation_pct", "state", "edge", "a
 
 class ReportError(Exception):
     pass
+
+
+# COUNTS
+
+def stage_transients(cells):
+    # An inverter into each cell's clock pin, and the clock gate into flop clock pins
+    return stage.transient_count(range(cells + 1))
+
+
+def score_points(plans, count):
+    # At most four tables a pin and four a timing group, each drawn count times
+    return count * sum(4 * (len(plan.inputs) + len(plan.groups)) for plan in plans)
 
 
 # FIGURES
@@ -294,7 +311,7 @@ def commit():
 
 def build_report(build, shipped, sections, command):
     # Every section must be written; the first that cannot be stops the report and names itself
-    build = Path(build)
+    build = Path(build).resolve()
     folder = build / "report"
     staging = build / "report.partial"
     if staging.exists():
@@ -315,6 +332,7 @@ def build_report(build, shipped, sections, command):
         try:
             section_lines, findings[name] = step()
         except (ReportError, BenchError, OSError) as error:
+            shutil.rmtree(staging)
             raise ReportError(f"section {name}: {error}") from None
         lines += section_lines
     (staging / "report.md").write_text("\n".join(lines) + "\n")
@@ -355,3 +373,107 @@ def write_doc(findings, sections, path):
     temporary.write_text("\n".join(lines) + "\n")
     temporary.replace(path)
     return path
+
+
+# STAGE DELAY
+
+CLOCK_GATE_CASE = "ICGx2 GCLK"
+
+
+def _clock_gate_table(rows):
+    lines = ["| edge | input slew (ps) | model | delay (ps) | slew (ps) |", "|---|---|---|---|---|"]
+    for row in rows:
+        delay, slew = f"{row['delay_ps']:.3f}", f"{row['slew_ps']:.3f}"
+        if row["model"] != "pins":
+            delay += f" ({row['delay_error_ps']:+.3f})"
+            slew += f" ({row['slew_error_ps']:+.3f})"
+        lines.append(f"| {row['edge']} | {row['input_slew_ps']:g} | {row['model']} | {delay} | {slew} |")
+    return lines
+
+
+def stage_section(build, folder, jobs):
+    library = build / "lib" / "recap_asap7_seq_R_TT.lib"
+    try:
+        rows = stage.stage_study(library, build / "lib" / "cells", build / "stage", jobs)
+        stage.write_stage_csv(rows, folder / "stage.csv")
+        timed = stage.calculator_study(library, build / "stage" / "sta", stage=rows)
+        stage.write_calculator_csv(timed, folder / "calculators.csv", folder / "calculator_verdicts.csv")
+        verdicts = stage.tables_read(timed)
+    except stage.StageError as error:
+        raise ReportError(str(error)) from None
+    gate = [row for row in rows if row["case"].startswith(CLOCK_GATE_CASE)]
+    if not gate:
+        raise ReportError(f"the stage study has no {CLOCK_GATE_CASE} case")
+    lines = ["## Stage delay with each load model", "",
+             "A kit driver drives the receiver through a short net in ngspice, loaded in turn by the real "
+             "receiver pins, by a capacitor equal to the written capacitance, by each range end, and by a "
+             "two-piece load that follows receiver_capacitance1 up to the delay threshold and "
+             "receiver_capacitance2 after it. The table gives the 50% delay and the 10 to 90% slew at the "
+             "receiver input for each model, with its error against the real pins in brackets, for the clock "
+             f"gate's GCLK driving {gate[0]['receivers']} DFFHQNx2 CLK pins. `stage.csv` holds every case.", "",
+             *_clock_gate_table(gate)]
+    worst_rows = {}
+    for row in rows:
+        if row["model"] == "pins":
+            continue
+        if row["model"] not in worst_rows or abs(row["delay_error_ps"]) > abs(worst_rows[row["model"]]["delay_error_ps"]):
+            worst_rows[row["model"]] = row
+    lines += ["", "| model | worst delay error over every case (ps) | case |", "|---|---|---|"]
+    for model, row in worst_rows.items():
+        lines.append(f"| {model} | {row['delay_error_ps']:+.3f} | {row['case']} {row['edge']} "
+                     f"{row['input_slew_ps']:g} ps |")
+    lines += ["", "### OpenSTA's delay calculators", "",
+              "OpenSTA timed the clock-gate stage with each delay calculator on the written library, on the same "
+              "library without the timing groups' receiver tables, without any receiver table, and with the "
+              "receiver pin's capacitance doubled as a control. A calculator reads a set of tables when removing "
+              "it moves a delay or slew at the receiver.", "",
+              "| calculator | reads timing-group tables | reads pin-level tables | largest change (ps) | "
+              "moves with the capacitance |", "|---|---|---|---|---|"]
+    for verdict in verdicts:
+        lines.append(f"| {verdict['calculator']} | {'yes' if verdict['reads_timing_tables'] else 'no'} | "
+                     f"{'yes' if verdict['reads_pin_tables'] else 'no'} | {verdict['largest_table_change_ps']:.4f} | "
+                     f"{'yes' if verdict['sees_capacitance'] else 'no'} |")
+    lines.append("")
+    return lines, {"clock_gate": gate, "worst": worst_rows, "verdicts": verdicts}
+
+
+def stage_summary(found):
+    lines = ["## Stage delay, clock-gate case", "",
+             "ICGx2 GCLK driving DFFHQNx2 CLK pins: delay and slew at the receiver for each load model, with the "
+             "error against the real pins in brackets.", "", *_clock_gate_table(found["clock_gate"])]
+    readers = [v["calculator"] for v in found["verdicts"] if v["reads_timing_tables"] or v["reads_pin_tables"]]
+    lines += ["", "Calculators of OpenSTA that read the receiver tables in this run: "
+              + (", ".join(readers) if readers else "none") + ".", ""]
+    return lines
+
+
+# RANDOM OFF-GRID SCORE
+
+def score_section(build, folder, seed, count, jobs):
+    try:
+        top, rows = score.score(build / "lib" / "recap_asap7_seq_R_TT.lib", build / "lib" / "cells", seed, count,
+                                folder=build / "verify", jobs=jobs, cache=build / "rx_cache")
+    except (BenchError, LibertyError, MeasureError, KitError) as error:
+        raise ReportError(str(error)) from None
+    above = [row for row in rows if row["ratio"] > 1.0]
+    write_rows(folder / "score.csv", score.COLUMNS, rows)
+    lines = ["## Random off-grid score", "",
+             f"`recap verify --seed {seed} --points {count}` drew {count} random point(s) inside the intervals of "
+             f"every receiver table of the library, {len(rows)} points in all, and ran each in the table's own "
+             "state. The ratio is the rx bench's, the error over max(5% of the direct value, 0.02 fF). It is a "
+             "score and gates nothing.", "",
+             f"The worst ratio is {top['ratio']:.3f}, at {top['cell'].split('_ASAP7_')[0]} {top['table']}, "
+             f"{top['slew']:.2f} ps and {top['load']:.3f} fF (written {top['written']:.4f} fF, direct "
+             f"{top['direct']:.4f} fF). {len(above)} point(s) lie above the bound.", ""]
+    for row in above:
+        lines.append(f"- above the bound: {row['cell']} {row['table']} at {row['slew']:.2f} ps and "
+                     f"{row['load']:.3f} fF, ratio {row['ratio']:.3f}")
+    return lines, {"seed": seed, "count": count, "points": len(rows), "top": top, "above": above}
+
+
+def score_summary(found):
+    top = found["top"]
+    return ["## Random off-grid score", "",
+            f"With seed {found['seed']} and {found['count']} point(s) a table, {found['points']} points: worst "
+            f"ratio {top['ratio']:.3f} at {top['cell'].split('_ASAP7_')[0]} {top['table']}, "
+            f"{len(found['above'])} above the bound.", ""]

@@ -44,7 +44,8 @@ def test_plan_prints_counts_of_named_cell(capsys):
     assert lines[2].startswith("DFFHQNx2_ASAP7_75t_R: rx bench at most 62 direct runs and 1 on the full netlist; "
                                "faults 0 transients;")
     assert lines[3].startswith("library: nominal 10 (limit 170)")
-    assert lines[4].startswith("library: at most ")
+    assert lines[4] == "report: stage study 24 transients, random score at most 12 points, CharLib at most 28 ngspice runs"
+    assert lines[5].startswith("library: at most ")
 
 
 def test_plan_prints_the_states_left_by_pruning(capsys):
@@ -69,7 +70,7 @@ def test_plan_without_the_signoff_configuration_fails(tmp_path, capsys):
 def test_plan_takes_short_and_full_names(capsys, names):
     assert cli.main(["plan", *names]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 5 and lines[0].startswith("DFFHQNx2_ASAP7_75t_R: nominal 10")
+    assert len(lines) == 6 and lines[0].startswith("DFFHQNx2_ASAP7_75t_R: nominal 10")
 
 
 def test_lib_of_another_flavour_fails_before_any_build(tmp_path, capsys):

@@ -137,3 +137,35 @@ def test_garbled_miller_table_fails_naming_the_file(tmp_path, text):
 def test_missing_miller_table_fails(tmp_path):
     with pytest.raises(ReportError, match="cannot read"):
         report.read_miller(tmp_path / "none.csv")
+
+
+# WHOLE REPORT
+
+def test_report_without_a_build_fails(tmp_path):
+    (tmp_path / "char").mkdir()
+    with pytest.raises(ReportError, match="holds no cell summary"):
+        report.build_report(tmp_path, tmp_path / "shipped.lib", [], "recap report")
+    assert not (tmp_path / "report").exists()
+
+
+def test_a_section_that_fails_stops_the_report_and_leaves_none(tmp_path):
+    (tmp_path / "char").mkdir()
+    (tmp_path / "char" / "TWO_ASAP7_75t_R.json").write_text('{"cell": "TWO_ASAP7_75t_R"}')
+    (tmp_path / "report").mkdir()
+    (tmp_path / "report" / "report.md").write_text("an earlier report\n")
+    with pytest.raises(ReportError, match="section capacitance: "):
+        report.build_report(tmp_path, tmp_path / "shipped.lib", [], "recap report")
+    assert (tmp_path / "report" / "report.md").read_text() == "an earlier report\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["char", "report"]
+
+
+def test_a_failing_study_names_its_section(tmp_path, monkeypatch):
+    def fails(build, folder):
+        raise ReportError("the study stopped")
+
+    for name in ("capacitance_section", "variation_section", "miller_section"):
+        monkeypatch.setattr(report, name, lambda *arguments: (["## done"], {}))
+    (tmp_path / "char").mkdir()
+    (tmp_path / "char" / "TWO_ASAP7_75t_R.json").write_text('{"cell": "TWO_ASAP7_75t_R"}')
+    with pytest.raises(ReportError, match="section stage: the study stopped"):
+        report.build_report(tmp_path, tmp_path / "shipped.lib", [("stage", fails)], "recap report")

@@ -9,7 +9,7 @@ The method is described in `doc/method.rst`, and the project's table of review f
 | command | does |
 |---|---|
 | `make lib` | installs Recap into `.venv` and writes `build/lib/recap_asap7_seq_R_TT.lib` and its pF copy |
-| `make test` | unit tests, a fresh `make lib`, then `signoff run signoff/recap.toml` |
+| `make test` | unit tests, a fresh `make lib`, `signoff run signoff/recap.toml`, then `make report` |
 
 Both start from a fresh clone and do all set-up. `make lib` uses every core; `JOBS=2 make lib` limits the worker count.
 
@@ -32,6 +32,8 @@ Both start from a fresh clone and do all set-up. `make lib` uses every core; `JO
 | `build/char/CELL.json` | every measured point of the cell, with the planned and used transient counts |
 | `build/char/miller.csv` | the Miller part of each switching state and grid point |
 | `build/kit_cap.csv` | every capacitance figure against the shipped library |
+| `build/report/` | the report of `make report`: `report.md`, its PNG figures and the CSV behind each |
+| `doc/report.md` | the short copy of the report's findings, committed with the commit and command that made it |
 | `liberty/recap_asap7_seq_R_TT.lib`, `liberty/recap_asap7_seq_R_TT_pf.lib` | the committed library and its pF copy, which signoff compares with each fresh build |
 
 ## Other commands
@@ -39,7 +41,13 @@ Both start from a fresh clone and do all set-up. `make lib` uses every core; `JO
 - `.venv/bin/recap plan` prints the planned transient counts of each cell and the stage limits, an upper bound on each cell's rx bench direct runs, the transients that the planted faults add, and their processor time.
 - `.venv/bin/recap benchmark CELL --full` times one transient at each corner of the delay grid on the prepared netlist, whose resistors under 1 milli-ohm are merged, and on the kit's full netlist, and exits 1 if the merge moves any figure by more than 0.1% or 0.01 fF or 0.05 ps.
 - `.venv/bin/recap lib ICGx2` characterises the named cells only. A cell is named short (`ICGx2`) or in full (`ICGx2_ASAP7_75t_R`), and a full name must be of the selected flavour (`--flavour`, R by default).
+- `make report` (`.venv/bin/recap report`) writes `build/report/` from the build: the capacitance errors against the shipped library as histograms, the variation of each pin's capacitance with slew and with load, the Miller part, the reference's two figures recomputed, a stage-delay study in ngspice of each load model that the library offers a delay calculator, the random off-grid score, and the CharLib comparison. It exits non-zero when any section cannot be made.
+- `.venv/bin/recap verify --seed N --points K` draws K random points inside every receiver table of the library and runs each in the table's own state, as the rx bench does, printing every point and the worst ratio against the bench's bound. It is a score and gates nothing; `make report` runs it with seed 17 and one point a table.
 - `.venv/bin/recap bench rx CELL --lib LIB --sidecar JSON`, `.venv/bin/recap bench kit_cap --lib LIB --shipped LIB --csv CSV` and `.venv/bin/recap bench paths --lib LIB --read 'build/lib/cells/*.lib'` are the benches that signoff runs; `doc/method.rst` describes each.
+
+## CharLib
+
+The report compares CharLib 1.0.0 with our tables on DFFHQNx2 and DHLx1. CharLib and PySpice 1.5 come from PyPI as the extra `.[charlib]`, which the report installs into a virtual environment of its own under `build/charlib/venv`, because CharLib pins numpy below 2 and liberty-parser 0.0.16. To run here it needed a shim, `recap/charlib_run`, used by the comparison alone. The shim loads bsimcmg.osdi and sets one ngspice thread in each shared ngspice, takes ngspice 45's notes on stderr for notes where PySpice 1.5 fails the command, reads the `.meas` results that PySpice 1.5 drops, and stops CharLib at a fixed count of ngspice runs. CharLib also needed the prepared netlist with the cell's own subckt first, the cell name in capitals, setup and hold ranges given in ps, and a rail-to-rail ramp of 1.25 times the header's slew. With all of that it ran only in part. On both cells ngspice stopped with a time step failure at CharLib's output node in one of its transients, so it wrote no Liberty file for either, and the report takes its capacitances and its finished points from the shim's log.
 
 ## Liberty toolkit
 
