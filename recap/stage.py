@@ -7,8 +7,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from recap.bench.common import (CHGTOL, FAILURE, NUMBER, BenchError, load_library, merged_cell, ngspice_environment,
-                                rail, write_csv, written_figure, written_range)
+from recap.bench.common import (CHGTOL, FAILURE, NUMBER, BenchError, load_library, measure_values, merged_cell,
+                                ngspice_environment, rail, write_csv, written_figure, written_range)
 from recap.bench.paths import subcircuits
 from recap.bench.rx import cell_setup, check_state, load_table, receiver_tables, timing_group
 from recap.kit import CELL_SUFFIX, Kit, KitError
@@ -468,25 +468,10 @@ def measure_names(session):
 
 
 def parse_output(output, names, deck):
-    for line in output.splitlines():
-        if FAILURE.search(line):
-            raise StageError(f"ngspice failed on {deck}: {line.strip()}")
-    values = {}
-    for line in output.splitlines():
-        line = line.strip()
-        if not MEASURE_START.match(line):
-            continue
-        match = MEASURE_LINE.match(line)
-        if match is None:
-            raise StageError(f"{deck}: unparsed measure line: {line}")
-        name, number = match.groups()
-        if name in values:
-            raise StageError(f"{deck}: measure {name} printed twice")
-        values[name] = float(number)
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise StageError(f"{deck}: measure {missing[0]} is missing ({len(missing)} of {len(names)} missing)")
-    return values
+    try:
+        return measure_values(output, "", names, deck, MEASURE_START, MEASURE_LINE)
+    except BenchError as error:
+        raise StageError(str(error)) from None
 
 
 def _expected_before(state, index):

@@ -271,6 +271,29 @@ def merge_ratio(full, merged, floor):
     return abs(merged - full) / max(MERGE_FRACTION * abs(full), floor)
 
 
+def measure_values(stdout, stderr, names, deck, start, line_pattern):
+    # Each line that starts as a measure must parse, once, and every expected measure must be there
+    for line in stderr.splitlines() + stdout.splitlines():
+        if FAILURE.search(line):
+            raise BenchError(f"ngspice failed on {deck}: {line.strip()}")
+    values = {}
+    for line in stdout.splitlines():
+        line = line.strip()
+        if not start.match(line):
+            continue
+        match = line_pattern.match(line)
+        if match is None:
+            raise BenchError(f"{deck}: unparsed measure line: {line}")
+        name, number = match.groups()
+        if name in values:
+            raise BenchError(f"{deck}: measure {name} printed twice")
+        values[name] = float(number)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{deck}: measure {missing[0]} is missing ({len(missing)} of {len(names)} missing)")
+    return values
+
+
 # ENVIRONMENT
 
 def osdi_path():

@@ -12,8 +12,8 @@ from string import Template
 
 from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, CHGTOL, EDGES, FAILURE, FIGURES, MERGE_FLOOR_FF,
                                 MERGE_FRACTION, MERGE_OHMS, NUMBER, BenchError, find_group, has_figure, load_library,
-                                merge_ratio, merged_cell, ngspice_environment, off_grid, osdi_path, rail, ratio, worst, write_csv,
-                                written_figure, written_range)
+                                measure_values, merge_ratio, merged_cell, ngspice_environment, off_grid, osdi_path,
+                                rail, ratio, worst, write_csv, written_figure, written_range)
 from recap.liberty import Complex, LibertyError, Table, numbers, unquote
 from recap.liberty.path import expression
 from recap.measure import Conditions, MeasureError, capacitances
@@ -268,25 +268,7 @@ def deck_text(cell, state, points):
 # NGSPICE OUTPUT
 
 def parse_output(stdout, stderr, names, deck):
-    for line in stderr.splitlines() + stdout.splitlines():
-        if FAILURE.search(line):
-            raise BenchError(f"ngspice failed on {deck}: {line.strip()}")
-    values = {}
-    for line in stdout.splitlines():
-        line = line.strip()
-        if not MEASURE_START.match(line):
-            continue
-        match = MEASURE_LINE.match(line)
-        if match is None:
-            raise BenchError(f"{deck}: unparsed measure line: {line}")
-        name, number = match.groups()
-        if name in values:
-            raise BenchError(f"{deck}: measure {name} printed twice")
-        values[name] = float(number)
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"{deck}: measure {missing[0]} is missing ({len(missing)} of {len(names)} missing)")
-    return values
+    return measure_values(stdout, stderr, names, deck, MEASURE_START, MEASURE_LINE)
 
 
 def collect(cell, state, points, values, deck):
