@@ -468,7 +468,7 @@ class CellRun:
         slew, load = self.plan.nominal
         for pin in self.plan.inputs:
             twins = []
-            for pruned, kept in self.plan.twins[pin]:
+            for pruned, kept in self.plan.twins.get(pin, []):
                 ratio = twin_ratio(self.results.get(pruned.key, slew, load), self.results.get(kept.key, slew, load))
                 self.confirmed.append({"pin": pin, "state": pruned.key, "twin": kept.key, "ratio": ratio,
                                        "pruned": ratio <= 1.0})
