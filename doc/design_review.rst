@@ -309,3 +309,42 @@ none carries a number in the design review.
        inside and past and in both orders, a twin kept when its nominal run differs, and a pruned SDFHx1
        clock state against its twin in ngspice within 0.5%), and the twins of each build in
        ``build/char/CELL.json``.
+
+Held-out receiver tables and the review of the changed plan (histories)
+-----------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 34 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 28
+     - Four DFFASRHQNx1 QN groups lay up to 2.12 times the bound from a legal history of their ``when``,
+       because a ``when`` leaves free what last wrote IQN, whether that write changed it, and the master
+       latch, and the receiver tables came from the slowest state alone.
+     - high
+     - States of a storage element with an asynchronous input carry those three values, and each timing
+       group's receiver tables hold the greatest charge over every state and history that its ``when``
+       allows. A state that draws more than the chosen ones by a tenth of the bound at the nominal point or a
+       corner joins the whole grid.
+     - ``tests/test_states.py`` (the histories of one SETN state and the sequence of each),
+       ``tests/test_characterise.py`` (a greater history joins the grid in both orders, one just inside a
+       tenth of the bound stays off),
+       ``tests/test_histories.py`` (each of the three values moves a table past the bound in ngspice, and the
+       first missed point fails on the tables of commit 4a29248 and passes on the committed library), and
+       rx_DFFASRHQNx1 with its binding row.
+   * - 29
+     - The rx bench built its decks from the sidecar's states, so it could not see a history that the
+       characteriser never made, and a two-sided check in the recorded state would fail a table that rightly
+       lies above a lesser history.
+     - high
+     - The bench enumerates the histories of each load-indexed table with its own model of the cell, read from
+       the written library's functions and storage groups, runs every table's nine points in all of them, and
+       judges the table two-sided against the greatest and one-sided against the others.
+     - ``tests/test_histories.py`` (a sidecar that omits the capture history still gets it run, a ``when``
+       that allows no switching history fails, the two-sided and one-sided judgement with unequal charges in
+       both orders, garbled storage groups and ``when`` strings), and the rx bench of every cell.

@@ -106,11 +106,79 @@ disagrees stops the build.
 The nominal point is the middle slew and middle load of the cell's delay tables. There each state runs once.
 
 * For each timing group on the shipped cell and each output edge, the switching states that its type and
-  ``when`` allow run at the four table corners. The slowest at the nominal point, and any other that is
-  slower at a corner, run on the whole grid.
+  ``when`` allow run at the four table corners. The slowest at the nominal point runs on the whole grid, and
+  so does any other that is slower at a corner than every state already chosen by more than a tenth of the
+  bound (0.5% or 0.2 ps).
+* A state whose ``receiver_capacitance1`` or ``2`` of either input edge exceeds that of every state already on
+  the whole grid by more than a tenth of the bound (0.5% or 0.002 fF), at the nominal point or at a corner,
+  runs on the whole grid as well, so that each receiver table can hold the greatest charge of its group.
 * The greatest and the least held state are the transients whose two edges are both held, ranked by the sum
   of their two capacitances. Both run on the slew axis at the middle load, and the greatest also runs once at
   the greatest load. A held state that moves by more than the bound there stops the build.
+
+Histories
+---------
+
+A ``when`` names pins, not inner nodes, so one set of pin levels and stored values can be reached by
+histories that leave the cell's inner nodes in different states. For a storage element with an asynchronous
+input the enumeration therefore carries three values that no pin shows:
+
+* what last wrote the stored value, the data path (a clock edge) or clear, preset or both together;
+* whether that write changed the stored value or wrote the value it already held;
+* for a flip-flop, its master latch, which follows ``next_state`` while the clock is low and holds from the
+  rising edge on, so that a clear or preset while the clock is high can leave it at either value.
+
+A state is the input levels, the stored values and these three, and its initialising sequence is the shortest
+path to it from power-up. The state key ends with them, as in
+``SETN:fall:CLK=1,D=0,RESETN=1:IQN=1,IQNN=0:IQN.by=data,IQN.moved=0,IQN.master=1``. DFFASRHQNx1 is the only
+cell of the library with an asynchronous input. Its states grow from CLK 12, D 10, RESETN 12 and SETN 12 to 66,
+47, 58 and 58 before pruning. The other cells carry no history and keep their states and keys.
+
+Each of the three moves a receiver table of DFFASRHQNx1 by more than the bound. ``tests/test_histories.py``
+runs each pair on the rx bench's decks at 16.08 ps and 7.98 fF, and gives these values of
+``receiver_capacitance2`` in fF on the falling edge of the related pin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group on QN
+     - history
+     - charge
+   * - RESETN ``preset``, ``!CLK * D * SETN``
+     - IQN = 0 written by a clock edge, or by SETN low
+     - 0.7263, 0.6521
+   * - SETN ``clear``, ``CLK * RESETN``
+     - IQN = 1 captured again by the clock, or changed by it
+     - 1.0196, 0.9317
+   * - SETN ``clear``, ``CLK * !RESETN``
+     - master at 1 or at 0 under IQN = 1
+     - 1.0128, 0.9206
+
+The library of commit 4a29248 wrote the first group's tables from the clear alone (0.6510 fF at that point),
+and the second group's from two states in which a preset had changed IQN. The rx bench of that commit reran
+the recorded states, so it passed at 0.376.
+
+Each timing group's receiver tables hold the greatest charge over every state and history that its ``when``
+allows, as its delay tables hold the slowest. The rule for the whole grid in the list above keeps the greatest
+state of each table at the nominal point and at each corner. At the nominal point of the build of this
+section's commit, the histories of one group spread by up to 8.7% in ``receiver_capacitance2`` where the
+``when`` names every pin (RESETN ``preset`` under ``!CLK * D * SETN``, 0.7158 to 0.7840 fF) and by 1.3% at most
+in ``receiver_capacitance1``. Where the ``when`` leaves D free as well the spread reaches 8.0%, and in the
+groups with no ``when``, whose states also differ in CLK and the other asynchronous input, 22.4%.
+
+We looked for the same gap in the cells whose ``when`` leaves a latch free without an asynchronous input:
+DHLx1 while opaque, the latch of ICGx2, and the master latches of DFFHQNx2, DFFLQNx1 and SDFHx1. A study
+outside the build ran every history of each load-indexed table on the rx bench's decks, and beside it every
+state reached through a different last input change before the measured edge, at 16.08 ps and 7.98 fF and at
+266.16 ps and 2.24 fF. The greatest of those variants lay above the greatest history of its table by 0.145 of
+the bound on DHLx1, 0.013 on SDFHx1 and 0.001 on DFFHQNx2 and DFFLQNx1. On ICGx2 it reached 0.90. The falling
+CLK edge of the ``combinational`` group draws 2.6509 fF in ``receiver_capacitance2`` at 266.16 ps and 2.24 fF
+when ENA fell and rose again while CLK was high, against 2.5320 fF when it did not, because the latch's input
+stage keeps a charge that no Liberty value names. The enumeration does not hold that history, and no bench
+runs it, so such a table may lie up to 0.90 of the bound below it. On DFFASRHQNx1 the same study put the
+greatest variant 1.84 times the bound above the greatest history while only the writer and the master latch
+were enumerated, which is how the second value was found, and at most 0.16 of the bound above it with all
+three.
 
 Pruning twin states
 -------------------
@@ -173,8 +241,8 @@ Liberty figures
   when allow, and the transition is that state's own.
 * The same timing group carries ``receiver_capacitance1`` and ``2`` for each related-pin edge that switches its
   output, indexed by ``input_net_transition`` and ``total_output_net_capacitance``. At each grid point the value
-  is the greatest over the group's whole-grid switching states of that edge, so a clock edge that can switch
-  a flop's output either way gets the greater of the two. A group carries no table for an edge that switches
+  is the greatest over the group's whole-grid switching states and histories of that edge, so a clock edge
+  that can switch a flop's output either way gets the greater of the two. A group carries no table for an edge that switches
   nothing in its arc, such as the falling clock of a ``rising_edge`` group. The falling-edge flop's group
   carries the falling clock's tables alone. Both edges of the latch's D switch Q while CLK is high, so its D
   to Q group carries both.
@@ -182,7 +250,8 @@ Liberty figures
 
 Values carry five significant digits. A sidecar next to each cell's file records the state, slew and load of
 every scalar and range end, the state of each pin-level receiver table, and for each timing group its grid and
-the states of each receiver table, so that the rx bench can run exactly those points.
+the states whose charges each receiver table holds. The rx bench reruns the scalar and pin-level points that
+it records and takes each timing group's grid from it, but finds the states of a load-indexed table itself.
 
 A cell whose file would pass 50 KB is written as several files of the same cell. Each holds the whole cell
 but deals out the timing groups in order, so that the merge joins them into one cell group.
@@ -210,13 +279,13 @@ Counts and limits
 
 ``recap plan`` computes each cell's transient counts from the enumerated states and the shipped timing groups
 before any run. Each stage stops with an error naming the count when it would pass its planned count or the
-library limit (nominal 170, grid 2,000, held 250, 1-D pins 130, refinement 1,000). A transient stops with an error
-past 40,000 accepted time points. CI characterises every cell of the library afresh, with no fixed subset.
+library limit (nominal 350, grid 2,000, held 250, 1-D pins 130, refinement 1,000). A transient stops with an
+error past 40,000 accepted time points. CI characterises every cell of the library afresh, with no fixed subset.
 
 The stage limits are budgets for the CI time, not bounds on accuracy, and each cell that is added re-derives
 them. The delay and transition probes share the diagonal transients of the capacitance probes, so the timing
-groups needed no new stage. The builds named below the table used these counts, against the planned counts in
-brackets.
+groups needed no new stage. The build of this section's commit used these counts, against the planned counts
+in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -229,16 +298,16 @@ brackets.
      - refinement
    * - ICGx2
      - 20 (20)
-     - 248 (371)
+     - 116 (371)
      - 7 (16)
      - 26 (32)
-     - 210 (648)
+     - 102 (648)
    * - DFFHQNx2
      - 10 (10)
-     - 192 (212)
+     - 104 (212)
      - 13 (16)
      - 13 (16)
-     - 76 (380)
+     - 50 (380)
    * - DFFLQNx1
      - 8 (8)
      - 96 (106)
@@ -253,24 +322,25 @@ brackets.
      - 70 (302)
    * - SDFHx1
      - 72 (72)
-     - 192 (212)
+     - 104 (212)
      - 13 (16)
      - 39 (48)
-     - 72 (448)
+     - 60 (448)
    * - DFFASRHQNx1
-     - 46 (46)
-     - 724 (848)
+     - 229 (229)
+     - 1,060 (4,134)
      - 39 (48)
      - 13 (16)
-     - 476 (1,384)
+     - 566 (6,220)
 
-The first four rows are from the build of commit 4e403a4 and the last two from the six-cell build of commit
-175e68e, whose first four rows were the same. The six cells used 968 refinement transients, where the first two
-were planned under 400, so the limit is now 1,000. After pruning the six cells plan 163, 1,908, 144 and 128
-transients for the first four stages, which set those limits. The refinement plan is a worst case (four points
-inserted on each axis of every pin), and the cells used between a sixth and a third of it. DFFASRHQNx1 alone
-used 1,298 transients, since its sixteen QN groups put about fourteen states on the whole grid of RESETN and
-SETN, and refinement added two slews and two loads to SETN's.
+The grid and refinement plans are worst cases, every allowed state on the whole grid and four points inserted
+on each axis, so the library limit holds what those two stages run and the plan is checked against the
+limits of the other three. The histories of DFFASRHQNx1 raised its nominal states from 46 to 229, which set
+the nominal limit. Its sixteen QN groups put two states on the whole grid of CLK, three on RESETN's and twelve
+on SETN's, and refinement added slews and loads to all three. A build with the histories and the earlier corner
+rule, which took any state that was slower at a corner, put 29 states on the whole grid of DFFASRHQNx1 and used
+2,753 transients for it. The tenth of the bound also takes three states off the whole grid of ICGx2 and two off
+those of DFFHQNx2 and SDFHx1. The six cells used 3,097 transients, against 2,942 at commit 4a29248.
 
 The fresh-clone CI run of commit 4e403a4 on two cores (``fresh-ci 0,1``) took 20 minutes: 3 minutes
 26 seconds of unit tests, 9 minutes 23 seconds of ``make lib`` for the four cells and about 7 minutes in
@@ -394,6 +464,25 @@ named in a warning and run again, and a failed run is not cached.
 the transients that the faults of ``signoff/recap.toml`` add for it (a fault patched into a file that
 shapes the characteriser's decks rebuilds the cell it must fail on), and their processor time at the
 measured time of one transient.
+
+Receiver tables against direct runs
+-----------------------------------
+
+The rx bench of each cell judges every receiver table of the written library, and of its pF copy, against
+direct ngspice runs on signoff's netlist, at 37% of the first, a middle and the last interval of each axis
+(nine points for a load-indexed table, three for a pin-level one). Each scalar and range end is rerun at the
+state, slew and load that the sidecar records, and every direct value of a pin must lie inside its range. The
+figure is the worst ratio of an error to max(5% of the direct value, 0.02 fF).
+
+The states of a load-indexed table come from the bench's own model of the cell, never from the sidecar or the
+characteriser's enumeration. ``recap/bench/histories.py`` reads the pins' functions and the ``ff``, ``latch``
+or ``statetable`` group from the written library, steps them with its own code (it shares only the expression
+and statetable parsers with the characteriser), carries the same three history values for an element with an
+asynchronous input, and walks every reachable state from all inputs low. A table's histories are the states
+whose levels its ``when`` allows and in which the related pin's edge switches the output as the timing type
+says. At each point the table is judged two-sided against the greatest of them, and one-sided against the
+others, since it may lie above a lesser history but never below it. A table for which the model finds no such
+history fails the bench.
 
 Timed paths
 -----------

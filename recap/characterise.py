@@ -6,11 +6,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from recap import measure, spice
+from recap.bench.histories import CellModel, histories
 from recap.liberty import numbers, unquote
 from recap.logic import CellLogic
 from recap.netlist import reached_inputs, write_cell
 from recap.pool import worker_pool
-from recap.states import allowed, edge_states, enumerate_states, matches
+from recap.states import EDGES, allowed, edge_states, enumerate_states, matches
 
 # BOUNDS AND COUNTS
 
@@ -21,14 +22,16 @@ NOMINAL_GAP_PS = 300.0
 SETTLE_MARGIN_PS = 60.0
 TWIN_FRACTION = 0.005
 TWIN_FLOOR_PS = 0.1
+CHOICE_FRACTION = 0.1
 MAX_INSERTED = 4
 MAX_AXIS = 11
 SESSION_POINTS = 8
 
 # Stage limits are budgets of the CI time for the whole library, re-derived with each cell that is added from
-# the counts and transient times that `recap plan` prints. The six cells plan 163, 1,908, 144 and 128
-# transients for the first four stages after pruning, and used 968 in refinement.
-LIMITS = {"nominal": 170, "grid": 2000, "held": 250, "one_d": 130, "refinement": 1000}
+# the counts and transient times that `recap plan` prints. With the histories of DFFASRHQNx1 the six cells plan
+# 346, 144 and 128 transients for the nominal, held and 1-D stages after pruning, and used 1,624 in the grid
+# stage and 912 in refinement, whose plans are worst cases.
+LIMITS = {"nominal": 350, "grid": 2000, "held": 250, "one_d": 130, "refinement": 1000}
 
 DELAY_TYPES = ("combinational", "combinational_rise", "combinational_fall", "rising_edge",
                "falling_edge", "preset", "clear")
@@ -82,6 +85,7 @@ class CellPlan:
     slews: list
     loads: list
     groups: list
+    group: object = None
     states: dict = field(default_factory=dict)
     twins: dict = field(default_factory=dict)
 
@@ -178,7 +182,7 @@ def plan_cell(library, cell_name, prepared=None):
                 timing_sense=unquote(timing.attribute("timing_sense") or ""),
                 when=unquote(timing.attribute("when")) if timing.attribute("when") else None))
     plan = CellPlan(cell=cell_name, inputs=inputs, outputs=outputs, logic=logic,
-                    slews=slews, loads=loads, groups=groups)
+                    slews=slews, loads=loads, groups=groups, group=cell)
     for pin in inputs:
         plan.states[pin] = enumerate_states(logic, pin)
     if prepared is not None:
@@ -188,8 +192,8 @@ def plan_cell(library, cell_name, prepared=None):
 
 def prune(plan, prepared):
     # States that differ only in side inputs that cannot reach the pin's transistors are twins, of which the
-    # first in enumeration order stays. Twins must also agree in stored values, in every predicted response
-    # and in which of the pin's timing groups allow each edge, so no group loses a state that it could use.
+    # first in enumeration order stays. Twins must also agree in stored values and history, in every predicted
+    # response and in which of the pin's timing groups allow each edge, so no group loses a state that it could use.
     # The nominal run still measures every twin, and confirm() keeps any whose figures differ there.
     for pin in plan.inputs:
         reached = set(reached_inputs(prepared, pin))
@@ -198,6 +202,7 @@ def prune(plan, prepared):
             records = edge_states([state])
             signature = (state.first_edge, tuple(sorted((k, v) for k, v in state.side.items() if k in reached)),
                          tuple(sorted(state.stored.items())), tuple(sorted(state.stored_between.items())),
+                         tuple(sorted(state.history.items())),
                          tuple(tuple(sorted(response.items())) for response in state.predicted),
                          tuple(allowed(group.when, record) and matches(group.timing_type, record, group.output)
                                for group in plan.groups_of(pin) for record in records))
@@ -312,13 +317,15 @@ def rate(cell):
 
 def rx_counts(plan):
     # At most: each pin-level edge at three off-grid slews, each scalar and range end at its own point, and
-    # each switching state of a pin's timing groups at the nine off-grid points of their tables, with one more
-    # point on the full netlist as the merge proof
+    # every history that the bench enumerates for a pin's timing groups at the nine off-grid points of their
+    # tables, with one more point on the full netlist as the merge proof
+    model = CellModel(plan.group, plan.cell)
     direct = 0
     for pin in plan.inputs:
         direct += 2 * RX_SLEWS + RX_SCALARS
-        states = {record.state.key for group in plan.groups_of(pin) for record in candidates(plan, group)}
-        direct += RX_TABLE_POINTS * len(states)
+        keys = {state["key"] for group in plan.groups_of(pin) for edge in EDGES
+                for state in histories(model, pin, edge, group.output, group.timing_type, group.when)}
+        direct += RX_TABLE_POINTS * len(keys)
     return {"rx": direct, "rx_full": 1}
 
 
@@ -517,11 +524,48 @@ class CellRun:
                 if group.related_pin != pin:
                     continue
                 chosen[found[0].state.key] = found[0].state
-                for s, l in corners:
-                    slowest = max(found, key=lambda r: (self.delay(r, group.output, s, l), r.state.key))
-                    chosen[slowest.state.key] = slowest.state
+                for record in self.slower_at_corners(group, found, chosen, corners):
+                    chosen[record.state.key] = record.state
+            for group in self.plan.groups_of(pin):
+                for record in self.greatest_charges(group, chosen, [self.plan.nominal] + corners):
+                    chosen[record.state.key] = record.state
             self.full[pin] = list(chosen.values())
             self.corner[pin] = list(corner_work.values())
+
+    def slower_at_corners(self, group, found, chosen, corners):
+        # A state joins the full grid where it is slower than the chosen ones by more than a tenth of the bound
+        # at a corner, so that histories whose delays agree there do not each take the whole grid
+        added = []
+        for slew, load in corners:
+            slowest = max(found, key=lambda r: (self.delay(r, group.output, slew, load), r.state.key))
+            kept = [self.delay(r, group.output, slew, load) for r in found if r.state.key in chosen or r in added]
+            if not kept or bound_ratio(self.delay(slowest, group.output, slew, load), max(kept),
+                                       BOUND_PS) > CHOICE_FRACTION:
+                added.append(slowest)
+        return added
+
+    def charge(self, record, figure, slew, load):
+        return self.results.get(record.state.key, slew, load)["edges"][record.index][figure]
+
+    def greatest_charges(self, group, chosen, points):
+        # A group's receiver tables hold the greatest charge over every state and history that its when allows,
+        # as its delay tables hold the slowest. A state joins the full grid where it draws more than the chosen
+        # ones by a tenth of the bound at the nominal point or a table corner.
+        added = []
+        records = candidates(self.plan, group)
+        for edge in EDGES:
+            on_edge = [r for r in records if r.edge == edge]
+            if not on_edge:
+                continue
+            for figure in ("c1", "c2"):
+                for slew, load in points:
+                    top = max(on_edge, key=lambda r: (self.charge(r, figure, slew, load), r.state.key))
+                    kept = [self.charge(r, figure, slew, load) for r in on_edge
+                            if r.state.key in chosen or r in added]
+                    greatest = self.charge(top, figure, slew, load)
+                    if not kept or bound_ratio(greatest, max(kept)) > CHOICE_FRACTION:
+                        added.append(top)
+        return added
 
     def choose_held(self, pin):
         # The greatest and the least held state are transients whose two edges are both held, ranked by the
@@ -698,8 +742,8 @@ def characterise(kit, library, cells, build, jobs):
             totals[stage] += count
     print(f"recap: planned transients for {len(plans)} cells: {totals}", file=sys.stderr, flush=True)
     for stage, count in totals.items():
-        # refinement plans its worst case per cell; the library limit holds what it runs
-        if stage != "refinement" and count > LIMITS[stage]:
+        # grid and refinement plan their worst case per cell; the library limit holds what they run
+        if stage not in ("grid", "refinement") and count > LIMITS[stage]:
             raise CharacteriseError(f"the {stage} stage plans {count} transients, over its limit {LIMITS[stage]}")
     summaries = {}
     folder = build / "char"

@@ -256,6 +256,35 @@ class _Register:
     def pair(self, value):
         return (value, None if value is None else 1 - value)
 
+    # HISTORY
+
+    @property
+    def asynchronous(self):
+        return self.clear is not None or self.preset is not None
+
+    @property
+    def history_names(self):
+        return (f"{self.names[0]}.by", f"{self.names[0]}.moved") if self.asynchronous else ()
+
+    def forcing(self, environment):
+        clear = self.clear.evaluate(environment) if self.clear else 0
+        preset = self.preset.evaluate(environment) if self.preset else 0
+        if clear is None or preset is None:
+            return None
+        return {(1, 1): "both", (1, 0): "clear", (0, 1): "preset", (0, 0): "none"}[(clear, preset)]
+
+    def written(self, before, after, stored, settled, history):
+        # The event that last wrote the stored value, a forcing input or the data path, and whether it changed it
+        by_name, moved_name = self.history_names[:2]
+        forcing = self.forcing({**after, **stored})
+        if forcing is None:
+            return {by_name: None, moved_name: None}
+        if forcing == "none" and not self.captures(before, after, stored):
+            return {by_name: history[by_name], moved_name: history[moved_name]}
+        old, new = stored[self.names[0]], settled[self.names[0]]
+        moved = None if None in (old, new) else int(old != new)
+        return {by_name: "data" if forcing == "none" else forcing, moved_name: moved}
+
 
 class _FlipFlop(_Register):
     required = _Register.required + ("clocked_on", "next_state")
@@ -276,6 +305,30 @@ class _FlipFlop(_Register):
         if (old_clock, new_clock) == (0, 1):
             return self.pair(self.following.evaluate({**before, **stored}))
         return tuple(stored[name] for name in self.names)
+
+    @property
+    def history_names(self):
+        if not self.asynchronous:
+            return ()
+        return super().history_names + (f"{self.names[0]}.master",)
+
+    def captures(self, before, after, stored):
+        return (self.clock.evaluate({**before, **stored}), self.clock.evaluate({**after, **stored})) == (0, 1)
+
+    def settle_history(self, before, after, stored, settled, history):
+        # The master latch follows next_state while the clock is inactive and holds from its active edge on.
+        # An asynchronous input may leave it at a value that differs from the stored one, which no pin shows.
+        if not self.asynchronous:
+            return {}
+        master_name = self.history_names[2]
+        clock = self.clock.evaluate({**after, **settled})
+        if clock == 0:
+            master = self.following.evaluate({**after, **settled})
+        elif clock == 1:
+            master = history[master_name]
+        else:
+            master = None
+        return {**self.written(before, after, stored, settled, history), master_name: master}
 
 
 class _Latch(_Register):
@@ -298,8 +351,21 @@ class _Latch(_Register):
             return tuple(stored[name] for name in self.names)
         return (None, None)
 
+    def captures(self, before, after, stored):
+        return self.enable.evaluate({**after, **stored}) == 1
+
+    def settle_history(self, before, after, stored, settled, history):
+        if not self.asynchronous:
+            return {}
+        return self.written(before, after, stored, settled, history)
+
 
 class _StateTable:
+    history_names = ()
+
+    def settle_history(self, before, after, stored, settled, history):
+        return {}
+
     def __init__(self, spec):
         for key in spec:
             if key not in ("inputs", "internal", "rows", "table"):
@@ -385,6 +451,8 @@ class CellState:
     levels: tuple
     names: tuple
     stored: tuple
+    history_names: tuple = ()
+    history: tuple = ()
 
     def input_levels(self):
         return dict(zip(self.pins, self.levels))
@@ -392,8 +460,11 @@ class CellState:
     def stored_values(self):
         return dict(zip(self.names, self.stored))
 
+    def history_values(self):
+        return dict(zip(self.history_names, self.history))
+
     def defined(self):
-        return None not in self.stored
+        return None not in self.stored and None not in self.history
 
 
 class CellLogic:
@@ -413,6 +484,7 @@ class CellLogic:
                     raise LogicError(f"statetable input {pin} is not an input of the cell")
             self.elements.append(table)
         self.stored_names = tuple(name for element in self.elements for name in element.names)
+        self.history_names = tuple(name for element in self.elements for name in element.history_names)
         if len(set(self.stored_names) | set(self.inputs)) != len(self.stored_names) + len(self.inputs):
             raise LogicError(f"stored names {self.stored_names!r} repeat or clash with an input")
         if not outputs:
@@ -434,9 +506,17 @@ class CellLogic:
             values.update(zip(element.names, element.settle(before, after, stored)))
         return values
 
-    def _state(self, levels, stored):
+    def _history(self, before, after, stored, settled, history):
+        values = {}
+        for element in self.elements:
+            values.update(element.settle_history(before, after, stored, settled, history))
+        return values
+
+    def _state(self, levels, stored, history=None):
+        history = history or {}
         return CellState(self.inputs, tuple(levels[pin] for pin in self.inputs),
-                         self.stored_names, tuple(stored[name] for name in self.stored_names))
+                         self.stored_names, tuple(stored[name] for name in self.stored_names),
+                         self.history_names, tuple(history.get(name) for name in self.history_names))
 
     def _checked_levels(self, levels):
         for pin, level in levels.items():
@@ -460,7 +540,9 @@ class CellLogic:
             levels = dict(zip(self.inputs, guess))
             if self.legal(levels):
                 unknown = dict.fromkeys(self.stored_names)
-                return self._state(levels, self._settle(levels, levels, unknown))
+                settled = self._settle(levels, levels, unknown)
+                history = self._history(levels, levels, unknown, settled, dict.fromkeys(self.history_names))
+                return self._state(levels, settled, history)
         raise LogicError("no combination of input levels is legal")
 
     def step(self, state, new_inputs):
@@ -470,7 +552,9 @@ class CellLogic:
         changed = [pin for pin in self.inputs if after[pin] != before[pin]]
         if len(changed) > 1:
             raise LogicError(f"one step changes one input, not {', '.join(changed)}")
-        return self._state(after, self._settle(before, after, state.stored_values()))
+        stored = state.stored_values()
+        settled = self._settle(before, after, stored)
+        return self._state(after, settled, self._history(before, after, stored, settled, state.history_values()))
 
     def outputs(self, state):
         environment = {**state.input_levels(), **state.stored_values()}

@@ -1,5 +1,5 @@
 from collections import deque
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from recap.logic import LogicError, parse_expression
 
@@ -12,6 +12,7 @@ EDGES = ("rise", "fall")
 RESPONSES = ("rise", "fall", "held")
 _START = {"rise": 0, "fall": 1}
 _OPPOSITE = {"rise": "fall", "fall": "rise"}
+HISTORY_VALUES = (0, 1, "data", "clear", "preset", "both")
 
 
 def _pairs(values):
@@ -36,6 +37,7 @@ class SideState:
     stored_between: dict
     outputs: dict
     predicted: tuple
+    history: dict = field(default_factory=dict)
 
     def __post_init__(self):
         if self.first_edge not in EDGES:
@@ -60,6 +62,8 @@ class SideState:
         for values in (self.stored, self.stored_between, self.outputs):
             if any(value not in (0, 1) for value in values.values()):
                 raise StateError(f"side state {self.key} holds a value other than 0 or 1")
+        if any(value not in HISTORY_VALUES for value in self.history.values()):
+            raise StateError(f"side state {self.key} holds a history value outside {HISTORY_VALUES}")
         if self.stored.keys() != self.stored_between.keys():
             raise StateError(f"side state {self.key} names different stored values on its two edges")
         if len(self.predicted) != 2:
@@ -73,7 +77,8 @@ class SideState:
 
     @property
     def key(self):
-        return f"{self.pin}:{self.first_edge}:{_pairs(self.side)}:{_pairs(self.stored)}"
+        key = f"{self.pin}:{self.first_edge}:{_pairs(self.side)}:{_pairs(self.stored)}"
+        return f"{key}:{_pairs(self.history)}" if self.history else key
 
     @property
     def levels(self):
@@ -91,6 +96,7 @@ class SideState:
             "stored_between": dict(self.stored_between),
             "outputs": dict(self.outputs),
             "predicted": [dict(response) for response in self.predicted],
+            "history": dict(self.history),
         }
 
     @classmethod
@@ -110,6 +116,7 @@ class SideState:
                 stored_between=dict(data["stored_between"]),
                 outputs=dict(data["outputs"]),
                 predicted=tuple(dict(response) for response in data["predicted"]),
+                history=dict(data.get("history", {})),
             )
         except StateError:
             raise
@@ -237,6 +244,7 @@ def _transient(logic, parent, before, pin, edge):
         stored_between=between.stored_values(),
         outputs=outputs[0],
         predicted=predicted,
+        history=before.history_values(),
     )
     return side, before, between
 
@@ -247,6 +255,7 @@ def _order(logic):
             EDGES.index(state.first_edge),
             tuple(state.side[pin] for pin in logic.inputs if pin != state.pin),
             tuple(state.stored[name] for name in logic.stored_names),
+            tuple(str(state.history[name]) for name in logic.history_names),
         )
     return key
 

@@ -490,11 +490,15 @@ def test_table_of_two_states_is_judged_against_the_greater(order):
     values = [0.5, 0.8] if order == 0 else [0.8, 0.5]
     results = {state["key"]: {rx.point_key(13.7, 1.37): {"edges": [{"edge": "rise", "c1": value}]}}
                for state, value in zip(states, values)}
-    table = {"figure": "c1", "edge": "rise", "states": [{"state": state, "index": 0} for state in states]}
-    direct, state = rx.greatest_direct(results, table, 13.7, 1.37, "here")
-    assert direct == 0.8 and state["key"] == states[values.index(0.8)]["key"]
+    entry = {"related_pin": "A", "output": "Y", "timing_type": "combinational", "when": None}
+    rows = rx.history_rows(common.load_library(LIBRARY), entry, "receiver_capacitance1_rise", "c1", 0.8, 13.7,
+                           1.37, states, results, "here")
+    judged = {row["state"]: (row["direct"], row["ratio"]) for row in rows}
+    assert judged == {states[values.index(0.8)]["key"]: (0.8, 0.0), states[values.index(0.5)]["key"]: (0.5, 0.0)}
 
 
-def test_table_naming_no_state_fails():
-    with pytest.raises(BenchError, match="names no state"):
-        rx.greatest_direct({}, {"figure": "c1", "edge": "rise", "states": []}, 13.7, 1.37, "here")
+def test_table_with_no_history_fails():
+    entry = {"related_pin": "A", "output": "Y", "timing_type": "combinational", "when": None}
+    with pytest.raises(BenchError, match="no history to judge it by"):
+        rx.history_rows(common.load_library(LIBRARY), entry, "receiver_capacitance1_rise", "c1", 0.8, 13.7, 1.37,
+                        [], {}, "here")

@@ -14,6 +14,7 @@ PLANNED = {
     "DFFHQNx2_ASAP7_75t_R": {"nominal": 10, "grid": 212, "held": 16, "one_d": 16, "refinement": 380},
     "DFFLQNx1_ASAP7_75t_R": {"nominal": 8, "grid": 106, "held": 16, "one_d": 16, "refinement": 224},
     "DHLx1_ASAP7_75t_R": {"nominal": 7, "grid": 159, "held": 32, "one_d": 0, "refinement": 302},
+    "DFFASRHQNx1_ASAP7_75t_R": {"nominal": 229, "grid": 4134, "held": 48, "one_d": 16, "refinement": 6220},
 }
 
 
@@ -109,11 +110,16 @@ def test_within_full_bound():
 # BENCH AND FAULT COUNTS
 
 def test_rx_counts_of_the_flop(shipped):
-    # CLK and D: two edges at three slews and seven scalars each; CLK's group: four switching states at nine
-    # points
+    # CLK and D: two edges at three slews and seven scalars each; CLK's group: the bench's two histories of a
+    # rising clock that switches QN, one for each stored value, at nine points
     plan = plan_cell(shipped, "DFFHQNx2_ASAP7_75t_R")
-    assert len({r.state.key for r in characterise.candidates(plan, plan.groups[0])}) == 4
-    assert characterise.rx_counts(plan) == {"rx": 2 * (2 * 3 + 7) + 4 * 9, "rx_full": 1}
+    assert characterise.rx_counts(plan) == {"rx": 2 * (2 * 3 + 7) + 2 * 9, "rx_full": 1}
+
+
+def test_rx_counts_of_the_asynchronous_flop(shipped):
+    # four pins at their pin-level points; CLK, RESETN and SETN at nine points for each history of their groups
+    plan = plan_cell(shipped, "DFFASRHQNx1_ASAP7_75t_R")
+    assert characterise.rx_counts(plan) == {"rx": 4 * (2 * 3 + 7) + (8 + 20 + 44) * 9, "rx_full": 1}
 
 
 def fault(tmp_path, name, touched, fails):
@@ -143,3 +149,73 @@ def test_fault_with_a_missing_or_empty_patch_fails(shipped, tmp_path):
 def test_cell_without_a_measured_rate_fails():
     with pytest.raises(CharacteriseError, match="run recap benchmark --full NOKITx1"):
         characterise.rate("NOKITx1_ASAP7_75t_R")
+
+
+# GREATEST CHARGE OVER HISTORIES
+
+PRESET_GROUP = ("RESETN", "preset", "(!CLK * D * SETN)")
+
+
+def greatest_run(shipped, charges):
+    # A run whose results hold c1, c2 and the QN delay of the fall edge of each state of the preset group,
+    # those given for the two whose last write kept IQN and zero for the others
+    run = CellRun.__new__(CellRun)
+    run.plan = plan_cell(shipped, "DFFASRHQNx1_ASAP7_75t_R")
+    run.results = characterise.Results()
+    [group] = [g for g in run.plan.groups if (g.related_pin, g.timing_type, g.when) == PRESET_GROUP]
+    records = characterise.candidates(run.plan, group)
+    for record in records:
+        edges = [{"c1": 0.0, "c2": 0.0}, {"c1": 0.0, "c2": 0.0}]
+        figures = {"c1": 0.0, "c2": 0.0, "delay": 0.0}
+        if record.state.history["IQN.moved"] == 0:
+            figures = dict(charges[record.state.history["IQN.by"]])
+        edges[record.index] = {**figures, "outputs": {"QN": {"delay": figures.pop("delay", 30.0)}}}
+        run.results.points.setdefault(record.state.key, {})[(20.0, 5.76)] = {"edges": edges}
+    return run, group, {r.state.history["IQN.by"]: r for r in records if r.state.history["IQN.moved"] == 0}
+
+
+@pytest.mark.parametrize("chosen_by, other_by", [("clear", "data"), ("data", "clear")])
+def test_greater_history_joins_the_full_grid_in_both_orders(shipped, chosen_by, other_by):
+    charges = {chosen_by: {"c1": 0.60, "c2": 0.65}, other_by: {"c1": 0.60, "c2": 0.73}}
+    run, group, records = greatest_run(shipped, charges)
+    chosen = {records[chosen_by].state.key: records[chosen_by].state}
+    added = run.greatest_charges(group, chosen, [(20.0, 5.76)])
+    assert [record.state.key for record in added] == [records[other_by].state.key]
+
+
+def test_history_within_a_tenth_of_the_bound_stays_off_the_grid(shipped):
+    # 0.65 fF and 5% of it: a tenth of the bound is 0.00325 fF
+    run, group, records = greatest_run(shipped, {"clear": {"c1": 0.60, "c2": 0.65},
+                                                 "data": {"c1": 0.60, "c2": 0.65 + 0.0032}})
+    chosen = {records["clear"].state.key: records["clear"].state}
+    assert run.greatest_charges(group, chosen, [(20.0, 5.76)]) == []
+    run, group, records = greatest_run(shipped, {"clear": {"c1": 0.60, "c2": 0.65},
+                                                 "data": {"c1": 0.60, "c2": 0.65 + 0.0034}})
+    assert len(run.greatest_charges(group, chosen, [(20.0, 5.76)])) == 1
+
+
+def test_greatest_charge_needs_every_run(shipped):
+    run, group, records = greatest_run(shipped, {"clear": {"c1": 0.6, "c2": 0.65}, "data": {"c1": 0.6, "c2": 0.7}})
+    del run.results.points[records["data"].state.key]
+    with pytest.raises(KeyError):
+        run.greatest_charges(group, {}, [(20.0, 5.76)])
+
+
+@pytest.mark.parametrize("chosen_by, other_by", [("clear", "data"), ("data", "clear")])
+def test_slower_history_at_a_corner_joins_the_full_grid_in_both_orders(shipped, chosen_by, other_by):
+    charges = {chosen_by: {"c1": 0.6, "c2": 0.7, "delay": 30.0}, other_by: {"c1": 0.6, "c2": 0.7, "delay": 30.3}}
+    run, group, records = greatest_run(shipped, charges)
+    found = list(records.values())
+    chosen = {records[chosen_by].state.key: records[chosen_by].state}
+    added = run.slower_at_corners(group, found, chosen, [(20.0, 5.76)])
+    assert [record.state.key for record in added] == [records[other_by].state.key]
+
+
+def test_history_slower_by_under_a_tenth_of_the_bound_stays_off_the_grid(shipped):
+    # 2 ps is the floor of the bound at 30 ps, so a tenth is 0.2 ps
+    for delay, joins in ((30.19, False), (30.21, True)):
+        run, group, records = greatest_run(shipped, {"clear": {"c1": 0.6, "c2": 0.7, "delay": 30.0},
+                                                     "data": {"c1": 0.6, "c2": 0.7, "delay": delay}})
+        chosen = {records["clear"].state.key: records["clear"].state}
+        added = run.slower_at_corners(group, list(records.values()), chosen, [(20.0, 5.76)])
+        assert bool(added) == joins

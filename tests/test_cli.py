@@ -41,9 +41,9 @@ def test_plan_prints_counts_of_named_cell(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "DFFHQNx2_ASAP7_75t_R: nominal 10, grid 212, held 16, one_d 16, refinement 380"
     assert lines[1] == "DFFHQNx2_ASAP7_75t_R: states CLK 6, D 4"
-    assert lines[2].startswith("DFFHQNx2_ASAP7_75t_R: rx bench at most 62 direct runs and 1 on the full netlist; "
+    assert lines[2].startswith("DFFHQNx2_ASAP7_75t_R: rx bench at most 44 direct runs and 1 on the full netlist; "
                                "faults 0 transients;")
-    assert lines[3].startswith("library: nominal 10 (limit 170)")
+    assert lines[3].startswith("library: nominal 10 (limit 350)")
     assert lines[4] == "report: stage study 24 transients, random score at most 12 points, CharLib at most 28 ngspice runs"
     assert lines[5].startswith("library: at most ")
 

@@ -82,7 +82,8 @@ def test_receiver_point_matches_a_hand_written_deck(hand, characterised):
 # 40 ps and 5.76 fF, a grid point
 @pytest.mark.parametrize("deck, cell, state, output", [
     ("dhlx1_d_rise.sp", "DHLx1_ASAP7_75t_R", "D:rise:CLK=1:IQ=0,IQN=1", "Q"),
-    ("dffasrhqnx1_setn_rise.sp", "DFFASRHQNx1_ASAP7_75t_R", "SETN:rise:CLK=1,D=0,RESETN=0:IQN=0,IQNN=0", "QN"),
+    ("dffasrhqnx1_setn_rise.sp", "DFFASRHQNx1_ASAP7_75t_R",
+     "SETN:rise:CLK=1,D=0,RESETN=0:IQN=0,IQNN=0:IQN.by=both,IQN.moved=0,IQN.master=1", "QN"),
 ])
 def test_new_kind_of_receiver_point_matches_a_hand_written_deck(tmp_path, deck, cell, state, output):
     hand = hand_run(tmp_path, DECK.parent / deck, cell)

@@ -91,7 +91,7 @@ def judged(values, written=1.0):
     results = {}
     for number, direct in enumerate(values):
         key = f"A:rise:{number}:"
-        data = {"figure": "c1", "edge": "rise", "states": [{"state": {**state, "key": key}, "index": 0}]}
+        data = {"figure": "c1", "edge": "rise", "states": [({**state, "key": key}, 0)]}
         targets.append(score.Target("CELL", f"A table{number}", table, data, 5.76))
         results[key] = {rx.point_key(7.5, 5.76): {"edges": [{"edge": "rise", "c1": direct}]}}
     draw = score.Draw((5.0, 10.0), None, targets, [(7.5, None)])

@@ -207,6 +207,46 @@ def test_garbled_record_fails(change):
         SideState.from_dict(data)
 
 
+def test_history_survives_json_and_a_garbled_history_fails():
+    states = enumerate_states(dffasrhqnx1(), "SETN")
+    for state in states:
+        again = SideState.from_dict(json.loads(json.dumps(state.to_dict())))
+        assert again == state and again.key == state.key
+    data = json.loads(json.dumps(states[0].to_dict()))
+    data["history"]["IQN.by"] = "reset"
+    with pytest.raises(StateError, match="history value"):
+        SideState.from_dict(data)
+
+
+# HISTORIES
+
+def test_cells_without_asynchronous_inputs_carry_no_history():
+    for cell in (dffhqnx2(), icgx2(), dhlx1()):
+        for pin in cell.inputs:
+            assert all(state.history == {} for state in enumerate_states(cell, pin))
+
+
+def test_asynchronous_flop_separates_what_last_wrote_the_stored_value():
+    # SETN falling with CLK high, D low and RESETN high: IQN = 1 written by the clock or by RESETN, which changed
+    # it or kept it, and for RESETN a master of either value
+    states = [state for state in enumerate_states(dffasrhqnx1(), "SETN")
+              if state.first_edge == "fall" and state.side == {"CLK": 1, "D": 0, "RESETN": 1}
+              and state.stored["IQN"] == 1]
+    found = sorted((s.history["IQN.by"], s.history["IQN.moved"], s.history["IQN.master"]) for s in states)
+    assert found == [("data", 0, 1), ("data", 1, 1), ("preset", 0, 0), ("preset", 0, 1), ("preset", 1, 0),
+                     ("preset", 1, 1)]
+    [kept] = [s for s in states if (s.history["IQN.by"], s.history["IQN.moved"]) == ("data", 0)]
+    assert [tuple(step.values()) for step in kept.sequence] == [(0, 0, 0, 0), (0, 0, 0, 1), (0, 0, 1, 1),
+                                                                 (1, 0, 1, 1)]
+    assert kept.key.endswith(":IQN.by=data,IQN.moved=0,IQN.master=1")
+
+
+def test_master_follows_the_data_while_the_clock_is_low():
+    for state in enumerate_states(dffasrhqnx1(), "RESETN"):
+        if state.side["CLK"] == 0:
+            assert state.history["IQN.master"] == 1 - state.side["D"]
+
+
 def test_edge_records_carry_both_edges():
     [state] = [state for state in enumerate_states(icgx2(), "CLK") if state.key == "CLK:fall:ENA=0,SE=0:IQ=1"]
     first, second = edge_states([state])

@@ -14,6 +14,7 @@ from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, CHGTOL, EDGES, F
                                 MERGE_FRACTION, MERGE_OHMS, NUMBER, BenchError, find_group, has_figure, load_library,
                                 measure_values, merge_ratio, merged_cell, ngspice_environment, off_grid, osdi_path,
                                 rail, ratio, worst, write_csv, written_figure, written_range)
+from recap.bench.histories import CellModel, histories
 from recap.liberty import Complex, LibertyError, Table, numbers, unquote
 from recap.liberty.path import expression
 from recap.measure import Conditions, MeasureError, capacitances
@@ -32,6 +33,7 @@ WINDOWS = (("1", "c1"), ("2", "c2"))
 RX_COLUMNS = ("library", "pin", "figure", "edge", "slew", "load", "written", "direct", "ratio", "state")
 MEASURE_LINE = re.compile(rf"^(p\d+(?:e[12])?_\w+)\s*=\s*({NUMBER})\s*$")
 MEASURE_START = re.compile(r"^p\d+(?:e[12])?_")
+TABLE_NAME = re.compile(r"receiver_capacitance[12]_(?:rise|fall)")
 
 
 # LIBERTY SIDE
@@ -466,6 +468,7 @@ def read_sidecar(path, cell):
 class Plan:
     def __init__(self):
         self.states = {}
+        self.histories = {}
 
     def add(self, state, slew, load):
         key = state["key"]
@@ -497,14 +500,37 @@ def rx_plan(libraries, sidecar, sidecar_path):
                         plan.add(receiver["state"], slew, receiver["load"])
             for figure in data["figures"]:
                 plan.add(figure["state"], figure["slew"], figure["load"])
+        model = cell_model(libraries[0], sidecar["cell"])
         for entry in sidecar["timing"]:
-            for (slew, load), _ in load_points(libraries[0], entry):
-                for table in entry["tables"].values():
-                    for state in table["states"]:
-                        plan.add(state["state"], slew, load)
+            timing_group(libraries[0], sidecar["cell"], entry)
+            for name, table in entry["tables"].items():
+                found = table_histories(model, entry, name, table)
+                plan.histories[(entry_key(entry), name)] = found
+                for (slew, load), _ in load_points(libraries[0], entry):
+                    for state in found:
+                        plan.add(state, slew, load)
     except (KeyError, TypeError) as error:
         raise BenchError(f"{sidecar_path}: malformed sidecar ({error!r})") from None
     return plan
+
+
+def cell_model(written, cell):
+    return CellModel(find_group(written.library, written.path, "cell", cell), f"{written.path} {cell}")
+
+
+def table_histories(model, entry, name, table):
+    # The states of a load-indexed table come from the bench's own enumeration of the group's when, never from
+    # the sidecar, whose record of the table's states is only the characteriser's word
+    if not TABLE_NAME.fullmatch(name):
+        raise BenchError(f"{timing_label(entry)}: {name} is not a load-indexed receiver table")
+    edge = name.rsplit("_", 1)[-1]
+    if table.get("edge") != edge:
+        raise BenchError(f"{timing_label(entry)} {name}: the table's edge is not {table.get('edge')}")
+    found = histories(model, entry["related_pin"], edge, entry["output"], entry["timing_type"], entry["when"])
+    if not found:
+        raise BenchError(f"{timing_label(entry)} {name}: no history that the when allows switches "
+                         f"{entry['output']} on a {edge} edge of {entry['related_pin']}")
+    return found
 
 
 # TIMING GROUPS
@@ -572,14 +598,18 @@ def _row(written, pin, figure, edge, slew, load, value, direct, state, score=Non
             "ratio": ratio(value, direct) if score is None else score, "state": state["key"]}
 
 
-def _direct(results, state, slew, load, index, edge, place):
-    record = results[state["key"]][point_key(slew, load)]["edges"][index]
+def direct_record(results, state, slew, load, index, edge, place):
+    try:
+        record = results[state["key"]][point_key(slew, load)]["edges"][index]
+    except KeyError:
+        raise BenchError(f"{place}: no direct run of {state['key']} at {slew:g} ps and {load:g} fF") from None
     if record["edge"] != edge:
         raise BenchError(f"{place}: edge {index} of state {state['key']} is a {record['edge']} edge, not {edge}")
     return record
 
 
-def compare(libraries, sidecar, sidecar_path, results):
+def compare(libraries, sidecar, sidecar_path, results, plan):
+    states = plan.states
     rows = []
     cell = sidecar["cell"]
     for written in libraries:
@@ -599,8 +629,8 @@ def compare(libraries, sidecar, sidecar_path, results):
                 receiver = data["receiver"][edge]
                 tables = receiver_tables(written, pin_group, edge)
                 for slew, x in sorted(_lookup_points(written, tables).items()):
-                    record = _direct(results, receiver["state"], slew, receiver["load"], receiver["index"],
-                                     edge, place)
+                    record = direct_record(results, receiver["state"], slew, receiver["load"],
+                                           receiver["index"], edge, place)
                     for name, (figure, table) in tables.items():
                         rows.append(_row(written, pin, name, edge, slew, receiver["load"],
                                          table.lookup(x) * written.farad, record[figure], receiver["state"]))
@@ -621,15 +651,15 @@ def compare(libraries, sidecar, sidecar_path, results):
                           f"{figure['value']:.6g} fF in {sidecar_path}", file=sys.stderr)
                 if name != "capacitance" and not name.startswith(figure["edge"]):
                     raise BenchError(f"{sidecar_path}: {pin} {name} is recorded on a {figure['edge']} edge")
-                record = _direct(results, figure["state"], figure["slew"], figure["load"], figure["index"],
-                                 figure["edge"], place)
+                record = direct_record(results, figure["state"], figure["slew"], figure["load"],
+                                       figure["index"], figure["edge"], place)
                 rows.append(_row(written, pin, name, figure["edge"], figure["slew"], figure["load"], value,
                                  record["c"], figure["state"]))
 
             # every direct value of the pin inside its range
             ranges = {edge: written_range(written, pin_group, edge) for edge in EDGES}
             for key, runs in sorted(results.items()):
-                state = _state_of(sidecar, key)
+                state = states[key][0]
                 if state["pin"] != pin:
                     continue
                 for (slew, load), run in sorted(runs.items()):
@@ -641,7 +671,7 @@ def compare(libraries, sidecar, sidecar_path, results):
                         score = error / max(BOUND_FRACTION * abs(direct), BOUND_FLOOR_FF)
                         rows.append(_row(written, pin, f"{record['edge']}_capacitance_range.{end}",
                                          record["edge"], slew, load, bound, direct, state, score))
-        rows.extend(compare_timing(written, sidecar, sidecar_path, results))
+        rows.extend(compare_timing(written, sidecar, sidecar_path, results, plan.histories))
     return rows
 
 
@@ -655,41 +685,39 @@ def check_timing_cover(written, sidecar, sidecar_path):
                              f"{sorted(tables - covered.get(key, set()))}, which {sidecar_path} does not cover")
 
 
-def compare_timing(written, sidecar, sidecar_path, results):
+def compare_timing(written, sidecar, sidecar_path, results, found):
     cell = sidecar["cell"]
     check_timing_cover(written, sidecar, sidecar_path)
     rows = []
     for entry in sidecar["timing"]:
         timing = timing_group(written, cell, entry)
         label = timing_label(entry)
-        for name, table_data in entry["tables"].items():
+        for name in entry["tables"]:
             table = load_table(written, timing, name, f"{cell} {label}")
+            figure = dict(WINDOWS)[name[len("receiver_capacitance")]]
             for (slew, load), (x, y) in load_points(written, entry):
                 place = f"{written.path} {cell} {label} {name}"
-                direct, state = greatest_direct(results, table_data, slew, load, place)
-                rows.append(_row(written, entry["related_pin"], f"{label}: {name}", table_data["edge"], slew, load,
-                                 table.lookup(x, y) * written.farad, direct, state))
+                value = table.lookup(x, y) * written.farad
+                rows.extend(history_rows(written, entry, name, figure, value, slew, load,
+                                         found[(entry_key(entry), name)], results, place))
     return rows
 
 
-def greatest_direct(results, table_data, slew, load, place):
-    # A table of several switching states holds the greatest of them at each point, as the library writes it
-    found = [(_direct(results, state["state"], slew, load, state["index"], table_data["edge"], place)
-              [table_data["figure"]], state["state"]) for state in table_data["states"]]
-    if not found:
-        raise BenchError(f"{place}: the table names no state")
-    return max(found, key=lambda pair: pair[0])
-
-
-def _state_of(sidecar, key):
-    entries = [entry for data in sidecar["pins"].values()
-               for entry in [data["receiver"][edge] for edge in EDGES] + data["figures"]]
-    entries += [state for timing in sidecar["timing"] for table in timing["tables"].values()
-                for state in table["states"]]
-    for entry in entries:
-        if entry["state"]["key"] == key:
-            return entry["state"]
-    raise BenchError(f"no state {key} in the sidecar")
+def history_rows(written, entry, name, figure, value, slew, load, states, results, place):
+    # The table holds the greatest charge over the histories of its when: it is judged two-sided against the
+    # greatest and may lie above the others, never below them
+    edge = name.rsplit("_", 1)[-1]
+    direct = [(direct_record(results, state, slew, load, 0, edge, place)[figure], state) for state in states]
+    if not direct:
+        raise BenchError(f"{place}: the table has no history to judge it by")
+    greatest = max(direct, key=lambda pair: (pair[0], pair[1]["key"]))
+    rows = []
+    label = f"{timing_label(entry)}: {name}"
+    for charge, state in direct:
+        score = None if state is greatest[1] else max(0.0, charge - value) / max(
+            BOUND_FRACTION * abs(charge), BOUND_FLOOR_FF)
+        rows.append(_row(written, entry["related_pin"], label, edge, slew, load, value, charge, state, score))
+    return rows
 
 
 def merged_setup(setup, folder):
@@ -724,6 +752,6 @@ def rx_bench(cell, lib_path, sidecar_path, netlist, header, folder, jobs, vdd=No
     if proof_ratio > 1.0:
         raise BenchError(f"merge proof: {proof_text} differs by more than {MERGE_FRACTION:.1%} or "
                          f"{MERGE_FLOOR_FF} fF")
-    rows = compare(libraries, sidecar, sidecar_path, results)
+    rows = compare(libraries, sidecar, sidecar_path, results, plan)
     write_csv(Path(folder) / f"rx_{cell}.csv", RX_COLUMNS, rows)
     return worst(rows), rows

@@ -48,7 +48,7 @@ def pin_targets(written, cell_group, sidecar, sidecar_path):
                              f"does not cover")
         for edge in EDGES:
             receiver = sidecar["pins"][pin]["receiver"][edge]
-            states = [{"state": receiver["state"], "index": receiver["index"]}]
+            states = [(receiver["state"], receiver["index"])]
             for name, (figure, table) in rx.receiver_tables(written, pin_group, edge).items():
                 slews = tuple(x * written.second for x in table.index_1)
                 target = Target(cell, f"{pin} {name}", table, {"figure": figure, "edge": edge, "states": states},
@@ -60,6 +60,7 @@ def timing_targets(written, sidecar, sidecar_path):
     cell = sidecar["cell"]
     rx.check_timing_cover(written, sidecar, sidecar_path)
     entries = {rx.entry_key(entry): entry for entry in sidecar["timing"]}
+    model = rx.cell_model(written, cell)
     for key, timing in rx.timing_groups(written, cell):
         names = [group.name for group in timing.groups() if group.name.startswith("receiver_capacitance")]
         if not names:
@@ -70,7 +71,9 @@ def timing_targets(written, sidecar, sidecar_path):
             table = rx.load_table(written, timing, name, f"{cell} {label}")
             slews = tuple(x * written.second for x in table.index_1)
             loads = tuple(y * written.farad for y in table.index_2)
-            yield (label, slews, loads, None), Target(cell, f"{label}: {name}", table, entry["tables"][name])
+            data = entry["tables"][name]
+            states = [(state, 0) for state in rx.table_histories(model, entry, name, data)]
+            yield (label, slews, loads, None), Target(cell, f"{label}: {name}", table, {**data, "states": states})
 
 
 def cell_draws(written, sidecar, sidecar_path):
@@ -170,8 +173,8 @@ def cell_results(written, sidecar, sidecar_path, draws, netlist, header, folder,
     for draw in draws:
         for target in draw.targets:
             for slew, load in draw.points:
-                for state in target.data["states"]:
-                    plan.add(state["state"], slew, target.load if load is None else load)
+                for state, _ in target.data["states"]:
+                    plan.add(state, slew, target.load if load is None else load)
 
     # The proof runs where the cell's rx bench runs it, so that one cached run serves every seed
     bench_plan = rx.rx_plan([written], sidecar, sidecar_path).states
@@ -193,13 +196,22 @@ def compare(written, draws, results):
         for target in draw.targets:
             for slew, load in draw.points:
                 at = target.load if load is None else load
-                direct, state = rx.greatest_direct(results, target.data, slew, at, f"{target.cell} {target.label}")
+                direct, state = greatest(results, target, slew, at)
                 x = slew / written.second
                 value = target.table.lookup(x) if load is None else target.table.lookup(x, load / written.farad)
                 value *= written.farad
                 rows.append({"cell": target.cell, "table": target.label, "state": state["key"], "slew": slew,
                              "load": at, "written": value, "direct": direct, "ratio": ratio(value, direct)})
     return rows
+
+
+def greatest(results, target, slew, load):
+    # A table holds the greatest charge of its states, which for a timing group are every history of its when
+    place = f"{target.cell} {target.label}"
+    edge, figure = target.data["edge"], target.data["figure"]
+    found = [(rx.direct_record(results, state, slew, load, index, edge, place)[figure], state)
+             for state, index in target.data["states"]]
+    return max(found, key=lambda pair: (pair[0], pair[1]["key"]))
 
 
 # SCORE

@@ -28,7 +28,7 @@ Both start from a fresh clone and do all set-up. `make lib` uses every core; `JO
 | `build/lib/recap_asap7_seq_R_TT.lib` | the merged library |
 | `build/lib/recap_asap7_seq_R_TT_pf.lib` | the same library in pF and ns, written by the toolkit's scale |
 | `build/lib/cells/CELL.lib` | one cell with the header, under 50 KB; a cell that would pass that is written as `CELL.lib`, `CELL.2.lib` and so on, with its timing groups dealt out |
-| `build/lib/cells/CELL.json` | the sidecar: state, slew and load of every scalar and range end, the state of each pin-level receiver table, and the grid and states of each timing group's receiver tables |
+| `build/lib/cells/CELL.json` | the sidecar: state, slew and load of every scalar and range end, the state of each pin-level receiver table, and the grid of each timing group with the states whose charges its receiver tables hold |
 | `build/char/CELL.json` | every measured point of the cell, with the planned and used transient counts |
 | `build/char/miller.csv` | the Miller part of each switching state and grid point |
 | `build/kit_cap.csv` | every capacitance figure against the shipped library |
@@ -42,7 +42,7 @@ Both start from a fresh clone and do all set-up. `make lib` uses every core; `JO
 - `.venv/bin/recap benchmark CELL --full` times one transient at each corner of the delay grid on the prepared netlist, whose resistors under 1 milli-ohm are merged, and on the kit's full netlist, and exits 1 if the merge moves any figure by more than 0.1% or 0.01 fF or 0.05 ps.
 - `.venv/bin/recap lib ICGx2` characterises the named cells only. A cell is named short (`ICGx2`) or in full (`ICGx2_ASAP7_75t_R`), and a full name must be of the selected flavour (`--flavour`, R by default).
 - `make report` (`.venv/bin/recap report`) writes `build/report/` from the build: the capacitance errors against the shipped library as histograms, the variation of each pin's capacitance with slew and with load, the Miller part, the reference's two figures recomputed, a stage-delay study in ngspice of each load model that the library offers a delay calculator, the random off-grid score, and the CharLib comparison. It exits non-zero when any section cannot be made.
-- `.venv/bin/recap verify --seed N --points K` draws K random points inside every receiver table of the library and runs each in the table's own state, as the rx bench does, printing every point and the worst ratio against the bench's bound. It is a score and gates nothing; `make report` runs it with seed 17 and one point a table.
+- `.venv/bin/recap verify --seed N --points K` draws K random points inside every receiver table of the library and runs each as the rx bench does, a pin-level table in its recorded state and a load-indexed table in every history that its timing group's `when` allows, printing every point and the worst ratio against the bench's bound. It is a score and gates nothing; `make report` runs it with seed 17 and one point a table.
 - `.venv/bin/recap bench rx CELL --lib LIB --sidecar JSON`, `.venv/bin/recap bench kit_cap --lib LIB --shipped LIB --csv CSV` and `.venv/bin/recap bench paths --lib LIB --read 'build/lib/cells/*.lib'` are the benches that signoff runs; `doc/method.rst` describes each.
 
 ## CharLib
