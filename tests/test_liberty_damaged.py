@@ -238,3 +238,87 @@ def test_crash_in_diff_exits_2_not_1(capsys, monkeypatch):
     assert main(["diff", str(TOOLKIT), str(TOOLKIT)]) == 2
     error = capsys.readouterr().err
     assert "KeyError: 'made-up fault'" in error and "recap liberty diff: error: the run failed unexpectedly" in error
+
+
+# NUMBERS OUT OF RANGE
+
+def with_value(value, old="14.25"):
+    assert RISE.count(old) == 1
+    return TEXT.replace(RISE, RISE.replace(old, value))
+
+
+@pytest.mark.parametrize("verb", VERBS)
+def test_every_verb_refuses_a_number_out_of_range_at_its_line(tmp_path, capsys, verb):
+    source = tmp_path / "huge.lib"
+    source.write_text(with_value("1e400"))
+    error = refused(tmp_path, capsys, verb, source)
+    assert f"{source}:{line_of(TEXT, RISE)}: 1e400 is out of the range of a double-precision number" in error
+
+
+def test_diff_of_two_numbers_out_of_range_is_refused_not_equal(tmp_path, capsys):
+    first, second = tmp_path / "first.lib", tmp_path / "second.lib"
+    first.write_text(with_value("1e400"))
+    second.write_text(with_value("1e401"))
+    assert main(["diff", str(first), str(second)]) == 2
+    assert f"{first}:{line_of(TEXT, RISE)}: 1e400 is out of the range" in capsys.readouterr().err
+
+
+# Each limit of a double, with the nearest spelling on either side
+RANGE = {
+    "largest": ("1.7976931348623157e308", True),
+    "just past the largest": ("1.8e308", False),
+    "negative past the largest": ("-1.8e308", False),
+    "smallest": ("5e-324", True),
+    "rounding to zero": ("2e-324", False),
+    "far below the smallest": ("1e-400", False),
+    "zero with a long exponent": ("0e999", True),
+    "four-digit exponent": ("1e0400", False),
+    "long mantissa": ("1" + "0" * 309, False),
+    "long mantissa in range": ("1" + "0" * 300, True),
+    "long fraction": ("0." + "0" * 330 + "1", False),
+}
+
+
+@pytest.mark.parametrize("case", RANGE)
+def test_number_range_ends_at_a_double(case):
+    value, kept = RANGE[case]
+    text = with_value(value)
+    if kept:
+        parse(text)
+        return
+    with pytest.raises(LibertyError) as raised:
+        parse(text, "range.lib")
+    assert str(raised.value) == (f"range.lib:{line_of(TEXT, RISE)}: {value} is out of the range of a "
+                                 "double-precision number")
+
+
+@pytest.mark.parametrize("old, new", [("area : 0.125;", "area : 1e400;"), ("index_1 (\"10, 40\");",
+                                                                           "index_1 (\"10, 1e400\");")])
+def test_number_out_of_range_outside_a_table_fails_too(old, new):
+    text = TEXT.replace(old, new, 1)
+    with pytest.raises(LibertyError, match=f"range.lib:{line_of(TEXT, old)}: 1e400 is out of the range"):
+        parse(text, "range.lib")
+
+
+@pytest.mark.parametrize("old, new", [("Made-up", "Made-up 1e400"), ("cell (buf_a)", "cell (buf_1e400)")])
+def test_number_out_of_range_in_a_comment_or_a_name_passes(old, new):
+    parse(TEXT.replace(old, new, 1))
+
+
+def test_scale_refuses_a_value_it_would_take_out_of_range(tmp_path, capsys):
+    source = tmp_path / "large.lib"
+    source.write_text(with_value("1e306"))
+    output = tmp_path / "out.lib"
+    assert main(["scale", str(source), str(output), "--time", "fs"]) == 2
+    error = capsys.readouterr().err
+    assert f"{source}:{line_of(TEXT, RISE)}: " in error
+    assert "1e306 becomes 1e+309, out of the range of a double-precision number" in error
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("value", ["1e400", "nan", "inf"])
+def test_edit_refuses_a_table_value_out_of_range(tmp_path, capsys, value):
+    output = tmp_path / "out.lib"
+    assert main(["edit", str(TOOLKIT), str(output), "--set", f"{DELAY}=1, 2, 3; 4, {value}, 6"]) == 2
+    assert f"table value '{value}' is not a number in range" in capsys.readouterr().err
+    assert not output.exists()

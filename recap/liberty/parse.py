@@ -10,7 +10,7 @@ from lark.exceptions import GrammarError, UnexpectedToken
 from lark.parsers.lalr_parser_state import ParseConf, ParserState
 
 from recap.liberty.errors import LibertyError
-from recap.liberty.tree import Attribute, Comment, Complex, Document, Group, unquote
+from recap.liberty.tree import OUT_OF_RANGE, Attribute, Comment, Complex, Document, Group, out_of_range, unquote
 
 GRAMMAR = Path(__file__).with_name("liberty.lark")
 
@@ -32,6 +32,13 @@ DISTINCT = {"library": ("cell",), "cell": ("pin", "pg_pin", "bus", "bundle"), "b
 
 # Bytes that are not UTF-8 are read as these surrogates and written back as the same bytes
 FOREIGN = re.compile("[\udc80-\udcff]")
+
+# A number out of range has an exponent of three digits or a run of 200 digits. With digits made
+# zeros and signs dropped, a plain search finds both far faster than a pattern can.
+ZEROED = bytes.maketrans(b"123456789E", b"000000000e")
+LONG_EXPONENT = b"e000"
+LONG_DIGITS = b"0" * 200
+NUMBER_TOKEN = re.compile(r"(?<![\w.+-])[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?(?![\w.])")
 
 
 class Lexeme(str):
@@ -105,12 +112,15 @@ class _Builder:
         self.counted = 0
         self.lines = 1
 
-    # Closing braces are reduced in the order of the text, so lines are counted forward to
-    # each one and back to the start of its group
+    # Statements and closing braces are reduced in the order of the text, so lines are counted
+    # forward to each one, and back from a closing brace to the start of its group
+    def advance(self, position):
+        self.lines += self.text.count("\n", self.counted, position)
+        self.counted = position
+        return self.lines
+
     def line(self, start, close):
-        self.lines += self.text.count("\n", self.counted, close)
-        self.counted = close
-        return self.lines - self.text.count("\n", start, close)
+        return self.advance(close) - self.text.count("\n", start, close)
 
     def distinct(self, name, rest):
         kinds = DISTINCT.get(name)
@@ -160,22 +170,27 @@ class _Builder:
                 position += 1
             merged.append(item)
         merged.extend(Comment(text) for _, text in comments[position:])
-        values = children[arguments] if arguments is not None else []
-        return name.start_pos, Group(str(name), values, merged, self.line(name.start_pos, close))
+        values = [str(value) for value in children[arguments]] if arguments is not None else []
+        return name.start_pos, Group(str(name), values, merged, self.line(name.start_pos, close), self.source)
 
     def simple(self, children):
         name = children[0]
-        return name.start_pos, Attribute(str(name), str(children[2]))
+        return name.start_pos, Attribute(str(name), str(children[2]), self.advance(name.start_pos))
 
     def complex(self, arguments, children):
         name = children[0]
-        return name.start_pos, Complex(str(name), children[arguments] if arguments is not None else [])
+        line = self.advance(name.start_pos)
+        tokens = children[arguments] if arguments is not None else []
+        lines = None
+        if tokens and self.text.count("\n", name.start_pos, tokens[-1].start_pos):
+            lines = [self.advance(token.start_pos) for token in tokens]
+        return name.start_pos, Complex(str(name), [str(token) for token in tokens], line, lines)
 
     def arguments(self, children):
-        values = [str(children[0])]
+        tokens = [children[0]]
         if len(children) > 1:
-            values.extend(map(str, children[1]))
-        return values
+            tokens.extend(children[1])
+        return tokens
 
     def first(self, children):
         return [children[-1]]
@@ -243,14 +258,28 @@ def _unexpected(kind, value, expected):
     return f"unexpected {found}, expected {' or '.join(names)}"
 
 
+def _in_comment(spans, starts, position):
+    at = bisect_right(starts, position) - 1
+    return at >= 0 and position < spans[at][1]
+
+
 def _refuse_foreign(text, spans, end, source):
     starts = [start for start, _ in spans]
     for match in FOREIGN.finditer(text, 0, end):
-        at = bisect_right(starts, match.start()) - 1
-        if at < 0 or match.start() >= spans[at][1]:
+        if not _in_comment(spans, starts, match.start()):
             byte = ord(match.group()) - 0xDC00
             raise LibertyError(f"byte 0x{byte:02x} is not UTF-8, which only a comment may hold",
                                source, _line(text, match.start()))
+
+
+def _refuse_out_of_range(text, spans, source):
+    zeroed = text.encode("utf-8", "surrogateescape").translate(ZEROED, b"+-")
+    if LONG_EXPONENT not in zeroed and LONG_DIGITS not in zeroed:
+        return
+    starts = [start for start, _ in spans]
+    for match in NUMBER_TOKEN.finditer(text):
+        if out_of_range(match.group()) and not _in_comment(spans, starts, match.start()):
+            raise LibertyError(f"{match.group()} {OUT_OF_RANGE}", source, _line(text, match.start()))
 
 
 # The scan feeds lark's LALR parser state directly, picking the pattern by the parser's
@@ -303,6 +332,7 @@ def parse(text, source="<string>"):
         raise
     if foreign:
         _refuse_foreign(text, spans, end, source)
+    _refuse_out_of_range(text, spans, source)
     return document
 
 

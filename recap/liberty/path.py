@@ -5,7 +5,7 @@ from recap.liberty.compare import KEYS
 from recap.liberty.errors import LibertyError
 from recap.liberty.parse import parse
 from recap.liberty.table import Table, check_fit, misfit
-from recap.liberty.tree import Attribute, Complex, Group, quote, unquote
+from recap.liberty.tree import NUMBER, Attribute, Complex, Group, out_of_range, quote, unquote
 from recap.liberty.write import write_group
 
 EXPRESSIONS = ("when", "function", "sdf_cond", "three_state", "state_function")
@@ -261,10 +261,8 @@ def _rows(text):
         if not numbers:
             raise LibertyError(f"table values {text!r} have an empty row")
         for number in numbers:
-            try:
-                float(number)
-            except ValueError:
-                raise LibertyError(f"table value {number!r} is not a number") from None
+            if not NUMBER.fullmatch(number) or out_of_range(number):
+                raise LibertyError(f"table value {number!r} is not a number in range")
         rows.append(numbers)
     return rows
 
@@ -282,6 +280,7 @@ def _set_table(document, group, text, place):
     for item in group.items:
         if isinstance(item, Complex) and item.name == "values":
             item.values = [quote(", ".join(row)) for row in rows]
+            item.lines = None
 
 
 def _insert_attribute(group, item):
@@ -313,6 +312,7 @@ def set_value(document, text, value):
         if item.name in TABLE_INDICES:
             raise LibertyError(f"{place}: an index is not edited alone, since the values would no longer fit it")
         item.values = _checked_values(item.name, value)
+        item.lines = None
     elif isinstance(item, Attribute):
         if item.value.startswith('"') and not value.startswith('"'):
             value = quote(value)

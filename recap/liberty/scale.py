@@ -3,7 +3,7 @@ import re
 from decimal import Decimal, InvalidOperation, localcontext
 
 from recap.liberty.errors import LibertyError
-from recap.liberty.tree import NUMBER, Attribute, Complex, Group, quote, unquote
+from recap.liberty.tree import NUMBER, Attribute, Complex, Group, out_of_range, quote, unquote
 
 CAPACITANCE_UNITS = {"ff": Decimal("1e-15"), "pf": Decimal("1e-12"), "nf": Decimal("1e-9")}
 TIME_UNITS = {"fs": Decimal("1e-15"), "ps": Decimal("1e-12"), "ns": Decimal("1e-9"), "us": Decimal("1e-6")}
@@ -81,24 +81,33 @@ def _text(value):
 
 # VALUES
 
-def _convert_number(text, factor):
+def _convert_number(text, factor, place, source, line):
     try:
         with localcontext() as context:
             context.prec = 40
-            return _text(Decimal(text) * factor)
+            converted = _text(Decimal(text) * factor)
     except InvalidOperation:
         raise LibertyError(f"{text!r} is not a number") from None
+    if out_of_range(converted):
+        raise LibertyError(f"{place}: {text} becomes {converted}, out of the range of a double-precision number",
+                           source, line)
+    return converted
 
 
-def convert_text(text, factor, place):
+def convert_text(text, factor, place, source=None, line=None):
     if factor == 1:
         return text
     quoted = text.startswith('"')
     inner = unquote(text)
     if not re.fullmatch(rf"[\s,]*(?:{NUMBER.pattern}[\s,]*)+", inner):
-        raise LibertyError(f"{place}: {text} is not a list of numbers")
-    converted = NUMBER.sub(lambda match: _convert_number(match.group(0), factor), inner)
+        raise LibertyError(f"{place}: {text} is not a list of numbers", source, line)
+    converted = NUMBER.sub(lambda match: _convert_number(match.group(0), factor, place, source, line), inner)
     return quote(converted) if quoted else converted
+
+
+def _convert_values(item, factor, place, source):
+    item.values = [convert_text(value, factor, place, source, item.value_line(index))
+                   for index, value in enumerate(item.values)]
 
 
 class Scaling:
@@ -135,8 +144,7 @@ class Scaling:
             if isinstance(item, Complex) and item.name in INDICES:
                 if item.name not in units:
                     raise LibertyError(f"{place}: {item.name} has no variable in its template")
-                factor = self.factors[units[item.name]]
-                item.values = [convert_text(value, factor, f"{place} {item.name}") for value in item.values]
+                _convert_values(item, self.factors[units[item.name]], f"{place} {item.name}", group.source)
 
     def table(self, group, place):
         kind = next((kind for kind, names in TABLES.items() if group.name in names), "unknown")
@@ -148,7 +156,7 @@ class Scaling:
         self.indices(group, self.variables(template, place), place)
         for item in group.items:
             if isinstance(item, Complex) and item.name == "values":
-                item.values = [convert_text(value, self.factors[kind], f"{place} values") for value in item.values]
+                _convert_values(item, self.factors[kind], f"{place} values", group.source)
 
     def attributes(self, group, place):
         for item in group.items:
@@ -157,9 +165,9 @@ class Scaling:
                 continue
             factor = self.factors[kind]
             if isinstance(item, Attribute):
-                item.value = convert_text(item.value, factor, f"{place} {item.name}")
+                item.value = convert_text(item.value, factor, f"{place} {item.name}", group.source, item.line)
             else:
-                item.values = [convert_text(value, factor, f"{place} {item.name}") for value in item.values]
+                _convert_values(item, factor, f"{place} {item.name}", group.source)
 
     def group(self, group, place):
         if group.name.endswith("_template"):

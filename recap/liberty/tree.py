@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -5,6 +6,8 @@ from recap.liberty.errors import LibertyError
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 CONTINUATION = re.compile(r"\\\r?\n")
+NONZERO = re.compile(r"[1-9]")
+OUT_OF_RANGE = "is out of the range of a double-precision number"
 
 
 @dataclass
@@ -16,12 +19,21 @@ class Comment:
 class Attribute:
     name: str
     value: str
+    line: int | None = field(default=None, compare=False, repr=False)
 
 
+# lines holds the line of each value when the values span more than one line
 @dataclass
 class Complex:
     name: str
     values: list[str]
+    line: int | None = field(default=None, compare=False, repr=False)
+    lines: list[int] | None = field(default=None, compare=False, repr=False)
+
+    def value_line(self, index):
+        if self.lines is not None and index < len(self.lines):
+            return self.lines[index]
+        return self.line
 
 
 @dataclass
@@ -30,6 +42,7 @@ class Group:
     args: list[str] = field(default_factory=list)
     items: list = field(default_factory=list)
     line: int | None = field(default=None, compare=False, repr=False)
+    source: str | None = field(default=None, compare=False, repr=False)
 
     def label(self):
         return f"{self.name}({', '.join(unquote(arg) for arg in self.args)})"
@@ -101,6 +114,12 @@ def unquote(text):
 
 def quote(text):
     return f'"{text}"'
+
+
+# A number is out of range when it overflows a double or when its nonzero digits underflow to zero
+def out_of_range(text):
+    value = float(text)
+    return math.isinf(value) or (value == 0 and NONZERO.search(re.split("[eE]", text)[0]) is not None)
 
 
 def numbers(text):
