@@ -1,4 +1,5 @@
 import gzip
+import os
 import shutil
 import sys
 import tempfile
@@ -7,19 +8,35 @@ from pathlib import Path
 import pytest
 
 from recap.liberty import LibertyError, speed
+from recap.liberty.command import main
 from recap.liberty.speed import best, measure, opensta_seconds, sta_seconds
 
-CASE = Path(__file__).parent / "cases" / "liberty" / "receiver.lib"
+CASES = Path(__file__).parent / "cases" / "liberty"
+CASE = CASES / "receiver.lib"
+TOOLKIT = CASES / "toolkit.lib"
+WARNED = "Warning 1212: {} line 103, timing group from output port."
+SIMPLE = (Path(os.environ.get("FLOW_HOME", "")) / "platforms/asap7/lib/NLDM"
+          / "asap7sc7p5t_SIMPLE_SLVT_SS_nldm_211120.lib.gz")
+
+
+def warned(folder):
+    # A timing group related to the buffer's own output, on which OpenSTA warns and reads on
+    text = TOOLKIT.read_text()
+    timing = 'timing () {\n        related_pin : "A";'
+    assert text.count(timing) == 1
+    path = folder / "warned.lib"
+    path.write_text(text.replace(timing, timing.replace('"A"', '"Y"')))
+    return path
 
 
 # STA OUTPUT
 
 def test_sta_line_gives_seconds():
-    assert sta_seconds("read_liberty 96891 us\n") == pytest.approx(0.096891)
+    assert sta_seconds("read_liberty 96891 us\n") == (pytest.approx(0.096891), [])
 
 
 def test_one_microsecond_is_a_time():
-    assert sta_seconds("\nread_liberty 1 us\n\n") == pytest.approx(1e-6)
+    assert sta_seconds("\nread_liberty 1 us\n\n") == (pytest.approx(1e-6), [])
 
 
 def test_zero_microseconds_fail():
@@ -37,6 +54,17 @@ def test_missing_line_fails(output):
 def test_garbled_line_fails(line):
     with pytest.raises(LibertyError, match="unparsed line"):
         sta_seconds(f"{line}\n")
+
+
+def test_warnings_are_kept_apart_from_the_time():
+    warning = "Warning 1212: a.lib line 7, timing group from output port."
+    assert sta_seconds(f"{warning}\nread_liberty 1845 us\n") == (pytest.approx(1845e-6), [warning])
+
+
+@pytest.mark.parametrize("line", ["Error 164: a.lib line 1, syntax error", "Warning 1212:", "Warning x: a.lib"])
+def test_error_or_garbled_warning_fails(line):
+    with pytest.raises(LibertyError, match=f"unparsed line of sta output: {line}"):
+        sta_seconds(f"{line}\nread_liberty 1845 us\n")
 
 
 def test_other_output_fails():
@@ -137,3 +165,33 @@ def test_compressed_file_is_read_plain_and_the_copy_removed(tmp_path, monkeypatc
     assert found.opensta > 0
     assert given == [("receiver.lib", True)]
     assert list(scratch.iterdir()) == []
+
+
+def test_warnings_of_sta_are_reported_naming_the_given_file(tmp_path):
+    path = warned(tmp_path)
+    found = measure(path, repeats=2)
+    assert found.opensta > 0
+    assert found.opensta_warnings == [WARNED.format(path)]
+
+
+def test_warnings_name_the_compressed_file_not_its_plain_copy(tmp_path):
+    packed = tmp_path / "warned.lib.gz"
+    packed.write_bytes(gzip.compress(warned(tmp_path).read_bytes()))
+    assert measure(packed, repeats=1).opensta_warnings == [WARNED.format(packed)]
+
+
+def test_bench_prints_the_warnings_of_sta_and_passes(tmp_path, capsys):
+    path = warned(tmp_path)
+    assert main(["bench", str(path), "--repeats", "1"]) == 0
+    captured = capsys.readouterr()
+    assert "opensta_warnings = 1\n" in captured.out
+    assert captured.err == f"recap liberty bench: sta: {WARNED.format(path)}\n"
+
+
+def test_bench_on_a_shipped_library_that_sta_warns_on(capsys):
+    assert main(["bench", str(SIMPLE), "--repeats", "1"]) == 0
+    captured = capsys.readouterr()
+    assert "opensta_warnings = 10\n" in captured.out
+    warnings = captured.err.splitlines()
+    assert len(warnings) == 10
+    assert warnings[0] == f"recap liberty bench: sta: {WARNED.format(SIMPLE).replace('line 103', 'line 13156')}"

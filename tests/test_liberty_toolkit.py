@@ -287,7 +287,10 @@ def test_gzip_is_read_and_written(tmp_path):
     assert resolve(read(output), "cell(buf_a)/area").item.value == "0.125"
 
 
-def test_bench_prints_three_times_and_two_ratios(capsys):
+def test_bench_prints_three_times_two_ratios_and_the_warnings_of_sta(capsys):
     assert main(["bench", str(TOOLKIT), "--repeats", "1"]) == 0
-    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
-    assert names == ["ours_s", "liberty_parser_s", "opensta_s", "liberty_parser_ratio", "opensta_ratio"]
+    captured = capsys.readouterr()
+    names = [line.split(" = ")[0] for line in captured.out.splitlines()]
+    assert names == ["ours_s", "liberty_parser_s", "opensta_s", "liberty_parser_ratio", "opensta_ratio",
+                     "opensta_warnings"]
+    assert "opensta_warnings = 0\n" in captured.out and captured.err == ""

@@ -125,6 +125,9 @@ def verb_bench(arguments):
     print(f"opensta_s = {figures.opensta:.4g}")
     print(f"liberty_parser_ratio = {figures.liberty_parser_ratio:.3g}")
     print(f"opensta_ratio = {figures.opensta_ratio:.3g}")
+    print(f"opensta_warnings = {len(figures.opensta_warnings)}")
+    for warning in figures.opensta_warnings:
+        print(f"recap liberty bench: sta: {warning}", file=sys.stderr)
     return 0
 
 

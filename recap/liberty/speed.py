@@ -13,6 +13,7 @@ from recap.liberty.parse import decompress, read
 
 STA_TIMEOUT_S = 600.0
 STA_LINE = re.compile(r"read_liberty (\d+) us")
+STA_WARNING = re.compile(r"Warning \d+: \S.*")
 
 
 @dataclass
@@ -22,6 +23,7 @@ class Speed:
     opensta: float
     liberty_parser_ratio: float
     opensta_ratio: float
+    opensta_warnings: list[str]
 
 
 def best(times):
@@ -34,10 +36,14 @@ def best(times):
 
 # OPENSTA
 
+# OpenSTA reads on past a warning, so a warning is kept for the report and any other line fails
 def sta_seconds(output):
-    found = []
+    found, warnings = [], []
     for line in output.splitlines():
         if not line.strip():
+            continue
+        if STA_WARNING.fullmatch(line.strip()):
+            warnings.append(line.strip())
             continue
         match = STA_LINE.fullmatch(line.strip())
         if match is None:
@@ -47,7 +53,7 @@ def sta_seconds(output):
         raise LibertyError(f"sta printed {len(found)} read_liberty times, expected one")
     if found[0] <= 0:
         raise LibertyError(f"sta timed read_liberty at {found[0]} us")
-    return found[0] / 1e6
+    return found[0] / 1e6, warnings
 
 
 def opensta_seconds(sta, path, timeout=STA_TIMEOUT_S):
@@ -121,7 +127,10 @@ def measure(path, repeats=3):
         for _ in range(repeats):
             ours.append(_our_seconds(plain))
             theirs.append(_their_seconds(parse_liberty, plain))
-            opensta.append(opensta_seconds(sta, plain))
+            seconds, warnings = opensta_seconds(sta, plain)
+            opensta.append(seconds)
 
+    # the warnings of the last round, naming the file given rather than its plain copy
+    warnings = [warning.replace(str(plain), str(path)) for warning in warnings]
     ours, theirs, opensta = best(ours), best(theirs), best(opensta)
-    return Speed(ours, theirs, opensta, theirs / ours, opensta / ours)
+    return Speed(ours, theirs, opensta, theirs / ours, opensta / ours, warnings)
