@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 from liberty_verbs import verbs
 
-from recap.liberty import LibertyError, parse, read, show
+from recap.liberty import LibertyError, parse, read, show, write
 from recap.liberty import command
 from recap.liberty.command import main
 
@@ -60,6 +60,26 @@ def test_damaged_gzip_fails_naming_the_file(tmp_path, capsys, verb, damage):
     packed.write_bytes(damage(gzip.compress(TOOLKIT.read_bytes(), mtime=0)))
     error = refused(tmp_path, capsys, verb, packed)
     assert f"{packed}: cannot read: the compressed data ends early or is damaged" in error
+
+
+@pytest.mark.parametrize("verb", VERBS)
+def test_zero_byte_gzip_fails_saying_it_is_empty(tmp_path, capsys, verb):
+    packed = tmp_path / "empty.lib.gz"
+    packed.write_bytes(b"")
+    error = refused(tmp_path, capsys, verb, packed)
+    assert f"{packed}: cannot read: the file is empty, so it holds no gzip data" in error
+
+
+@pytest.mark.parametrize("name, data, words", [
+    ("empty.lib", b"", "the file is empty"),
+    ("hollow.lib.gz", gzip.compress(b"", mtime=0), "the gzip data holds an empty file"),
+])
+def test_empty_file_fails_saying_so(tmp_path, name, data, words):
+    path = tmp_path / name
+    path.write_bytes(data)
+    with pytest.raises(LibertyError) as raised:
+        read(path)
+    assert str(raised.value) == f"{path}: cannot read: {words}"
 
 
 # DUPLICATE GROUPS
@@ -150,6 +170,41 @@ def test_get_of_a_table_that_does_not_fit_names_file_and_line(tmp_path):
                                  "indices, which need 2 rows of 3")
 
 
+# The rows of the damaged table on lines of their own, as in the shipped libraries
+SPREAD = ('          values ( \\\n            "11.5, 14.25, 25.5", \\\n            "15.75, nan, 30.125" \\\n'
+          '          );')
+
+
+def with_nan():
+    return TEXT.replace(RISE, SPREAD)
+
+
+@pytest.mark.parametrize("verb", ["check", "edit", "subset", "merge", "scale"])
+def test_nan_in_a_table_fails_at_its_row_naming_the_table(tmp_path, capsys, verb):
+    damaged = tmp_path / "damaged.lib"
+    damaged.write_text(with_nan())
+    error = refused(tmp_path, capsys, verb, damaged)
+    assert f"{damaged}:{line_of(TEXT, RISE) + 2}: {DELAY}: values row 2: nan is not a number" in error
+
+
+def test_get_of_a_table_with_nan_names_its_row(tmp_path):
+    damaged = tmp_path / "damaged.lib"
+    damaged.write_text(with_nan())
+    with pytest.raises(LibertyError) as raised:
+        show(read(damaged), "cell(buf_a)/pin(Y)/timing(related_pin=A)/cell_rise")
+    assert str(raised.value) == (f"{damaged}:{line_of(TEXT, RISE) + 2}: cell(buf_a)/pin(Y)/timing(related_pin=A)/"
+                                 "cell_rise(delay_2x3): values row 2: nan is not a number")
+
+
+def test_nan_in_an_index_fails_at_its_line(tmp_path, capsys):
+    index = '          index_2 ("1, 4, 16");\n          values ("11.5'
+    assert TEXT.count(index) == 1
+    damaged = tmp_path / "damaged.lib"
+    damaged.write_text(TEXT.replace(index, index.replace("4", "nan")))
+    error = refused(tmp_path, capsys, "check", damaged)
+    assert f"{damaged}:{line_of(TEXT, RISE) - 1}: {DELAY}: index_2: nan is not a number" in error
+
+
 def test_table_on_its_template_index_passes_and_fails_once_the_template_differs(tmp_path, capsys):
     own = '          index_1 ("10, 40, 160");\n          values ("0.71, 0.74, 0.79");'
     assert TEXT.count(own) == 1
@@ -226,6 +281,34 @@ def test_every_verb_names_the_line_of_the_byte(tmp_path, capsys, verb):
     source.write_bytes(with_byte(TEXT.replace("area : 0.125;", "area : 0.1#25;"), "#"))
     error = refused(tmp_path, capsys, verb, source)
     assert f"{source}:{line_of(TEXT, 'area : 0.125;')}: byte 0xa5 is not UTF-8" in error
+
+
+# BYTE ORDER MARK
+
+@pytest.mark.parametrize("verb", VERBS)
+def test_every_verb_refuses_a_byte_order_mark_at_line_one(tmp_path, capsys, verb):
+    source = tmp_path / "marked.lib"
+    source.write_bytes(b"\xef\xbb\xbf" + TOOLKIT.read_bytes())
+    error = refused(tmp_path, capsys, verb, source)
+    assert f"{source}:1: byte order mark U+FEFF, which OpenSTA refuses too; save the file without it" in error
+
+
+@pytest.mark.parametrize("old, new, line", [
+    ("/* Made-up library for the toolkit tests; every table's corners differ */\n", "", 1),
+    ("    area : 0.125;\n", "    area : 0.125;\n\ufeff", line_of(TEXT, "area : 0.125;") + 1),
+])
+def test_byte_order_mark_fails_at_its_own_line(old, new, line):
+    text = TEXT.replace(old, new, 1)
+    if not new:
+        text = "\ufeff" + text
+    with pytest.raises(LibertyError) as raised:
+        parse(text, "marked.lib")
+    assert str(raised.value).startswith(f"marked.lib:{line}: byte order mark U+FEFF")
+
+
+def test_byte_order_mark_in_a_comment_or_string_is_kept():
+    text = TEXT.replace("Made-up", "Made-up \ufeff").replace('function : "A";', 'function : "A\ufeff";')
+    assert write(parse(text)).count("\ufeff") == 2
 
 
 # CRASHES

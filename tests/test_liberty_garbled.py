@@ -28,6 +28,16 @@ GARBLED = {
     "empty file": ("", 1, "end of file"),
 }
 
+# The group still open where the file ends is named with its line
+OPEN = {
+    "library": (GOOD[:GOOD.rindex("}")], 8,
+                "unexpected end of file inside library(x) from line 1, expected '}' or word"),
+    "cell": (GOOD[:GOOD.index("  }\n}")], 7,
+             "unexpected end of file inside cell(a) from line 2, expected '{' or '}' or word"),
+    "table": (GOOD[:GOOD.index("    );")], 6,
+              "unexpected end of file inside cell(a) from line 2, expected ')' or ','"),
+}
+
 
 def test_good_input_parses():
     assert parse(GOOD).library.group("cell", "a").number("area") == 1
@@ -46,3 +56,11 @@ def test_garbled_input_fails_with_line(case):
     assert caught.value.line == line
     assert words in str(caught.value)
     assert str(caught.value).startswith(f"garbled.lib:{line}: ")
+
+
+@pytest.mark.parametrize("case", OPEN)
+def test_end_of_file_names_the_open_group(case):
+    text, line, words = OPEN[case]
+    with pytest.raises(LibertyError) as caught:
+        parse(text, "open.lib")
+    assert str(caught.value).startswith(f"open.lib:{line}: {words}")

@@ -130,5 +130,5 @@ def test_decreasing_index_fails():
 
 
 def test_garbled_number_fails():
-    with pytest.raises(LibertyError, match="not a number list"):
+    with pytest.raises(LibertyError, match=r"cell_rise\(t\): values row 3: 2O is not a number"):
         Table.from_group(group("cell_rise", TABLE.replace('"6, 8, 20"', '"6, 8, 2O"')))

@@ -249,13 +249,27 @@ def _unscannable(text, position):
         return "unterminated comment"
     if text.startswith('"', position):
         return "unterminated string"
+    if text.startswith("\ufeff", position):
+        return "byte order mark U+FEFF, which OpenSTA refuses too; save the file without it"
     return f"unexpected character {text[position]!r}"
 
 
-def _unexpected(kind, value, expected):
+def _unexpected(kind, value, expected, inside=""):
     found = TOKEN_NAMES["$END"] if kind == "$END" else repr(value.strip() or "newline")
     names = sorted(TOKEN_NAMES.get(name, name) for name in expected)
-    return f"unexpected {found}, expected {' or '.join(names)}"
+    return f"unexpected {found}{inside}, expected {' or '.join(names)}"
+
+
+# The parser's stack holds each open group as its name, '(', the arguments if any, ')' and '{'
+def _open_group(text, stack):
+    braces = [index for index, value in enumerate(stack) if getattr(value, "type", None) == "LBRACE"]
+    if not braces:
+        return ""
+    start = max(index for index, value in enumerate(stack[:braces[-1]])
+                if getattr(value, "type", None) == "LPAR") - 1
+    name, arguments = stack[start], stack[start + 2]
+    values = ", ".join(map(str, arguments)) if isinstance(arguments, list) else ""
+    return f" inside {name}({values}) from line {_line(text, name.start_pos)}"
 
 
 def _in_comment(spans, starts, position):
@@ -324,7 +338,8 @@ def parse(text, source="<string>"):
     except UnexpectedToken as error:
         if foreign:
             _refuse_foreign(text, spans, position, source)
-        message = _unexpected(error.token.type, error.token, error.expected)
+        inside = _open_group(text, state.value_stack) if error.token.type == "$END" else ""
+        message = _unexpected(error.token.type, error.token, error.expected, inside)
         raise LibertyError(message, source, _line(text, error.token.start_pos)) from None
     except LibertyError:
         if foreign:
@@ -337,11 +352,16 @@ def parse(text, source="<string>"):
 
 
 def decompress(data, path):
+    if not data:
+        raise LibertyError("cannot read: the file is empty, so it holds no gzip data", str(path))
     try:
-        return gzip.decompress(data)
+        data = gzip.decompress(data)
     except (EOFError, zlib.error, gzip.BadGzipFile) as error:
         raise LibertyError(f"cannot read: the compressed data ends early or is damaged ({error})",
                            str(path)) from None
+    if not data:
+        raise LibertyError("cannot read: the gzip data holds an empty file", str(path))
+    return data
 
 
 def read(path):
@@ -352,4 +372,6 @@ def read(path):
         raise LibertyError(f"cannot read: {error}", str(path)) from None
     if path.suffix == ".gz":
         data = decompress(data, path)
+    elif not data:
+        raise LibertyError("cannot read: the file is empty", str(path))
     return parse(data.decode("utf-8", "surrogateescape"), str(path))

@@ -181,9 +181,11 @@ def is_table(group):
     return group.complex("values") is not None
 
 
-def _table_error(document, group, place, error):
-    line = group.line if document.source is not None else None
-    return LibertyError(f"{place}/{error.message}" if place else error.message, document.source, line)
+# The error names the file and line of a number at fault, else those of the table
+def _table_error(group, place, error):
+    source, line = (error.source, error.line) if error.source is not None else (group.source, group.line)
+    return LibertyError(f"{place}/{error.message}" if place else error.message, source,
+                        line if source is not None else None)
 
 
 # TABLE SHAPES
@@ -197,7 +199,7 @@ def check_tables(document):
                 try:
                     check_fit(child, _template(document, child, templates))
                 except LibertyError as error:
-                    raise _table_error(document, child, place, error) from None
+                    raise _table_error(child, place, error) from None
             walk(child, f"{place}/{label(child)}" if place else label(child))
 
     walk(document.library, "")
@@ -219,7 +221,7 @@ def show(document, text):
     try:
         table = Table.from_group(item, _template(document, item))
     except LibertyError as error:
-        raise _table_error(document, item, "/".join(segment.text for segment in parse_path(text)[:-1]),
+        raise _table_error(item, "/".join(segment.text for segment in parse_path(text)[:-1]),
                            error) from None
     lines = [f"index_1: {' '.join(_number(x) for x in table.index_1)}"]
     if table.index_2 is not None:

@@ -2,7 +2,7 @@ from bisect import bisect_right
 from dataclasses import dataclass
 
 from recap.liberty.errors import LibertyError
-from recap.liberty.tree import numbers
+from recap.liberty.tree import Complex, numbers
 
 
 def _interval(axis, x):
@@ -34,26 +34,40 @@ def misfit(rows, index_1, index_2=None, index_3=None):
             f"which need {height} rows of {width}")
 
 
+def _item(group, name):
+    return next((item for item in group.items if isinstance(item, Complex) and item.name == name), None)
+
+
+# A number that fails is reported at its own line, which only a group read from a file knows
+def _numbers(label, owner, item, index, place):
+    try:
+        return numbers(item.values[index])
+    except LibertyError as error:
+        line = item.value_line(index) if owner.source is not None else None
+        raise LibertyError(f"{label}: {place}: {error.message}", owner.source, line) from None
+
+
 def axes(group, template=None):
     label = group.label()
     found = []
     for name in ("index_1", "index_2", "index_3"):
-        values = None
-        for source in (group, template):
-            values = source.complex(name) if source is not None else None
-            if values is not None:
+        item, owner = None, None
+        for owner in (group, template):
+            item = _item(owner, name) if owner is not None else None
+            if item is not None:
                 break
-        if values is not None and len(values) != 1:
-            raise LibertyError(f"{label}: {name} has {len(values)} values, expected 1")
-        found.append(numbers(values[0]) if values is not None else None)
+        if item is not None and len(item.values) != 1:
+            raise LibertyError(f"{label}: {name} has {len(item.values)} values, expected 1")
+        found.append(_numbers(label, owner, item, 0, name) if item is not None else None)
     return found
 
 
 def rows(group):
-    values = group.complex("values")
-    if values is None:
+    item = _item(group, "values")
+    if item is None:
         raise LibertyError(f"{group.label()}: no values")
-    return [numbers(row) for row in values]
+    label = group.label()
+    return [_numbers(label, group, item, index, f"values row {index + 1}") for index in range(len(item.values))]
 
 
 def check_fit(group, template=None):

@@ -126,5 +126,5 @@ def numbers(text):
     parts = [part for part in re.split(r"[\s,]+", unquote(text)) if part]
     for part in parts:
         if not NUMBER.fullmatch(part):
-            raise LibertyError(f"not a number list: {text}")
+            raise LibertyError(f"{part} is not a number")
     return [float(part) for part in parts]
