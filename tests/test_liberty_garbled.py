@@ -33,7 +33,7 @@ OPEN = {
     "library": (GOOD[:GOOD.rindex("}")], 8,
                 "unexpected end of file inside library(x) from line 1, expected '}' or word"),
     "cell": (GOOD[:GOOD.index("  }\n}")], 7,
-             "unexpected end of file inside cell(a) from line 2, expected '{' or '}' or word"),
+             "unexpected end of file inside cell(a) from line 2, expected '}' or word"),
     "table": (GOOD[:GOOD.index("    );")], 6,
               "unexpected end of file inside cell(a) from line 2, expected ')' or ','"),
 }

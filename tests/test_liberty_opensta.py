@@ -226,3 +226,22 @@ def test_edit_of_one_value_in_a_written_when_split_group_touches_nothing_else(tm
     assert found[0].endswith(f"values[2][3] {old} != 9.875")
     warnings, _ = cells_report(edited)
     assert warnings == []
+
+
+# INCLUDED FILES
+
+def test_sta_in_the_cases_folder_reads_the_included_cell_as_the_one_file(monkeypatch):
+    # OpenSTA opens an included file from its working folder, so it runs in the including file's
+    monkeypatch.chdir(CASES)
+    warnings, lines = cells_report(CASES / "including.lib")
+    assert warnings == []
+    assert lines == cells_report(TOOLKIT)[1]
+
+
+def test_scaled_copy_of_an_including_file_prints_as_the_one_file(tmp_path):
+    scaled = tmp_path / "pf_ns.lib"
+    assert main(["scale", str(CASES / "including.lib"), str(scaled), "--capacitance", "pf", "--time", "ns"]) == 0
+    warnings, lines = cells_report(scaled)
+    assert warnings == []
+    assert lines == cells_report(TOOLKIT)[1]
+

@@ -101,13 +101,32 @@ class Scanner:
 
 # TREE
 
+def _merge(rest, comments):
+    merged = []
+    position = 0
+    for start, item in rest:
+        while position < len(comments) and comments[position][0] < start:
+            merged.append(Comment(comments[position][1]))
+            position += 1
+        merged.append(item)
+    merged.extend(Comment(text) for _, text in comments[position:])
+    return merged
+
+
 # The grammar ignores comments and the scan collects them. When a group closes, the
 # comments inside its braces not claimed by an inner group are merged with its items
 # by source position. Every reduction but the last gives (start, item).
+# An include_file statement is replaced, when its group closes, by the statements of the
+# file it names, read relative to the folder of the including file. Like OpenSTA, the
+# builder of an included file refuses an include_file of its own.
 class _Builder:
-    def __init__(self, text, source):
+    def __init__(self, text, source, folder=None, included=False):
         self.text = text
         self.source = source
+        self.folder = folder
+        self.included = included
+        self.includes = []
+        self.pending = {}
         self.comments = []
         self.counted = 0
         self.lines = 1
@@ -132,9 +151,36 @@ class _Builder:
                 continue
             key = item.name, tuple(unquote(arg) for arg in item.args)
             if key in first:
-                raise LibertyError(f"{item.label()} is defined again, first at line {first[key]}",
-                                   self.source, item.line)
-            first[key] = item.line
+                earlier = first[key]
+                place = f"line {earlier.line}" if earlier.source == item.source else f"{earlier.source}:{earlier.line}"
+                raise LibertyError(f"{item.label()} is defined again, first at {place}", item.source, item.line)
+            first[key] = item
+
+    def include(self, item):
+        if self.folder is None:
+            raise LibertyError("include_file is read only from a file, relative to that file's folder",
+                               self.source, item.line)
+        if len(item.values) != 1:
+            raise LibertyError(f"include_file names {len(item.values)} files, expected 1", self.source, item.line)
+        path = self.folder / unquote(item.values[0]).strip()
+        try:
+            data = path.read_bytes()
+        except OSError as error:
+            raise LibertyError(f"include_file: cannot read {path}: {error.strerror}", self.source,
+                               item.line) from None
+        if path.suffix == ".gz":
+            data = decompress(data, path)
+        self.includes.append(str(path))
+        return _parse(data.decode("utf-8", "surrogateescape"), str(path), "items", included=True)
+
+    def expand(self, rest):
+        expanded = []
+        for start, item in rest:
+            if self.pending.pop(id(item), None) is None:
+                expanded.append((start, item))
+            else:
+                expanded.extend((start, included) for included in self.include(item))
+        return expanded
 
     def claim(self, start, end):
         later = []
@@ -151,7 +197,10 @@ class _Builder:
         start, library = children[0]
         leading = [Comment(text) for position, text in self.comments if position < start]
         trailing = [Comment(text) for position, text in self.comments if position > start]
-        return Document(library, leading, trailing, self.source)
+        return Document(library, leading, trailing, self.source, self.includes)
+
+    def items(self, repeated, children):
+        return _merge(children[repeated] if repeated is not None else [], self.comments)
 
     def group(self, arguments, end, items, children):
         name = children[0]
@@ -159,17 +208,11 @@ class _Builder:
             line = _line(self.text, children[end].start_pos)
             raise LibertyError(f"';' before '{{' of group {name}", self.source, line)
         rest = children[items] if items is not None else []
+        if self.pending:
+            rest = self.expand(rest)
         self.distinct(name, rest)
         close = children[-1].start_pos
-        comments = self.claim(name.start_pos, close)
-        merged = []
-        position = 0
-        for start, item in rest:
-            while position < len(comments) and comments[position][0] < start:
-                merged.append(Comment(comments[position][1]))
-                position += 1
-            merged.append(item)
-        merged.extend(Comment(text) for _, text in comments[position:])
+        merged = _merge(rest, self.claim(name.start_pos, close))
         values = [str(value) for value in children[arguments]] if arguments is not None else []
         return name.start_pos, Group(str(name), values, merged, self.line(name.start_pos, close), self.source)
 
@@ -184,7 +227,13 @@ class _Builder:
         lines = None
         if tokens and self.text.count("\n", name.start_pos, tokens[-1].start_pos):
             lines = [self.advance(token.start_pos) for token in tokens]
-        return name.start_pos, Complex(str(name), [str(token) for token in tokens], line, lines)
+        item = Complex(str(name), [str(token) for token in tokens], line, lines)
+        if item.name == "include_file":
+            if self.included:
+                raise LibertyError("include_file inside an included file is not supported, as in OpenSTA",
+                                   self.source, line)
+            self.pending[id(item)] = item
+        return name.start_pos, item
 
     def arguments(self, children):
         tokens = [children[0]]
@@ -224,6 +273,8 @@ def reductions(rules):
             plan.append((rule, "group", (_index(rule, "arguments"), _index(rule, "END"), repeated)))
         elif name == "complex":
             plan.append((rule, "complex", (_index(rule, "arguments"),)))
+        elif name == "items":
+            plan.append((rule, "items", (0 if rule.expansion else None,)))
         elif name in ("start", "simple", "arguments"):
             plan.append((rule, name, ()))
         else:
@@ -231,8 +282,8 @@ def reductions(rules):
     return plan
 
 
-_parser = Lark(GRAMMAR.read_text(), parser="lalr", lexer="contextual")
-_table = _parser.parse_interactive().parser_state.parse_conf.parse_table
+_parser = Lark(GRAMMAR.read_text(), parser="lalr", lexer="contextual", start=["start", "items"])
+_table = _parser.parse_interactive(start="start").parser_state.parse_conf.parse_table
 _scanner = Scanner(_parser, _table)
 _reductions = reductions(_parser.rules)
 
@@ -299,9 +350,9 @@ def _refuse_out_of_range(text, spans, source):
 # The scan feeds lark's LALR parser state directly, picking the pattern by the parser's
 # current state as lark's contextual lexer does. Lines are counted only for a message.
 # A byte that is not UTF-8 outside a comment is named before any error that follows it.
-def parse(text, source="<string>"):
-    builder = _Builder(text, source)
-    state = ParserState(ParseConf(_table, _callbacks(builder), "start"), None)
+def _parse(text, source, start, folder=None, included=False):
+    builder = _Builder(text, source, folder, included)
+    state = ParserState(ParseConf(_table, _callbacks(builder), start), None)
     stack = state.state_stack
     feed = state.feed_token
     comments = builder.comments
@@ -351,6 +402,10 @@ def parse(text, source="<string>"):
     return document
 
 
+def parse(text, source="<string>", folder=None):
+    return _parse(text, source, "start", None if folder is None else Path(folder))
+
+
 def decompress(data, path):
     if not data:
         raise LibertyError("cannot read: the file is empty, so it holds no gzip data", str(path))
@@ -374,4 +429,4 @@ def read(path):
         data = decompress(data, path)
     elif not data:
         raise LibertyError("cannot read: the file is empty", str(path))
-    return parse(data.decode("utf-8", "surrogateescape"), str(path))
+    return parse(data.decode("utf-8", "surrogateescape"), str(path), path.parent)

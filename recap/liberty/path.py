@@ -306,6 +306,8 @@ def set_value(document, text, value):
     item, parent = target.item, target.parent
     last = parse_path(text)[-1]
     place = f"{parent.label()}/{last.text}"
+    if last.name == "include_file":
+        raise LibertyError(f"{place}: include_file is read, not set; the toolkit writes the included content in place")
     if isinstance(item, Group):
         if not is_table(item):
             raise LibertyError(f"{place} is a group with no values; set takes an attribute or a table")

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from recap.liberty.errors import LibertyError
 from recap.liberty.parse import decompress, read
+from recap.liberty.write import encode, write
 
 STA_TIMEOUT_S = 600.0
 STA_LINE = re.compile(r"read_liberty (\d+) us")
@@ -75,10 +76,15 @@ def opensta_seconds(sta, path, timeout=STA_TIMEOUT_S):
 
 # MEASUREMENT
 
-def _plain(path, folder):
+# liberty-parser does not follow include_file and OpenSTA opens the file from its working
+# folder, so a file that includes another is timed as one file, written by our writer
+def _plain(path, document, folder):
+    plain = folder / path.name.removesuffix(".gz")
+    if document.includes:
+        plain.write_bytes(encode(write(document)))
+        return plain
     if path.suffix != ".gz":
         return path
-    plain = folder / path.name[:-len(".gz")]
     try:
         data = path.read_bytes()
     except OSError as error:
@@ -119,11 +125,12 @@ def measure(path, repeats=3):
         raise LibertyError(f"liberty-parser is not installed: {error}") from None
     if not path.is_file():
         raise LibertyError("no such file", str(path))
+    document = read(path)
 
     # rounds
     ours, theirs, opensta = [], [], []
     with tempfile.TemporaryDirectory(prefix="recap-speed-") as folder:
-        plain = _plain(path, Path(folder))
+        plain = _plain(path, document, Path(folder))
         for _ in range(repeats):
             ours.append(_our_seconds(plain))
             theirs.append(_their_seconds(parse_liberty, plain))

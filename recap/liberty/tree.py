@@ -104,6 +104,7 @@ class Document:
     leading: list[Comment] = field(default_factory=list)
     trailing: list[Comment] = field(default_factory=list)
     source: str | None = field(default=None, compare=False, repr=False)
+    includes: list[str] = field(default_factory=list, compare=False, repr=False)
 
 
 def unquote(text):
