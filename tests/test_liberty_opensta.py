@@ -245,3 +245,19 @@ def test_scaled_copy_of_an_including_file_prints_as_the_one_file(tmp_path):
     assert warnings == []
     assert lines == cells_report(TOOLKIT)[1]
 
+
+# SINGLE PRECISION
+
+def test_known_miss_table_value_past_single_precision(tmp_path, capsys):
+    # Listed miss. OpenSTA reads table values as floats and drops 1e39 with a warning, which leaves its row
+    # a value short. We check the range of a double, so check passes the file.
+    text = TOOLKIT.read_text()
+    row = '"11.5, 14.25, 25.5"'
+    assert text.count(row) == 1
+    large = tmp_path / "large.lib"
+    large.write_text(text.replace(row, row.replace("14.25", "1e39")))
+    line = text.count("\n", 0, text.index(row)) + 1
+    assert main(["check", str(large)]) == 0
+    assert "20 tables" in capsys.readouterr().out
+    warnings, _ = cells_report(large)
+    assert f"Warning 1310: LIBRARY line {line}, 1e39 is not a float." in warnings
