@@ -33,6 +33,9 @@ DISTINCT = {"library": ("cell",), "cell": ("pin", "pg_pin", "bus", "bundle"), "b
 # Bytes that are not UTF-8 are read as these surrogates and written back as the same bytes
 FOREIGN = re.compile("[\udc80-\udcff]")
 
+# A byte order mark is sought outside comments and strings only when the text holds one
+MARKED = re.compile(r'/\*[\s\S]*?\*/|//[^\n]*|"[^"\\\r\n]*(?:(?:\\\r?\n|\\.)[^"\\\r\n]*)*"|\ufeff')
+
 # A number out of range has an exponent of three digits or a run of 200 digits. With digits made
 # zeros and signs dropped, a plain search finds both far faster than a pattern can.
 ZEROED = bytes.maketrans(b"123456789E", b"000000000e")
@@ -300,8 +303,6 @@ def _unscannable(text, position):
         return "unterminated comment"
     if text.startswith('"', position):
         return "unterminated string"
-    if text.startswith("\ufeff", position):
-        return "byte order mark U+FEFF, which OpenSTA refuses too; save the file without it"
     return f"unexpected character {text[position]!r}"
 
 
@@ -337,6 +338,13 @@ def _refuse_foreign(text, spans, end, source):
                                source, _line(text, match.start()))
 
 
+def _refuse_mark(text, source):
+    for match in MARKED.finditer(text):
+        if match.group() == "\ufeff":
+            raise LibertyError("byte order mark U+FEFF, which OpenSTA refuses too; save the file without it",
+                               source, _line(text, match.start()))
+
+
 def _refuse_out_of_range(text, spans, source):
     zeroed = text.encode("utf-8", "surrogateescape").translate(ZEROED, b"+-")
     if LONG_EXPONENT not in zeroed and LONG_DIGITS not in zeroed:
@@ -351,6 +359,8 @@ def _refuse_out_of_range(text, spans, source):
 # current state as lark's contextual lexer does. Lines are counted only for a message.
 # A byte that is not UTF-8 outside a comment is named before any error that follows it.
 def _parse(text, source, start, folder=None, included=False):
+    if "\ufeff" in text:
+        _refuse_mark(text, source)
     builder = _Builder(text, source, folder, included)
     state = ParserState(ParseConf(_table, _callbacks(builder), start), None)
     stack = state.state_stack
