@@ -10,7 +10,8 @@ from lark.exceptions import GrammarError, UnexpectedToken
 from lark.parsers.lalr_parser_state import ParseConf, ParserState
 
 from recap.liberty.errors import LibertyError
-from recap.liberty.tree import OUT_OF_RANGE, Attribute, Comment, Complex, Document, Group, out_of_range, unquote
+from recap.liberty.tree import (OUT_OF_RANGE, Attribute, Comment, Complex, Document, Group, Origin, out_of_range,
+                                unquote)
 
 GRAMMAR = Path(__file__).with_name("liberty.lark")
 
@@ -126,6 +127,7 @@ class _Builder:
     def __init__(self, text, source, folder=None, included=False):
         self.text = text
         self.source = source
+        self.origin = Origin(text)
         self.folder = folder
         self.included = included
         self.includes = []
@@ -134,15 +136,12 @@ class _Builder:
         self.counted = 0
         self.lines = 1
 
-    # Statements and closing braces are reduced in the order of the text, so lines are counted
-    # forward to each one, and back from a closing brace to the start of its group
-    def advance(self, position):
-        self.lines += self.text.count("\n", self.counted, position)
-        self.counted = position
-        return self.lines
-
+    # Closing braces are reduced in the order of the text, so lines are counted forward to
+    # each one and back to the start of its group
     def line(self, start, close):
-        return self.advance(close) - self.text.count("\n", start, close)
+        self.lines += self.text.count("\n", self.counted, close)
+        self.counted = close
+        return self.lines - self.text.count("\n", start, close)
 
     def distinct(self, name, rest):
         kinds = DISTINCT.get(name)
@@ -160,17 +159,17 @@ class _Builder:
             first[key] = item
 
     def include(self, item):
+        line = _line(self.text, item.position)
         if self.folder is None:
             raise LibertyError("include_file is read only from a file, relative to that file's folder",
-                               self.source, item.line)
+                               self.source, line)
         if len(item.values) != 1:
-            raise LibertyError(f"include_file names {len(item.values)} files, expected 1", self.source, item.line)
+            raise LibertyError(f"include_file names {len(item.values)} files, expected 1", self.source, line)
         path = self.folder / unquote(item.values[0]).strip()
         try:
             data = path.read_bytes()
         except OSError as error:
-            raise LibertyError(f"include_file: cannot read {path}: {error.strerror}", self.source,
-                               item.line) from None
+            raise LibertyError(f"include_file: cannot read {path}: {error.strerror}", self.source, line) from None
         if path.suffix == ".gz":
             data = decompress(data, path)
         self.includes.append(str(path))
@@ -217,24 +216,22 @@ class _Builder:
         close = children[-1].start_pos
         merged = _merge(rest, self.claim(name.start_pos, close))
         values = [str(value) for value in children[arguments]] if arguments is not None else []
-        return name.start_pos, Group(str(name), values, merged, self.line(name.start_pos, close), self.source)
+        line = self.line(name.start_pos, close)
+        return name.start_pos, Group(str(name), values, merged, line, self.source, self.origin)
 
     def simple(self, children):
         name = children[0]
-        return name.start_pos, Attribute(str(name), str(children[2]), self.advance(name.start_pos))
+        return name.start_pos, Attribute(str(name), str(children[2]), name.start_pos)
 
     def complex(self, arguments, children):
         name = children[0]
-        line = self.advance(name.start_pos)
         tokens = children[arguments] if arguments is not None else []
-        lines = None
-        if tokens and self.text.count("\n", name.start_pos, tokens[-1].start_pos):
-            lines = [self.advance(token.start_pos) for token in tokens]
-        item = Complex(str(name), [str(token) for token in tokens], line, lines)
+        item = Complex(str(name), [str(token) for token in tokens], name.start_pos,
+                       [token.start_pos for token in tokens])
         if item.name == "include_file":
             if self.included:
                 raise LibertyError("include_file inside an included file is not supported, as in OpenSTA",
-                                   self.source, line)
+                                   self.source, _line(self.text, name.start_pos))
             self.pending[id(item)] = item
         return name.start_pos, item
 

@@ -282,7 +282,7 @@ def _set_table(document, group, text, place):
     for item in group.items:
         if isinstance(item, Complex) and item.name == "values":
             item.values = [quote(", ".join(row)) for row in rows]
-            item.lines = None
+            item.positions = None
 
 
 def _insert_attribute(group, item):
@@ -316,7 +316,7 @@ def set_value(document, text, value):
         if item.name in TABLE_INDICES:
             raise LibertyError(f"{place}: an index is not edited alone, since the values would no longer fit it")
         item.values = _checked_values(item.name, value)
-        item.lines = None
+        item.positions = None
     elif isinstance(item, Attribute):
         if item.value.startswith('"') and not value.startswith('"'):
             value = quote(value)

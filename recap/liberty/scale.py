@@ -81,7 +81,7 @@ def _text(value):
 
 # VALUES
 
-def _convert_number(text, factor, place, source, line):
+def _convert_number(text, factor, place):
     try:
         with localcontext() as context:
             context.prec = 40
@@ -89,24 +89,31 @@ def _convert_number(text, factor, place, source, line):
     except InvalidOperation:
         raise LibertyError(f"{text!r} is not a number") from None
     if out_of_range(converted):
-        raise LibertyError(f"{place}: {text} becomes {converted}, out of the range of a double-precision number",
-                           source, line)
+        raise LibertyError(f"{place}: {text} becomes {converted}, out of the range of a double-precision number")
     return converted
 
 
-def convert_text(text, factor, place, source=None, line=None):
+def convert_text(text, factor, place):
     if factor == 1:
         return text
     quoted = text.startswith('"')
     inner = unquote(text)
     if not re.fullmatch(rf"[\s,]*(?:{NUMBER.pattern}[\s,]*)+", inner):
-        raise LibertyError(f"{place}: {text} is not a list of numbers", source, line)
-    converted = NUMBER.sub(lambda match: _convert_number(match.group(0), factor, place, source, line), inner)
+        raise LibertyError(f"{place}: {text} is not a list of numbers")
+    converted = NUMBER.sub(lambda match: _convert_number(match.group(0), factor, place), inner)
     return quote(converted) if quoted else converted
 
 
-def _convert_values(item, factor, place, source):
-    item.values = [convert_text(value, factor, place, source, item.value_line(index))
+# A value that fails is named at its line in the file read
+def _converted(group, text, factor, place, position):
+    try:
+        return convert_text(text, factor, place)
+    except LibertyError as error:
+        raise LibertyError(error.message, group.source, group.line_at(position)) from None
+
+
+def _convert_values(group, item, factor, place):
+    item.values = [_converted(group, value, factor, place, item.value_position(index))
                    for index, value in enumerate(item.values)]
 
 
@@ -144,7 +151,7 @@ class Scaling:
             if isinstance(item, Complex) and item.name in INDICES:
                 if item.name not in units:
                     raise LibertyError(f"{place}: {item.name} has no variable in its template")
-                _convert_values(item, self.factors[units[item.name]], f"{place} {item.name}", group.source)
+                _convert_values(group, item, self.factors[units[item.name]], f"{place} {item.name}")
 
     def table(self, group, place):
         kind = next((kind for kind, names in TABLES.items() if group.name in names), "unknown")
@@ -156,7 +163,7 @@ class Scaling:
         self.indices(group, self.variables(template, place), place)
         for item in group.items:
             if isinstance(item, Complex) and item.name == "values":
-                _convert_values(item, self.factors[kind], f"{place} values", group.source)
+                _convert_values(group, item, self.factors[kind], f"{place} values")
 
     def attributes(self, group, place):
         for item in group.items:
@@ -165,9 +172,9 @@ class Scaling:
                 continue
             factor = self.factors[kind]
             if isinstance(item, Attribute):
-                item.value = convert_text(item.value, factor, f"{place} {item.name}", group.source, item.line)
+                item.value = _converted(group, item.value, factor, f"{place} {item.name}", item.position)
             else:
-                _convert_values(item, factor, f"{place} {item.name}", group.source)
+                _convert_values(group, item, factor, f"{place} {item.name}")
 
     def group(self, group, place):
         if group.name.endswith("_template"):

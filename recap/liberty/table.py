@@ -43,7 +43,7 @@ def _numbers(label, owner, item, index, place):
     try:
         return numbers(item.values[index])
     except LibertyError as error:
-        line = item.value_line(index) if owner.source is not None else None
+        line = owner.line_at(item.value_position(index)) if owner.source is not None else None
         raise LibertyError(f"{label}: {place}: {error.message}", owner.source, line) from None
 
 

@@ -1,5 +1,6 @@
 import math
 import re
+from bisect import bisect_left
 from dataclasses import dataclass, field
 
 from recap.liberty.errors import LibertyError
@@ -8,6 +9,21 @@ NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 CONTINUATION = re.compile(r"\\\r?\n")
 NONZERO = re.compile(r"[1-9]")
 OUT_OF_RANGE = "is out of the range of a double-precision number"
+
+
+# The text of one file, kept so that the line of a statement is counted only when a message needs it
+class Origin:
+    def __init__(self, text):
+        self.text = text
+        self.newlines = None
+
+    def line(self, position):
+        if self.newlines is None:
+            self.newlines = [match.start() for match in re.finditer("\n", self.text)]
+        return bisect_left(self.newlines, position) + 1
+
+    def __deepcopy__(self, memo):
+        return self
 
 
 @dataclass
@@ -19,21 +35,21 @@ class Comment:
 class Attribute:
     name: str
     value: str
-    line: int | None = field(default=None, compare=False, repr=False)
+    position: int | None = field(default=None, compare=False, repr=False)
 
 
-# lines holds the line of each value when the values span more than one line
+# Positions of the statement and of each value in the text of the file read
 @dataclass
 class Complex:
     name: str
     values: list[str]
-    line: int | None = field(default=None, compare=False, repr=False)
-    lines: list[int] | None = field(default=None, compare=False, repr=False)
+    position: int | None = field(default=None, compare=False, repr=False)
+    positions: list[int] | None = field(default=None, compare=False, repr=False)
 
-    def value_line(self, index):
-        if self.lines is not None and index < len(self.lines):
-            return self.lines[index]
-        return self.line
+    def value_position(self, index):
+        if self.positions is not None and index < len(self.positions):
+            return self.positions[index]
+        return self.position
 
 
 @dataclass
@@ -43,9 +59,15 @@ class Group:
     items: list = field(default_factory=list)
     line: int | None = field(default=None, compare=False, repr=False)
     source: str | None = field(default=None, compare=False, repr=False)
+    origin: Origin | None = field(default=None, compare=False, repr=False)
 
     def label(self):
         return f"{self.name}({', '.join(unquote(arg) for arg in self.args)})"
+
+    def line_at(self, position):
+        if self.origin is None or position is None:
+            return None
+        return self.origin.line(position)
 
     def groups(self, name=None):
         return [item for item in self.items
