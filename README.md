@@ -55,10 +55,13 @@ The report compares CharLib 1.0.0 with our tables on DFFHQNx2 and DHLx1. CharLib
 
 A damaged file fails with exit 2 and leaves no output. Exit 1 stays reserved for the differences that check and diff find, so a crash of the toolkit itself exits 2 too, after its traceback.
 
-- Every verb fails on a `.lib.gz` whose compressed data ends early or is damaged, and says so.
+- Every verb fails on a `.lib.gz` whose compressed data ends early or is damaged, and says so. An empty file, or gzip data that holds an empty file, is named as such.
 - Every verb fails on a cell defined twice in one file, or a pin twice in one cell, at the line of the second definition. Files of one cell given to merge are not duplicates.
 - Every verb fails on a byte that is not UTF-8, at its line, unless the byte lies inside a comment. There it is kept and written back unchanged, as OpenSTA reads such a file.
-- check, edit, subset, merge and scale fail on a table whose values do not fit its indices, naming the file, the line and the table's path. get does the same when asked for that table.
+- Every verb fails on a UTF-8 byte order mark outside a comment or string, at its line, since OpenSTA refuses the file too.
+- Every verb fails on a number out of the range of a double outside a comment, at its line. That is a number that overflows to infinity, such as `1e400`, or one whose nonzero digits underflow to zero, such as `1e-400`. scale also fails on a value that its conversion would take out of that range. OpenSTA reads a table value in single precision and drops one past about 3.4e38 with a warning, which we do not check.
+- check, edit, subset, merge and scale fail on a table whose values do not fit its indices, naming the file, the line and the table's path. get does the same when asked for that table. A value that is not a number, such as `nan`, is named with its row, at the row's line.
+- A file that ends inside a group names the innermost group still open and the line where it opens.
 
 A path names groups by their arguments and, for repeated groups, by their keys: `related_pin`, `timing_type`, `timing_sense` and `when` for timing groups. Expressions match without regard to spacing or enclosing parentheses, and an empty key (`when=`) matches a group that has none. A path that matches no group, or several, fails and lists the candidates.
 
@@ -72,5 +75,12 @@ A path names groups by their arguments and, for repeated groups, by their keys: 
 | merge | `recap liberty merge out.lib build/lib/cells/*.lib` joins files of one library with equal headers, of any size; files of one cell are joined when they differ only in disjoint timing groups |
 | scale | `recap liberty scale in.lib out_pf.lib --capacitance pf --time ns` converts every value that carries those units, indices included, and internal power with the capacitance unit |
 | bench | `recap liberty bench lib.lib` times our reader, liberty-parser and OpenSTA's read_liberty on one file |
+
+We read `include_file (name);` as OpenSTA does, with two differences. Every verb reads the named file, plain or `.gz`, in whatever group the statement stands, so check, get, diff and the rest see its cells. The verbs that write put the included statements in place of `include_file`, so their output stands alone. A missing file, a statement naming other than one file, or an `include_file` inside an included file fails with exit 2 at its line.
+
+- We open the name relative to the folder of the file that includes it. OpenSTA opens it from its own working folder, so it reads such a library as we do only when it runs in the library's folder, and otherwise warns and reads on without the included cells.
+- We take a name in double quotes. OpenSTA keeps the quotes as part of the name, so it cannot open the file and warns.
+
+bench reports the warnings that OpenSTA prints while it reads the file, one a line on stderr, and counts them in `opensta_warnings`. OpenSTA reads on past a warning, so bench still passes. Any other line that sta prints fails the run. A file that includes another is timed as the one file that our writer makes of it, since liberty-parser does not follow `include_file`.
 
 `recap liberty bench` on the shipped SEQ RVT TT library (1.5 MB), best of five rounds, with the command pinned to one core (`taskset -c 5 .venv/bin/recap liberty bench FILE --repeats 5`) on a machine running other jobs, gave 0.46 to 0.62 s for our reader, 1.54 to 1.85 s for liberty-parser and 0.080 to 0.104 s for OpenSTA's read_liberty, so liberty-parser took 2.9 to 3.4 times as long as ours in three runs. One run spread over six busy cores gave 1.99, as our reader suffers more from load. OpenSTA's C++ reader is still five to eight times faster than ours.
