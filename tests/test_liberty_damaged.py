@@ -359,6 +359,9 @@ RANGE = {
     "long mantissa": ("1" + "0" * 309, False),
     "long mantissa in range": ("1" + "0" * 300, True),
     "long fraction": ("0." + "0" * 330 + "1", False),
+    "long mantissa with a short exponent": ("1" + "0" * 210 + "e99", False),
+    "long mantissa with a short exponent in range": ("1" + "0" * 199 + "e99", True),
+    "long fraction with a short exponent": ("0." + "0" * 230 + "1e-99", False),
 }
 
 
