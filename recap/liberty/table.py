@@ -43,8 +43,8 @@ def _numbers(label, owner, item, index, place):
     try:
         return numbers(item.values[index])
     except LibertyError as error:
-        line = owner.line_at(item.value_position(index)) if owner.source is not None else None
-        raise LibertyError(f"{label}: {place}: {error.message}", owner.source, line) from None
+        raise LibertyError(f"{label}: {place}: {error.message}", owner.source,
+                           owner.line_at(item.value_position(index))) from None
 
 
 def axes(group, template=None):
