@@ -10,7 +10,8 @@ from lark.exceptions import GrammarError, UnexpectedToken
 from lark.parsers.lalr_parser_state import ParseConf, ParserState
 
 from recap.liberty.errors import LibertyError
-from recap.liberty.tree import Attribute, Comment, Complex, Document, Group, unquote
+from recap.liberty.tree import (OUT_OF_RANGE, Attribute, Comment, Complex, Document, Group, Origin, out_of_range,
+                                unquote)
 
 GRAMMAR = Path(__file__).with_name("liberty.lark")
 
@@ -32,6 +33,16 @@ DISTINCT = {"library": ("cell",), "cell": ("pin", "pg_pin", "bus", "bundle"), "b
 
 # Bytes that are not UTF-8 are read as these surrogates and written back as the same bytes
 FOREIGN = re.compile("[\udc80-\udcff]")
+
+# A byte order mark is sought outside comments and strings only when the text holds one
+MARKED = re.compile(r'/\*[\s\S]*?\*/|//[^\n]*|"[^"\\\r\n]*(?:(?:\\\r?\n|\\.)[^"\\\r\n]*)*"|\ufeff')
+
+# A number out of range has an exponent of three digits or a run of 200 digits. With digits made
+# zeros and signs dropped, a plain search finds both far faster than a pattern can.
+ZEROED = bytes.maketrans(b"123456789E", b"000000000e")
+LONG_EXPONENT = b"e000"
+LONG_DIGITS = b"0" * 200
+NUMBER_TOKEN = re.compile(r"(?<![\w.+-])[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?(?![\w.])")
 
 
 class Lexeme(str):
@@ -94,13 +105,33 @@ class Scanner:
 
 # TREE
 
+def _merge(rest, comments):
+    merged = []
+    position = 0
+    for start, item in rest:
+        while position < len(comments) and comments[position][0] < start:
+            merged.append(Comment(comments[position][1]))
+            position += 1
+        merged.append(item)
+    merged.extend(Comment(text) for _, text in comments[position:])
+    return merged
+
+
 # The grammar ignores comments and the scan collects them. When a group closes, the
 # comments inside its braces not claimed by an inner group are merged with its items
 # by source position. Every reduction but the last gives (start, item).
+# An include_file statement is replaced, when its group closes, by the statements of the
+# file it names, read relative to the folder of the including file. Like OpenSTA, the
+# builder of an included file refuses an include_file of its own.
 class _Builder:
-    def __init__(self, text, source):
+    def __init__(self, text, source, folder=None, included=False):
         self.text = text
         self.source = source
+        self.origin = Origin(text)
+        self.folder = folder
+        self.included = included
+        self.includes = []
+        self.pending = {}
         self.comments = []
         self.counted = 0
         self.lines = 1
@@ -122,9 +153,36 @@ class _Builder:
                 continue
             key = item.name, tuple(unquote(arg) for arg in item.args)
             if key in first:
-                raise LibertyError(f"{item.label()} is defined again, first at line {first[key]}",
-                                   self.source, item.line)
-            first[key] = item.line
+                earlier = first[key]
+                place = f"line {earlier.line}" if earlier.source == item.source else f"{earlier.source}:{earlier.line}"
+                raise LibertyError(f"{item.label()} is defined again, first at {place}", item.source, item.line)
+            first[key] = item
+
+    def include(self, item):
+        line = _line(self.text, item.position)
+        if self.folder is None:
+            raise LibertyError("include_file is read only from a file, relative to that file's folder",
+                               self.source, line)
+        if len(item.values) != 1:
+            raise LibertyError(f"include_file names {len(item.values)} files, expected 1", self.source, line)
+        path = self.folder / unquote(item.values[0]).strip()
+        try:
+            data = path.read_bytes()
+        except OSError as error:
+            raise LibertyError(f"include_file: cannot read {path}: {error.strerror}", self.source, line) from None
+        if path.suffix == ".gz":
+            data = decompress(data, path)
+        self.includes.append(str(path))
+        return _parse(data.decode("utf-8", "surrogateescape"), str(path), "items", included=True)
+
+    def expand(self, rest):
+        expanded = []
+        for start, item in rest:
+            if self.pending.pop(id(item), None) is None:
+                expanded.append((start, item))
+            else:
+                expanded.extend((start, included) for included in self.include(item))
+        return expanded
 
     def claim(self, start, end):
         later = []
@@ -141,7 +199,10 @@ class _Builder:
         start, library = children[0]
         leading = [Comment(text) for position, text in self.comments if position < start]
         trailing = [Comment(text) for position, text in self.comments if position > start]
-        return Document(library, leading, trailing, self.source)
+        return Document(library, leading, trailing, self.source, self.includes)
+
+    def items(self, repeated, children):
+        return _merge(children[repeated] if repeated is not None else [], self.comments)
 
     def group(self, arguments, end, items, children):
         name = children[0]
@@ -149,33 +210,36 @@ class _Builder:
             line = _line(self.text, children[end].start_pos)
             raise LibertyError(f"';' before '{{' of group {name}", self.source, line)
         rest = children[items] if items is not None else []
+        if self.pending:
+            rest = self.expand(rest)
         self.distinct(name, rest)
         close = children[-1].start_pos
-        comments = self.claim(name.start_pos, close)
-        merged = []
-        position = 0
-        for start, item in rest:
-            while position < len(comments) and comments[position][0] < start:
-                merged.append(Comment(comments[position][1]))
-                position += 1
-            merged.append(item)
-        merged.extend(Comment(text) for _, text in comments[position:])
-        values = children[arguments] if arguments is not None else []
-        return name.start_pos, Group(str(name), values, merged, self.line(name.start_pos, close))
+        merged = _merge(rest, self.claim(name.start_pos, close))
+        values = [str(value) for value in children[arguments]] if arguments is not None else []
+        line = self.line(name.start_pos, close)
+        return name.start_pos, Group(str(name), values, merged, line, self.source, self.origin)
 
     def simple(self, children):
         name = children[0]
-        return name.start_pos, Attribute(str(name), str(children[2]))
+        return name.start_pos, Attribute(str(name), str(children[2]), name.start_pos)
 
     def complex(self, arguments, children):
         name = children[0]
-        return name.start_pos, Complex(str(name), children[arguments] if arguments is not None else [])
+        tokens = children[arguments] if arguments is not None else []
+        item = Complex(str(name), [str(token) for token in tokens], name.start_pos,
+                       [token.start_pos for token in tokens])
+        if item.name == "include_file":
+            if self.included:
+                raise LibertyError("include_file inside an included file is not supported, as in OpenSTA",
+                                   self.source, _line(self.text, name.start_pos))
+            self.pending[id(item)] = item
+        return name.start_pos, item
 
     def arguments(self, children):
-        values = [str(children[0])]
+        tokens = [children[0]]
         if len(children) > 1:
-            values.extend(map(str, children[1]))
-        return values
+            tokens.extend(children[1])
+        return tokens
 
     def first(self, children):
         return [children[-1]]
@@ -209,6 +273,8 @@ def reductions(rules):
             plan.append((rule, "group", (_index(rule, "arguments"), _index(rule, "END"), repeated)))
         elif name == "complex":
             plan.append((rule, "complex", (_index(rule, "arguments"),)))
+        elif name == "items":
+            plan.append((rule, "items", (0 if rule.expansion else None,)))
         elif name in ("start", "simple", "arguments"):
             plan.append((rule, name, ()))
         else:
@@ -216,8 +282,8 @@ def reductions(rules):
     return plan
 
 
-_parser = Lark(GRAMMAR.read_text(), parser="lalr", lexer="contextual")
-_table = _parser.parse_interactive().parser_state.parse_conf.parse_table
+_parser = Lark(GRAMMAR.read_text(), parser="lalr", lexer="contextual", start=["start", "items"])
+_table = _parser.parse_interactive(start="start").parser_state.parse_conf.parse_table
 _scanner = Scanner(_parser, _table)
 _reductions = reductions(_parser.rules)
 
@@ -237,28 +303,63 @@ def _unscannable(text, position):
     return f"unexpected character {text[position]!r}"
 
 
-def _unexpected(kind, value, expected):
+def _unexpected(kind, value, expected, inside=""):
     found = TOKEN_NAMES["$END"] if kind == "$END" else repr(value.strip() or "newline")
     names = sorted(TOKEN_NAMES.get(name, name) for name in expected)
-    return f"unexpected {found}, expected {' or '.join(names)}"
+    return f"unexpected {found}{inside}, expected {' or '.join(names)}"
+
+
+# The parser's stack holds each open group as its name, '(', the arguments if any, ')' and '{'
+def _open_group(text, stack):
+    braces = [index for index, value in enumerate(stack) if getattr(value, "type", None) == "LBRACE"]
+    if not braces:
+        return ""
+    start = max(index for index, value in enumerate(stack[:braces[-1]])
+                if getattr(value, "type", None) == "LPAR") - 1
+    name, arguments = stack[start], stack[start + 2]
+    values = ", ".join(map(str, arguments)) if isinstance(arguments, list) else ""
+    return f" inside {name}({values}) from line {_line(text, name.start_pos)}"
+
+
+def _in_comment(spans, starts, position):
+    at = bisect_right(starts, position) - 1
+    return at >= 0 and position < spans[at][1]
 
 
 def _refuse_foreign(text, spans, end, source):
     starts = [start for start, _ in spans]
     for match in FOREIGN.finditer(text, 0, end):
-        at = bisect_right(starts, match.start()) - 1
-        if at < 0 or match.start() >= spans[at][1]:
+        if not _in_comment(spans, starts, match.start()):
             byte = ord(match.group()) - 0xDC00
             raise LibertyError(f"byte 0x{byte:02x} is not UTF-8, which only a comment may hold",
                                source, _line(text, match.start()))
 
 
+def _refuse_mark(text, source):
+    for match in MARKED.finditer(text):
+        if match.group() == "\ufeff":
+            raise LibertyError("byte order mark U+FEFF, which OpenSTA refuses too; save the file without it",
+                               source, _line(text, match.start()))
+
+
+def _refuse_out_of_range(text, spans, source):
+    zeroed = text.encode("utf-8", "surrogateescape").translate(ZEROED, b"+-")
+    if LONG_EXPONENT not in zeroed and LONG_DIGITS not in zeroed:
+        return
+    starts = [start for start, _ in spans]
+    for match in NUMBER_TOKEN.finditer(text):
+        if out_of_range(match.group()) and not _in_comment(spans, starts, match.start()):
+            raise LibertyError(f"{match.group()} {OUT_OF_RANGE}", source, _line(text, match.start()))
+
+
 # The scan feeds lark's LALR parser state directly, picking the pattern by the parser's
 # current state as lark's contextual lexer does. Lines are counted only for a message.
 # A byte that is not UTF-8 outside a comment is named before any error that follows it.
-def parse(text, source="<string>"):
-    builder = _Builder(text, source)
-    state = ParserState(ParseConf(_table, _callbacks(builder), "start"), None)
+def _parse(text, source, start, folder=None, included=False):
+    if "\ufeff" in text:
+        _refuse_mark(text, source)
+    builder = _Builder(text, source, folder, included)
+    state = ParserState(ParseConf(_table, _callbacks(builder), start), None)
     stack = state.state_stack
     feed = state.feed_token
     comments = builder.comments
@@ -295,7 +396,8 @@ def parse(text, source="<string>"):
     except UnexpectedToken as error:
         if foreign:
             _refuse_foreign(text, spans, position, source)
-        message = _unexpected(error.token.type, error.token, error.expected)
+        inside = _open_group(text, state.value_stack) if error.token.type == "$END" else ""
+        message = _unexpected(error.token.type, error.token, error.expected, inside)
         raise LibertyError(message, source, _line(text, error.token.start_pos)) from None
     except LibertyError:
         if foreign:
@@ -303,15 +405,25 @@ def parse(text, source="<string>"):
         raise
     if foreign:
         _refuse_foreign(text, spans, end, source)
+    _refuse_out_of_range(text, spans, source)
     return document
 
 
+def parse(text, source="<string>", folder=None):
+    return _parse(text, source, "start", None if folder is None else Path(folder))
+
+
 def decompress(data, path):
+    if not data:
+        raise LibertyError("cannot read: the file is empty, so it holds no gzip data", str(path))
     try:
-        return gzip.decompress(data)
+        data = gzip.decompress(data)
     except (EOFError, zlib.error, gzip.BadGzipFile) as error:
         raise LibertyError(f"cannot read: the compressed data ends early or is damaged ({error})",
                            str(path)) from None
+    if not data:
+        raise LibertyError("cannot read: the gzip data holds an empty file", str(path))
+    return data
 
 
 def read(path):
@@ -322,4 +434,6 @@ def read(path):
         raise LibertyError(f"cannot read: {error}", str(path)) from None
     if path.suffix == ".gz":
         data = decompress(data, path)
-    return parse(data.decode("utf-8", "surrogateescape"), str(path))
+    elif not data:
+        raise LibertyError("cannot read: the file is empty", str(path))
+    return parse(data.decode("utf-8", "surrogateescape"), str(path), path.parent)

@@ -5,7 +5,7 @@ from recap.liberty.compare import KEYS
 from recap.liberty.errors import LibertyError
 from recap.liberty.parse import parse
 from recap.liberty.table import Table, check_fit, misfit
-from recap.liberty.tree import Attribute, Complex, Group, quote, unquote
+from recap.liberty.tree import NUMBER, Attribute, Complex, Group, out_of_range, quote, unquote
 from recap.liberty.write import write_group
 
 EXPRESSIONS = ("when", "function", "sdf_cond", "three_state", "state_function")
@@ -181,9 +181,11 @@ def is_table(group):
     return group.complex("values") is not None
 
 
-def _table_error(document, group, place, error):
-    line = group.line if document.source is not None else None
-    return LibertyError(f"{place}/{error.message}" if place else error.message, document.source, line)
+# The error names the file and line of a number at fault, else those of the table
+def _table_error(group, place, error):
+    source, line = (error.source, error.line) if error.source is not None else (group.source, group.line)
+    return LibertyError(f"{place}/{error.message}" if place else error.message, source,
+                        line if source is not None else None)
 
 
 # TABLE SHAPES
@@ -197,7 +199,7 @@ def check_tables(document):
                 try:
                     check_fit(child, _template(document, child, templates))
                 except LibertyError as error:
-                    raise _table_error(document, child, place, error) from None
+                    raise _table_error(child, place, error) from None
             walk(child, f"{place}/{label(child)}" if place else label(child))
 
     walk(document.library, "")
@@ -219,7 +221,7 @@ def show(document, text):
     try:
         table = Table.from_group(item, _template(document, item))
     except LibertyError as error:
-        raise _table_error(document, item, "/".join(segment.text for segment in parse_path(text)[:-1]),
+        raise _table_error(item, "/".join(segment.text for segment in parse_path(text)[:-1]),
                            error) from None
     lines = [f"index_1: {' '.join(_number(x) for x in table.index_1)}"]
     if table.index_2 is not None:
@@ -261,10 +263,8 @@ def _rows(text):
         if not numbers:
             raise LibertyError(f"table values {text!r} have an empty row")
         for number in numbers:
-            try:
-                float(number)
-            except ValueError:
-                raise LibertyError(f"table value {number!r} is not a number") from None
+            if not NUMBER.fullmatch(number) or out_of_range(number):
+                raise LibertyError(f"table value {number!r} is not a number in range")
         rows.append(numbers)
     return rows
 
@@ -282,6 +282,7 @@ def _set_table(document, group, text, place):
     for item in group.items:
         if isinstance(item, Complex) and item.name == "values":
             item.values = [quote(", ".join(row)) for row in rows]
+            item.positions = None
 
 
 def _insert_attribute(group, item):
@@ -305,6 +306,8 @@ def set_value(document, text, value):
     item, parent = target.item, target.parent
     last = parse_path(text)[-1]
     place = f"{parent.label()}/{last.text}"
+    if last.name == "include_file":
+        raise LibertyError(f"{place}: include_file is read, not set; the toolkit writes the included content in place")
     if isinstance(item, Group):
         if not is_table(item):
             raise LibertyError(f"{place} is a group with no values; set takes an attribute or a table")
@@ -313,6 +316,7 @@ def set_value(document, text, value):
         if item.name in TABLE_INDICES:
             raise LibertyError(f"{place}: an index is not edited alone, since the values would no longer fit it")
         item.values = _checked_values(item.name, value)
+        item.positions = None
     elif isinstance(item, Attribute):
         if item.value.startswith('"') and not value.startswith('"'):
             value = quote(value)

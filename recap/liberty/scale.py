@@ -3,7 +3,7 @@ import re
 from decimal import Decimal, InvalidOperation, localcontext
 
 from recap.liberty.errors import LibertyError
-from recap.liberty.tree import NUMBER, Attribute, Complex, Group, quote, unquote
+from recap.liberty.tree import NUMBER, Attribute, Complex, Group, out_of_range, quote, unquote
 
 CAPACITANCE_UNITS = {"ff": Decimal("1e-15"), "pf": Decimal("1e-12"), "nf": Decimal("1e-9")}
 TIME_UNITS = {"fs": Decimal("1e-15"), "ps": Decimal("1e-12"), "ns": Decimal("1e-9"), "us": Decimal("1e-6")}
@@ -81,13 +81,16 @@ def _text(value):
 
 # VALUES
 
-def _convert_number(text, factor):
+def _convert_number(text, factor, place):
     try:
         with localcontext() as context:
             context.prec = 40
-            return _text(Decimal(text) * factor)
+            converted = _text(Decimal(text) * factor)
     except InvalidOperation:
         raise LibertyError(f"{text!r} is not a number") from None
+    if out_of_range(converted):
+        raise LibertyError(f"{place}: {text} becomes {converted}, out of the range of a double-precision number")
+    return converted
 
 
 def convert_text(text, factor, place):
@@ -97,8 +100,21 @@ def convert_text(text, factor, place):
     inner = unquote(text)
     if not re.fullmatch(rf"[\s,]*(?:{NUMBER.pattern}[\s,]*)+", inner):
         raise LibertyError(f"{place}: {text} is not a list of numbers")
-    converted = NUMBER.sub(lambda match: _convert_number(match.group(0), factor), inner)
+    converted = NUMBER.sub(lambda match: _convert_number(match.group(0), factor, place), inner)
     return quote(converted) if quoted else converted
+
+
+# A value that fails is named at its line in the file read
+def _converted(group, text, factor, place, position):
+    try:
+        return convert_text(text, factor, place)
+    except LibertyError as error:
+        raise LibertyError(error.message, group.source, group.line_at(position)) from None
+
+
+def _convert_values(group, item, factor, place):
+    item.values = [_converted(group, value, factor, place, item.value_position(index))
+                   for index, value in enumerate(item.values)]
 
 
 class Scaling:
@@ -135,8 +151,7 @@ class Scaling:
             if isinstance(item, Complex) and item.name in INDICES:
                 if item.name not in units:
                     raise LibertyError(f"{place}: {item.name} has no variable in its template")
-                factor = self.factors[units[item.name]]
-                item.values = [convert_text(value, factor, f"{place} {item.name}") for value in item.values]
+                _convert_values(group, item, self.factors[units[item.name]], f"{place} {item.name}")
 
     def table(self, group, place):
         kind = next((kind for kind, names in TABLES.items() if group.name in names), "unknown")
@@ -148,7 +163,7 @@ class Scaling:
         self.indices(group, self.variables(template, place), place)
         for item in group.items:
             if isinstance(item, Complex) and item.name == "values":
-                item.values = [convert_text(value, self.factors[kind], f"{place} values") for value in item.values]
+                _convert_values(group, item, self.factors[kind], f"{place} values")
 
     def attributes(self, group, place):
         for item in group.items:
@@ -157,9 +172,9 @@ class Scaling:
                 continue
             factor = self.factors[kind]
             if isinstance(item, Attribute):
-                item.value = convert_text(item.value, factor, f"{place} {item.name}")
+                item.value = _converted(group, item.value, factor, f"{place} {item.name}", item.position)
             else:
-                item.values = [convert_text(value, factor, f"{place} {item.name}") for value in item.values]
+                _convert_values(group, item, factor, f"{place} {item.name}")
 
     def group(self, group, place):
         if group.name.endswith("_template"):

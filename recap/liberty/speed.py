@@ -10,9 +10,11 @@ from pathlib import Path
 
 from recap.liberty.errors import LibertyError
 from recap.liberty.parse import decompress, read
+from recap.liberty.write import encode, write
 
 STA_TIMEOUT_S = 600.0
 STA_LINE = re.compile(r"read_liberty (\d+) us")
+STA_WARNING = re.compile(r"Warning \d+: \S.*")
 
 
 @dataclass
@@ -22,6 +24,7 @@ class Speed:
     opensta: float
     liberty_parser_ratio: float
     opensta_ratio: float
+    opensta_warnings: list[str]
 
 
 def best(times):
@@ -34,10 +37,14 @@ def best(times):
 
 # OPENSTA
 
+# OpenSTA reads on past a warning, so a warning is kept for the report and any other line fails
 def sta_seconds(output):
-    found = []
+    found, warnings = [], []
     for line in output.splitlines():
         if not line.strip():
+            continue
+        if STA_WARNING.fullmatch(line.strip()):
+            warnings.append(line.strip())
             continue
         match = STA_LINE.fullmatch(line.strip())
         if match is None:
@@ -47,7 +54,7 @@ def sta_seconds(output):
         raise LibertyError(f"sta printed {len(found)} read_liberty times, expected one")
     if found[0] <= 0:
         raise LibertyError(f"sta timed read_liberty at {found[0]} us")
-    return found[0] / 1e6
+    return found[0] / 1e6, warnings
 
 
 def opensta_seconds(sta, path, timeout=STA_TIMEOUT_S):
@@ -69,10 +76,15 @@ def opensta_seconds(sta, path, timeout=STA_TIMEOUT_S):
 
 # MEASUREMENT
 
-def _plain(path, folder):
+# liberty-parser does not follow include_file and OpenSTA opens the file from its working
+# folder, so a file that includes another is timed as one file, written by our writer
+def _plain(path, document, folder):
+    plain = folder / path.name.removesuffix(".gz")
+    if document.includes:
+        plain.write_bytes(encode(write(document)))
+        return plain
     if path.suffix != ".gz":
         return path
-    plain = folder / path.name[:-len(".gz")]
     try:
         data = path.read_bytes()
     except OSError as error:
@@ -113,15 +125,19 @@ def measure(path, repeats=3):
         raise LibertyError(f"liberty-parser is not installed: {error}") from None
     if not path.is_file():
         raise LibertyError("no such file", str(path))
+    document = read(path)
 
     # rounds
     ours, theirs, opensta = [], [], []
     with tempfile.TemporaryDirectory(prefix="recap-speed-") as folder:
-        plain = _plain(path, Path(folder))
+        plain = _plain(path, document, Path(folder))
         for _ in range(repeats):
             ours.append(_our_seconds(plain))
             theirs.append(_their_seconds(parse_liberty, plain))
-            opensta.append(opensta_seconds(sta, plain))
+            seconds, warnings = opensta_seconds(sta, plain)
+            opensta.append(seconds)
 
+    # the warnings of the last round, naming the file given rather than its plain copy
+    warnings = [warning.replace(str(plain), str(path)) for warning in warnings]
     ours, theirs, opensta = best(ours), best(theirs), best(opensta)
-    return Speed(ours, theirs, opensta, theirs / ours, opensta / ours)
+    return Speed(ours, theirs, opensta, theirs / ours, opensta / ours, warnings)

@@ -1,10 +1,29 @@
+import math
 import re
+from bisect import bisect_left
 from dataclasses import dataclass, field
 
 from recap.liberty.errors import LibertyError
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 CONTINUATION = re.compile(r"\\\r?\n")
+NONZERO = re.compile(r"[1-9]")
+OUT_OF_RANGE = "is out of the range of a double-precision number"
+
+
+# The text of one file, kept so that the line of a statement is counted only when a message needs it
+class Origin:
+    def __init__(self, text):
+        self.text = text
+        self.newlines = None
+
+    def line(self, position):
+        if self.newlines is None:
+            self.newlines = [match.start() for match in re.finditer("\n", self.text)]
+        return bisect_left(self.newlines, position) + 1
+
+    def __deepcopy__(self, memo):
+        return self
 
 
 @dataclass
@@ -16,12 +35,21 @@ class Comment:
 class Attribute:
     name: str
     value: str
+    position: int | None = field(default=None, compare=False, repr=False)
 
 
+# Positions of the statement and of each value in the text of the file read
 @dataclass
 class Complex:
     name: str
     values: list[str]
+    position: int | None = field(default=None, compare=False, repr=False)
+    positions: list[int] | None = field(default=None, compare=False, repr=False)
+
+    def value_position(self, index):
+        if self.positions is not None and index < len(self.positions):
+            return self.positions[index]
+        return self.position
 
 
 @dataclass
@@ -30,9 +58,16 @@ class Group:
     args: list[str] = field(default_factory=list)
     items: list = field(default_factory=list)
     line: int | None = field(default=None, compare=False, repr=False)
+    source: str | None = field(default=None, compare=False, repr=False)
+    origin: Origin | None = field(default=None, compare=False, repr=False)
 
     def label(self):
         return f"{self.name}({', '.join(unquote(arg) for arg in self.args)})"
+
+    def line_at(self, position):
+        if self.origin is None or position is None:
+            return None
+        return self.origin.line(position)
 
     def groups(self, name=None):
         return [item for item in self.items
@@ -91,6 +126,7 @@ class Document:
     leading: list[Comment] = field(default_factory=list)
     trailing: list[Comment] = field(default_factory=list)
     source: str | None = field(default=None, compare=False, repr=False)
+    includes: list[str] = field(default_factory=list, compare=False, repr=False)
 
 
 def unquote(text):
@@ -103,9 +139,15 @@ def quote(text):
     return f'"{text}"'
 
 
+# A number is out of range when it overflows a double or when its nonzero digits underflow to zero
+def out_of_range(text):
+    value = float(text)
+    return math.isinf(value) or (value == 0 and NONZERO.search(re.split("[eE]", text)[0]) is not None)
+
+
 def numbers(text):
     parts = [part for part in re.split(r"[\s,]+", unquote(text)) if part]
     for part in parts:
         if not NUMBER.fullmatch(part):
-            raise LibertyError(f"not a number list: {text}")
+            raise LibertyError(f"{part} is not a number")
     return [float(part) for part in parts]
