@@ -237,11 +237,12 @@ none carries a number in the design review.
      - Netlist preparation merges the nodes of every resistor under 1 milli-ohm and records the count. The
        benches merge the same resistors in signoff's netlist with their own code.
      - ``tests/test_netlist.py`` (resistors just under and at the limit, a port pair joined inside a
-       parasitic subckt, two pins joined, a garbled value), ``tests/test_merge_proof.py`` (every library
-       cell at the four corners on both netlists, within 0.1% or 0.01 fF or 0.05 ps, and each allowance
-       just met and just passed; SDFHx1 at its corner of the shortest transient alone, since its full
-       netlist took 353 s to over 20 minutes a transient at reltol 1e-4), ``tests/test_bench_merge.py`` (the benches' merge takes the same
-       resistors from all six kit cells), and each bench's own proof on the full netlist in every run.
+       parasitic subckt, two pins joined, a garbled value), the proof of every build (every library cell at
+       the four corners on both netlists, within 0.1% or 0.01 fF or 0.05 ps; SDFHx1 at its corner of the
+       shortest transient alone, since its full netlist took 353 s to over 20 minutes a transient at reltol
+       1e-4), ``tests/test_merge_proof.py`` (that proof on ICGx2, and each allowance just met and just
+       passed), ``tests/test_bench_merge.py`` (the benches' merge takes the same resistors from all six kit
+       cells), and each bench's own proof on the full netlist in every run.
    * - 23
      - Two libraries in one OpenSTA session hide a unit error.
      - high

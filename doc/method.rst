@@ -246,7 +246,10 @@ Liberty figures
   nothing in its arc, such as the falling clock of a ``rising_edge`` group. The falling-edge flop's group
   carries the falling clock's tables alone. Both edges of the latch's D switch Q while CLK is high, so its D
   to Q group carries both.
-* The 2-D tables use the shipped delay template and give their own indices, since refinement may add points.
+* Each table names a template of our own whose indices are the table's, since refinement gives pins axes of
+  their own: ``recap_slew_N_`` and six hex digits for a table over slew, ``recap_slew_load_NxM_`` and six for
+  one over slew and load, the digits a digest of the written index values. Each file of the library carries
+  the templates of every table of the build, as the merge needs equal headers.
 
 Values carry five significant digits. A sidecar next to each cell's file records the state, slew and load of
 every scalar and range end, the state of each pin-level receiver table, and for each timing group its grid and
@@ -256,7 +259,9 @@ it records and takes each timing group's grid from it, but finds the states of a
 A cell whose file would pass 50 KB is written as several files of the same cell. Each holds the whole cell
 but deals out the timing groups in order, so that the merge joins them into one cell group.
 ``tests/test_cell_size.py`` builds every cell of the library from the shipped structure at the largest grid
-allowed, eleven points on each axis, before any simulation, and checks that each fits one file.
+allowed, eleven points on each axis, before any simulation, with a template of an axis of its own for every
+pin of the library in each header. Every file stays under 50 KB, one file a cell except DFFASRHQNx1, which
+takes four.
 
 ``tests/test_handcheck.py`` repeats one point of the latch's D to Q receiver tables, D rising at 40 ps into
 5.76 fF with CLK high, in a hand-written deck whose charges numpy integrates from the written waveform. Both
@@ -368,10 +373,11 @@ joins two ports of a parasitic subcircuit, one port goes and the cell body joins
 instance connects there. A resistor that would join two pins of the cell stops the preparation. The prepared
 netlist's first line records how many resistors went.
 
-A second simulation proves the merge on every cell of the library. ``recap benchmark --full`` runs the four
-corner points of the delay grid on the merged and on the full netlist, and
-``tests/test_merge_proof.py`` requires every charge figure within 0.1% or 0.01 fF, and every delay and slew
-within 0.1% or 0.05 ps, of the full netlist's.
+A second simulation proves the merge on every cell of the library. Each build runs the four corner points of
+the delay grid on the merged and on the full netlist for every cell it characterises, and stops before it
+writes the library if any charge figure differs by more than 0.1% or 0.01 fF, or any delay or slew by more
+than 0.1% or 0.05 ps, from the full netlist's. ``recap benchmark --full`` runs the same proof alone and times
+it. ``tests/test_merge_proof.py`` runs it on ICGx2 and holds each allowance just met and just passed.
 
 SDFHx1 is the exception. Its full netlist took 353 s a transient at 5 ps and 0.72 fF, 13 minutes and 39,274
 time points at 320 ps and 0.72 fF, and had not finished after 20 minutes at 46.08 fF, against about 2 s for

@@ -1,4 +1,6 @@
+import contextlib
 import json
+import multiprocessing
 import os
 import sys
 import time
@@ -10,7 +12,7 @@ from recap.bench.histories import CellModel, histories
 from recap.liberty import numbers, unquote
 from recap.logic import CellLogic
 from recap.netlist import reached_inputs, write_cell
-from recap.pool import worker_pool
+from recap.pool import end_with_parent, worker_pool
 from recap.states import EDGES, allowed, edge_states, enumerate_states, matches
 
 # BOUNDS AND COUNTS
@@ -748,6 +750,7 @@ def characterise(kit, library, cells, build, jobs):
     summaries = {}
     folder = build / "char"
     folder.mkdir(parents=True, exist_ok=True)
+    proof = MergeProof(kit, library, cells, build)
     for plan in plans:
         summary = CellRun(context, plan).run()
         path = folder / f"{plan.cell}.json"
@@ -755,7 +758,49 @@ def characterise(kit, library, cells, build, jobs):
         temporary.write_text(json.dumps(summary, indent=1))
         temporary.replace(path)
         summaries[plan.cell] = summary
+    proof.finish()
     return summaries
+
+
+class MergeProof:
+    # One process beside the build's workers runs the proof on the full netlist from the start, since one
+    # SDFHx1 transient there takes minutes and would leave the other cores idle at the end of the build
+    def __init__(self, kit, library, cells, build):
+        self.rows = Path(build) / "benchmark" / "proof.json"
+        self.rows.parent.mkdir(parents=True, exist_ok=True)
+        self.rows.unlink(missing_ok=True)
+        self.started = time.monotonic()
+        self.process = multiprocessing.get_context("fork").Process(
+            target=_proof_rows, args=(kit, library, cells, build, self.rows, os.getpid()), daemon=True)
+        self.process.start()
+
+    def finish(self):
+        self.process.join()
+        if self.process.exitcode != 0 or not self.rows.is_file():
+            raise CharacteriseError(f"the merge proof on the full netlist stopped with exit code "
+                                    f"{self.process.exitcode}")
+        return prove_merge(json.loads(self.rows.read_text()), self.started)
+
+
+def _proof_rows(kit, library, cells, build, path, parent):
+    end_with_parent(parent)
+    rows = benchmark(kit, library, cells, build, full=True, jobs=1, fresh=False)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(rows))
+    temporary.replace(path)
+
+
+def prove_merge(rows, started):
+    # The second simulation on the kit's full netlist that proves the merge of every cell the build wrote
+    compared = merge_proof(rows)
+    beyond = [text for ratio, text in compared if ratio > 1.0]
+    worst_ratio, worst_text = compared[0]
+    print(f"recap: merge proof on the full netlist: worst {worst_text}, {worst_ratio:.3g} of its allowance, "
+          f"{len(beyond)} of {len(compared)} figures beyond it, in {time.monotonic() - started:.0f} s",
+          file=sys.stderr, flush=True)
+    if beyond:
+        raise CharacteriseError("the merge of resistors under 1 milli-ohm moves " + "; ".join(beyond))
+    return compared
 
 
 def default_jobs():
@@ -797,10 +842,10 @@ def corner_sessions(kit, library, cell, build, merge=True):
 
 
 def timed_run(arguments):
-    session, build = arguments
+    session, build, fresh = arguments
     folder = Path(build) / f"{session.cell}_{session.points[0].slew:g}_{session.points[0].load:g}"
     cache = folder / "cache"
-    if cache.exists():
+    if fresh and cache.exists():
         for item in cache.iterdir():
             item.unlink()
     started = time.monotonic()
@@ -810,7 +855,9 @@ def timed_run(arguments):
             "points": result["points"], "result": result}
 
 
-def benchmark(kit, library, cells, build, full=False, jobs=1):
+def benchmark(kit, library, cells, build, full=False, jobs=1, fresh=True):
+    # Timings need fresh runs; the proof of a build takes what its cache holds, so that a fault's copy of the
+    # build runs only the decks that the fault changed
     build = Path(build).resolve() / "benchmark"
     work, labels = [], []
     # The full netlist's transients are the long ones, so they start first and the short ones fill the cores
@@ -818,12 +865,16 @@ def benchmark(kit, library, cells, build, full=False, jobs=1):
     for label, merge in kinds:
         for cell in cells:
             for session in corner_sessions(kit, library, cell, build / label, merge):
-                work.append((session, str(build / label)))
+                work.append((session, str(build / label), fresh))
                 labels.append(label)
-    with worker_pool(jobs) as pool:
-        rows = list(pool.map(timed_run, work))
-    for row, label in zip(rows, labels):
-        row["netlist"] = label
+    rows = []
+    # one job runs in this process, as the proof's daemon process may not start workers of its own
+    with worker_pool(jobs) if jobs > 1 else contextlib.nullcontext() as pool:
+        for row, label in zip((pool.map if pool else map)(timed_run, work), labels):
+            row["netlist"] = label
+            rows.append(row)
+            print(f"recap: benchmark: {row['cell']} {label} netlist, {row['slew']:g} ps, {row['load']:g} fF: "
+                  f"{row['seconds']:.1f} s ({len(rows)} of {len(work)})", file=sys.stderr, flush=True)
     return rows
 
 

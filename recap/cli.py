@@ -92,8 +92,9 @@ def command_lib(arguments):
     staging = build / "lib.partial"
     if staging.exists():
         shutil.rmtree(staging)
+    grids = libgen.library_grids(summaries.values())
     paths = [path for cell in cells
-             for path in libgen.write_cell(shipped, summaries[cell], kit, staging / "cells", kit.library_name)]
+             for path in libgen.write_cell(shipped, summaries[cell], kit, staging / "cells", kit.library_name, grids)]
     library = libgen.write_library(paths, staging / f"{kit.library_name}.lib", kit.library_name)
     libgen.write_picofarad_copy(library, staging / f"{kit.library_name}_pf.lib")
     rows = libgen.write_miller(list(summaries.values()), build / "char" / "miller.csv")

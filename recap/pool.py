@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 PR_SET_PDEATHSIG = 1
 
 
-def _end_with_parent(parent):
+def end_with_parent(parent):
     # A worker whose build dies by SIGKILL is reparented and sleeps on; the kernel ends it instead.
     libc = ctypes.CDLL(None, use_errno=True)
     if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL) != 0:
@@ -18,4 +18,4 @@ def _end_with_parent(parent):
 
 
 def worker_pool(jobs):
-    return ProcessPoolExecutor(max_workers=jobs, initializer=_end_with_parent, initargs=(os.getpid(),))
+    return ProcessPoolExecutor(max_workers=jobs, initializer=end_with_parent, initargs=(os.getpid(),))

@@ -5,7 +5,7 @@ import pytest
 from recap import characterise, libgen
 from recap.cli import LIBRARY_CELLS
 from recap.kit import Kit
-from recap.liberty import differences, merge, read, write
+from recap.liberty import differences, merge, numbers, read, unquote, write
 from recap.states import edge_states
 
 CELLS = tuple(Kit().cell(name) for name in LIBRARY_CELLS)
@@ -22,10 +22,10 @@ def axis(first, count):
     return [round(first * 1.4 ** index, 3) + 0.00123 for index in range(count)]
 
 
-def synthetic_summary(library, cell):
+def synthetic_summary(library, cell, count=characterise.MAX_AXIS, first=5.1):
     # Every state of every pin on the largest refined grid, with made-up figures of five significant digits
     plan = characterise.plan_cell(library, cell)
-    slews, loads = axis(5.1, characterise.MAX_AXIS), axis(0.731, characterise.MAX_AXIS)
+    slews, loads = axis(first, count), axis(0.731, count)
     nominal = [slews[len(slews) // 2], loads[len(loads) // 2]]
     summary = {"cell": cell, "states": {}, "pins": {}, "runs": [], "slowest": []}
     for pin in plan.inputs:
@@ -65,22 +65,62 @@ def synthetic_summary(library, cell):
     return summary
 
 
-# The asynchronous flop carries receiver tables in all sixteen QN groups, too many for one file
-SPLIT = {"DFFASRHQNx1_ASAP7_75t_R": 3}
+# The asynchronous flop carries receiver tables in all sixteen QN groups, too many for one file, and each file
+# the templates of every pin of the library
+SPLIT = {"DFFASRHQNx1_ASAP7_75t_R": 4}
+
+
+def widest_grids(library, summary):
+    # Every pin of the library on an axis of its own, so that each file carries as many templates as it can
+    pins = [(cell, pin) for cell in CELLS for pin in characterise.cell_logic(library.group("cell", cell))[1]]
+    grids = [(tuple(axis(5.1 + 0.01 * number, characterise.MAX_AXIS)), None) for number in range(len(pins))]
+    grids += [(slews, tuple(axis(0.731, characterise.MAX_AXIS))) for slews, _ in grids]
+    return sorted(set(grids) | set(libgen.library_grids([summary])), key=str)
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_cell_files_at_largest_grid_fit_the_limit(shipped, tmp_path, cell, monkeypatch):
     summary = synthetic_summary(shipped.library, cell)
-    paths = libgen.write_cell(shipped, summary, Kit(), tmp_path / "cells", NAME)
+    paths = libgen.write_cell(shipped, summary, Kit(), tmp_path / "cells", NAME, widest_grids(shipped.library, summary))
     assert len(paths) == SPLIT.get(cell, 1)
     assert all(path.stat().st_size <= libgen.FILE_LIMIT for path in paths)
     if len(paths) > 1:
         monkeypatch.setattr(libgen, "FILE_LIMIT", 10 * libgen.FILE_LIMIT)
-        [whole] = libgen.write_cell(shipped, summary, Kit(), tmp_path / "whole", NAME)
+        [whole] = libgen.write_cell(shipped, summary, Kit(), tmp_path / "whole", NAME, widest_grids(shipped.library, summary))
         documents = [read(path) for path in paths]
         for order in (documents, documents[::-1]):
             assert differences(merge(copy.deepcopy(order), [str(path) for path in paths]), read(whole)) == []
+
+
+def tables(group):
+    for item in group.groups():
+        if item.name.startswith(("receiver_capacitance", "cell_", "rise_transition", "fall_transition")) \
+                and item.args:
+            yield item
+        yield from tables(item)
+
+
+def test_every_table_names_a_template_of_its_own_indices(shipped, tmp_path):
+    clock_gate = synthetic_summary(shipped.library, "ICGx2_ASAP7_75t_R")
+    latch = synthetic_summary(shipped.library, "DHLx1_ASAP7_75t_R", count=9, first=4.9)
+    grids = libgen.library_grids([clock_gate, latch])
+    paths = [path for summary in (clock_gate, latch)
+             for path in libgen.write_cell(shipped, summary, Kit(), tmp_path, NAME, grids)]
+    library = merge([read(path) for path in paths], [str(path) for path in paths]).library
+    templates = {unquote(group.args[0]): group for group in library.groups("lu_table_template")}
+    assert sorted(name for name in templates if name.startswith("recap_"))[:2] == [
+        "recap_slew_11_" + libgen.template_name(clock_gate["pins"]["CLK"]["slews"])[-6:],
+        "recap_slew_9_" + libgen.template_name(latch["pins"]["CLK"]["slews"])[-6:]]
+    found = 0
+    for cell in library.groups("cell"):
+        for table in tables(cell):
+            template = templates[unquote(table.args[0])]
+            for index in ("index_1", "index_2"):
+                own, given = table.complex(index), template.complex(index)
+                assert (own and numbers(own[0])) == (given and numbers(given[0]))
+            found += 1
+    # pin-level tables 12 and 8, ICGx2's three groups 4, 4 and 8, DHLx1's two groups 6 and 8
+    assert found == 50
 
 
 def test_cell_past_the_limit_is_split_and_joins_back(shipped, tmp_path, monkeypatch):

@@ -3,8 +3,7 @@ import copy
 import pytest
 
 from recap import characterise
-from recap.characterise import CharacteriseError, benchmark, merge_differences, merge_proof
-from recap.cli import LIBRARY_CELLS
+from recap.characterise import CharacteriseError, merge_differences, merge_proof, prove_merge
 from recap.kit import Kit
 from recap.liberty import read
 
@@ -110,17 +109,36 @@ def test_only_a_listed_cell_may_leave_out_its_slow_corners():
     assert len(merge_proof(listed)) == 8
 
 
-# SECOND SIMULATION ON EVERY CELL
+# SECOND SIMULATION
 
-def test_merge_moves_no_figure_of_any_library_cell(tmp_path):
+def test_merge_moves_no_figure_of_the_clock_gate(tmp_path):
+    # Every cell is proved this way by each build (recap lib), so the unit tests keep one
     kit = Kit()
-    cells = [kit.cell(name) for name in LIBRARY_CELLS]
-    rows = benchmark(kit, read(kit.liberty).library, cells, tmp_path, full=True,
-                     jobs=characterise.default_jobs())
-    assert {row["cell"] for row in rows} == set(cells)
-    full = [row for row in rows if row["netlist"] == "full"]
-    assert len(full) == sum(1 if cell.split("_ASAP7_")[0] in characterise.SHORTEST_CORNER_PROOF else 4
-                            for cell in cells)
-    compared = merge_proof(rows)
-    assert len(compared) >= len(full) * 6
-    assert [text for ratio, text in compared if ratio > 1.0] == []
+    cell = kit.cell("ICGx2")
+    library = read(kit.liberty).library
+    compared = characterise.MergeProof(kit, library, [cell], tmp_path).finish()
+    assert len(compared) == 4 * 6 + 4 * 4
+    assert compared[0][0] <= 1.0
+
+    # a second proof of the same build takes its runs from the cache, a timing never does
+    def entries():
+        return {path: path.stat().st_mtime_ns for path in (tmp_path / "benchmark").rglob("cache/*.json")}
+
+    written = entries()
+    assert len(written) == 8
+    assert characterise.MergeProof(kit, library, [cell], tmp_path).finish() == compared
+    assert entries() == written
+    characterise.benchmark(kit, library, [cell], tmp_path, full=True, jobs=1)
+    assert all(entries()[path] > stamp for path, stamp in written.items())
+
+
+def test_merge_proof_of_a_build_fails_on_a_moved_figure():
+    with pytest.raises(CharacteriseError, match="moves CELL 5 ps 1.44 fF edge 1 c: full 1 fF, merged 1.5 fF"):
+        prove_merge([row("full"), row("merged", c=1.5)], 0.0)
+
+
+def test_merge_proof_that_cannot_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    kit = Kit()
+    with pytest.raises(CharacteriseError, match="stopped with exit code 1"):
+        characterise.MergeProof(kit, read(kit.liberty).library, [kit.cell("ICGx2")], tmp_path).finish()

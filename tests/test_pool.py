@@ -41,8 +41,9 @@ def children(pid):
 
 
 def busy_workers(build):
+    # the pool's workers and the process of the merge proof, each running ngspice
     workers = children(build)
-    if len(workers) == JOBS and all(children(worker) for worker in workers):
+    if len(workers) == JOBS + 1 and all(children(worker) for worker in workers):
         return workers
     return None
 
