@@ -138,7 +138,7 @@ def command_liberty(arguments):
 
 
 def command_verify(arguments):
-    return score.main(arguments.rest)
+    return score.main(arguments.rest, _kit(arguments))
 
 
 def command_report(arguments):
@@ -191,7 +191,7 @@ def parser():
                         help="transients run at once (default: %(default)s, so that each is timed alone)")
     timing.set_defaults(run=command_benchmark)
 
-    # The bench and liberty commands parse their own arguments, --help included
+    # The bench, verify and liberty commands parse their own arguments, --help included
     bench = commands.add_parser("bench", help="run a verification bench", add_help=False)
     bench.add_argument("rest", nargs=argparse.REMAINDER)
     bench.set_defaults(run=command_bench)
@@ -223,7 +223,7 @@ def main(argv=None):
     top = parser()
     arguments, unknown = top.parse_known_args(argv)
     # argparse leaves an option that comes first after the command, such as --help, out of the remainder
-    if arguments.command in ("bench", "liberty"):
+    if arguments.command in ("bench", "verify", "liberty"):
         arguments.rest = unknown + arguments.rest
     elif unknown:
         top.error(f"unrecognized arguments: {' '.join(unknown)}")

@@ -93,6 +93,8 @@ def test_liberty_verbs_run_from_the_command(tmp_path):
     (["liberty", "--help"], ["usage: recap liberty", "check", "merge", "bench"]),
     (["--kit", "asap7", "liberty", "-h"], ["usage: recap liberty"]),
     (["bench", "rx", "--help"], ["usage: recap bench rx", "--sidecar"]),
+    (["verify", "--help"], ["usage: recap verify", "--seed", "--points", "build/lib/recap_asap7_seq_R_TT.lib"]),
+    (["--flavour", "L", "verify", "-h"], ["usage: recap verify", "build/lib/recap_asap7_seq_L_TT.lib"]),
 ])
 def test_help_of_commands_that_parse_their_own_arguments(tmp_path, command, names):
     result = run(command, tmp_path)
@@ -122,3 +124,21 @@ def test_every_option_has_help_with_its_default(tmp_path, command, options):
 def test_unknown_option_of_another_command_fails(tmp_path):
     result = run(["plan", "--bogus"], tmp_path)
     assert result.returncode == 2 and "unrecognized arguments: --bogus" in result.stderr
+
+
+# VERIFY
+
+def test_verify_runs_as_the_readme_says(tmp_path):
+    result = run(["verify", "--seed", "17", "--points", "1"], tmp_path)
+    assert result.returncode == 1 and result.stdout == ""
+    assert result.stderr.startswith("recap verify: ") and "build/lib/recap_asap7_seq_R_TT.lib" in result.stderr
+
+
+def test_verify_reads_the_library_of_the_selected_corner(tmp_path):
+    result = run(["--corner", "FF", "verify", "--seed", "17", "--points", "1"], tmp_path)
+    assert result.returncode == 1 and "build/lib/recap_asap7_seq_R_FF.lib" in result.stderr
+
+
+def test_verify_without_its_seed_fails_with_its_usage(tmp_path):
+    result = run(["verify", "--points", "1"], tmp_path)
+    assert result.returncode == 2 and "usage: recap verify" in result.stderr and "--seed" in result.stderr

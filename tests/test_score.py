@@ -9,6 +9,7 @@ from types import SimpleNamespace
 import pytest
 from test_bench import MILLER_LOADS, MILLER_SLEWS, miller_charges, miller_library, miller_sidecar
 
+from recap import cli
 from recap.bench import rx, score
 from recap.bench.common import BenchError, load_library
 from recap.kit import Kit
@@ -24,10 +25,14 @@ ROW = re.compile(r"^(\S+) \| (.+?) \| (\S+) \| slew (\S+) ps \| load (\S+) fF \|
                  r"direct (\S+) fF \| ratio (\S+)$", re.M)
 
 
+def arguments(tmp_path, *options, lib=LIBRARY, sidecars=CASES):
+    return ["--seed", "17", "--points", "3", "--lib", str(lib), "--sidecars", str(sidecars), "--netlist", str(NETLIST),
+            "--header", str(HEADER), "--folder", str(tmp_path / "run"), "--cache", str(tmp_path / "cache"), "-j", "2",
+            *options]
+
+
 def run(tmp_path, capsys, *options, lib=LIBRARY, sidecars=CASES):
-    code = score.main(["--seed", "17", "--points", "3", "--lib", str(lib), "--sidecars", str(sidecars),
-                       "--netlist", str(NETLIST), "--header", str(HEADER), "--folder", str(tmp_path / "run"),
-                       "--cache", str(tmp_path / "cache"), "-j", "2", *options])
+    code = score.main(arguments(tmp_path, *options, lib=lib, sidecars=sidecars))
     out, err = capsys.readouterr()
     return code, out, err
 
@@ -235,6 +240,13 @@ def test_made_up_cells_give_their_hand_values(tmp_path, capsys):
     worst = float(re.search(r"^worst_ratio = (\S+)$", out, re.M).group(1))
     assert worst == pytest.approx(max(row["ratio"] for row in found), abs=1e-4)
     assert worst < 0.1
+
+
+def test_recap_verify_scores_as_the_module_does(tmp_path, capsys):
+    assert cli.main(["verify", *arguments(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert len(rows(out)) == 2 * 4 * 3
+    assert run(tmp_path, capsys)[:2] == (0, out)
 
 
 def test_the_same_seed_runs_the_same_points(tmp_path, capsys):

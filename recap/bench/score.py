@@ -268,14 +268,16 @@ def report(rows, top, seed, count):
     print(f"points = {len(rows)}")
 
 
-def main(argv=None):
+def main(argv=None, kit=None):
+    kit = kit or Kit()
     parser = argparse.ArgumentParser(prog="recap verify",
                                      description="random off-grid points of every receiver table against direct "
                                                  "ngspice runs, as a score that gates nothing")
     parser.add_argument("--seed", type=int, required=True, help="seed of the draw")
     parser.add_argument("--points", type=int, required=True, help="points drawn in each receiver table")
-    parser.add_argument("--lib", default=f"build/lib/{Kit().library_name}.lib",
-                        help="written library (default: %(default)s)")
+    parser.add_argument("--lib", default=f"build/lib/{kit.library_name}.lib",
+                        help="written library, of the flavour and corner selected before verify (default: "
+                             "%(default)s)")
     parser.add_argument("--sidecars", default="build/lib/cells",
                         help="folder of the CELL.json sidecars (default: %(default)s)")
     parser.add_argument("--netlist", help="default $SIGNOFF_NETLIST, else the library's cells from the kit")
