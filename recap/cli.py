@@ -1,7 +1,10 @@
 import argparse
+import os
+import re
 import shutil
 import statistics
 import sys
+import tempfile
 import time
 import tomllib
 from pathlib import Path
@@ -10,8 +13,8 @@ from recap import characterise, charlib, libgen, report
 from recap.bench import command as bench_command
 from recap.bench import score
 from recap.characterise import CharacteriseError
-from recap.kit import CORNERS, FLAVOURS, Kit, KitError
-from recap.liberty import LibertyError, read
+from recap.kit import CELL_SUFFIX, CORNERS, FLAVOURS, Kit, KitError
+from recap.liberty import Attribute, LibertyError, quote, read, unquote, write_file
 from recap.liberty import command as liberty_command
 from recap.libgen import LibgenError
 from recap.logic import LogicError
@@ -32,9 +35,45 @@ def _kit(arguments):
 
 
 def _cells(kit, arguments):
-    cells = list(dict.fromkeys(kit.cell(name) for name in (arguments.cells or LIBRARY_CELLS)))
+    # Cells go in library order, so that any order of the same names builds the same files
+    order = {kit.cell(name): number for number, name in enumerate(LIBRARY_CELLS)}
+    named = dict.fromkeys(kit.cell(name) for name in (arguments.cells or LIBRARY_CELLS))
+    cells = sorted(named, key=lambda cell: order.get(cell, len(order)))
     kit.confirm_cells(cells)
     return cells
+
+
+def _short(cell):
+    return cell.split(CELL_SUFFIX)[0]
+
+
+# FILES OF A BUILD
+
+def _mark_partial(path, note):
+    document = read(path)
+    earlier = document.library.attribute("comment")
+    document.library.remove("comment")
+    text = f"{unquote(earlier).rstrip('. ')}. {note}" if earlier else note
+    document.library.items.insert(0, Attribute("comment", quote(text)))
+    write_file(document, path)
+
+
+def _cell_files(folder, cell):
+    # What recap lib writes for a cell, in this build or an earlier one
+    pattern = re.compile(rf"{re.escape(cell)}(\.[0-9]+)?\.lib|{re.escape(cell)}\.json")
+    return [path for path in folder.glob(f"{cell}.*") if pattern.fullmatch(path.name)]
+
+
+def _replace_files(staging, output, cells):
+    # The built cells' files of an earlier build go, and nothing else in the output does
+    (output / "cells").mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        for path in _cell_files(output / "cells", cell):
+            path.unlink()
+    for path in sorted((staging / "cells").iterdir()):
+        os.replace(path, output / "cells" / path.name)
+    for path in sorted(staging.glob("*.lib")):
+        os.replace(path, output / path.name)
 
 
 # COMMANDS
@@ -82,24 +121,38 @@ def command_plan(arguments):
 def command_lib(arguments):
     kit = _kit(arguments)
     cells = _cells(kit, arguments)
+    full = cells == [kit.cell(name) for name in LIBRARY_CELLS]
+    shorts = "_".join(_short(cell) for cell in cells)
+    name = kit.library_name if full else f"{kit.library_name}_{shorts}"
     build = Path(arguments.build)
     output = build / "lib"
-    if output.exists():
-        shutil.rmtree(output)
     shipped = read(kit.liberty)
     started = time.monotonic()
     summaries = characterise.characterise(kit, shipped.library, cells, build, arguments.jobs)
-    staging = build / "lib.partial"
-    if staging.exists():
+
+    # files of this run staged beside the output, then moved into it
+    build.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix="lib.", suffix=".partial", dir=build))
+    try:
+        paths = [path for cell in cells
+                 for path in libgen.write_cell(shipped, summaries[cell], kit, staging / "cells", kit.library_name)]
+        library = libgen.write_library(paths, staging / f"{name}.lib", kit.library_name)
+        if not full:
+            _mark_partial(library, f"A library of {', '.join(cells)} only, not the full library {kit.library_name}.")
+        libgen.write_picofarad_copy(library, staging / f"{name}_pf.lib")
+        miller = build / "char" / ("miller.csv" if full else f"miller_{shorts}.csv")
+        rows = libgen.write_miller(list(summaries.values()), miller)
+        _replace_files(staging, output, cells)
+    finally:
         shutil.rmtree(staging)
-    paths = [path for cell in cells
-             for path in libgen.write_cell(shipped, summaries[cell], kit, staging / "cells", kit.library_name)]
-    library = libgen.write_library(paths, staging / f"{kit.library_name}.lib", kit.library_name)
-    libgen.write_picofarad_copy(library, staging / f"{kit.library_name}_pf.lib")
-    rows = libgen.write_miller(list(summaries.values()), build / "char" / "miller.csv")
-    staging.rename(output)
-    print(f"recap: wrote {output / (kit.library_name + '.lib')} ({len(cells)} cells, {len(rows)} Miller rows) "
+    if full:
+        print(f"recap: wrote {output / (name + '.lib')} ({len(cells)} cells, {len(rows)} Miller rows) "
+              f"in {time.monotonic() - started:.0f} s")
+        return
+    print(f"recap: wrote {output / (name + '.lib')}, a library of {', '.join(cells)} only ({len(cells)} "
+          f"cell{'s' if len(cells) > 1 else ''}, {len(rows)} Miller rows in {miller}) "
           f"in {time.monotonic() - started:.0f} s")
+    print(f"recap: the full library {output / (kit.library_name + '.lib')} is not written by a build of some cells")
 
 
 def command_benchmark(arguments):

@@ -1,10 +1,13 @@
+import json
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from recap import characterise, cli
+from recap import characterise, cli, libgen
+from recap.liberty import read, unquote
+from recap.libgen import LibgenError
 
 RECAP = Path(sys.executable).parent / "recap"
 
@@ -142,3 +145,118 @@ def test_verify_reads_the_library_of_the_selected_corner(tmp_path):
 def test_verify_without_its_seed_fails_with_its_usage(tmp_path):
     result = run(["verify", "--points", "1"], tmp_path)
     assert result.returncode == 2 and "usage: recap verify" in result.stderr and "--seed" in result.stderr
+
+
+# LIBRARY BUILD
+
+FULL = "recap_asap7_seq_R_TT"
+CELL_FILE = '''library ({name}) {{
+  comment : "made-up cell file";
+  capacitive_load_unit (1, ff);
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  cell ({cell}) {{
+    pin (A) {{
+      direction : input;
+      capacitance : 1;
+    }}
+  }}
+}}
+'''
+
+
+def made_up_build(monkeypatch, fail=None):
+    # Characterisation and cell files are stand-ins, so that the command's own handling of files is what runs
+    def characterise_cells(kit, library, cells, build, jobs):
+        if fail == "characterise":
+            raise characterise.CharacteriseError("made-up failure of the characterisation")
+        return {cell: {"cell": cell, "pins": {}} for cell in cells}
+
+    def write_cell(shipped, summary, kit, folder, name):
+        cell = summary["cell"]
+        if fail == cell:
+            raise LibgenError(f"{cell}: made-up failure of the cell file")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{cell}.json").write_text(json.dumps({"cell": cell}))
+        path = folder / f"{cell}.lib"
+        path.write_text(CELL_FILE.format(name=name, cell=cell))
+        return [path]
+
+    monkeypatch.setattr(characterise, "characterise", characterise_cells)
+    monkeypatch.setattr(libgen, "write_cell", write_cell)
+
+
+def tree(folder):
+    return {str(path.relative_to(folder)): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def earlier_build(build):
+    files = {f"lib/{FULL}.lib": "full library of an earlier build", f"lib/{FULL}_pf.lib": "its pF copy",
+             "lib/notes.txt": "not written by recap", "lib/cells/DFFHQNx2_ASAP7_75t_R.lib": "another cell",
+             "lib/cells/DFFHQNx2_ASAP7_75t_R.json": "another sidecar", "lib/cells/ICGx2_ASAP7_75t_R.lib": "earlier",
+             "lib/cells/ICGx2_ASAP7_75t_R.2.lib": "earlier second part", "lib/cells/ICGx2_ASAP7_75t_R.json": "earlier",
+             "lib/cells/ICGx2_ASAP7_75t_R.notes": "not written by recap", "char/miller.csv": "full Miller table"}
+    for name, text in files.items():
+        (build / name).parent.mkdir(parents=True, exist_ok=True)
+        (build / name).write_text(text)
+    return tree(build)
+
+
+def test_lib_of_some_cells_writes_a_library_named_for_them_and_deletes_nothing_else(tmp_path, capsys, monkeypatch):
+    made_up_build(monkeypatch)
+    build = tmp_path / "build"
+    before = earlier_build(build)
+    assert cli.main(["lib", "ICGx2", "--build", str(build)]) == 0
+    out = capsys.readouterr().out
+    after = tree(build)
+    replaced = [f"lib/cells/ICGx2_ASAP7_75t_R.{kind}" for kind in ("lib", "2.lib", "json")]
+    kept = [name for name in before if name not in replaced]
+    assert {name: after.get(name) for name in kept} == {name: before[name] for name in kept}
+    assert "lib/cells/ICGx2_ASAP7_75t_R.2.lib" not in after
+    assert b"cell (ICGx2_ASAP7_75t_R)" in after["lib/cells/ICGx2_ASAP7_75t_R.lib"]
+    assert set(after) - set(before) == {f"lib/{FULL}_ICGx2.lib", f"lib/{FULL}_ICGx2_pf.lib", "char/miller_ICGx2.csv"}
+    for name in (f"{FULL}_ICGx2.lib", f"{FULL}_ICGx2_pf.lib"):
+        library = read(build / "lib" / name).library
+        assert [unquote(cell.args[0]) for cell in library.groups("cell")] == ["ICGx2_ASAP7_75t_R"]
+        assert "ICGx2_ASAP7_75t_R only, not the full library" in unquote(library.attribute("comment"))
+    assert f"wrote {build / 'lib' / FULL}_ICGx2.lib, a library of ICGx2_ASAP7_75t_R only" in out
+    assert f"the full library {build / 'lib' / FULL}.lib is not written by a build of some cells" in out
+    assert sorted(path.name for path in build.iterdir()) == ["char", "lib"]
+
+
+def test_lib_of_every_cell_writes_the_full_library_and_deletes_nothing_else(tmp_path, capsys, monkeypatch):
+    made_up_build(monkeypatch)
+    build = tmp_path / "build"
+    (build / "lib").mkdir(parents=True)
+    (build / "lib" / "notes.txt").write_text("not written by recap")
+    assert cli.main(["lib", "--build", str(build)]) == 0
+    out = capsys.readouterr().out
+    cells = [f"{name}_ASAP7_75t_R" for name in cli.LIBRARY_CELLS]
+    assert set(tree(build)) == {f"lib/{FULL}.lib", f"lib/{FULL}_pf.lib", "lib/notes.txt", "char/miller.csv",
+                                *(f"lib/cells/{cell}.{kind}" for cell in cells for kind in ("lib", "json"))}
+    library = read(build / "lib" / f"{FULL}.lib").library
+    assert [unquote(cell.args[0]) for cell in library.groups("cell")] == cells
+    assert unquote(library.attribute("comment")) == "made-up cell file"
+    assert out.startswith(f"recap: wrote {build / 'lib' / FULL}.lib (6 cells, 0 Miller rows) in ")
+
+
+def test_lib_names_the_full_library_whatever_the_order_of_its_cells(tmp_path, capsys, monkeypatch):
+    made_up_build(monkeypatch)
+    build = tmp_path / "build"
+    assert cli.main(["lib", *reversed(cli.LIBRARY_CELLS), "--build", str(build)]) == 0
+    library = read(build / "lib" / f"{FULL}.lib").library
+    assert [unquote(cell.args[0]) for cell in library.groups("cell")] == \
+        [f"{name}_ASAP7_75t_R" for name in cli.LIBRARY_CELLS]
+    assert cli.main(["lib", "DHLx1", "ICGx2_ASAP7_75t_R", "--build", str(build)]) == 0
+    assert (build / "lib" / f"{FULL}_ICGx2_DHLx1.lib").is_file()
+
+
+@pytest.mark.parametrize("fail", ["characterise", "ICGx2_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_R"])
+def test_failed_lib_leaves_the_earlier_build_as_it_was(tmp_path, capsys, monkeypatch, fail):
+    made_up_build(monkeypatch, fail)
+    build = tmp_path / "build"
+    before = earlier_build(build)
+    assert cli.main(["lib", "--build", str(build)]) == 1
+    assert "made-up failure" in capsys.readouterr().err
+    assert tree(build) == before
+    assert sorted(path.name for path in build.iterdir()) == ["char", "lib"]
