@@ -26,6 +26,8 @@ from recap.spice import SpiceError
 REPORT_SEED = 17
 REPORT_POINTS = 1
 LIBRARY_CELLS = ("ICGx2", "DFFHQNx2", "DFFLQNx1", "DHLx1", "SDFHx1", "DFFASRHQNx1")
+# Stages whose planned counts are exact; the plans of the others are worst cases
+EXACT_STAGES = ("nominal", "held", "one_d")
 FAILURES = (CharacteriseError, KitError, LibertyError, LibgenError, LogicError, MeasureError,
             NetlistError, ReportError, SpiceError)
 
@@ -87,6 +89,13 @@ def command_plan(arguments):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CharacteriseError(f"cannot read the faults of {arguments.signoff}: {error}") from None
     netlist = Path(kit.netlist).read_text()
+    print(f"kit: {kit.name}, flavour {kit.flavour}, corner {kit.corner}, library {kit.library_name}")
+    print(f"kit: models {kit.models}")
+    print(f"kit: netlist {kit.netlist}")
+    print(f"kit: shipped library {kit.liberty}")
+    print(f"counts: {', '.join(EXACT_STAGES[:-1])} and {EXACT_STAGES[-1]} are exact; grid and refinement are worst "
+          f"cases, with every allowed state on the whole grid and {characterise.MAX_INSERTED} points inserted on "
+          f"each axis")
     totals = {stage: 0 for stage in characterise.LIMITS}
     seconds = 0.0
     plans = []
@@ -94,7 +103,7 @@ def command_plan(arguments):
         plan = characterise.plan_cell(shipped.library, cell, extract(netlist, cell))
         plans.append(plan)
         counts = characterise.planned_counts(plan)
-        print(f"{cell}: " + ", ".join(f"{stage} {count}" for stage, count in counts.items()))
+        print(f"{cell}: " + ", ".join(_planned(stage, count) for stage, count in counts.items()))
         print(f"{cell}: states " + ", ".join(
             f"{pin} {len(plan.enumerated(pin))}" + (f" ({len(plan.states[pin])} after pruning)"
                                                      if plan.twins[pin] else "") for pin in plan.inputs))
@@ -110,12 +119,25 @@ def command_plan(arguments):
               + (f" ({', '.join(f'{name} {count}' for name, count in faults_run.items())})" if faults_run else "")
               + f"; at {merged:g} s a transient ({full:g} s on the full netlist) at most "
               f"{cost / 60:.0f} core-minutes")
-    print("library: " + ", ".join(f"{stage} {count} (limit {characterise.LIMITS[stage]})"
-                                  for stage, count in totals.items()))
+    limits = characterise.LIMITS
+    print("library: " + ", ".join(_planned(stage, count) + (f" (limit {limits[stage]})" if stage in EXACT_STAGES
+                                                            else "") for stage, count in totals.items()))
+    print(f"library: the grid and refinement limits of {limits['grid']} and {limits['refinement']} hold the "
+          f"transients run, and recap lib refuses a plan whose {', '.join(EXACT_STAGES[:-1])} or {EXACT_STAGES[-1]} "
+          f"count passes its limit")
     charlib_runs = len(charlib.CELLS) * charlib.run_limit(charlib.LOAD_INDICES)
     print(f"report: stage study {report.stage_transients(len(cells))} transients, random score at most "
           f"{report.score_points(plans, REPORT_POINTS)} points, CharLib at most {charlib_runs} ngspice runs")
     print(f"library: at most {seconds / 60:.0f} core-minutes of transients, {seconds / 120:.0f} minutes on 2 cores")
+    beyond = [stage for stage in EXACT_STAGES if totals[stage] > limits[stage]]
+    for stage in beyond:
+        print(f"recap: error: the {stage} stage plans {totals[stage]} transients, over its limit {limits[stage]}, "
+              f"so recap lib would stop before any run", file=sys.stderr)
+    return 1 if beyond else 0
+
+
+def _planned(stage, count):
+    return f"{stage} {count}" if stage in EXACT_STAGES else f"{stage} at most {count}"
 
 
 def command_lib(arguments):

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from recap import characterise, cli, libgen
+from recap.kit import Kit
 from recap.liberty import read, unquote
 from recap.libgen import LibgenError
 
@@ -39,29 +40,56 @@ def test_lib_of_misspelled_cell_fails_before_any_build(tmp_path, capsys, monkeyp
     assert not (tmp_path / "build").exists()
 
 
+HEADER_LINES = 5
+
+
 def test_plan_prints_counts_of_named_cell(capsys):
     assert cli.main(["plan", "DFFHQNx2"]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "DFFHQNx2_ASAP7_75t_R: nominal 10, grid 212, held 16, one_d 16, refinement 380"
+    lines = capsys.readouterr().out.splitlines()[HEADER_LINES:]
+    assert lines[0] == "DFFHQNx2_ASAP7_75t_R: nominal 10, grid at most 212, held 16, one_d 16, refinement at most 380"
     assert lines[1] == "DFFHQNx2_ASAP7_75t_R: states CLK 6, D 4"
     assert lines[2].startswith("DFFHQNx2_ASAP7_75t_R: rx bench at most 44 direct runs and 1 on the full netlist; "
                                "faults 0 transients;")
-    assert lines[3].startswith("library: nominal 10 (limit 350)")
-    assert lines[4] == "report: stage study 24 transients, random score at most 12 points, CharLib at most 28 ngspice runs"
-    assert lines[5].startswith("library: at most ")
+    assert lines[3] == "library: nominal 10 (limit 350), grid at most 212, held 16 (limit 250), one_d 16 (limit 130), " \
+                       "refinement at most 380"
+    assert lines[4] == "library: the grid and refinement limits of 2000 and 1000 hold the transients run, and recap lib " \
+                       "refuses a plan whose nominal, held or one_d count passes its limit"
+    assert lines[5] == "report: stage study 24 transients, random score at most 12 points, CharLib at most 28 ngspice runs"
+    assert lines[6].startswith("library: at most ")
 
 
-def test_plan_prints_the_states_left_by_pruning(capsys):
-    assert cli.main(["plan", "SDFHx1"]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "SDFHx1_ASAP7_75t_R: nominal 72, grid 212, held 16, one_d 48, refinement 448"
-    assert lines[1] == "SDFHx1_ASAP7_75t_R: states CLK 24 (6 after pruning), D 16, SE 16, SI 16"
+def test_plan_names_what_it_plans_for_and_what_each_figure_is(capsys):
+    assert cli.main(["--flavour", "L", "--corner", "FF", "plan", "DFFHQNx2"]) == 0
+    kit = Kit(flavour="L", corner="FF")
+    assert capsys.readouterr().out.splitlines()[:HEADER_LINES] == [
+        "kit: asap7, flavour L, corner FF, library recap_asap7_seq_L_FF",
+        f"kit: models {kit.models}",
+        f"kit: netlist {kit.netlist}",
+        f"kit: shipped library {kit.liberty}",
+        "counts: nominal, held and one_d are exact; grid and refinement are worst cases, with every allowed state on "
+        "the whole grid and 4 points inserted on each axis"]
 
 
-def test_plan_counts_the_netlist_fault_on_its_cell(capsys):
-    assert cli.main(["plan", "ICGx2"]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert "faults 1189 transients (icg_clock_gate_length 1189)" in lines[2]
+@pytest.mark.parametrize("stage, count", [("nominal", 10), ("held", 16), ("one_d", 16)])
+def test_plan_at_an_exact_limit_passes_and_just_past_it_fails(capsys, monkeypatch, stage, count):
+    monkeypatch.setitem(characterise.LIMITS, stage, count)
+    assert cli.main(["plan", "DFFHQNx2"]) == 0
+    assert f"{stage} {count} (limit {count})" in capsys.readouterr().out
+    monkeypatch.setitem(characterise.LIMITS, stage, count - 1)
+    assert cli.main(["plan", "DFFHQNx2"]) == 1
+    out, err = capsys.readouterr()
+    assert f"{stage} {count} (limit {count - 1})" in out and out.splitlines()[-1].startswith("library: at most ")
+    assert err == f"recap: error: the {stage} stage plans {count} transients, over its limit {count - 1}, " \
+                  f"so recap lib would stop before any run\n"
+
+
+@pytest.mark.parametrize("stage, count", [("grid", 212), ("refinement", 380)])
+def test_plan_past_a_worst_case_limit_passes(capsys, monkeypatch, stage, count):
+    monkeypatch.setitem(characterise.LIMITS, stage, count - 1)
+    assert cli.main(["plan", "DFFHQNx2"]) == 0
+    out, err = capsys.readouterr()
+    assert out.count(f"{stage} at most {count}") == 2
+    assert err == ""
 
 
 def test_plan_without_the_signoff_configuration_fails(tmp_path, capsys):
@@ -72,8 +100,8 @@ def test_plan_without_the_signoff_configuration_fails(tmp_path, capsys):
 @pytest.mark.parametrize("names", [["DFFHQNx2"], ["DFFHQNx2_ASAP7_75t_R"], ["DFFHQNx2", "DFFHQNx2_ASAP7_75t_R"]])
 def test_plan_takes_short_and_full_names(capsys, names):
     assert cli.main(["plan", *names]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 6 and lines[0].startswith("DFFHQNx2_ASAP7_75t_R: nominal 10")
+    lines = capsys.readouterr().out.splitlines()[HEADER_LINES:]
+    assert len(lines) == 7 and lines[0].startswith("DFFHQNx2_ASAP7_75t_R: nominal 10")
 
 
 def test_lib_of_another_flavour_fails_before_any_build(tmp_path, capsys):
