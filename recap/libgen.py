@@ -383,11 +383,23 @@ def miller_rows(summary):
             for record in run["edges"]:
                 if all(o["behaviour"] == "held" for o in record["outputs"].values()):
                     continue
+                label = edge_label(run["state"], record["edge"])
                 reference = held[record["edge"]][run["slew"]]
-                rows.append({"cell": summary["cell"], "pin": pin, "edge": record["edge"], "state": run["state"],
+                rows.append({"cell": summary["cell"], "pin": pin, "edge": record["edge"], "state": label,
                              "slew_ps": run["slew"], "load_ff": run["load"], "switching_ff": number(record["c"]),
                              "held_ff": number(reference), "miller_ff": number(record["c"] - reference)})
     return rows
+
+
+def edge_label(key, edge):
+    # A state key names the state's first edge, so a row of the edge back names its own edge before the key
+    pin, _, rest = key.partition(":")
+    first = rest.partition(":")[0]
+    if not pin or first not in ("rise", "fall"):
+        raise LibgenError(f"state {key} does not name its pin and first edge")
+    if edge not in ("rise", "fall"):
+        raise LibgenError(f"state {key} holds an edge {edge!r}, neither rise nor fall")
+    return key if edge == first else f"{pin}:{edge} after {key}"
 
 
 def write_miller(summaries, path):
