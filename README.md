@@ -13,6 +13,10 @@ The method is described in `doc/method.rst`, and the project's table of review f
 
 Both start from a fresh clone and do all set-up. `make lib` uses every core; `JOBS=2 make lib` limits the worker count.
 
+With an empty cache, `make lib` took about 15 minutes for the six cells on an 8-core machine, and the full CI build took about 25 minutes on 2 cores at its last measurement. Each transient is cached in `build/cache` under a key of its deck, so a later build runs only the decks that no earlier build ran. While it runs, `make lib` prints a line on stderr as each ngspice session ends, with the count of transients so far, and the time that each stage of each cell took.
+
+`plan`, `lib`, `benchmark`, `verify` and `report` take the kit options before the command's name. `--kit` names the kit (asap7), `--flavour` the threshold flavour (R, L or SL for the RVT, LVT and SLVT cells) and `--corner` the process corner (TT, FF or SS). Together they select the kit netlist `asap7sc7p5t_28_FLAVOUR.sp`, the models `7nm_CORNER.pm`, the shipped SEQ library of that flavour and corner, and the written library `recap_asap7_seq_FLAVOUR_CORNER`. R and TT are the defaults, and signoff checks that pair alone. For example, `.venv/bin/recap --flavour L --corner FF plan` plans the LVT cells at FF.
+
 ## Tools the project needs
 
 - ngspice 45 on `PATH`, with `$PDK_ROOT/asap7` holding the kit netlist, models and OSDI. The kit's `.sp` netlist carries extracted RC (`PM_` subcircuits of resistors and capacitors with layer tags, and `cc_` coupling capacitors), while the `.cdl` holds the plain devices. We characterise the `.sp` netlist, as signoff simulates it, so the bound of extracted netlists (10%) holds for both kit medians.
@@ -25,24 +29,34 @@ Both start from a fresh clone and do all set-up. `make lib` uses every core; `JO
 
 | path | holds |
 |---|---|
-| `build/lib/recap_asap7_seq_R_TT.lib` | the merged library |
+| `build/lib/recap_asap7_seq_R_TT.lib` | the merged library of the six cells |
 | `build/lib/recap_asap7_seq_R_TT_pf.lib` | the same library in pF and ns, written by the toolkit's scale |
-| `build/lib/cells/CELL.lib` | one cell with the header, under 50 KB; a cell that would pass that is written as `CELL.lib`, `CELL.2.lib` and so on, with its timing groups dealt out |
+| `build/lib/cells/CELL.lib` | one cell with the header, at most 50 KB. A cell whose file would exceed 50 KB is written as `CELL.lib`, `CELL.2.lib` and so on, with its timing groups dealt out among them |
 | `build/lib/cells/CELL.json` | the sidecar: state, slew and load of every scalar and range end, the state of each pin-level receiver table, and the grid of each timing group with the states whose charges its receiver tables hold |
 | `build/char/CELL.json` | every measured point of the cell, with the planned and used transient counts |
-| `build/char/miller.csv` | the Miller part of each switching state and grid point |
+| `build/char/miller.csv` | the Miller part of each switching state, edge and grid point. The state column names the measured edge. A row of a state's first edge holds the state key, such as `CLK:rise:D=0:IQN=1,IQNN=0`, and a row of the edge back holds its own edge before the key, such as `CLK:fall after CLK:rise:D=0:IQN=1,IQNN=0` |
 | `build/kit_cap.csv` | every capacitance figure against the shipped library |
 | `build/report/` | the report of `make report`: `report.md`, its PNG figures and the CSV behind each |
 | `doc/report.md` | the short copy of the report's findings, committed with the commit and command that made it |
 | `liberty/recap_asap7_seq_R_TT.lib`, `liberty/recap_asap7_seq_R_TT_pf.lib` | the committed library and its pF copy, which signoff compares with each fresh build |
 
+## What the library holds
+
+Each input pin carries its capacitance, its rise and fall capacitances with their ranges, and pin-level receiver_capacitance tables. Each delay arc carries those of the cell_rise, cell_fall, rise_transition and fall_transition tables that the shipped arc has, and load-indexed receiver_capacitance tables. The delay arcs are the timing groups of type combinational, combinational_rise, combinational_fall, rising_edge, falling_edge, preset and clear. The header and the cell structure are the shipped library's.
+
+Constraint and power groups are not written yet.
+
+- No setup, hold, recovery, removal, non_seq_setup, non_seq_hold or min_pulse_width groups, so an STA run with this library alone checks no setup or hold time at these cells.
+- No internal_power, leakage_power or cell_leakage_power, so it gives no power.
+
 ## Other commands
 
-- `.venv/bin/recap plan` prints the planned transient counts of each cell and the stage limits, an upper bound on each cell's rx bench direct runs, the transients that the planted faults add, and their processor time.
+- `.venv/bin/recap plan` first names what it plans for: the kit, flavour and corner, the model file, the netlist and the shipped library. For each cell it then prints the transient count of each stage, the states of each pin, an upper bound on the rx bench's direct runs, the transients that the planted faults add, and their processor time. The nominal, held and one_d counts are exact. The grid and refinement counts are worst cases, with every allowed state on the whole grid and four points inserted on each axis, so they and the processor time are upper bounds, far above what a build takes. The library limits that plan prints apply to the transients run. `recap lib` refuses, before any run, a plan whose nominal, held or one_d total passes its limit, and `recap plan` then exits 1.
 - `.venv/bin/recap benchmark CELL --full` times one transient at each corner of the delay grid on the prepared netlist, whose resistors under 1 milli-ohm are merged, and on the kit's full netlist, and exits 1 if the merge moves any figure by more than 0.1% or 0.01 fF or 0.05 ps.
-- `.venv/bin/recap lib ICGx2` characterises the named cells only. A cell is named short (`ICGx2`) or in full (`ICGx2_ASAP7_75t_R`), and a full name must be of the selected flavour (`--flavour`, R by default).
+- `.venv/bin/recap lib ICGx2` characterises the named cells only. A cell is named short (`ICGx2`) or in full (`ICGx2_ASAP7_75t_R`), and a full name must be of the selected flavour (`--flavour`, R by default). Cells are built in library order whatever the order given, and naming all six is the same build as `make lib`. A build of some cells writes `build/lib/recap_asap7_seq_R_TT_ICGx2.lib` and `build/lib/recap_asap7_seq_R_TT_ICGx2_pf.lib`, named for its cells, and its Miller rows to `build/char/miller_ICGx2.csv`. The library's header comment and the command's output name its cells and say that it is not the full library, which such a build leaves as it was.
+- Every build writes its files in a staging folder under `build` and moves them into `build/lib` once all are written, so a failed build leaves the earlier one as it was. It deletes only what it replaces, the earlier `CELL.lib`, `CELL.N.lib` and `CELL.json` of each cell it builds. Other files in `build/lib` stay, and `make clean` removes the whole build folder.
 - `make report` (`.venv/bin/recap report`) writes `build/report/` from the build: the capacitance errors against the shipped library as histograms, the variation of each pin's capacitance with slew and with load, the Miller part, the reference's two figures recomputed, a stage-delay study in ngspice of each load model that the library offers a delay calculator, the random off-grid score, and the CharLib comparison. It exits non-zero when any section cannot be made.
-- `.venv/bin/recap verify --seed N --points K` draws K random points inside every receiver table of the library and runs each as the rx bench does, a pin-level table in its recorded state and a load-indexed table in every history that its timing group's `when` allows, printing every point and the worst ratio against the bench's bound. It is a score and gates nothing; `make report` runs it with seed 17 and one point a table.
+- `.venv/bin/recap verify --seed N --points K` draws K random points inside every receiver table of the library and runs each as the rx bench does, a pin-level table in its recorded state and a load-indexed table in every history that its timing group's `when` allows, printing every point and the worst ratio against the bench's bound. It is a score and gates nothing; `make report` runs it with seed 17 and one point a table. It reads the library of the selected flavour and corner, `build/lib/recap_asap7_seq_R_TT.lib` by default, unless `--lib` names another, and `recap verify --help` lists its options.
 - `.venv/bin/recap bench rx CELL --lib LIB --sidecar JSON`, `.venv/bin/recap bench kit_cap --lib LIB --shipped LIB --csv CSV` and `.venv/bin/recap bench paths --lib LIB --read 'build/lib/cells/*.lib'` are the benches that signoff runs; `doc/method.rst` describes each.
 
 ## CharLib
