@@ -170,11 +170,17 @@ def command_lib(arguments):
     if full:
         print(f"recap: wrote {output / (name + '.lib')} ({len(cells)} cells, {len(rows)} Miller rows) "
               f"in {time.monotonic() - started:.0f} s")
+        others = sorted(path.name for path in (output / "cells").iterdir()
+                        if not any(path in _cell_files(output / "cells", cell) for cell in cells))
+        if others:
+            print(f"recap: warning: {output / 'cells'} also holds {', '.join(others)}, which this build did not "
+                  f"write", file=sys.stderr)
         return
     print(f"recap: wrote {output / (name + '.lib')}, a library of {', '.join(cells)} only ({len(cells)} "
           f"cell{'s' if len(cells) > 1 else ''}, {len(rows)} Miller rows in {miller}) "
           f"in {time.monotonic() - started:.0f} s")
-    print(f"recap: the full library {output / (kit.library_name + '.lib')} is not written by a build of some cells")
+    print(f"recap: the full library {output / (kit.library_name + '.lib')} is not written by a build of some cells, "
+          f"so its copy of these cells may differ from {output / 'cells'} until the next full build")
 
 
 def command_benchmark(arguments):

@@ -186,14 +186,14 @@ CELL_FILE = '''library ({name}) {{
   cell ({cell}) {{
     pin (A) {{
       direction : input;
-      capacitance : 1;
+      capacitance : {capacitance};
     }}
   }}
 }}
 '''
 
 
-def made_up_build(monkeypatch, fail=None):
+def made_up_build(monkeypatch, fail=None, capacitance=1):
     # Characterisation and cell files are stand-ins, so that the command's own handling of files is what runs
     def characterise_cells(kit, library, cells, build, jobs):
         if fail == "characterise":
@@ -207,7 +207,7 @@ def made_up_build(monkeypatch, fail=None):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{cell}.json").write_text(json.dumps({"cell": cell}))
         path = folder / f"{cell}.lib"
-        path.write_text(CELL_FILE.format(name=name, cell=cell))
+        path.write_text(CELL_FILE.format(name=name, cell=cell, capacitance=capacitance))
         return [path]
 
     monkeypatch.setattr(characterise, "characterise", characterise_cells)
@@ -248,7 +248,8 @@ def test_lib_of_some_cells_writes_a_library_named_for_them_and_deletes_nothing_e
         assert [unquote(cell.args[0]) for cell in library.groups("cell")] == ["ICGx2_ASAP7_75t_R"]
         assert "ICGx2_ASAP7_75t_R only, not the full library" in unquote(library.attribute("comment"))
     assert f"wrote {build / 'lib' / FULL}_ICGx2.lib, a library of ICGx2_ASAP7_75t_R only" in out
-    assert f"the full library {build / 'lib' / FULL}.lib is not written by a build of some cells" in out
+    assert f"the full library {build / 'lib' / FULL}.lib is not written by a build of some cells, so its copy of " \
+           f"these cells may differ from {build / 'lib' / 'cells'} until the next full build" in out
     assert sorted(path.name for path in build.iterdir()) == ["char", "lib"]
 
 
@@ -266,6 +267,31 @@ def test_lib_of_every_cell_writes_the_full_library_and_deletes_nothing_else(tmp_
     assert [unquote(cell.args[0]) for cell in library.groups("cell")] == cells
     assert unquote(library.attribute("comment")) == "made-up cell file"
     assert out.startswith(f"recap: wrote {build / 'lib' / FULL}.lib (6 cells, 0 Miller rows) in ")
+
+
+def test_full_lib_warns_of_cell_files_that_it_did_not_write(tmp_path, capsys, monkeypatch):
+    made_up_build(monkeypatch)
+    build = tmp_path / "build"
+    assert cli.main(["lib", "ICGx2", "DFFHQNx1", "--build", str(build)]) == 0
+    (build / "lib" / "cells" / "notes.txt").write_text("not written by recap")
+    capsys.readouterr()
+    assert cli.main(["lib", "--build", str(build)]) == 0
+    assert capsys.readouterr().err == f"recap: warning: {build / 'lib' / 'cells'} also holds " \
+        "DFFHQNx1_ASAP7_75t_R.json, DFFHQNx1_ASAP7_75t_R.lib, notes.txt, which this build did not write\n"
+    assert (build / "lib" / "cells" / "DFFHQNx1_ASAP7_75t_R.lib").is_file()
+
+
+def test_known_miss_full_library_keeps_its_copy_of_a_cell_built_again_alone(tmp_path, capsys, monkeypatch):
+    # Listed miss. A build of some cells rewrites their cell files and summaries but not the full library, so
+    # the two disagree until the next full build; the command says so, and signoff run in between would mix them
+    made_up_build(monkeypatch)
+    build = tmp_path / "build"
+    assert cli.main(["lib", "--build", str(build)]) == 0
+    made_up_build(monkeypatch, capacitance=2)
+    assert cli.main(["lib", "ICGx2", "--build", str(build)]) == 0
+    full = read(build / "lib" / f"{FULL}.lib").library.group("cell", "ICGx2_ASAP7_75t_R").group("pin", "A")
+    alone = read(build / "lib" / "cells" / "ICGx2_ASAP7_75t_R.lib").library.group("cell", "ICGx2_ASAP7_75t_R")
+    assert full.number("capacitance") == 1 and alone.group("pin", "A").number("capacitance") == 2
 
 
 def test_lib_names_the_full_library_whatever_the_order_of_its_cells(tmp_path, capsys, monkeypatch):
