@@ -170,6 +170,13 @@ def test_verify_reads_the_library_of_the_selected_corner(tmp_path):
     assert result.returncode == 1 and "build/lib/recap_asap7_seq_R_FF.lib" in result.stderr
 
 
+def test_known_miss_verify_names_a_missing_library_three_times(tmp_path):
+    # Listed miss. The benches' library loader puts the path before the reader's error, which already names it
+    # twice, and that loader lies outside the command line of verify
+    result = run(["verify", "--seed", "17", "--points", "1"], tmp_path)
+    assert result.returncode == 1 and result.stderr.count("build/lib/recap_asap7_seq_R_TT.lib") == 3
+
+
 def test_verify_without_its_seed_fails_with_its_usage(tmp_path):
     result = run(["verify", "--points", "1"], tmp_path)
     assert result.returncode == 2 and "usage: recap verify" in result.stderr and "--seed" in result.stderr
