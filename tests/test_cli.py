@@ -50,10 +50,10 @@ def test_plan_prints_counts_of_named_cell(capsys):
     assert lines[1] == "DFFHQNx2_ASAP7_75t_R: states CLK 6, D 4"
     assert lines[2].startswith("DFFHQNx2_ASAP7_75t_R: rx bench at most 44 direct runs and 1 on the full netlist; "
                                "faults 0 transients;")
-    assert lines[3] == "library: nominal 10 (limit 350), grid at most 212, held 16 (limit 250), one_d 16 (limit 130), " \
-                       "refinement at most 380"
-    assert lines[4] == "library: the grid and refinement limits of 2000 and 1000 hold the transients run, and recap lib " \
-                       "refuses a plan whose nominal, held or one_d count passes its limit"
+    assert lines[3] == ("library: nominal 10 (limit 350), grid at most 212, held 16 (limit 250), "
+                        "one_d 16 (limit 130), refinement at most 380")
+    assert lines[4] == ("library: the grid and refinement limits of 2000 and 1000 hold the transients run, "
+                        "and recap lib refuses a plan whose nominal, held or one_d count passes its limit")
     assert lines[5] == "report: stage study 24 transients, random score at most 12 points, CharLib at most 28 ngspice runs"
     assert lines[6].startswith("library: at most ")
 

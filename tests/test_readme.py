@@ -74,7 +74,8 @@ def test_the_groups_that_the_readme_leaves_out_are_not_in_the_committed_library(
         names.update(item.name for item in cell.items)
         for pin in cell.groups("pin"):
             names.update(item.name for item in pin.items)
-            kinds.update(unquote(timing.attribute("timing_type") or "combinational") for timing in pin.groups("timing"))
+            kinds.update(unquote(timing.attribute("timing_type") or "combinational")
+                         for timing in pin.groups("timing"))
     assert kinds and kinds <= set(characterise.DELAY_TYPES)
     assert not names & {"internal_power", "leakage_power", "cell_leakage_power"}
 
