@@ -250,13 +250,15 @@ def parser():
     top.add_argument("--corner", default="TT", help=f"process corner, {', '.join(CORNERS)} (default: %(default)s)")
     commands = top.add_subparsers(dest="command", required=True)
 
-    plan = commands.add_parser("plan", help="print the planned transient counts")
+    plan = commands.add_parser("plan", help="print the kit files and the planned transient counts, exact or worst "
+                                             "case, against the library limits")
     plan.add_argument("cells", nargs="*", help=cells)
     plan.add_argument("--signoff", default="signoff/recap.toml",
                       help="sign-off configuration whose faults are counted (default: %(default)s)")
     plan.set_defaults(run=command_plan)
 
-    lib = commands.add_parser("lib", help="characterise the cells and write the library")
+    lib = commands.add_parser("lib", help="characterise the cells and write the library, named for its cells "
+                                          "when they are not the library's six")
     lib.add_argument("cells", nargs="*", help=cells)
     lib.add_argument("-j", "--jobs", type=int, default=characterise.default_jobs(),
                      help="ngspice workers (default: the cores available, %(default)s here)")
