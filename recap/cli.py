@@ -1,7 +1,10 @@
 import argparse
+import os
+import re
 import shutil
 import statistics
 import sys
+import tempfile
 import time
 import tomllib
 from pathlib import Path
@@ -10,8 +13,8 @@ from recap import characterise, charlib, libgen, report
 from recap.bench import command as bench_command
 from recap.bench import score
 from recap.characterise import CharacteriseError
-from recap.kit import CORNERS, FLAVOURS, Kit, KitError
-from recap.liberty import LibertyError, read
+from recap.kit import CELL_SUFFIX, CORNERS, FLAVOURS, Kit, KitError
+from recap.liberty import Attribute, LibertyError, quote, read, unquote, write_file
 from recap.liberty import command as liberty_command
 from recap.libgen import LibgenError
 from recap.logic import LogicError
@@ -23,6 +26,8 @@ from recap.spice import SpiceError
 REPORT_SEED = 17
 REPORT_POINTS = 1
 LIBRARY_CELLS = ("ICGx2", "DFFHQNx2", "DFFLQNx1", "DHLx1", "SDFHx1", "DFFASRHQNx1")
+# Stages whose planned counts are exact; the plans of the others are worst cases
+EXACT_STAGES = ("nominal", "held", "one_d")
 FAILURES = (CharacteriseError, KitError, LibertyError, LibgenError, LogicError, MeasureError,
             NetlistError, ReportError, SpiceError)
 
@@ -32,9 +37,45 @@ def _kit(arguments):
 
 
 def _cells(kit, arguments):
-    cells = list(dict.fromkeys(kit.cell(name) for name in (arguments.cells or LIBRARY_CELLS)))
+    # Cells go in library order, so that any order of the same names builds the same files
+    order = {kit.cell(name): number for number, name in enumerate(LIBRARY_CELLS)}
+    named = dict.fromkeys(kit.cell(name) for name in (arguments.cells or LIBRARY_CELLS))
+    cells = sorted(named, key=lambda cell: order.get(cell, len(order)))
     kit.confirm_cells(cells)
     return cells
+
+
+def _short(cell):
+    return cell.split(CELL_SUFFIX)[0]
+
+
+# FILES OF A BUILD
+
+def _mark_partial(path, note):
+    document = read(path)
+    earlier = document.library.attribute("comment")
+    document.library.remove("comment")
+    text = f"{unquote(earlier).rstrip('. ')}. {note}" if earlier else note
+    document.library.items.insert(0, Attribute("comment", quote(text)))
+    write_file(document, path)
+
+
+def _cell_files(folder, cell):
+    # What recap lib writes for a cell, in this build or an earlier one
+    pattern = re.compile(rf"{re.escape(cell)}(\.[0-9]+)?\.lib|{re.escape(cell)}\.json")
+    return [path for path in folder.glob(f"{cell}.*") if pattern.fullmatch(path.name)]
+
+
+def _replace_files(staging, output, cells):
+    # The built cells' files of an earlier build go, and nothing else in the output does
+    (output / "cells").mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        for path in _cell_files(output / "cells", cell):
+            path.unlink()
+    for path in sorted((staging / "cells").iterdir()):
+        os.replace(path, output / "cells" / path.name)
+    for path in sorted(staging.glob("*.lib")):
+        os.replace(path, output / path.name)
 
 
 # COMMANDS
@@ -48,6 +89,13 @@ def command_plan(arguments):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CharacteriseError(f"cannot read the faults of {arguments.signoff}: {error}") from None
     netlist = Path(kit.netlist).read_text()
+    print(f"kit: {kit.name}, flavour {kit.flavour}, corner {kit.corner}, library {kit.library_name}")
+    print(f"kit: models {kit.models}")
+    print(f"kit: netlist {kit.netlist}")
+    print(f"kit: shipped library {kit.liberty}")
+    print(f"counts: {', '.join(EXACT_STAGES[:-1])} and {EXACT_STAGES[-1]} are exact; grid and refinement are worst "
+          f"cases, with every allowed state on the whole grid and {characterise.MAX_INSERTED} points inserted on "
+          f"each axis")
     totals = {stage: 0 for stage in characterise.LIMITS}
     seconds = 0.0
     plans = []
@@ -55,7 +103,7 @@ def command_plan(arguments):
         plan = characterise.plan_cell(shipped.library, cell, extract(netlist, cell))
         plans.append(plan)
         counts = characterise.planned_counts(plan)
-        print(f"{cell}: " + ", ".join(f"{stage} {count}" for stage, count in counts.items()))
+        print(f"{cell}: " + ", ".join(_planned(stage, count) for stage, count in counts.items()))
         print(f"{cell}: states " + ", ".join(
             f"{pin} {len(plan.enumerated(pin))}" + (f" ({len(plan.states[pin])} after pruning)"
                                                      if plan.twins[pin] else "") for pin in plan.inputs))
@@ -71,36 +119,69 @@ def command_plan(arguments):
               + (f" ({', '.join(f'{name} {count}' for name, count in faults_run.items())})" if faults_run else "")
               + f"; at {merged:g} s a transient ({full:g} s on the full netlist) at most "
               f"{cost / 60:.0f} core-minutes")
-    print("library: " + ", ".join(f"{stage} {count} (limit {characterise.LIMITS[stage]})"
-                                  for stage, count in totals.items()))
+    limits = characterise.LIMITS
+    print("library: " + ", ".join(_planned(stage, count) + (f" (limit {limits[stage]})" if stage in EXACT_STAGES
+                                                            else "") for stage, count in totals.items()))
+    print(f"library: the grid and refinement limits of {limits['grid']} and {limits['refinement']} hold the "
+          f"transients run, and recap lib refuses a plan whose {', '.join(EXACT_STAGES[:-1])} or {EXACT_STAGES[-1]} "
+          f"count passes its limit")
     charlib_runs = len(charlib.CELLS) * charlib.run_limit(charlib.LOAD_INDICES)
     print(f"report: stage study {report.stage_transients(len(cells))} transients, random score at most "
           f"{report.score_points(plans, REPORT_POINTS)} points, CharLib at most {charlib_runs} ngspice runs")
     print(f"library: at most {seconds / 60:.0f} core-minutes of transients, {seconds / 120:.0f} minutes on 2 cores")
+    beyond = [stage for stage in EXACT_STAGES if totals[stage] > limits[stage]]
+    for stage in beyond:
+        print(f"recap: error: the {stage} stage plans {totals[stage]} transients, over its limit {limits[stage]}, "
+              f"so recap lib would stop before any run", file=sys.stderr)
+    return 1 if beyond else 0
+
+
+def _planned(stage, count):
+    return f"{stage} {count}" if stage in EXACT_STAGES else f"{stage} at most {count}"
 
 
 def command_lib(arguments):
     kit = _kit(arguments)
     cells = _cells(kit, arguments)
+    full = cells == [kit.cell(name) for name in LIBRARY_CELLS]
+    shorts = "_".join(_short(cell) for cell in cells)
+    name = kit.library_name if full else f"{kit.library_name}_{shorts}"
     build = Path(arguments.build)
     output = build / "lib"
-    if output.exists():
-        shutil.rmtree(output)
     shipped = read(kit.liberty)
     started = time.monotonic()
     summaries = characterise.characterise(kit, shipped.library, cells, build, arguments.jobs)
-    staging = build / "lib.partial"
-    if staging.exists():
+
+    # files of this run staged beside the output, then moved into it
+    build.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix="lib.", suffix=".partial", dir=build))
+    try:
+        grids = libgen.library_grids(summaries.values())
+        paths = [path for cell in cells for path in
+                 libgen.write_cell(shipped, summaries[cell], kit, staging / "cells", kit.library_name, grids)]
+        library = libgen.write_library(paths, staging / f"{name}.lib", kit.library_name)
+        if not full:
+            _mark_partial(library, f"A library of {', '.join(cells)} only, not the full library {kit.library_name}.")
+        libgen.write_picofarad_copy(library, staging / f"{name}_pf.lib")
+        miller = build / "char" / ("miller.csv" if full else f"miller_{shorts}.csv")
+        rows = libgen.write_miller(list(summaries.values()), miller)
+        _replace_files(staging, output, cells)
+    finally:
         shutil.rmtree(staging)
-    grids = libgen.library_grids(summaries.values())
-    paths = [path for cell in cells
-             for path in libgen.write_cell(shipped, summaries[cell], kit, staging / "cells", kit.library_name, grids)]
-    library = libgen.write_library(paths, staging / f"{kit.library_name}.lib", kit.library_name)
-    libgen.write_picofarad_copy(library, staging / f"{kit.library_name}_pf.lib")
-    rows = libgen.write_miller(list(summaries.values()), build / "char" / "miller.csv")
-    staging.rename(output)
-    print(f"recap: wrote {output / (kit.library_name + '.lib')} ({len(cells)} cells, {len(rows)} Miller rows) "
+    if full:
+        print(f"recap: wrote {output / (name + '.lib')} ({len(cells)} cells, {len(rows)} Miller rows) "
+              f"in {time.monotonic() - started:.0f} s")
+        others = sorted(path.name for path in (output / "cells").iterdir()
+                        if not any(path in _cell_files(output / "cells", cell) for cell in cells))
+        if others:
+            print(f"recap: warning: {output / 'cells'} also holds {', '.join(others)}, which this build did not "
+                  f"write", file=sys.stderr)
+        return
+    print(f"recap: wrote {output / (name + '.lib')}, a library of {', '.join(cells)} only ({len(cells)} "
+          f"cell{'s' if len(cells) > 1 else ''}, {len(rows)} Miller rows in {miller}) "
           f"in {time.monotonic() - started:.0f} s")
+    print(f"recap: the full library {output / (kit.library_name + '.lib')} is not written by a build of some cells, "
+          f"so its copy of these cells may differ from {output / 'cells'} until the next full build")
 
 
 def command_benchmark(arguments):
@@ -139,7 +220,7 @@ def command_liberty(arguments):
 
 
 def command_verify(arguments):
-    return score.main(arguments.rest)
+    return score.main(arguments.rest, _kit(arguments))
 
 
 def command_report(arguments):
@@ -170,13 +251,15 @@ def parser():
     top.add_argument("--corner", default="TT", help=f"process corner, {', '.join(CORNERS)} (default: %(default)s)")
     commands = top.add_subparsers(dest="command", required=True)
 
-    plan = commands.add_parser("plan", help="print the planned transient counts")
+    plan = commands.add_parser("plan", help="print the kit files and the planned transient counts, exact or worst "
+                                             "case, against the library limits")
     plan.add_argument("cells", nargs="*", help=cells)
     plan.add_argument("--signoff", default="signoff/recap.toml",
                       help="sign-off configuration whose faults are counted (default: %(default)s)")
     plan.set_defaults(run=command_plan)
 
-    lib = commands.add_parser("lib", help="characterise the cells and write the library")
+    lib = commands.add_parser("lib", help="characterise the cells and write the library, named for its cells "
+                                          "when they are not the library's six")
     lib.add_argument("cells", nargs="*", help=cells)
     lib.add_argument("-j", "--jobs", type=int, default=characterise.default_jobs(),
                      help="ngspice workers (default: the cores available, %(default)s here)")
@@ -192,7 +275,7 @@ def parser():
                         help="transients run at once (default: %(default)s, so that each is timed alone)")
     timing.set_defaults(run=command_benchmark)
 
-    # The bench and liberty commands parse their own arguments, --help included
+    # The bench, verify and liberty commands parse their own arguments, --help included
     bench = commands.add_parser("bench", help="run a verification bench", add_help=False)
     bench.add_argument("rest", nargs=argparse.REMAINDER)
     bench.set_defaults(run=command_bench)
@@ -224,7 +307,7 @@ def main(argv=None):
     top = parser()
     arguments, unknown = top.parse_known_args(argv)
     # argparse leaves an option that comes first after the command, such as --help, out of the remainder
-    if arguments.command in ("bench", "liberty"):
+    if arguments.command in ("bench", "verify", "liberty"):
         arguments.rest = unknown + arguments.rest
     elif unknown:
         top.error(f"unrecognized arguments: {' '.join(unknown)}")

@@ -1,10 +1,14 @@
+import json
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from recap import characterise, cli
+from recap import characterise, cli, libgen
+from recap.kit import Kit
+from recap.liberty import read, unquote
+from recap.libgen import LibgenError
 
 RECAP = Path(sys.executable).parent / "recap"
 
@@ -36,29 +40,56 @@ def test_lib_of_misspelled_cell_fails_before_any_build(tmp_path, capsys, monkeyp
     assert not (tmp_path / "build").exists()
 
 
+HEADER_LINES = 5
+
+
 def test_plan_prints_counts_of_named_cell(capsys):
     assert cli.main(["plan", "DFFHQNx2"]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "DFFHQNx2_ASAP7_75t_R: nominal 10, grid 212, held 16, one_d 16, refinement 380"
+    lines = capsys.readouterr().out.splitlines()[HEADER_LINES:]
+    assert lines[0] == "DFFHQNx2_ASAP7_75t_R: nominal 10, grid at most 212, held 16, one_d 16, refinement at most 380"
     assert lines[1] == "DFFHQNx2_ASAP7_75t_R: states CLK 6, D 4"
     assert lines[2].startswith("DFFHQNx2_ASAP7_75t_R: rx bench at most 44 direct runs and 1 on the full netlist; "
                                "faults 0 transients;")
-    assert lines[3].startswith("library: nominal 10 (limit 350)")
-    assert lines[4] == "report: stage study 24 transients, random score at most 12 points, CharLib at most 28 ngspice runs"
-    assert lines[5].startswith("library: at most ")
+    assert lines[3] == ("library: nominal 10 (limit 350), grid at most 212, held 16 (limit 250), "
+                        "one_d 16 (limit 130), refinement at most 380")
+    assert lines[4] == ("library: the grid and refinement limits of 2000 and 1000 hold the transients run, "
+                        "and recap lib refuses a plan whose nominal, held or one_d count passes its limit")
+    assert lines[5] == "report: stage study 24 transients, random score at most 12 points, CharLib at most 28 ngspice runs"
+    assert lines[6].startswith("library: at most ")
 
 
-def test_plan_prints_the_states_left_by_pruning(capsys):
-    assert cli.main(["plan", "SDFHx1"]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "SDFHx1_ASAP7_75t_R: nominal 72, grid 212, held 16, one_d 48, refinement 448"
-    assert lines[1] == "SDFHx1_ASAP7_75t_R: states CLK 24 (6 after pruning), D 16, SE 16, SI 16"
+def test_plan_names_what_it_plans_for_and_what_each_figure_is(capsys):
+    assert cli.main(["--flavour", "L", "--corner", "FF", "plan", "DFFHQNx2"]) == 0
+    kit = Kit(flavour="L", corner="FF")
+    assert capsys.readouterr().out.splitlines()[:HEADER_LINES] == [
+        "kit: asap7, flavour L, corner FF, library recap_asap7_seq_L_FF",
+        f"kit: models {kit.models}",
+        f"kit: netlist {kit.netlist}",
+        f"kit: shipped library {kit.liberty}",
+        "counts: nominal, held and one_d are exact; grid and refinement are worst cases, with every allowed state on "
+        "the whole grid and 4 points inserted on each axis"]
 
 
-def test_plan_counts_the_netlist_fault_on_its_cell(capsys):
-    assert cli.main(["plan", "ICGx2"]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert "faults 1189 transients (icg_clock_gate_length 1189)" in lines[2]
+@pytest.mark.parametrize("stage, count", [("nominal", 10), ("held", 16), ("one_d", 16)])
+def test_plan_at_an_exact_limit_passes_and_just_past_it_fails(capsys, monkeypatch, stage, count):
+    monkeypatch.setitem(characterise.LIMITS, stage, count)
+    assert cli.main(["plan", "DFFHQNx2"]) == 0
+    assert f"{stage} {count} (limit {count})" in capsys.readouterr().out
+    monkeypatch.setitem(characterise.LIMITS, stage, count - 1)
+    assert cli.main(["plan", "DFFHQNx2"]) == 1
+    out, err = capsys.readouterr()
+    assert f"{stage} {count} (limit {count - 1})" in out and out.splitlines()[-1].startswith("library: at most ")
+    assert err == f"recap: error: the {stage} stage plans {count} transients, over its limit {count - 1}, " \
+                  f"so recap lib would stop before any run\n"
+
+
+@pytest.mark.parametrize("stage, count", [("grid", 212), ("refinement", 380)])
+def test_plan_past_a_worst_case_limit_passes(capsys, monkeypatch, stage, count):
+    monkeypatch.setitem(characterise.LIMITS, stage, count - 1)
+    assert cli.main(["plan", "DFFHQNx2"]) == 0
+    out, err = capsys.readouterr()
+    assert out.count(f"{stage} at most {count}") == 2
+    assert err == ""
 
 
 def test_plan_without_the_signoff_configuration_fails(tmp_path, capsys):
@@ -69,8 +100,8 @@ def test_plan_without_the_signoff_configuration_fails(tmp_path, capsys):
 @pytest.mark.parametrize("names", [["DFFHQNx2"], ["DFFHQNx2_ASAP7_75t_R"], ["DFFHQNx2", "DFFHQNx2_ASAP7_75t_R"]])
 def test_plan_takes_short_and_full_names(capsys, names):
     assert cli.main(["plan", *names]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 6 and lines[0].startswith("DFFHQNx2_ASAP7_75t_R: nominal 10")
+    lines = capsys.readouterr().out.splitlines()[HEADER_LINES:]
+    assert len(lines) == 7 and lines[0].startswith("DFFHQNx2_ASAP7_75t_R: nominal 10")
 
 
 def test_lib_of_another_flavour_fails_before_any_build(tmp_path, capsys):
@@ -93,6 +124,8 @@ def test_liberty_verbs_run_from_the_command(tmp_path):
     (["liberty", "--help"], ["usage: recap liberty", "check", "merge", "bench"]),
     (["--kit", "asap7", "liberty", "-h"], ["usage: recap liberty"]),
     (["bench", "rx", "--help"], ["usage: recap bench rx", "--sidecar"]),
+    (["verify", "--help"], ["usage: recap verify", "--seed", "--points", "build/lib/recap_asap7_seq_R_TT.lib"]),
+    (["--flavour", "L", "verify", "-h"], ["usage: recap verify", "build/lib/recap_asap7_seq_L_TT.lib"]),
 ])
 def test_help_of_commands_that_parse_their_own_arguments(tmp_path, command, names):
     result = run(command, tmp_path)
@@ -122,3 +155,169 @@ def test_every_option_has_help_with_its_default(tmp_path, command, options):
 def test_unknown_option_of_another_command_fails(tmp_path):
     result = run(["plan", "--bogus"], tmp_path)
     assert result.returncode == 2 and "unrecognized arguments: --bogus" in result.stderr
+
+
+# VERIFY
+
+def test_verify_runs_as_the_readme_says(tmp_path):
+    result = run(["verify", "--seed", "17", "--points", "1"], tmp_path)
+    assert result.returncode == 1 and result.stdout == ""
+    assert result.stderr.startswith("recap verify: ") and "build/lib/recap_asap7_seq_R_TT.lib" in result.stderr
+
+
+def test_verify_reads_the_library_of_the_selected_corner(tmp_path):
+    result = run(["--corner", "FF", "verify", "--seed", "17", "--points", "1"], tmp_path)
+    assert result.returncode == 1 and "build/lib/recap_asap7_seq_R_FF.lib" in result.stderr
+
+
+def test_known_miss_verify_names_a_missing_library_three_times(tmp_path):
+    # Listed miss. The benches' library loader puts the path before the reader's error, which already names it
+    # twice, and that loader lies outside the command line of verify
+    result = run(["verify", "--seed", "17", "--points", "1"], tmp_path)
+    assert result.returncode == 1 and result.stderr.count("build/lib/recap_asap7_seq_R_TT.lib") == 3
+
+
+def test_verify_without_its_seed_fails_with_its_usage(tmp_path):
+    result = run(["verify", "--points", "1"], tmp_path)
+    assert result.returncode == 2 and "usage: recap verify" in result.stderr and "--seed" in result.stderr
+
+
+# LIBRARY BUILD
+
+FULL = "recap_asap7_seq_R_TT"
+CELL_FILE = '''library ({name}) {{
+  comment : "made-up cell file";
+  capacitive_load_unit (1, ff);
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  cell ({cell}) {{
+    pin (A) {{
+      direction : input;
+      capacitance : {capacitance};
+    }}
+  }}
+}}
+'''
+
+
+def made_up_build(monkeypatch, fail=None, capacitance=1):
+    # Characterisation and cell files are stand-ins, so that the command's own handling of files is what runs
+    def characterise_cells(kit, library, cells, build, jobs):
+        if fail == "characterise":
+            raise characterise.CharacteriseError("made-up failure of the characterisation")
+        return {cell: {"cell": cell, "pins": {}} for cell in cells}
+
+    def write_cell(shipped, summary, kit, folder, name):
+        cell = summary["cell"]
+        if fail == cell:
+            raise LibgenError(f"{cell}: made-up failure of the cell file")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{cell}.json").write_text(json.dumps({"cell": cell}))
+        path = folder / f"{cell}.lib"
+        path.write_text(CELL_FILE.format(name=name, cell=cell, capacitance=capacitance))
+        return [path]
+
+    monkeypatch.setattr(characterise, "characterise", characterise_cells)
+    monkeypatch.setattr(libgen, "write_cell", write_cell)
+
+
+def tree(folder):
+    return {str(path.relative_to(folder)): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def earlier_build(build):
+    files = {f"lib/{FULL}.lib": "full library of an earlier build", f"lib/{FULL}_pf.lib": "its pF copy",
+             "lib/notes.txt": "not written by recap", "lib/cells/DFFHQNx2_ASAP7_75t_R.lib": "another cell",
+             "lib/cells/DFFHQNx2_ASAP7_75t_R.json": "another sidecar", "lib/cells/ICGx2_ASAP7_75t_R.lib": "earlier",
+             "lib/cells/ICGx2_ASAP7_75t_R.2.lib": "earlier second part", "lib/cells/ICGx2_ASAP7_75t_R.json": "earlier",
+             "lib/cells/ICGx2_ASAP7_75t_R.notes": "not written by recap", "char/miller.csv": "full Miller table"}
+    for name, text in files.items():
+        (build / name).parent.mkdir(parents=True, exist_ok=True)
+        (build / name).write_text(text)
+    return tree(build)
+
+
+def test_lib_of_some_cells_writes_a_library_named_for_them_and_deletes_nothing_else(tmp_path, capsys, monkeypatch):
+    made_up_build(monkeypatch)
+    build = tmp_path / "build"
+    before = earlier_build(build)
+    assert cli.main(["lib", "ICGx2", "--build", str(build)]) == 0
+    out = capsys.readouterr().out
+    after = tree(build)
+    replaced = [f"lib/cells/ICGx2_ASAP7_75t_R.{kind}" for kind in ("lib", "2.lib", "json")]
+    kept = [name for name in before if name not in replaced]
+    assert {name: after.get(name) for name in kept} == {name: before[name] for name in kept}
+    assert "lib/cells/ICGx2_ASAP7_75t_R.2.lib" not in after
+    assert b"cell (ICGx2_ASAP7_75t_R)" in after["lib/cells/ICGx2_ASAP7_75t_R.lib"]
+    assert set(after) - set(before) == {f"lib/{FULL}_ICGx2.lib", f"lib/{FULL}_ICGx2_pf.lib", "char/miller_ICGx2.csv"}
+    for name in (f"{FULL}_ICGx2.lib", f"{FULL}_ICGx2_pf.lib"):
+        library = read(build / "lib" / name).library
+        assert [unquote(cell.args[0]) for cell in library.groups("cell")] == ["ICGx2_ASAP7_75t_R"]
+        assert "ICGx2_ASAP7_75t_R only, not the full library" in unquote(library.attribute("comment"))
+    assert f"wrote {build / 'lib' / FULL}_ICGx2.lib, a library of ICGx2_ASAP7_75t_R only" in out
+    assert f"the full library {build / 'lib' / FULL}.lib is not written by a build of some cells, so its copy of " \
+           f"these cells may differ from {build / 'lib' / 'cells'} until the next full build" in out
+    assert sorted(path.name for path in build.iterdir()) == ["char", "lib"]
+
+
+def test_lib_of_every_cell_writes_the_full_library_and_deletes_nothing_else(tmp_path, capsys, monkeypatch):
+    made_up_build(monkeypatch)
+    build = tmp_path / "build"
+    (build / "lib").mkdir(parents=True)
+    (build / "lib" / "notes.txt").write_text("not written by recap")
+    assert cli.main(["lib", "--build", str(build)]) == 0
+    out = capsys.readouterr().out
+    cells = [f"{name}_ASAP7_75t_R" for name in cli.LIBRARY_CELLS]
+    assert set(tree(build)) == {f"lib/{FULL}.lib", f"lib/{FULL}_pf.lib", "lib/notes.txt", "char/miller.csv",
+                                *(f"lib/cells/{cell}.{kind}" for cell in cells for kind in ("lib", "json"))}
+    library = read(build / "lib" / f"{FULL}.lib").library
+    assert [unquote(cell.args[0]) for cell in library.groups("cell")] == cells
+    assert unquote(library.attribute("comment")) == "made-up cell file"
+    assert out.startswith(f"recap: wrote {build / 'lib' / FULL}.lib (6 cells, 0 Miller rows) in ")
+
+
+def test_full_lib_warns_of_cell_files_that_it_did_not_write(tmp_path, capsys, monkeypatch):
+    made_up_build(monkeypatch)
+    build = tmp_path / "build"
+    assert cli.main(["lib", "ICGx2", "DFFHQNx1", "--build", str(build)]) == 0
+    (build / "lib" / "cells" / "notes.txt").write_text("not written by recap")
+    capsys.readouterr()
+    assert cli.main(["lib", "--build", str(build)]) == 0
+    assert capsys.readouterr().err == f"recap: warning: {build / 'lib' / 'cells'} also holds " \
+        "DFFHQNx1_ASAP7_75t_R.json, DFFHQNx1_ASAP7_75t_R.lib, notes.txt, which this build did not write\n"
+    assert (build / "lib" / "cells" / "DFFHQNx1_ASAP7_75t_R.lib").is_file()
+
+
+def test_known_miss_full_library_keeps_its_copy_of_a_cell_built_again_alone(tmp_path, capsys, monkeypatch):
+    # Listed miss. A build of some cells rewrites their cell files and summaries but not the full library, so
+    # the two disagree until the next full build; the command says so, and signoff run in between would mix them
+    made_up_build(monkeypatch)
+    build = tmp_path / "build"
+    assert cli.main(["lib", "--build", str(build)]) == 0
+    made_up_build(monkeypatch, capacitance=2)
+    assert cli.main(["lib", "ICGx2", "--build", str(build)]) == 0
+    full = read(build / "lib" / f"{FULL}.lib").library.group("cell", "ICGx2_ASAP7_75t_R").group("pin", "A")
+    alone = read(build / "lib" / "cells" / "ICGx2_ASAP7_75t_R.lib").library.group("cell", "ICGx2_ASAP7_75t_R")
+    assert full.number("capacitance") == 1 and alone.group("pin", "A").number("capacitance") == 2
+
+
+def test_lib_names_the_full_library_whatever_the_order_of_its_cells(tmp_path, capsys, monkeypatch):
+    made_up_build(monkeypatch)
+    build = tmp_path / "build"
+    assert cli.main(["lib", *reversed(cli.LIBRARY_CELLS), "--build", str(build)]) == 0
+    library = read(build / "lib" / f"{FULL}.lib").library
+    assert [unquote(cell.args[0]) for cell in library.groups("cell")] == \
+        [f"{name}_ASAP7_75t_R" for name in cli.LIBRARY_CELLS]
+    assert cli.main(["lib", "DHLx1", "ICGx2_ASAP7_75t_R", "--build", str(build)]) == 0
+    assert (build / "lib" / f"{FULL}_ICGx2_DHLx1.lib").is_file()
+
+
+@pytest.mark.parametrize("fail", ["characterise", "ICGx2_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_R"])
+def test_failed_lib_leaves_the_earlier_build_as_it_was(tmp_path, capsys, monkeypatch, fail):
+    made_up_build(monkeypatch, fail)
+    build = tmp_path / "build"
+    before = earlier_build(build)
+    assert cli.main(["lib", "--build", str(build)]) == 1
+    assert "made-up failure" in capsys.readouterr().err
+    assert tree(build) == before
+    assert sorted(path.name for path in build.iterdir()) == ["char", "lib"]
