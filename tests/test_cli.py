@@ -207,7 +207,7 @@ def made_up_build(monkeypatch, fail=None, capacitance=1):
             raise characterise.CharacteriseError("made-up failure of the characterisation")
         return {cell: {"cell": cell, "pins": {}} for cell in cells}
 
-    def write_cell(shipped, summary, kit, folder, name):
+    def write_cell(shipped, summary, kit, folder, name, grids=None):
         cell = summary["cell"]
         if fail == cell:
             raise LibgenError(f"{cell}: made-up failure of the cell file")
