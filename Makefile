@@ -14,7 +14,7 @@ lib: $(VENV)/installed
 	$(VENV)/bin/python -m recap lib -j $(JOBS)
 
 unit: $(VENV)/installed
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -q -n $(JOBS)
 
 signoff:
 	signoff run signoff/recap.toml

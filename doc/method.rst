@@ -189,9 +189,10 @@ their channels to every channel-connected node short of the supplies, and from e
 through the stage that drives it. A side input met on that walk is reached. Coupling capacitors are no path,
 since a side input is held while the pin moves.
 
-Two states of a pin are twins when they differ only in side inputs that are not reached, and agree in the
-stored values before and between the edges, in every predicted response, and in which of the pin's timing
-groups allow each edge. The first in enumeration order stays and the others are pruned.
+Two states of a pin are twins when they differ only in side inputs that are not reached, or only in the
+history values of DFFASRHQNx1, and agree in the stored values before and between the edges, in every predicted
+response, and in which of the pin's timing groups allow each edge. The first in enumeration order stays and the
+others are pruned.
 
 Every twin still runs at the nominal point, and its figures enter the ``_range`` groups. A twin whose charges
 there differ from its kept state's by more than 0.5%, or whose delay or transition differs by more than 0.5%
@@ -211,6 +212,13 @@ that allowance.
    * - SDFHx1
      - CLK 24, D 16, SE 16, SI 16
      - CLK 6, D 16, SE 16, SI 16
+   * - DFFASRHQNx1
+     - CLK 66, D 47, RESETN 58, SETN 58
+     - CLK 33, D 33, RESETN 29, SETN 41
+
+The last column counts the twins that the nominal run kept. Of the 163 twins of DFFASRHQNx1, 93 stayed
+pruned, and the 70 whose figures differed at the nominal point run at the corners on their own. The rx bench
+runs every history of a table, twin or not.
 
 The clock of the scan flop drives only its first inverter, so D, SE and SI reach nothing that the clock's
 charge depends on. Its 24 states fall to six, four rising first, one for each stored and captured value, and
@@ -333,19 +341,20 @@ in brackets.
      - 60 (448)
    * - DFFASRHQNx1
      - 229 (229)
-     - 1,060 (4,134)
+     - 856 (2,014)
      - 39 (48)
      - 13 (16)
-     - 566 (6,220)
+     - 544 (3,100)
 
 The grid and refinement plans are worst cases, every allowed state on the whole grid and four points inserted
 on each axis, so the library limit holds what those two stages run and the plan is checked against the
 limits of the other three. The histories of DFFASRHQNx1 raised its nominal states from 46 to 229, which set
-the nominal limit. Its sixteen QN groups put two states on the whole grid of CLK, three on RESETN's and twelve
-on SETN's, and refinement added slews and loads to all three. A build with the histories and the earlier corner
-rule, which took any state that was slower at a corner, put 29 states on the whole grid of DFFASRHQNx1 and used
-2,753 transients for it. The tenth of the bound also takes three states off the whole grid of ICGx2 and two off
-those of DFFHQNx2 and SDFHx1. The six cells used 3,097 transients, against 2,942 at commit 4a29248.
+the nominal limit. Its sixteen QN groups put two states on the whole grid of CLK, three on RESETN's and eleven
+on SETN's, and refinement added slews and loads to all three. A build with every history at the corners and the
+earlier corner rule, which took any state that was slower at a corner, put 29 states on the whole grid of
+DFFASRHQNx1 and used 2,753 transients for it. The tenth of the bound also takes three states off the whole grid
+of ICGx2 and two off those of DFFHQNx2 and SDFHx1. The six cells used 2,871 transients, against 2,942 at commit
+4a29248.
 
 The fresh-clone CI run of commit 4e403a4 on two cores (``fresh-ci 0,1``) took 20 minutes: 3 minutes
 26 seconds of unit tests, 9 minutes 23 seconds of ``make lib`` for the four cells and about 7 minutes in

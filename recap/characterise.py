@@ -31,8 +31,8 @@ SESSION_POINTS = 8
 
 # Stage limits are budgets of the CI time for the whole library, re-derived with each cell that is added from
 # the counts and transient times that `recap plan` prints. With the histories of DFFASRHQNx1 the six cells plan
-# 346, 144 and 128 transients for the nominal, held and 1-D stages after pruning, and used 1,624 in the grid
-# stage and 912 in refinement, whose plans are worst cases.
+# 346, 144 and 128 transients for the nominal, held and 1-D stages, and used 1,420 in the grid stage and 890 in
+# refinement, whose plans are worst cases.
 LIMITS = {"nominal": 350, "grid": 2000, "held": 250, "one_d": 130, "refinement": 1000}
 
 DELAY_TYPES = ("combinational", "combinational_rise", "combinational_fall", "rising_edge",
@@ -193,9 +193,10 @@ def plan_cell(library, cell_name, prepared=None):
 
 
 def prune(plan, prepared):
-    # States that differ only in side inputs that cannot reach the pin's transistors are twins, of which the
-    # first in enumeration order stays. Twins must also agree in stored values and history, in every predicted
-    # response and in which of the pin's timing groups allow each edge, so no group loses a state that it could use.
+    # States that differ only in side inputs that cannot reach the pin's transistors, or only in history, are
+    # twins, of which the first in enumeration order stays. Twins must also agree in stored values, in every
+    # predicted response and in which of the pin's timing groups allow each edge, so no group loses a state that
+    # it could use.
     # The nominal run still measures every twin, and confirm() keeps any whose figures differ there.
     for pin in plan.inputs:
         reached = set(reached_inputs(prepared, pin))
@@ -204,7 +205,6 @@ def prune(plan, prepared):
             records = edge_states([state])
             signature = (state.first_edge, tuple(sorted((k, v) for k, v in state.side.items() if k in reached)),
                          tuple(sorted(state.stored.items())), tuple(sorted(state.stored_between.items())),
-                         tuple(sorted(state.history.items())),
                          tuple(tuple(sorted(response.items())) for response in state.predicted),
                          tuple(allowed(group.when, record) and matches(group.timing_type, record, group.output)
                                for group in plan.groups_of(pin) for record in records))
