@@ -5,10 +5,6 @@ from recap.bench.common import EDGES, BenchError
 from recap.liberty import unquote
 from recap.logic import LogicError, parse_expression, parse_table
 
-# The bench's own model of a cell's storage, read from the written Liberty. It shares nothing with the
-# characteriser's enumeration but the expression and statetable parsers, so a history that the characteriser
-# never made is still run here.
-
 FORCED = {"L": 0, "H": 1}
 ARCS = ("combinational", "combinational_rise", "combinational_fall", "rising_edge", "falling_edge", "preset",
         "clear")
@@ -181,6 +177,9 @@ class Table:
 
 
 # CELL
+
+# The bench's model of the cell shares nothing with the characteriser's enumeration but the expression and
+# statetable parsers, so that a history which the characteriser never made is still run
 
 @dataclass(frozen=True)
 class Node:

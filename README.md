@@ -13,7 +13,7 @@ The method is described in `doc/method.rst`, and the project's table of review f
 
 Both start from a fresh clone and do all set-up. `make lib` uses every core; `JOBS=2 make lib` limits the worker count.
 
-Each transient is cached in `build/cache` under a key of its deck, so a later build runs only the decks that no earlier build ran. While it runs, `make lib` prints a line on stderr as each ngspice session ends, with the count of transients so far, and the time that each stage of each cell took. Beside its workers, every build proves the merge of the micro-ohm resistors of each cell it characterises on the kit's full netlist, and writes no library if the merge moves a figure. `doc/method.rst` gives the time of each stage on two cores, section Counts and limits.
+With an empty cache and six workers, `make lib` took about 15 minutes for the six cells on an 8-core machine at commit 4a29248, before the histories of DFFASRHQNx1 added about 400 transients to its build. Each transient is cached in `build/cache` under a key of its deck, so a later build runs only the decks that no earlier build ran. While it runs, `make lib` prints a line on stderr as each ngspice session ends, with the count of transients so far, and the time that each stage of each cell took. Beside its workers, every build proves the merge of the micro-ohm resistors of each cell it characterises on the kit's full netlist, and writes no library if the merge moves a figure. `doc/method.rst` gives the two-core CI times of earlier builds, section Counts and limits.
 
 `plan`, `lib`, `benchmark`, `verify` and `report` take the kit options before the command's name. `--kit` names the kit (asap7), `--flavour` the threshold flavour (R, L or SL for the RVT, LVT and SLVT cells) and `--corner` the process corner (TT, FF or SS). Together they select the kit netlist `asap7sc7p5t_28_FLAVOUR.sp`, the models `7nm_CORNER.pm`, the shipped SEQ library of that flavour and corner, and the written library `recap_asap7_seq_FLAVOUR_CORNER`. R and TT are the defaults, and signoff checks that pair alone. For example, `.venv/bin/recap --flavour L --corner FF plan` plans the LVT cells at FF.
 
