@@ -367,6 +367,11 @@ about 10 minutes in signoff, which ended SIGNOFF PASS. DFFASRHQNx1 alone took ab
 The report that ``make test`` runs after signoff adds the stage study's 84 transients, the random score and the
 CharLib comparison, about 8 minutes of processor time.
 
+The same run of commit 74a5668, with the histories of DFFASRHQNx1, took 60 minutes 50 seconds, over the 60 of
+the plan, and the miss stands on ``signoff/pending``. The unit tests took 3 minutes 18 seconds on both cores
+under pytest-xdist, ``make lib`` 35 minutes with the merge proof beside its workers (DFFASRHQNx1 alone 22
+minutes), signoff about 16 minutes, ending SIGNOFF PASS, and the report about 5 minutes.
+
 Netlist preparation
 -------------------
 

@@ -1,33 +1,33 @@
 # Recap report
 
-These figures come from `recap report --seed 17 --points 1` at commit cbf21f9, on the library that the same commit builds. The full report, with every table, figure and CSV, is `build/report/report.md`.
+These figures come from `recap report --seed 17 --points 1` at commit 74a5668, on the library that the same commit builds. The full report, with every table, figure and CSV, is `build/report/report.md`.
 
 ## Capacitance against the shipped library
 
-The median error of the 119 written capacitance figures is 2.72%.
+The median error of the 119 written capacitance figures is 2.56%.
 
 ## The reference's figures on ASAP7
 
 | axis | 65 nm, from the reference | worst pin here | where | median pin here |
 |---|---|---|---|---|
 | slew | 55% | 50.9% | ICGx2 ENA, ENA:rise:CLK=1,SE=0:IQ=1, fall | 31.9% |
-| load | 25% | 1.3% | ICGx2 CLK, CLK:rise:ENA=1,SE=1:IQ=1, rise | 0.5% |
+| load | 25% | 1.3% | ICGx2 CLK, CLK:rise:ENA=0,SE=1:IQ=1, rise | 0.5% |
 
 ## Miller part at the middle slew
 
 | cell | pin | edge | at the least load | at the greatest load |
 |---|---|---|---|---|
 | DFFASRHQNx1 | CLK | rise | -0.004 fF | -0.004 fF |
-| DFFASRHQNx1 | RESETN | fall | -0.054 fF | -0.053 fF |
+| DFFASRHQNx1 | RESETN | fall | -0.049 fF | -0.049 fF |
 | DFFASRHQNx1 | SETN | fall | 0.069 fF | 0.074 fF |
-| DFFASRHQNx1 | SETN | rise | -0.074 fF | -0.072 fF |
+| DFFASRHQNx1 | SETN | rise | -0.091 fF | -0.087 fF |
 | DFFHQNx2 | CLK | rise | -0.005 fF | -0.005 fF |
 | DFFLQNx1 | CLK | fall | -0.003 fF | -0.003 fF |
 | DHLx1 | CLK | rise | -0.003 fF | -0.003 fF |
 | DHLx1 | D | fall | 0.078 fF | 0.081 fF |
 | DHLx1 | D | rise | 0.026 fF | 0.030 fF |
 | ICGx2 | CLK | fall | 0.448 fF | 0.469 fF |
-| ICGx2 | CLK | rise | 0.449 fF | 0.476 fF |
+| ICGx2 | CLK | rise | 0.448 fF | 0.475 fF |
 | SDFHx1 | CLK | rise | -0.002 fF | -0.002 fF |
 
 ## Stage delay, clock-gate case
@@ -88,5 +88,5 @@ DFFHQNx2: CharLib's run was partial. It ended with `PySpice.Spice.NgSpice.Shared
 
 DHLx1: CharLib's run was partial. It ended with `PySpice.Spice.NgSpice.Shared.NgSpiceCommandError: Command 'run' failed`, and ngspice printed `doAnalyses: TRAN:  Timestep too small; time = 1.72725e-10, timestep = 1.89375e-23: trouble with node "vout" run simulation(s) aborted`.
 
-At the 4 clock-to-output points that CharLib finished, its delay is within 0.01 ps of our table and its transition within 0.37 ps.
+At the 4 clock-to-output points that CharLib finished, its delay is within 0.03 ps of our table and its transition within 0.37 ps.
 
