@@ -3,8 +3,10 @@ import json
 import multiprocessing
 import os
 import sys
+import threading
 import time
-from dataclasses import dataclass, field
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from recap import measure, spice
@@ -360,6 +362,13 @@ class Context:
     jobs: int
     done: int = 0
     used: dict = field(default_factory=lambda: {stage: 0 for stage in LIMITS})
+    pool: object = None
+    lock: object = field(default_factory=threading.Lock)
+    stopped: object = field(default_factory=threading.Event)
+
+
+def step_ceiling(cell):
+    return COARSE_STEP_PS if cell.split("_ASAP7_")[0] in COARSE_STEP_CELLS else REFERENCE_STEP_PS
 
 
 def _session(context, plan, state, points):
@@ -368,7 +377,7 @@ def _session(context, plan, state, points):
         cell=plan.cell, netlist=path, ports=prepared.ports, models=context.kit.models,
         osdi=context.kit.osdi, pin=state.pin, inputs=tuple(plan.inputs), outputs=tuple(plan.outputs),
         sequence=list(state.sequence), first_edge=state.first_edge, predicted=list(state.predicted),
-        points=points, conditions=context.conditions, state_key=state.key)
+        points=points, conditions=context.conditions, state_key=state.key, max_step=step_ceiling(plan.cell))
 
 
 def _run_one(arguments):
@@ -379,15 +388,27 @@ def _run_one(arguments):
 def run_all(context, work, stage):
     if not work:
         return []
+    if context.pool is None:
+        with worker_pool(context.jobs) as pool:
+            context.pool = pool
+            try:
+                return run_all(context, work, stage)
+            finally:
+                context.pool = None
+    if context.stopped.is_set():
+        raise CharacteriseError(f"{stage}: the build stopped on an error of another cell")
     total = sum(len(points) for _, _, points in work)
-    sessions = [(_session(context, plan, state, points), str(context.build)) for plan, state, points in work]
+    futures = [context.pool.submit(_run_one, (_session(context, plan, state, points), str(context.build)))
+               for plan, state, points in work]
     results = []
-    with worker_pool(context.jobs) as pool:
-        for (plan, state, points), result in zip(work, pool.map(_run_one, sessions)):
+    for (plan, state, points), future in zip(work, futures):
+        result = future.result()
+        with context.lock:
             context.done += len(points)
-            print(f"recap: {stage}: {plan.cell} {state.key}: {len(points)} points "
-                  f"({context.done} transients so far)", file=sys.stderr, flush=True)
-            results.append(result)
+            done = context.done
+        print(f"recap: {stage}: {plan.cell} {state.key}: {len(points)} points ({done} transients so far)",
+              file=sys.stderr, flush=True)
+        results.append(result)
     if sum(len(r) for r in results) != total:
         raise CharacteriseError(f"{stage}: sessions returned fewer points than they ran")
     return results
@@ -452,8 +473,10 @@ class CellRun:
                 for i in range(0, len(points), SESSION_POINTS)]
         count = sum(len(points) for _, points in work)
         self.used[stage] += count
-        self.context.used[stage] += count
-        check_count(stage, self.used[stage], self.planned[stage], self.context.used[stage])
+        with self.context.lock:
+            self.context.used[stage] += count
+            library_used = self.context.used[stage]
+        check_count(stage, self.used[stage], self.planned[stage], library_used)
         results = run_all(self.context, [(self.plan, state, points) for state, points in work], stage)
         for (state, _), records in zip(work, results):
             self.results.add(state, records)
@@ -750,78 +773,119 @@ def characterise(kit, library, cells, build, jobs):
     summaries = {}
     folder = build / "char"
     folder.mkdir(parents=True, exist_ok=True)
-    proof = MergeProof(kit, library, cells, build)
+    proof = CornerProofs(kit, library, cells, build)
+    with worker_pool(jobs) as pool:
+        # the workers are forked here, before any thread of the cells exists
+        pool.submit(os.getpid).result()
+        context.pool = pool
+        found = run_cells(context, plans)
     for plan in plans:
-        summary = CellRun(context, plan).run()
         path = folder / f"{plan.cell}.json"
         temporary = path.with_suffix(".tmp")
-        temporary.write_text(json.dumps(summary, indent=1))
+        temporary.write_text(json.dumps(found[plan.cell], indent=1))
         temporary.replace(path)
-        summaries[plan.cell] = summary
+        summaries[plan.cell] = found[plan.cell]
     proof.finish()
     return summaries
 
 
-class MergeProof:
-    # One process beside the build's workers runs the proof on the full netlist from the start, since one
-    # SDFHx1 transient there takes minutes and would leave the other cores idle at the end of the build
-    def __init__(self, kit, library, cells, build):
+def run_cells(context, plans):
+    # Each cell runs its stages in a thread of its own on the shared pool, so that the sessions of other cells
+    # fill the cores while one cell waits at the end of a stage. The cell with the most planned transients
+    # starts first, since it ends the build.
+    ordered = sorted(plans, key=lambda plan: -sum(planned_counts(plan).values()))
+    with ThreadPoolExecutor(max_workers=len(plans)) as threads:
+        futures = {threads.submit(CellRun(context, plan).run): plan.cell for plan in ordered}
+        finished, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        failed = [future for future in finished if future.exception() is not None]
+        if failed:
+            context.stopped.set()
+            context.pool.shutdown(wait=False, cancel_futures=True)
+            wait(futures)
+            raise failed[0].exception()
+    found = {futures[future]: future.result() for future in futures}
+    return {plan.cell: found[plan.cell] for plan in plans}
+
+
+class CornerProofs:
+    # One process beside the build's workers runs the proofs from the start, since a corner that no record
+    # holds, such as one SDFHx1 transient on the full netlist, takes minutes and would leave the other cores
+    # idle at the end of the build
+    def __init__(self, kit, library, cells, build, records=None):
         self.rows = Path(build) / "benchmark" / "proof.json"
         self.rows.parent.mkdir(parents=True, exist_ok=True)
         self.rows.unlink(missing_ok=True)
         self.started = time.monotonic()
         self.process = multiprocessing.get_context("fork").Process(
-            target=_proof_rows, args=(kit, library, cells, build, self.rows, os.getpid()), daemon=True)
+            target=_proof_rows, args=(kit, library, cells, build, self.rows, os.getpid(), records or RECORDS),
+            daemon=True)
         self.process.start()
 
     def finish(self):
         self.process.join()
         if self.process.exitcode != 0 or not self.rows.is_file():
-            raise CharacteriseError(f"the merge proof on the full netlist stopped with exit code "
-                                    f"{self.process.exitcode}")
-        return prove_merge(json.loads(self.rows.read_text()), self.started)
+            raise CharacteriseError(f"the corner proofs stopped with exit code {self.process.exitcode}")
+        return prove(json.loads(self.rows.read_text()), self.started)
 
 
-def _proof_rows(kit, library, cells, build, path, parent):
+def _proof_rows(kit, library, cells, build, path, parent, records):
     end_with_parent(parent)
-    rows = benchmark(kit, library, cells, build, full=True, jobs=1, fresh=False)
+    rows = benchmark(kit, library, cells, build, full=True, jobs=1, fresh=False, step=True,
+                     records=read_records(records))
     temporary = path.with_suffix(".tmp")
     temporary.write_text(json.dumps(rows))
     temporary.replace(path)
 
 
-def prove_merge(rows, started):
-    # The second simulation on the kit's full netlist that proves the merge of every cell the build wrote
-    compared = merge_proof(rows)
-    beyond = [text for ratio, text in compared if ratio > 1.0]
-    worst_ratio, worst_text = compared[0]
-    print(f"recap: merge proof on the full netlist: worst {worst_text}, {worst_ratio:.3g} of its allowance, "
-          f"{len(beyond)} of {len(compared)} figures beyond it, in {time.monotonic() - started:.0f} s",
-          file=sys.stderr, flush=True)
-    if beyond:
-        raise CharacteriseError("the merge of resistors under 1 milli-ohm moves " + "; ".join(beyond))
-    return compared
+def prove(rows, started):
+    # The second simulations that prove the merge and the time step of every cell the build wrote
+    found = {"merge": merge_proof(rows), "step": step_proof(rows)}
+    recorded = sum(1 for row in rows if row.get("recorded"))
+    for name, compared in found.items():
+        if not compared:
+            print(f"recap: {name} proof: every cell runs at the {REFERENCE_STEP_PS:g} ps step", file=sys.stderr,
+                  flush=True)
+            continue
+        beyond = [text for ratio, text in compared if ratio > 1.0]
+        worst_ratio, worst_text = compared[0]
+        print(f"recap: {name} proof: worst {worst_text}, {worst_ratio:.3g} of its allowance, "
+              f"{len(beyond)} of {len(compared)} figures beyond it", file=sys.stderr, flush=True)
+        if beyond:
+            raise CharacteriseError(f"{PROOF_MOVES[name]} moves " + "; ".join(beyond))
+    print(f"recap: corner proofs ran {len(rows) - recorded} transients and took {recorded} from "
+          f"{RECORDS.name} in {time.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
+    return found
 
 
 def default_jobs():
     return len(os.sched_getaffinity(0))
 
 
-# BENCHMARK AND MERGE PROOF
+# BENCHMARK AND PROOFS
 
 MERGE_FRACTION = 0.001
 MERGE_FLOOR_FF = 0.01
 MERGE_FLOOR_PS = 0.05
 
+# Within a ramp the breakpoints cut the time step in twenty, so its ceiling mostly sets the steps of the
+# initialising sequence, where 5 ps spent most of a history's time points. A cell named here runs at 20 ps, and
+# the step proof of every build holds it to the merge proof's allowance against 5 ps at the cell's corner points.
+# ICGx2 and DHLx1 stay at 5 ps, since a fast output transition moved by 1.3 and 1.25 times that allowance there
+# (ICGx2 GCLK from 10.287 to 10.352 ps at 5 ps and 1.44 fF).
+REFERENCE_STEP_PS = 5.0
+COARSE_STEP_PS = 20.0
+COARSE_STEP_CELLS = ("DFFHQNx2", "DFFLQNx1", "SDFHx1", "DFFASRHQNx1")
+PROOF_MOVES = {"merge": "the merge of resistors under 1 milli-ohm",
+               "step": f"the time step ceiling of {COARSE_STEP_PS:g} ps in place of {REFERENCE_STEP_PS:g} ps"}
 
-# The full netlist of SDFHx1 took 353 s a transient at 5 ps and 0.72 fF, 13 minutes and 39,274 time points at
-# 320 ps and 0.72 fF, and had not finished after 20 minutes at 46.08 fF, against about 2 s merged. The full
-# netlist of such a cell runs at the corner of the shortest transient alone.
-SHORTEST_CORNER_PROOF = {"SDFHx1": "its full netlist took 353 s a transient there and 13 minutes or more at "
-                                   "the other corners"}
+# Full-netlist and reference-step runs of the corner proofs, kept under the cache key of their deck, so that a
+# build reruns only those whose deck, netlist, models or simulator changed
+RECORDS = Path(__file__).resolve().parent.parent / "tests" / "cases" / "proof" / "records.json"
+RECORD_GENERATOR = "recap benchmark --full --step --record"
 
 
-def corner_sessions(kit, library, cell, build, merge=True):
+
+def corner_sessions(kit, library, cell, build, merge=True, max_step=None):
     # One uncached session a corner point, so that its time is that of one transient and its set-up
     build = Path(build).resolve()
     path, prepared = write_cell(kit, cell, build / "netlist", merge)
@@ -832,63 +896,124 @@ def corner_sessions(kit, library, cell, build, merge=True):
     found = [r for g in plan.groups_of(pin) for r in candidates(plan, g)]
     state = found[0].state if found else plan.states[pin][0]
     corners = [(slew, load) for slew in (plan.slews[0], plan.slews[-1]) for load in (plan.loads[0], plan.loads[-1])]
-    if not merge and cell.split("_ASAP7_")[0] in SHORTEST_CORNER_PROOF:
-        corners = corners[:1]
     sessions = []
     for slew, load in corners:
         point = spice.Point(slew, load, (NOMINAL_GAP_PS + 8.0 * load, NOMINAL_GAP_PS + 8.0 * load))
-        sessions.append(_session(context, plan, state, [point]))
+        session = _session(context, plan, state, [point])
+        sessions.append(session if max_step is None else replace(session, max_step=max_step))
     return sessions
 
 
+def read_records(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise CharacteriseError(f"cannot read the proof records {path}: {error}") from None
+    except ValueError as error:
+        raise CharacteriseError(f"the proof records {path} are not JSON: {error}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("runs"), dict):
+        raise CharacteriseError(f"the proof records {path} hold no runs")
+    return data["runs"]
+
+
+def write_records(rows, path):
+    # Rows of the cells run replace their earlier records; records of other cells stay
+    path = Path(path)
+    runs = read_records(path) if path.exists() else {}
+    cells = {row["cell"] for row in rows}
+    runs = {key: entry for key, entry in runs.items() if entry.get("cell") not in cells}
+    for row in rows:
+        if row["netlist"] == "full" or row.get("reference"):
+            runs[row["key"]] = {name: row[name] for name in ("cell", "netlist", "max_step", "slew", "load", "result")}
+    text = json.dumps({"generator": f"written by {RECORD_GENERATOR} {path.name} from the runs of this file's "
+                                    f"cells; each key is the cache key of the run's deck",
+                       "runs": dict(sorted(runs.items()))}, indent=1)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(text + "\n")
+    temporary.replace(path)
+    return len(runs)
+
+
+def _recorded(session, records, key):
+    entry = records.get(key)
+    if entry is None:
+        return None
+    try:
+        spice.check_cached(session, [entry["result"]])
+    except (KeyError, TypeError, ValueError) as damage:
+        print(f"recap: warning: the proof record {key[:12]} of {session.cell} is damaged ({damage!r}); it is run "
+              f"again", file=sys.stderr, flush=True)
+        return None
+    return entry["result"]
+
+
 def timed_run(arguments):
-    session, build, fresh = arguments
-    folder = Path(build) / f"{session.cell}_{session.points[0].slew:g}_{session.points[0].load:g}"
+    session, build, fresh, records = arguments
+    point = session.points[0]
+    folder = Path(build) / f"{session.cell}_{point.slew:g}_{point.load:g}"
+    key = spice.cache_key(session, spice.deck_text(session))
+    row = {"cell": session.cell, "state": session.state_key, "slew": point.slew, "load": point.load,
+           "max_step": session.max_step, "key": key}
+    if not fresh:
+        result = _recorded(session, records, key)
+        if result is not None:
+            return {**row, "seconds": 0.0, "points": result["points"], "result": result, "recorded": True}
     cache = folder / "cache"
     if fresh and cache.exists():
         for item in cache.iterdir():
             item.unlink()
     started = time.monotonic()
     result = spice.run(session, folder)[0]
-    return {"cell": session.cell, "state": session.state_key, "slew": session.points[0].slew,
-            "load": session.points[0].load, "seconds": time.monotonic() - started,
-            "points": result["points"], "result": result}
+    return {**row, "seconds": time.monotonic() - started, "points": result["points"], "result": result}
 
 
-def benchmark(kit, library, cells, build, full=False, jobs=1, fresh=True):
-    # Timings need fresh runs; the proof of a build takes what its cache holds, so that a fault's copy of the
-    # build runs only the decks that the fault changed
+def benchmark(kit, library, cells, build, full=False, jobs=1, fresh=True, step=False, records=None):
+    # Timings need fresh runs; the proofs of a build take what its cache and the records hold, so that a fault's
+    # copy of the build runs only the decks that the fault changed
     build = Path(build).resolve() / "benchmark"
     work, labels = [], []
-    # The full netlist's transients are the long ones, so they start first and the short ones fill the cores
-    kinds = ([("full", False)] if full else []) + [("merged", True)]
-    for label, merge in kinds:
+    # The full netlist's transients are the long ones, so they start first and the short ones fill the cores.
+    # The reference runs are those of a cell with a coarse step at the reference step.
+    kinds = ([("full", False, False)] if full else []) + [("merged", True, False)] \
+        + ([("merged", True, True)] if step else [])
+    for label, merge, reference in kinds:
+        folder = build / (f"{label}_{REFERENCE_STEP_PS:g}ps" if reference else label)
         for cell in cells:
-            for session in corner_sessions(kit, library, cell, build / label, merge):
-                work.append((session, str(build / label), fresh))
-                labels.append(label)
+            if reference and step_ceiling(cell) == REFERENCE_STEP_PS:
+                continue
+            for session in corner_sessions(kit, library, cell, folder, merge,
+                                           REFERENCE_STEP_PS if reference else None):
+                work.append((session, str(folder), fresh, records or {}))
+                labels.append((label, reference))
     rows = []
     # one job runs in this process, as the proof's daemon process may not start workers of its own
     with worker_pool(jobs) if jobs > 1 else contextlib.nullcontext() as pool:
-        for row, label in zip((pool.map if pool else map)(timed_run, work), labels):
+        for row, (label, reference) in zip((pool.map if pool else map)(timed_run, work), labels):
             row["netlist"] = label
+            if reference:
+                row["reference"] = True
             rows.append(row)
-            print(f"recap: benchmark: {row['cell']} {label} netlist, {row['slew']:g} ps, {row['load']:g} fF: "
-                  f"{row['seconds']:.1f} s ({len(rows)} of {len(work)})", file=sys.stderr, flush=True)
+            taken = "recorded" if row.get("recorded") else f"{row['seconds']:.1f} s"
+            print(f"recap: benchmark: {row['cell']} {label} netlist, {row['max_step']:g} ps step, {row['slew']:g} ps, "
+                  f"{row['load']:g} fF: {taken} ({len(rows)} of {len(work)})", file=sys.stderr, flush=True)
     return rows
+
+
+def _corners(rows, netlist, reference=False):
+    return {(row["cell"], row["slew"], row["load"]): row for row in rows
+            if row["netlist"] == netlist and bool(row.get("reference")) == reference}
 
 
 def merge_proof(rows):
     # Each corner point of the merged netlist against the same point of the full one, as (ratio, text) with
     # the ratio of each difference to its allowance, worst first
-    full = {(row["cell"], row["slew"], row["load"]): row for row in rows if row["netlist"] == "full"}
-    merged = {(row["cell"], row["slew"], row["load"]): row for row in rows if row["netlist"] == "merged"}
+    full = _corners(rows, "full")
+    merged = _corners(rows, "merged")
     cells = {cell for cell, _, _ in merged}
     if not full or not set(full) <= set(merged) or {cell for cell, _, _ in full} != cells:
         raise CharacteriseError("the merge proof needs each corner point of the full netlist, and every cell, "
                                 "on both netlists")
-    short = {cell: cell.split("_ASAP7_")[0] for cell in cells}
-    missing = sorted(key for key in set(merged) - set(full) if short[key[0]] not in SHORTEST_CORNER_PROOF)
+    missing = sorted(set(merged) - set(full))
     if missing:
         raise CharacteriseError(f"the merge proof lacks the full netlist at {missing}")
     found = []
@@ -898,27 +1023,51 @@ def merge_proof(rows):
     return sorted(found, key=lambda item: -item[0])
 
 
+def step_proof(rows):
+    # Each corner point of a cell with a coarse step against the same point at the reference step, worst first
+    reference = _corners(rows, "merged", reference=True)
+    taken = {key: row for key, row in _corners(rows, "merged").items()
+             if row.get("max_step", REFERENCE_STEP_PS) != REFERENCE_STEP_PS}
+    if set(reference) != set(taken):
+        raise CharacteriseError(f"the step proof needs every corner point of each cell with a coarser step at the "
+                                f"{REFERENCE_STEP_PS:g} ps step too")
+    found = []
+    for key in sorted(taken):
+        cell, slew, load = key
+        names = tuple((f"{step:g} ps step", f"at the {step:g} ps step")
+                      for step in (REFERENCE_STEP_PS, taken[key]["max_step"]))
+        found += differences(reference[key]["result"], taken[key]["result"], f"{cell} {slew:g} ps {load:g} fF",
+                             names)
+    return sorted(found, key=lambda item: -item[0])
+
+
 def _ratio(full, merged, floor):
     return abs(merged - full) / max(MERGE_FRACTION * abs(full), floor)
 
 
 def merge_differences(full, merged, place):
-    if len(full["edges"]) != len(merged["edges"]) or not full["edges"]:
-        raise CharacteriseError(f"{place}: {len(full['edges'])} edges on the full netlist, "
-                                f"{len(merged['edges'])} on the merged")
+    return differences(full, merged, place, (("full", "on the full netlist"), ("merged", "on the merged netlist")))
+
+
+def differences(reference, taken, place, names):
+    # Every figure of one transient against its reference, as (ratio to the allowance, text)
+    (first, first_where), (second, second_where) = names
+    if len(reference["edges"]) != len(taken["edges"]) or not reference["edges"]:
+        raise CharacteriseError(f"{place}: {len(reference['edges'])} edges {first_where}, "
+                                f"{len(taken['edges'])} {second_where}")
     found = []
-    for number, (a, b) in enumerate(zip(full["edges"], merged["edges"]), 1):
+    for number, (a, b) in enumerate(zip(reference["edges"], taken["edges"]), 1):
         for figure in ("c", "c1", "c2"):
             found.append((_ratio(a[figure], b[figure], MERGE_FLOOR_FF),
-                          f"{place} edge {number} {figure}: full {a[figure]:.6g} fF, merged {b[figure]:.6g} fF"))
+                          f"{place} edge {number} {figure}: {first} {a[figure]:.6g} fF, {second} {b[figure]:.6g} fF"))
         for output, entry in a["outputs"].items():
             for figure in ("delay", "transition"):
                 if figure not in entry:
                     continue
                 other = b["outputs"][output].get(figure)
                 if other is None:
-                    raise CharacteriseError(f"{place} edge {number} {output}: no {figure} on the merged netlist")
+                    raise CharacteriseError(f"{place} edge {number} {output}: no {figure} {second_where}")
                 found.append((_ratio(entry[figure], other, MERGE_FLOOR_PS),
-                              f"{place} edge {number} {output} {figure}: full {entry[figure]:.6g} ps, "
-                              f"merged {other:.6g} ps"))
+                              f"{place} edge {number} {output} {figure}: {first} {entry[figure]:.6g} ps, "
+                              f"{second} {other:.6g} ps"))
     return found

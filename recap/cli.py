@@ -187,28 +187,45 @@ def command_lib(arguments):
 def command_benchmark(arguments):
     kit = _kit(arguments)
     cells = _cells(kit, arguments)
+    if arguments.record and not (arguments.full and arguments.step):
+        raise CharacteriseError("--record keeps the runs of both proofs, so it needs --full and --step")
     rows = characterise.benchmark(kit, read(kit.liberty).library, cells, arguments.build, arguments.full,
-                                  arguments.jobs)
+                                  arguments.jobs, step=arguments.step)
     for row in rows:
-        print(f"{row['cell']} {row['netlist']} {row['state']} slew {row['slew']:g} ps load {row['load']:g} fF: "
-              f"{row['seconds']:.2f} s, {row['points']} time points")
+        print(f"{row['cell']} {row['netlist']} {row['state']} step {row['max_step']:g} ps slew {row['slew']:g} ps "
+              f"load {row['load']:g} fF: {row['seconds']:.2f} s, {row['points']} time points")
+    runs = dict.fromkeys((row["netlist"], row["max_step"]) for row in rows)
     for cell in cells:
-        for netlist in dict.fromkeys(row["netlist"] for row in rows):
-            times = sorted(row["seconds"] for row in rows if row["cell"] == cell and row["netlist"] == netlist)
-            print(f"{cell} {netlist}: median {statistics.median(times):.2f} s a transient at the four corners")
+        for netlist, step in runs:
+            times = sorted(row["seconds"] for row in rows
+                           if row["cell"] == cell and (row["netlist"], row["max_step"]) == (netlist, step))
+            if not times:
+                continue
+            print(f"{cell} {netlist} at the {step:g} ps step: median {statistics.median(times):.2f} s a transient "
+                  f"at the four corners")
+    proofs = []
     if arguments.full:
-        for cell in cells:
-            reason = characterise.SHORTEST_CORNER_PROOF.get(cell.split("_ASAP7_")[0])
-            if reason:
-                print(f"{cell}: the full netlist runs at the least slew and load alone, since {reason}")
-        compared = characterise.merge_proof(rows)
+        proofs.append(("merge", characterise.merge_proof(rows)))
+    if arguments.step:
+        proofs.append(("step", characterise.step_proof(rows)))
+    failed = False
+    for name, compared in proofs:
+        if not compared:
+            print(f"{name} proof: every cell runs at the {characterise.REFERENCE_STEP_PS:g} ps step")
+            continue
         beyond = [text for ratio, text in compared if ratio > 1.0]
         for text in beyond:
-            print(f"merge moves {text}")
-        print(f"merge proof: worst {compared[0][1]}, {compared[0][0]:.3g} of the allowance of "
+            print(f"{name} moves {text}")
+        print(f"{name} proof: worst {compared[0][1]}, {compared[0][0]:.3g} of the allowance of "
               f"{characterise.MERGE_FRACTION:.1%}, {characterise.MERGE_FLOOR_FF} fF or {characterise.MERGE_FLOOR_PS} ps")
-        print(f"merge proof: {len(beyond)} of {len(compared)} figures beyond the allowance")
-        return 1 if beyond else 0
+        print(f"{name} proof: {len(beyond)} of {len(compared)} figures beyond the allowance")
+        failed = failed or bool(beyond)
+    if failed:
+        return 1
+    if arguments.record:
+        count = characterise.write_records(rows, arguments.record)
+        print(f"recap: {arguments.record} holds {count} runs of the proofs")
+    return 0
 
 
 def command_bench(arguments):
@@ -271,6 +288,11 @@ def parser():
     timing.add_argument("--build", default="build", help=build)
     timing.add_argument("--full", action="store_true",
                         help="also run the full netlist, with its milli-ohm resistors, and compare the figures")
+    timing.add_argument("--step", action="store_true",
+                        help=f"also run each cell that takes the {characterise.COARSE_STEP_PS:g} ps time step at "
+                             f"the {characterise.REFERENCE_STEP_PS:g} ps step that it replaced, and compare the figures")
+    timing.add_argument("--record", help="with --full and --step, keep the full-netlist and reference-step runs "
+                                         "for the proofs of every build in this file (tests/cases/proof/records.json)")
     timing.add_argument("-j", "--jobs", type=int, default=1,
                         help="transients run at once (default: %(default)s, so that each is timed alone)")
     timing.set_defaults(run=command_benchmark)

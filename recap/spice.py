@@ -18,7 +18,7 @@ POINT_LIMIT = 40000
 INIT_SPACING_PS = 200.0
 INIT_SPACING_PS_PER_FF = 8.0
 INIT_EDGE_PS = 10.0
-INIT_STEP_PS = 5.0
+MAX_STEP_PS = 5.0
 RAMP_STEPS = 20
 RAMP_START = 0.001
 RELTOL = "1e-4"
@@ -50,6 +50,7 @@ class Session:
     conditions: measure.Conditions
     state_key: str = ""
     point_limit: int = POINT_LIMIT
+    max_step: float = MAX_STEP_PS
 
 
 @dataclass(frozen=True)
@@ -129,7 +130,7 @@ def _point_block(session, index, point):
         f"alterparam load={point.load:.6g}f",
         f"alterparam spacing={init_spacing(point.load):.6g}p",
         "reset",
-        f"tran {min(ramp / RAMP_STEPS, 1.0):.6g}p {stop:.6g}p 0 {INIT_STEP_PS:g}p uic",
+        f"tran {min(ramp / RAMP_STEPS, 1.0):.6g}p {stop:.6g}p 0 {session.max_step:g}p uic",
     ]
     edges = measure.edge_pair(session.first_edge)
     for number, (edge, start, end) in enumerate(((edges[0], first, second), (edges[1], second, stop)), 1):
