@@ -9,7 +9,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from recap import characterise, charlib, libgen, report
+from recap import budget, characterise, charlib, libgen, report
 from recap.bench import command as bench_command
 from recap.bench import score
 from recap.characterise import CharacteriseError
@@ -99,6 +99,7 @@ def command_plan(arguments):
     totals = {stage: 0 for stage in characterise.LIMITS}
     seconds = 0.0
     plans = []
+    work = []
     for cell in cells:
         plan = characterise.plan_cell(shipped.library, cell, extract(netlist, cell))
         plans.append(plan)
@@ -119,6 +120,9 @@ def command_plan(arguments):
               + (f" ({', '.join(f'{name} {count}' for name, count in faults_run.items())})" if faults_run else "")
               + f"; at {merged:g} s a transient ({full:g} s on the full netlist) at most "
               f"{cost / 60:.0f} core-minutes")
+        built, recorded = budget.lib_counts(cell, counts, Path("build", "char"))
+        work.append(budget.CellWork(cell, built, recorded, bench["rx"], sum(faults_run.values()),
+                                    report.score_points([plan], REPORT_POINTS)))
     limits = characterise.LIMITS
     print("library: " + ", ".join(_planned(stage, count) + (f" (limit {limits[stage]})" if stage in EXACT_STAGES
                                                             else "") for stage, count in totals.items()))
@@ -126,9 +130,11 @@ def command_plan(arguments):
           f"transients run, and recap lib refuses a plan whose {', '.join(EXACT_STAGES[:-1])} or {EXACT_STAGES[-1]} "
           f"count passes its limit")
     charlib_runs = len(charlib.CELLS) * charlib.run_limit(charlib.LOAD_INDICES)
-    print(f"report: stage study {report.stage_transients(len(cells))} transients, random score at most "
+    stage_transients = report.stage_transients(len(cells))
+    print(f"report: stage study {stage_transients} transients, random score at most "
           f"{report.score_points(plans, REPORT_POINTS)} points, CharLib at most {charlib_runs} ngspice runs")
     print(f"library: at most {seconds / 60:.0f} core-minutes of transients, {seconds / 120:.0f} minutes on 2 cores")
+    print("\n".join(budget.lines(budget.estimates(work, stage_transients, charlib_runs))))
     beyond = [stage for stage in EXACT_STAGES if totals[stage] > limits[stage]]
     for stage in beyond:
         print(f"recap: error: the {stage} stage plans {totals[stage]} transients, over its limit {limits[stage]}, "

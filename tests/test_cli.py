@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from recap import characterise, cli, libgen
+from recap import budget, characterise, cli, libgen
 from recap.kit import Kit
 from recap.liberty import read, unquote
 from recap.libgen import LibgenError
@@ -78,7 +78,7 @@ def test_plan_at_an_exact_limit_passes_and_just_past_it_fails(capsys, monkeypatc
     monkeypatch.setitem(characterise.LIMITS, stage, count - 1)
     assert cli.main(["plan", "DFFHQNx2"]) == 1
     out, err = capsys.readouterr()
-    assert f"{stage} {count} (limit {count - 1})" in out and out.splitlines()[-1].startswith("library: at most ")
+    assert f"{stage} {count} (limit {count - 1})" in out and out.splitlines()[-1].startswith("ci: report about ")
     assert err == f"recap: error: the {stage} stage plans {count} transients, over its limit {count - 1}, " \
                   f"so recap lib would stop before any run\n"
 
@@ -101,7 +101,54 @@ def test_plan_without_the_signoff_configuration_fails(tmp_path, capsys):
 def test_plan_takes_short_and_full_names(capsys, names):
     assert cli.main(["plan", *names]) == 0
     lines = capsys.readouterr().out.splitlines()[HEADER_LINES:]
-    assert len(lines) == 7 and lines[0].startswith("DFFHQNx2_ASAP7_75t_R: nominal 10")
+    assert len(lines) == 7 + len(budget.ALLOTMENTS) and lines[0].startswith("DFFHQNx2_ASAP7_75t_R: nominal 10")
+
+
+SIGNOFF = Path(__file__).parent.parent / "signoff" / "recap.toml"
+FLOP = "DFFHQNx2_ASAP7_75t_R"
+
+
+def plan_in(folder, monkeypatch):
+    monkeypatch.chdir(folder)
+    return cli.main(["plan", "DFFHQNx2", "--signoff", str(SIGNOFF)])
+
+
+def test_plan_ends_with_each_ci_step_against_its_allotment(tmp_path, capsys, monkeypatch):
+    assert plan_in(tmp_path, monkeypatch) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" about ")[0] for line in lines[-5:]] == [
+        "ci: set-up", "ci: unit tests", "ci: make lib", "ci: signoff", "ci: report"]
+    minutes = (10 + 212 + 16 + 16 + 380) * characterise.rate(FLOP)[0] / 120
+    assert lines[-3] == (f"ci: make lib about {minutes:.1f} min on 2 cores, allotment 20 "
+                         f"(grid and refinement at their worst cases)")
+
+
+def test_plan_takes_grid_and_refinement_from_the_last_build(tmp_path, capsys, monkeypatch):
+    (tmp_path / "build" / "char").mkdir(parents=True)
+    used = {"nominal": 10, "grid": 20, "held": 16, "one_d": 16, "refinement": 0}
+    (tmp_path / "build" / "char" / f"{FLOP}.json").write_text(json.dumps({"cell": FLOP, "used": used}))
+    assert plan_in(tmp_path, monkeypatch) == 0
+    minutes = (10 + 20 + 16 + 16 + 0) * characterise.rate(FLOP)[0] / 120
+    assert f"ci: make lib about {minutes:.1f} min on 2 cores, allotment 20 (grid and refinement as used by the " \
+           f"last build)" in capsys.readouterr().out.splitlines()
+
+
+def test_plan_with_a_garbled_record_of_the_last_build_fails(tmp_path, capsys, monkeypatch):
+    (tmp_path / "build" / "char").mkdir(parents=True)
+    (tmp_path / "build" / "char" / f"{FLOP}.json").write_text(json.dumps({"cell": FLOP}))
+    assert plan_in(tmp_path, monkeypatch) == 1
+    out, err = capsys.readouterr()
+    assert f"from build/char/{FLOP}.json: no \"used\" counts" in err
+    assert "ci: " not in out
+
+
+def test_plan_names_a_step_over_its_allotment_and_still_passes(tmp_path, capsys, monkeypatch):
+    monkeypatch.setitem(budget.ALLOTMENTS, "signoff", 1)
+    assert plan_in(tmp_path, monkeypatch) == 0
+    out, err = capsys.readouterr()
+    over = [line for line in out.splitlines() if line.startswith("ci: over: ")]
+    assert len(over) == 1 and over[0].startswith("ci: over: signoff about ")
+    assert over[0].endswith(" min on 2 cores, allotment 1") and err == ""
 
 
 def test_lib_of_another_flavour_fails_before_any_build(tmp_path, capsys):

@@ -51,7 +51,7 @@ Constraint and power groups are not written yet.
 
 ## Other commands
 
-- `.venv/bin/recap plan` first names what it plans for: the kit, flavour and corner, the model file, the netlist and the shipped library. For each cell it then prints the transient count of each stage, the states of each pin, an upper bound on the rx bench's direct runs, the transients that the planted faults add, and their processor time. The nominal, held and one_d counts are exact. The grid and refinement counts are worst cases, with every allowed state on the whole grid and four points inserted on each axis, so they and the processor time are upper bounds, far above what a build takes. The library limits that plan prints apply to the transients run. `recap lib` refuses, before any run, a plan whose nominal, held or one_d total passes its limit, and `recap plan` then exits 1.
+- `.venv/bin/recap plan` first names what it plans for: the kit, flavour and corner, the model file, the netlist and the shipped library. For each cell it then prints the transient count of each stage, the states of each pin, an upper bound on the rx bench's direct runs, the transients that the planted faults add, and their processor time. The nominal, held and one_d counts are exact. The grid and refinement counts are worst cases, with every allowed state on the whole grid and four points inserted on each axis, so they and the processor time are upper bounds, far above what a build takes. The library limits that plan prints apply to the transients run. `recap lib` refuses, before any run, a plan whose nominal, held or one_d total passes its limit, and `recap plan` then exits 1. Its last lines estimate each CI step in minutes on 2 cores against its allotment, from the measured figures in `recap/budget.py` and the transient times in `recap/characterise.py`. Grid and refinement count as the last build used them where `build/char/CELL.json` records them, and at their worst cases otherwise. A `ci: over:` line names each step past its allotment and leaves the exit status as it is, since the figure is an estimate.
 - `.venv/bin/recap benchmark CELL --full` times one transient at each corner of the delay grid on the prepared netlist, whose resistors under 1 milli-ohm are merged, and on the kit's full netlist, and exits 1 if the merge moves any figure by more than 0.1% or 0.01 fF or 0.05 ps.
 - `.venv/bin/recap lib ICGx2` characterises the named cells only. A cell is named short (`ICGx2`) or in full (`ICGx2_ASAP7_75t_R`), and a full name must be of the selected flavour (`--flavour`, R by default). Cells are built in library order whatever the order given, and naming all six is the same build as `make lib`. A build of some cells writes `build/lib/recap_asap7_seq_R_TT_ICGx2.lib` and `build/lib/recap_asap7_seq_R_TT_ICGx2_pf.lib`, named for its cells, and its Miller rows to `build/char/miller_ICGx2.csv`. The library's header comment and the command's output name its cells and say that it is not the full library, which such a build leaves as it was. Until the next full build, the full library's copy of those cells may then differ from their files in `build/lib/cells` and `build/char`.
 - Every build writes its files in a staging folder under `build` and moves them into `build/lib` once all are written, so a failed build leaves the earlier one as it was. It deletes only what it replaces, the earlier `CELL.lib`, `CELL.N.lib` and `CELL.json` of each cell it builds. Other files in `build/lib` stay, a full build warns of any in `build/lib/cells`, and `make clean` removes the whole build folder.
