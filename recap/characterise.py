@@ -367,17 +367,13 @@ class Context:
     stopped: object = field(default_factory=threading.Event)
 
 
-def step_ceiling(cell):
-    return COARSE_STEP_PS if cell.split("_ASAP7_")[0] in COARSE_STEP_CELLS else REFERENCE_STEP_PS
-
-
 def _session(context, plan, state, points):
     path, prepared = context.netlists[plan.cell]
     return spice.Session(
         cell=plan.cell, netlist=path, ports=prepared.ports, models=context.kit.models,
         osdi=context.kit.osdi, pin=state.pin, inputs=tuple(plan.inputs), outputs=tuple(plan.outputs),
         sequence=list(state.sequence), first_edge=state.first_edge, predicted=list(state.predicted),
-        points=points, conditions=context.conditions, state_key=state.key, max_step=step_ceiling(plan.cell))
+        points=points, conditions=context.conditions, state_key=state.key)
 
 
 def _run_one(arguments):
@@ -472,11 +468,11 @@ class CellRun:
         work = [(state, points[i:i + SESSION_POINTS]) for state, points in work
                 for i in range(0, len(points), SESSION_POINTS)]
         count = sum(len(points) for _, points in work)
-        self.used[stage] += count
         with self.context.lock:
+            self.used[stage] += count
             self.context.used[stage] += count
-            library_used = self.context.used[stage]
-        check_count(stage, self.used[stage], self.planned[stage], library_used)
+            used, library_used = self.used[stage], self.context.used[stage]
+        check_count(stage, used, self.planned[stage], library_used)
         results = run_all(self.context, [(self.plan, state, points) for state, points in work], stage)
         for (state, _), records in zip(work, results):
             self.results.add(state, records)
@@ -525,37 +521,38 @@ class CellRun:
 
     # STATE CHOICE
 
-    def choose(self):
+    def choose(self, pin):
         corners = [(s, l) for s in (self.plan.slews[0], self.plan.slews[-1])
                    for l in (self.plan.loads[0], self.plan.loads[-1])]
-        for pin in self.plan.inputs:
-            self.held[pin] = self.choose_held(pin)
-            if not self.plan.two_dimensional(pin):
-                continue
-            corner_work = {}
-            for group in self.plan.groups_of(pin):
-                for output_edge in ("rise", "fall"):
-                    found = [r for r in candidates(self.plan, group) if r.response[group.output] == output_edge]
-                    if not found:
-                        continue
-                    found.sort(key=lambda r: (-self.delay(r, group.output), r.state.key))
-                    self.slowest[(group, output_edge)] = found
-                    for record in found:
-                        corner_work[record.state.key] = record.state
-            self.execute("grid", [(state, [self.point(state, s, l) for s, l in corners])
-                                  for state in corner_work.values()])
-            chosen = {}
-            for (group, _), found in self.slowest.items():
-                if group.related_pin != pin:
+        self.held[pin] = self.choose_held(pin)
+        if not self.plan.two_dimensional(pin):
+            return
+        corner_work = {}
+        for group in self.plan.groups_of(pin):
+            for output_edge in ("rise", "fall"):
+                found = [r for r in candidates(self.plan, group) if r.response[group.output] == output_edge]
+                if not found:
+                    continue
+                found.sort(key=lambda r: (-self.delay(r, group.output), r.state.key))
+                self.slowest[(group, output_edge)] = found
+                for record in found:
+                    corner_work[record.state.key] = record.state
+        self.execute("grid", [(state, [self.point(state, s, l) for s, l in corners])
+                              for state in corner_work.values()])
+        chosen = {}
+        for group in self.plan.groups_of(pin):
+            for output_edge in ("rise", "fall"):
+                found = self.slowest.get((group, output_edge))
+                if not found:
                     continue
                 chosen[found[0].state.key] = found[0].state
                 for record in self.slower_at_corners(group, found, chosen, corners):
                     chosen[record.state.key] = record.state
-            for group in self.plan.groups_of(pin):
-                for record in self.greatest_charges(group, chosen, [self.plan.nominal] + corners):
-                    chosen[record.state.key] = record.state
-            self.full[pin] = list(chosen.values())
-            self.corner[pin] = list(corner_work.values())
+        for group in self.plan.groups_of(pin):
+            for record in self.greatest_charges(group, chosen, [self.plan.nominal] + corners):
+                chosen[record.state.key] = record.state
+        self.full[pin] = list(chosen.values())
+        self.corner[pin] = list(corner_work.values())
 
     def slower_at_corners(self, group, found, chosen, corners):
         # A state joins the full grid where it is slower than the chosen ones by more than a tenth of the bound
@@ -616,12 +613,11 @@ class CellRun:
 
     # GRID RUNS
 
-    def grid(self):
-        for pin in self.plan.inputs:
-            if not self.plan.two_dimensional(pin):
-                continue
-            self.execute("grid", [(state, [self.point(state, s, l) for s in self.slews[pin] for l in self.loads[pin]])
-                                  for state in self.full[pin]])
+    def grid(self, pin):
+        if not self.plan.two_dimensional(pin):
+            return
+        self.execute("grid", [(state, [self.point(state, s, l) for s in self.slews[pin] for l in self.loads[pin]])
+                              for state in self.full[pin]])
 
     def held_states(self, pin):
         states = {}
@@ -631,20 +627,17 @@ class CellRun:
                 states[record.state.key] = record.state
         return list(states.values())
 
-    def held_runs(self, slews=None):
+    def held_runs(self, pin):
         middle_load = self.plan.nominal[1]
-        for pin in self.plan.inputs:
-            stage = "held" if self.plan.two_dimensional(pin) else "one_d"
-            axis = slews[pin] if slews else self.slews[pin]
-            work = [(state, [self.point(state, s, middle_load) for s in axis]) for state in self.held_states(pin)]
-            if not slews:
-                greatest = {self.held[pin][e]["greatest"].state.key: self.held[pin][e]["greatest"].state
-                            for e in ("rise", "fall")}
-                work += [(state, [self.point(state, self.plan.nominal[0], self.plan.loads[-1])])
-                         for state in greatest.values()]
-            self.execute(stage, work)
-            if not slews:
-                self.check_held_load(pin)
+        stage = "held" if self.plan.two_dimensional(pin) else "one_d"
+        work = [(state, [self.point(state, s, middle_load) for s in self.slews[pin]])
+                for state in self.held_states(pin)]
+        greatest = {self.held[pin][e]["greatest"].state.key: self.held[pin][e]["greatest"].state
+                    for e in ("rise", "fall")}
+        work += [(state, [self.point(state, self.plan.nominal[0], self.plan.loads[-1])])
+                 for state in greatest.values()]
+        self.execute(stage, work)
+        self.check_held_load(pin)
 
     def check_held_load(self, pin):
         slew, load = self.plan.nominal
@@ -664,52 +657,51 @@ class CellRun:
         load = self.plan.nominal[1]
         return [self.results.get(record.state.key, s, load)["edges"][record.index][figure] for s in slews]
 
-    def refine(self):
-        for pin in self.plan.inputs:
-            slews = self.slews[pin]
-            loads = self.loads[pin]
-            load = self.plan.nominal[1]
-            probes = [(slews[i] + slews[i + 1]) / 2 for i in range(len(slews) - 1)]
-            self.execute("refinement", [(state, [self.point(state, s, load) for s in probes])
-                                        for state in self.held_states(pin)])
-            slew_misses = {}
-            for edge in ("rise", "fall"):
-                record = self.held[pin][edge]["greatest"]
-                for figure in ("c", "c1", "c2"):
-                    series = self.held_series(pin, edge, figure, slews)
-                    for i, probe in enumerate(probes):
-                        direct = self.results.get(record.state.key, probe, load)["edges"][record.index][figure]
-                        linear = (series[i] + series[i + 1]) / 2
-                        miss = bound_ratio(direct, linear)
-                        if miss > 0.5:
-                            slew_misses[probe] = max(slew_misses.get(probe, 0.0), miss)
-            load_misses = {}
-            if self.plan.two_dimensional(pin):
-                diagonal = [((slews[i] + slews[i + 1]) / 2, (loads[i] + loads[i + 1]) / 2)
-                            for i in range(min(len(slews), len(loads)) - 1)]
-                self.execute("refinement", [(state, [self.point(state, s, l) for s, l in diagonal])
-                                            for state in self.full[pin]])
-                for state in self.full[pin]:
-                    for i, (s, l) in enumerate(diagonal):
-                        corners = [self.results.get(state.key, slews[i + a], loads[i + b])
-                                   for a in (0, 1) for b in (0, 1)]
-                        miss = probe_misses(self.results.get(state.key, s, l), corners)
-                        if miss > 0.5:
-                            slew_misses[s] = max(slew_misses.get(s, 0.0), miss)
-                            load_misses[l] = max(load_misses.get(l, 0.0), miss)
-            new_slews = self.insert(slews, slew_misses)
-            new_loads = self.insert(loads, load_misses)
-            if not new_slews and not new_loads:
-                continue
-            self.slews[pin] = sorted(slews + new_slews)
-            self.loads[pin] = sorted(loads + new_loads)
-            print(f"recap: refinement: {self.plan.cell} {pin}: slews {new_slews} loads {new_loads} inserted",
-                  file=sys.stderr, flush=True)
-            if self.plan.two_dimensional(pin):
-                self.execute("refinement", [(state, [self.point(state, s, l) for s in self.slews[pin]
-                                                     for l in self.loads[pin]]) for state in self.full[pin]])
-            self.execute("refinement", [(state, [self.point(state, s, load) for s in self.slews[pin]])
-                                        for state in self.held_states(pin)])
+    def refine(self, pin):
+        slews = self.slews[pin]
+        loads = self.loads[pin]
+        load = self.plan.nominal[1]
+        probes = [(slews[i] + slews[i + 1]) / 2 for i in range(len(slews) - 1)]
+        self.execute("refinement", [(state, [self.point(state, s, load) for s in probes])
+                                    for state in self.held_states(pin)])
+        slew_misses = {}
+        for edge in ("rise", "fall"):
+            record = self.held[pin][edge]["greatest"]
+            for figure in ("c", "c1", "c2"):
+                series = self.held_series(pin, edge, figure, slews)
+                for i, probe in enumerate(probes):
+                    direct = self.results.get(record.state.key, probe, load)["edges"][record.index][figure]
+                    linear = (series[i] + series[i + 1]) / 2
+                    miss = bound_ratio(direct, linear)
+                    if miss > 0.5:
+                        slew_misses[probe] = max(slew_misses.get(probe, 0.0), miss)
+        load_misses = {}
+        if self.plan.two_dimensional(pin):
+            diagonal = [((slews[i] + slews[i + 1]) / 2, (loads[i] + loads[i + 1]) / 2)
+                        for i in range(min(len(slews), len(loads)) - 1)]
+            self.execute("refinement", [(state, [self.point(state, s, l) for s, l in diagonal])
+                                        for state in self.full[pin]])
+            for state in self.full[pin]:
+                for i, (s, l) in enumerate(diagonal):
+                    corners = [self.results.get(state.key, slews[i + a], loads[i + b])
+                               for a in (0, 1) for b in (0, 1)]
+                    miss = probe_misses(self.results.get(state.key, s, l), corners)
+                    if miss > 0.5:
+                        slew_misses[s] = max(slew_misses.get(s, 0.0), miss)
+                        load_misses[l] = max(load_misses.get(l, 0.0), miss)
+        new_slews = self.insert(slews, slew_misses)
+        new_loads = self.insert(loads, load_misses)
+        if not new_slews and not new_loads:
+            return
+        self.slews[pin] = sorted(slews + new_slews)
+        self.loads[pin] = sorted(loads + new_loads)
+        print(f"recap: refinement: {self.plan.cell} {pin}: slews {new_slews} loads {new_loads} inserted",
+              file=sys.stderr, flush=True)
+        if self.plan.two_dimensional(pin):
+            self.execute("refinement", [(state, [self.point(state, s, l) for s in self.slews[pin]
+                                                 for l in self.loads[pin]]) for state in self.full[pin]])
+        self.execute("refinement", [(state, [self.point(state, s, load) for s in self.slews[pin]])
+                                    for state in self.held_states(pin)])
 
     @staticmethod
     def insert(axis, misses):
@@ -721,12 +713,28 @@ class CellRun:
 
     def run(self):
         print(f"recap: {self.plan.cell}: planned transients {self.planned}", file=sys.stderr, flush=True)
-        for step in (self.nominal, self.choose, self.grid, self.held_runs, self.refine):
-            started = time.monotonic()
-            step()
-            print(f"recap: {self.plan.cell}: {step.__name__} took {time.monotonic() - started:.1f} s, "
-                  f"transients so far {self.used}", file=sys.stderr, flush=True)
+        started = time.monotonic()
+        self.nominal()
+        print(f"recap: {self.plan.cell}: nominal took {time.monotonic() - started:.1f} s, transients so far "
+              f"{self.used}", file=sys.stderr, flush=True)
+
+        # Each pin's stages depend on its own states alone, so the pins run at once
+        with ThreadPoolExecutor(max_workers=len(self.plan.inputs)) as threads:
+            futures = [threads.submit(self.run_pin, pin) for pin in self.plan.inputs]
+            finished, _ = wait(futures, return_when=FIRST_EXCEPTION)
+            failed = [future for future in finished if future.exception() is not None]
+            if failed:
+                self.context.stopped.set()
+                wait(futures)
+                raise failed[0].exception()
         return self.summary()
+
+    def run_pin(self, pin):
+        for step in (self.choose, self.grid, self.held_runs, self.refine):
+            started = time.monotonic()
+            step(pin)
+            print(f"recap: {self.plan.cell} {pin}: {step.__name__} took {time.monotonic() - started:.1f} s, "
+                  f"transients so far {self.used}", file=sys.stderr, flush=True)
 
     def summary(self):
         states = {state.key: state.to_dict() for pin in self.plan.inputs for state in self.plan.enumerated(pin)}
@@ -742,12 +750,14 @@ class CellRun:
                 "held": {edge: {role: {"state": r.state.key, "index": r.index}
                                 for role, r in roles.items()} for edge, roles in self.held[pin].items()},
             }
-        runs = [{"state": key, **record} for key, table in self.results.points.items()
-                for record in table.values()]
+        # the pins ran at once, so runs and groups go in a fixed order
+        runs = [{"state": key, **table[point]} for key, table in sorted(self.results.points.items())
+                for point in sorted(table)]
         slowest = [{"pin": group.related_pin, "output": group.output, "timing_type": group.timing_type,
                     "timing_sense": group.timing_sense, "when": group.when, "output_edge": output_edge,
-                    "states": [{"state": r.state.key, "index": r.index} for r in found]}
-                   for (group, output_edge), found in self.slowest.items()]
+                    "states": [{"state": r.state.key, "index": r.index} for r in self.slowest[(group, output_edge)]]}
+                   for pin in self.plan.inputs for group in self.plan.groups_of(pin) for output_edge in EDGES
+                   if (group, output_edge) in self.slowest]
         return {"cell": self.plan.cell, "planned": self.planned, "used": self.used,
                 "states": states, "pins": pins, "runs": runs, "slowest": slowest, "twins": self.confirmed}
 
@@ -773,7 +783,7 @@ def characterise(kit, library, cells, build, jobs):
     summaries = {}
     folder = build / "char"
     folder.mkdir(parents=True, exist_ok=True)
-    proof = CornerProofs(kit, library, cells, build)
+    proof = MergeProof(kit, library, cells, build)
     with worker_pool(jobs) as pool:
         # the workers are forked here, before any thread of the cells exists
         pool.submit(os.getpid).result()
@@ -807,8 +817,8 @@ def run_cells(context, plans):
     return {plan.cell: found[plan.cell] for plan in plans}
 
 
-class CornerProofs:
-    # One process beside the build's workers runs the proofs from the start, since a corner that no record
+class MergeProof:
+    # One process beside the build's workers runs the proof from the start, since a corner that no record
     # holds, such as one SDFHx1 transient on the full netlist, takes minutes and would leave the other cores
     # idle at the end of the build
     def __init__(self, kit, library, cells, build, records=None):
@@ -824,37 +834,31 @@ class CornerProofs:
     def finish(self):
         self.process.join()
         if self.process.exitcode != 0 or not self.rows.is_file():
-            raise CharacteriseError(f"the corner proofs stopped with exit code {self.process.exitcode}")
-        return prove(json.loads(self.rows.read_text()), self.started)
+            raise CharacteriseError(f"the merge proof on the full netlist stopped with exit code "
+                                    f"{self.process.exitcode}")
+        return prove_merge(json.loads(self.rows.read_text()), self.started)
 
 
 def _proof_rows(kit, library, cells, build, path, parent, records):
     end_with_parent(parent)
-    rows = benchmark(kit, library, cells, build, full=True, jobs=1, fresh=False, step=True,
-                     records=read_records(records))
+    rows = benchmark(kit, library, cells, build, full=True, jobs=1, fresh=False, records=read_records(records))
     temporary = path.with_suffix(".tmp")
     temporary.write_text(json.dumps(rows))
     temporary.replace(path)
 
 
-def prove(rows, started):
-    # The second simulations that prove the merge and the time step of every cell the build wrote
-    found = {"merge": merge_proof(rows), "step": step_proof(rows)}
+def prove_merge(rows, started):
+    # The second simulation on the kit's full netlist that proves the merge of every cell the build wrote
+    compared = merge_proof(rows)
+    beyond = [text for ratio, text in compared if ratio > 1.0]
+    worst_ratio, worst_text = compared[0]
     recorded = sum(1 for row in rows if row.get("recorded"))
-    for name, compared in found.items():
-        if not compared:
-            print(f"recap: {name} proof: every cell runs at the {REFERENCE_STEP_PS:g} ps step", file=sys.stderr,
-                  flush=True)
-            continue
-        beyond = [text for ratio, text in compared if ratio > 1.0]
-        worst_ratio, worst_text = compared[0]
-        print(f"recap: {name} proof: worst {worst_text}, {worst_ratio:.3g} of its allowance, "
-              f"{len(beyond)} of {len(compared)} figures beyond it", file=sys.stderr, flush=True)
-        if beyond:
-            raise CharacteriseError(f"{PROOF_MOVES[name]} moves " + "; ".join(beyond))
-    print(f"recap: corner proofs ran {len(rows) - recorded} transients and took {recorded} from "
-          f"{RECORDS.name} in {time.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
-    return found
+    print(f"recap: merge proof on the full netlist: worst {worst_text}, {worst_ratio:.3g} of its allowance, "
+          f"{len(beyond)} of {len(compared)} figures beyond it, {recorded} of its {len(rows)} transients taken "
+          f"from {RECORDS.name}, in {time.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
+    if beyond:
+        raise CharacteriseError("the merge of resistors under 1 milli-ohm moves " + "; ".join(beyond))
+    return compared
 
 
 def default_jobs():
@@ -867,25 +871,21 @@ MERGE_FRACTION = 0.001
 MERGE_FLOOR_FF = 0.01
 MERGE_FLOOR_PS = 0.05
 
-# Within a ramp the breakpoints cut the time step in twenty, so its ceiling mostly sets the steps of the
-# initialising sequence, where 5 ps spent most of a history's time points. A cell named here runs at 20 ps, and
-# the step proof of every build holds it to the merge proof's allowance against 5 ps at the cell's corner points.
-# ICGx2 and DHLx1 stay at 5 ps, since a fast output transition moved by 1.3 and 1.25 times that allowance there
-# (ICGx2 GCLK from 10.287 to 10.352 ps at 5 ps and 1.44 fF).
-REFERENCE_STEP_PS = 5.0
-COARSE_STEP_PS = 20.0
-COARSE_STEP_CELLS = ("DFFHQNx2", "DFFLQNx1", "SDFHx1", "DFFASRHQNx1")
-PROOF_MOVES = {"merge": "the merge of resistors under 1 milli-ohm",
-               "step": f"the time step ceiling of {COARSE_STEP_PS:g} ps in place of {REFERENCE_STEP_PS:g} ps"}
-
-# Full-netlist and reference-step runs of the corner proofs, kept under the cache key of their deck, so that a
-# build reruns only those whose deck, netlist, models or simulator changed
+# Full-netlist runs of the merge proof, kept under the cache key of their deck, so that a build reruns only
+# those whose deck, netlist, models or simulator changed
 RECORDS = Path(__file__).resolve().parent.parent / "tests" / "cases" / "proof" / "records.json"
-RECORD_GENERATOR = "recap benchmark --full --step --record"
+RECORD_GENERATOR = "recap benchmark --full --record"
+
+
+# The full netlist of SDFHx1 took 353 s a transient at 5 ps and 0.72 fF, 13 minutes and 39,274 time points at
+# 320 ps and 0.72 fF, and had not finished after 20 minutes at 46.08 fF, against about 2 s merged. The full
+# netlist of such a cell runs at the corner of the shortest transient alone.
+SHORTEST_CORNER_PROOF = {"SDFHx1": "its full netlist took 353 s a transient there and 13 minutes or more at "
+                                   "the other corners"}
 
 
 
-def corner_sessions(kit, library, cell, build, merge=True, max_step=None):
+def corner_sessions(kit, library, cell, build, merge=True, max_step=spice.MAX_STEP_PS, nominal=False):
     # One uncached session a corner point, so that its time is that of one transient and its set-up
     build = Path(build).resolve()
     path, prepared = write_cell(kit, cell, build / "netlist", merge)
@@ -896,11 +896,14 @@ def corner_sessions(kit, library, cell, build, merge=True, max_step=None):
     found = [r for g in plan.groups_of(pin) for r in candidates(plan, g)]
     state = found[0].state if found else plan.states[pin][0]
     corners = [(slew, load) for slew in (plan.slews[0], plan.slews[-1]) for load in (plan.loads[0], plan.loads[-1])]
+    if not merge and cell.split("_ASAP7_")[0] in SHORTEST_CORNER_PROOF:
+        corners = corners[:1]
+    if nominal:
+        corners.append(plan.nominal)
     sessions = []
     for slew, load in corners:
         point = spice.Point(slew, load, (NOMINAL_GAP_PS + 8.0 * load, NOMINAL_GAP_PS + 8.0 * load))
-        session = _session(context, plan, state, [point])
-        sessions.append(session if max_step is None else replace(session, max_step=max_step))
+        sessions.append(replace(_session(context, plan, state, [point]), max_step=max_step))
     return sessions
 
 
@@ -923,7 +926,7 @@ def write_records(rows, path):
     cells = {row["cell"] for row in rows}
     runs = {key: entry for key, entry in runs.items() if entry.get("cell") not in cells}
     for row in rows:
-        if row["netlist"] == "full" or row.get("reference"):
+        if row["netlist"] == "full":
             runs[row["key"]] = {name: row[name] for name in ("cell", "netlist", "max_step", "slew", "load", "result")}
     text = json.dumps({"generator": f"written by {RECORD_GENERATOR} {path.name} from the runs of this file's "
                                     f"cells; each key is the cache key of the run's deck",
@@ -967,31 +970,29 @@ def timed_run(arguments):
     return {**row, "seconds": time.monotonic() - started, "points": result["points"], "result": result}
 
 
-def benchmark(kit, library, cells, build, full=False, jobs=1, fresh=True, step=False, records=None):
-    # Timings need fresh runs; the proofs of a build take what its cache and the records hold, so that a fault's
-    # copy of the build runs only the decks that the fault changed
+def benchmark(kit, library, cells, build, full=False, jobs=1, fresh=True, step=None, records=None):
+    # Timings need fresh runs; the proof of a build takes what its cache and the records hold, so that a fault's
+    # copy of the build runs only the decks that the fault changed. A step in ps runs the merged netlist at that
+    # ceiling as well, at the corners and the nominal point, for the step proof.
     build = Path(build).resolve() / "benchmark"
     work, labels = [], []
-    # The full netlist's transients are the long ones, so they start first and the short ones fill the cores.
-    # The reference runs are those of a cell with a coarse step at the reference step.
-    kinds = ([("full", False, False)] if full else []) + [("merged", True, False)] \
-        + ([("merged", True, True)] if step else [])
-    for label, merge, reference in kinds:
-        folder = build / (f"{label}_{REFERENCE_STEP_PS:g}ps" if reference else label)
+    # The full netlist's transients are the long ones, so they start first and the short ones fill the cores
+    kinds = ([("full", False, None)] if full else []) + [("merged", True, None)] \
+        + ([("merged", True, step)] if step else [])
+    for label, merge, candidate in kinds:
+        folder = build / (f"{label}_{candidate:g}ps" if candidate else label)
         for cell in cells:
-            if reference and step_ceiling(cell) == REFERENCE_STEP_PS:
-                continue
-            for session in corner_sessions(kit, library, cell, folder, merge,
-                                           REFERENCE_STEP_PS if reference else None):
+            for session in corner_sessions(kit, library, cell, folder, merge, candidate or spice.MAX_STEP_PS,
+                                           nominal=bool(step) and merge):
                 work.append((session, str(folder), fresh, records or {}))
-                labels.append((label, reference))
+                labels.append((label, candidate))
     rows = []
     # one job runs in this process, as the proof's daemon process may not start workers of its own
     with worker_pool(jobs) if jobs > 1 else contextlib.nullcontext() as pool:
-        for row, (label, reference) in zip((pool.map if pool else map)(timed_run, work), labels):
+        for row, (label, candidate) in zip((pool.map if pool else map)(timed_run, work), labels):
             row["netlist"] = label
-            if reference:
-                row["reference"] = True
+            if candidate:
+                row["candidate"] = True
             rows.append(row)
             taken = "recorded" if row.get("recorded") else f"{row['seconds']:.1f} s"
             print(f"recap: benchmark: {row['cell']} {label} netlist, {row['max_step']:g} ps step, {row['slew']:g} ps, "
@@ -999,9 +1000,9 @@ def benchmark(kit, library, cells, build, full=False, jobs=1, fresh=True, step=F
     return rows
 
 
-def _corners(rows, netlist, reference=False):
+def _corners(rows, netlist, candidate=False):
     return {(row["cell"], row["slew"], row["load"]): row for row in rows
-            if row["netlist"] == netlist and bool(row.get("reference")) == reference}
+            if row["netlist"] == netlist and bool(row.get("candidate")) == candidate}
 
 
 def merge_proof(rows):
@@ -1013,7 +1014,8 @@ def merge_proof(rows):
     if not full or not set(full) <= set(merged) or {cell for cell, _, _ in full} != cells:
         raise CharacteriseError("the merge proof needs each corner point of the full netlist, and every cell, "
                                 "on both netlists")
-    missing = sorted(set(merged) - set(full))
+    short = {cell: cell.split("_ASAP7_")[0] for cell in cells}
+    missing = sorted(key for key in set(merged) - set(full) if short[key[0]] not in SHORTEST_CORNER_PROOF)
     if missing:
         raise CharacteriseError(f"the merge proof lacks the full netlist at {missing}")
     found = []
@@ -1024,19 +1026,21 @@ def merge_proof(rows):
 
 
 def step_proof(rows):
-    # Each corner point of a cell with a coarse step against the same point at the reference step, worst first
-    reference = _corners(rows, "merged", reference=True)
-    taken = {key: row for key, row in _corners(rows, "merged").items()
-             if row.get("max_step", REFERENCE_STEP_PS) != REFERENCE_STEP_PS}
-    if set(reference) != set(taken):
-        raise CharacteriseError(f"the step proof needs every corner point of each cell with a coarser step at the "
-                                f"{REFERENCE_STEP_PS:g} ps step too")
+    # Each point at a candidate ceiling against the same point at the ceiling of the build, worst first
+    candidate = _corners(rows, "merged", candidate=True)
+    taken = _corners(rows, "merged")
+    if not candidate or not set(taken) <= set(candidate) \
+            or {cell for cell, _, _ in candidate} != {cell for cell, _, _ in taken}:
+        raise CharacteriseError("the step proof needs each corner point of every cell at both ceilings")
     found = []
-    for key in sorted(taken):
+    for key in sorted(candidate):
         cell, slew, load = key
-        names = tuple((f"{step:g} ps step", f"at the {step:g} ps step")
-                      for step in (REFERENCE_STEP_PS, taken[key]["max_step"]))
-        found += differences(reference[key]["result"], taken[key]["result"], f"{cell} {slew:g} ps {load:g} fF",
+        if key not in taken:
+            raise CharacteriseError(f"the step proof lacks {cell} at {slew:g} ps and {load:g} fF at the "
+                                    f"{spice.MAX_STEP_PS:g} ps step")
+        names = tuple((f"{row['max_step']:g} ps step", f"at the {row['max_step']:g} ps step")
+                      for row in (taken[key], candidate[key]))
+        found += differences(taken[key]["result"], candidate[key]["result"], f"{cell} {slew:g} ps {load:g} fF",
                              names)
     return sorted(found, key=lambda item: -item[0])
 

@@ -193,8 +193,8 @@ def command_lib(arguments):
 def command_benchmark(arguments):
     kit = _kit(arguments)
     cells = _cells(kit, arguments)
-    if arguments.record and not (arguments.full and arguments.step):
-        raise CharacteriseError("--record keeps the runs of both proofs, so it needs --full and --step")
+    if arguments.record and not arguments.full:
+        raise CharacteriseError("--record keeps the full-netlist runs of the merge proof, so it needs --full")
     rows = characterise.benchmark(kit, read(kit.liberty).library, cells, arguments.build, arguments.full,
                                   arguments.jobs, step=arguments.step)
     for row in rows:
@@ -208,17 +208,18 @@ def command_benchmark(arguments):
             if not times:
                 continue
             print(f"{cell} {netlist} at the {step:g} ps step: median {statistics.median(times):.2f} s a transient "
-                  f"at the four corners")
+                  f"over {len(times)} points")
     proofs = []
     if arguments.full:
+        for cell in cells:
+            reason = characterise.SHORTEST_CORNER_PROOF.get(cell.split("_ASAP7_")[0])
+            if reason:
+                print(f"{cell}: the full netlist runs at the least slew and load alone, since {reason}")
         proofs.append(("merge", characterise.merge_proof(rows)))
     if arguments.step:
         proofs.append(("step", characterise.step_proof(rows)))
     failed = False
     for name, compared in proofs:
-        if not compared:
-            print(f"{name} proof: every cell runs at the {characterise.REFERENCE_STEP_PS:g} ps step")
-            continue
         beyond = [text for ratio, text in compared if ratio > 1.0]
         for text in beyond:
             print(f"{name} moves {text}")
@@ -294,11 +295,11 @@ def parser():
     timing.add_argument("--build", default="build", help=build)
     timing.add_argument("--full", action="store_true",
                         help="also run the full netlist, with its milli-ohm resistors, and compare the figures")
-    timing.add_argument("--step", action="store_true",
-                        help=f"also run each cell that takes the {characterise.COARSE_STEP_PS:g} ps time step at "
-                             f"the {characterise.REFERENCE_STEP_PS:g} ps step that it replaced, and compare the figures")
-    timing.add_argument("--record", help="with --full and --step, keep the full-netlist and reference-step runs "
-                                         "for the proofs of every build in this file (tests/cases/proof/records.json)")
+    timing.add_argument("--step", type=float, metavar="PS",
+                        help="also run the merged netlist at this time step ceiling, at the corners and the nominal "
+                             "point, and compare the figures with those at the build's ceiling")
+    timing.add_argument("--record", help="with --full, keep the full-netlist runs for the merge proof of every "
+                                         "build in this file (tests/cases/proof/records.json)")
     timing.add_argument("-j", "--jobs", type=int, default=1,
                         help="transients run at once (default: %(default)s, so that each is timed alone)")
     timing.set_defaults(run=command_benchmark)

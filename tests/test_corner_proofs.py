@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 from recap import characterise, measure, spice
-from recap.characterise import (COARSE_STEP_PS, REFERENCE_STEP_PS, CharacteriseError, corner_sessions, prove,
-                                read_records, step_ceiling, step_proof, timed_run, write_records)
+from recap.characterise import (CharacteriseError, corner_sessions, read_records, step_proof, timed_run,
+                                write_records)
 from recap.kit import Kit
 from recap.liberty import read
 
@@ -24,34 +24,24 @@ def transient(c=1.0, delay=20.0, transition=10.0):
     return {"points": 100, "edges": [edge, held]}
 
 
-def row(step, netlist="merged", cell="CELL", slew=5.0, reference=False, **figures):
+CANDIDATE_PS = 20.0
+
+
+def row(step=spice.MAX_STEP_PS, netlist="merged", cell="CELL", slew=5.0, **figures):
     found = {"netlist": netlist, "cell": cell, "slew": slew, "load": 1.44, "max_step": step,
              "result": transient(**figures)}
-    return dict(found, reference=True) if reference else found
+    return dict(found, candidate=True) if step != spice.MAX_STEP_PS else found
 
 
 def pair(slew=5.0, cell="CELL", **figures):
-    return [row(REFERENCE_STEP_PS, slew=slew, cell=cell, reference=True),
-            row(COARSE_STEP_PS, slew=slew, cell=cell, **figures)]
+    return [row(slew=slew, cell=cell), row(CANDIDATE_PS, slew=slew, cell=cell, **figures)]
 
 
 def beyond(rows):
     return [text for ratio, text in step_proof(rows) if ratio > 1.0]
 
 
-# STEP PROOF
-
-def test_cells_named_for_the_coarse_step_take_it_and_others_keep_the_reference():
-    assert COARSE_STEP_PS == 20.0 and REFERENCE_STEP_PS == 5.0 == spice.MAX_STEP_PS
-    assert step_ceiling("DFFASRHQNx1_ASAP7_75t_R") == 20.0 and step_ceiling("SDFHx1_ASAP7_75t_L") == 20.0
-    assert step_ceiling("ICGx2_ASAP7_75t_R") == 5.0 and step_ceiling("DHLx1_ASAP7_75t_R") == 5.0
-
-
-def test_cell_at_the_reference_step_needs_no_reference_run(capsys):
-    assert step_proof([row(REFERENCE_STEP_PS)]) == []
-    found = prove([row(REFERENCE_STEP_PS, netlist="full"), row(REFERENCE_STEP_PS)], 0.0)
-    assert found["step"] == [] and "step proof: every cell runs at the 5 ps step" in capsys.readouterr().err
-
+# STEP PROOF OF A CANDIDATE CEILING
 
 @pytest.mark.parametrize("figures, passes", [
     ({"c": 1.0099}, True), ({"c": 1.0101}, False),
@@ -67,6 +57,7 @@ def test_figures_just_inside_and_past_the_allowance(figures, passes):
     assert (found == []) == passes
     if not passes:
         assert "5 ps step" in found[0] and "20 ps step" in found[0]
+        assert found[0].index("5 ps step") < found[0].index("20 ps step")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -77,19 +68,24 @@ def test_worst_corner_comes_first_in_either_order(order):
     assert "CELL 320 ps" in compared[1][1] and compared[1][0] == pytest.approx(1.2)
 
 
-def test_corner_without_its_reference_fails():
-    with pytest.raises(CharacteriseError, match="step proof needs every corner point"):
-        step_proof(pair() + [row(COARSE_STEP_PS, slew=320.0)])
+def test_point_without_its_run_at_the_build_ceiling_fails():
+    with pytest.raises(CharacteriseError, match="step proof lacks CELL at 320 ps and 1.44 fF at the 5 ps step"):
+        step_proof(pair() + [row(CANDIDATE_PS, slew=320.0)])
 
 
-def test_cell_without_reference_runs_fails():
-    with pytest.raises(CharacteriseError, match="step proof needs every corner point"):
-        step_proof(pair() + [row(COARSE_STEP_PS, cell="OTHER")])
+def test_point_without_its_candidate_run_fails():
+    with pytest.raises(CharacteriseError, match="step proof needs each corner point"):
+        step_proof(pair() + [row(slew=320.0)])
 
 
-def test_no_reference_run_fails():
+def test_cell_without_candidate_runs_fails():
+    with pytest.raises(CharacteriseError, match="step proof needs each corner point"):
+        step_proof(pair() + [row(cell="OTHER")])
+
+
+def test_no_candidate_run_fails():
     with pytest.raises(CharacteriseError, match="step proof needs"):
-        step_proof([row(COARSE_STEP_PS)])
+        step_proof([row()])
 
 
 def test_missing_figure_at_the_step_taken_fails():
@@ -104,12 +100,6 @@ def test_garbled_figure_fails():
     rows[1]["result"]["edges"][0]["c1"] = "1.0"
     with pytest.raises(TypeError):
         step_proof(rows)
-
-
-def test_build_stops_on_a_moved_figure_and_names_the_step():
-    rows = [row(COARSE_STEP_PS, netlist="full", c=1.5)] + pair(c=1.5)
-    with pytest.raises(CharacteriseError, match="step ceiling of 20 ps in place of 5 ps moves CELL 5 ps 1.44 fF"):
-        prove(rows, 0.0)
 
 
 # RECORDS
@@ -129,14 +119,13 @@ def test_garbled_records_fail(tmp_path, text):
 
 def test_records_of_other_cells_stay_when_a_cell_is_recorded_again(tmp_path):
     path = tmp_path / "records.json"
-    first = [dict(row(COARSE_STEP_PS, netlist="full", cell=cell), key=f"{cell}-full") for cell in ("A", "B")]
+    first = [dict(row(netlist="full", cell=cell), key=f"{cell}-full") for cell in ("A", "B")]
     assert write_records(first, path) == 2
-    again = [dict(row(REFERENCE_STEP_PS, cell="A", reference=True), key="A-step"),
-             dict(row(COARSE_STEP_PS, cell="A"), key="A")]
+    again = [dict(row(netlist="full", cell="A", slew=320.0), key="A-full-320"), dict(row(cell="A"), key="A")]
     assert write_records(again, path) == 2
     runs = read_records(path)
-    assert sorted(runs) == ["A-step", "B-full"]
-    assert "recap benchmark --full --step --record" in json.loads(path.read_text())["generator"]
+    assert sorted(runs) == ["A-full-320", "B-full"]
+    assert "recap benchmark --full --record" in json.loads(path.read_text())["generator"]
 
 
 @pytest.fixture(scope="module")
@@ -144,7 +133,7 @@ def clock_gate_sessions(tmp_path_factory):
     kit = Kit()
     library = read(kit.liberty).library
     build = tmp_path_factory.mktemp("proof")
-    return build, corner_sessions(kit, library, kit.cell("ICGx2"), build, max_step=REFERENCE_STEP_PS)
+    return build, corner_sessions(kit, library, kit.cell("ICGx2"), build, merge=False)
 
 
 def test_record_under_the_deck_key_stands_for_the_run(clock_gate_sessions):
@@ -157,7 +146,7 @@ def test_record_under_the_deck_key_stands_for_the_run(clock_gate_sessions):
         edge["outputs"] = {output: {"behaviour": behaviour, "delay": 20.0, "settle": 30.0, "transition": 10.0}
                            for output, behaviour in session.predicted[number].items()}
     recorded = timed_run((session, str(build), False, {key: {"result": entry}}))
-    assert recorded["recorded"] and recorded["result"] == entry and recorded["max_step"] == REFERENCE_STEP_PS
+    assert recorded["recorded"] and recorded["result"] == entry and recorded["max_step"] == spice.MAX_STEP_PS
     assert not (build / f"{session.cell}_{session.points[0].slew:g}_{session.points[0].load:g}").exists()
 
 
@@ -170,13 +159,14 @@ def test_damaged_record_is_named_and_run_again(clock_gate_sessions, capsys):
     assert f"proof record {key[:12]} of {session.cell} is damaged" in capsys.readouterr().err
 
 
-def test_committed_records_hold_the_full_netlist_and_reference_step_of_every_cell():
+def test_committed_records_hold_the_full_netlist_corners_of_every_cell():
     runs = read_records(characterise.RECORDS)
-    kinds = {(entry["cell"].split("_ASAP7_")[0], entry["netlist"], entry["max_step"]) for entry in runs.values()}
-    for cell in ("ICGx2", "DFFHQNx2", "DFFLQNx1", "DHLx1", "SDFHx1", "DFFASRHQNx1"):
-        step = step_ceiling(f"{cell}_ASAP7_75t_R")
-        assert (cell, "full", step) in kinds
-        assert ((cell, "merged", REFERENCE_STEP_PS) in kinds) == (step != REFERENCE_STEP_PS)
+    counts = {}
+    for entry in runs.values():
+        assert entry["netlist"] == "full" and entry["max_step"] == spice.MAX_STEP_PS
+        short = entry["cell"].split("_ASAP7_")[0]
+        counts[short] = counts.get(short, 0) + 1
+    assert counts == {"ICGx2": 4, "DFFHQNx2": 4, "DFFLQNx1": 4, "DHLx1": 4, "SDFHx1": 1, "DFFASRHQNx1": 4}
 
 
 # THE FAULT'S COPY
@@ -191,11 +181,11 @@ def proofs_of_a_copy(tmp_path, patch=None):
               "from recap.kit import Kit\n"
               "from recap.liberty import read\n"
               "kit = Kit()\n"
-              "found = characterise.CornerProofs(kit, read(kit.liberty).library, [kit.cell('ICGx2')], 'build')"
+              "found = characterise.MergeProof(kit, read(kit.liberty).library, [kit.cell('ICGx2')], 'build')"
               ".finish()\n"
               "rows = json.loads(open('build/benchmark/proof.json').read())\n"
               "print(json.dumps({'recorded': sum(1 for r in rows if r.get('recorded')), 'rows': len(rows),"
-              " 'merge': found['merge'][0][0], 'step': found['step']}))\n")
+              " 'merge': found[0][0]}))\n")
     environment = dict(os.environ, PYTHONPATH=str(copy))
     result = subprocess.run([sys.executable, "-c", script], cwd=copy, env=environment, capture_output=True,
                             text=True, check=False)
@@ -206,13 +196,12 @@ def proofs_of_a_copy(tmp_path, patch=None):
 def test_copy_of_the_project_takes_the_clock_gate_records(tmp_path):
     found, printed = proofs_of_a_copy(tmp_path)
     assert found["recorded"] == 4 and found["rows"] == 8
-    assert "corner proofs ran 4 transients and took 4 from records.json" in printed
+    assert "4 of its 8 transients taken from records.json" in printed
 
 
 def test_copy_with_the_gate_length_fault_runs_the_clock_gate_again_and_passes_its_proofs(tmp_path):
     # The patched netlist changes the key of every clock-gate deck, so none of its records serves, and both
     # netlists of the proof carry the fault
     found, printed = proofs_of_a_copy(tmp_path, FAULT)
-    assert found["recorded"] == 0 and found["rows"] == 8
-    assert found["merge"] <= 1.0 and found["step"] == []
-    assert "corner proofs ran 8 transients and took 0 from records.json" in printed
+    assert found["recorded"] == 0 and found["rows"] == 8 and found["merge"] <= 1.0
+    assert "0 of its 8 transients taken from records.json" in printed

@@ -3,7 +3,7 @@ import copy
 import pytest
 
 from recap import characterise
-from recap.characterise import CharacteriseError, merge_differences, merge_proof, prove
+from recap.characterise import CharacteriseError, merge_differences, merge_proof, prove_merge
 from recap.kit import Kit
 from recap.liberty import read
 
@@ -100,12 +100,13 @@ def test_cell_without_any_full_run_fails():
         merge_proof(rows)
 
 
-def test_every_cell_runs_its_slow_corners_on_the_full_netlist():
+def test_only_a_listed_cell_may_leave_out_its_slow_corners():
     light, heavy = dict(row("merged"), load=1.44), dict(row("merged"), load=46.08)
     rows = [dict(light, netlist="full"), light, heavy]
-    for cell in ("CELL", "SDFHx1_ASAP7_75t_R"):
-        with pytest.raises(CharacteriseError, match="lacks the full netlist"):
-            merge_proof([dict(item, cell=cell) for item in rows])
+    with pytest.raises(CharacteriseError, match="lacks the full netlist"):
+        merge_proof(rows)
+    listed = [dict(item, cell="SDFHx1_ASAP7_75t_R") for item in rows]
+    assert len(merge_proof(listed)) == 8
 
 
 # SECOND SIMULATION
@@ -117,30 +118,29 @@ def test_merge_moves_no_figure_of_the_clock_gate(tmp_path):
     library = read(kit.liberty).library
     records = tmp_path / "records.json"
     records.write_text('{"runs": {}}')
-    compared = characterise.CornerProofs(kit, library, [cell], tmp_path, records).finish()
-    assert len(compared["merge"]) == 4 * 6 + 4 * 4
-    assert compared["merge"][0][0] <= 1.0
+    compared = characterise.MergeProof(kit, library, [cell], tmp_path, records).finish()
+    assert len(compared) == 4 * 6 + 4 * 4
+    assert compared[0][0] <= 1.0
 
     # a second proof of the same build takes its runs from the cache, a timing never does
     def entries():
         return {path: path.stat().st_mtime_ns for path in (tmp_path / "benchmark").rglob("cache/*.json")}
 
     written = entries()
-    assert len(written) == 8 and compared["step"] == []
-    assert characterise.CornerProofs(kit, library, [cell], tmp_path, records).finish() == compared
+    assert len(written) == 8
+    assert characterise.MergeProof(kit, library, [cell], tmp_path, records).finish() == compared
     assert entries() == written
-    characterise.benchmark(kit, library, [cell], tmp_path, full=True, jobs=1, step=True)
+    characterise.benchmark(kit, library, [cell], tmp_path, full=True, jobs=1)
     assert all(entries()[path] > stamp for path, stamp in written.items())
 
 
 def test_merge_proof_of_a_build_fails_on_a_moved_figure():
-    rows = [row("full"), row("merged", c=1.5)]
     with pytest.raises(CharacteriseError, match="moves CELL 5 ps 1.44 fF edge 1 c: full 1 fF, merged 1.5 fF"):
-        prove(rows, 0.0)
+        prove_merge([row("full"), row("merged", c=1.5)], 0.0)
 
 
 def test_merge_proof_that_cannot_run_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     kit = Kit()
-    with pytest.raises(CharacteriseError, match="corner proofs stopped with exit code 1"):
-        characterise.CornerProofs(kit, read(kit.liberty).library, [kit.cell("ICGx2")], tmp_path).finish()
+    with pytest.raises(CharacteriseError, match="stopped with exit code 1"):
+        characterise.MergeProof(kit, read(kit.liberty).library, [kit.cell("ICGx2")], tmp_path).finish()
