@@ -349,3 +349,36 @@ Held-out receiver tables and the review of the changed plan (histories)
      - ``tests/test_histories.py`` (a sidecar that omits the capture history still gets it run, a ``when``
        that allows no switching history fails, the two-sided and one-sided judgement with unequal charges in
        both orders, garbled storage groups and ``when`` strings), and the rx bench of every cell.
+
+Review of the changed plan (the cost of a library)
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 34 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 34
+     - A record of the merge proof keyed on the kit netlist would hand the ICGx2 gate-length fault's copy the
+       clean full-netlist figures, and its build would stop on a merge error before rx_ICGx2 ran.
+     - high
+     - A record stands for a full-netlist run only where its key equals the cache key that the build computes
+       for that deck, which covers the prepared netlist, so the fault's copy runs the full netlist of ICGx2
+       again. Every build still runs the merged corners and compares.
+     - ``tests/test_corner_proofs.py`` (a copy of the project takes the four ICGx2 records, and a copy with the
+       gate-length patch takes none, runs all eight transients and passes its merge proof), and signoff's
+       ``icg_clock_gate_length`` fault.
+   * - 35
+     - A key of the deck text alone holds paths that differ in every clone and leaves out the OSDI file and
+       the simulator.
+     - medium
+     - The records live in ``tests/cases/proof/records.json`` under ``spice.cache_key`` of each full-netlist
+       deck: its text with the netlist and model paths replaced, and the digests of the prepared netlist, the
+       models and the OSDI file, with the ngspice version.
+     - ``tests/test_corner_proofs.py`` (a copy in another folder finds its records, another ngspice version
+       gives another key, a damaged record is named in a warning and run again, a missing or garbled records
+       file fails).

@@ -150,6 +150,14 @@ def test_record_under_the_deck_key_stands_for_the_run(clock_gate_sessions):
     assert not (build / f"{session.cell}_{session.points[0].slew:g}_{session.points[0].load:g}").exists()
 
 
+def test_record_of_another_simulator_does_not_serve(clock_gate_sessions, monkeypatch):
+    build, sessions = clock_gate_sessions
+    session = sessions[0]
+    key = spice.cache_key(session, spice.deck_text(session))
+    monkeypatch.setattr(spice, "ngspice_version", lambda: "46")
+    assert spice.cache_key(session, spice.deck_text(session)) != key
+
+
 def test_damaged_record_is_named_and_run_again(clock_gate_sessions, capsys):
     build, sessions = clock_gate_sessions
     session = sessions[0]
