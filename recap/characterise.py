@@ -291,6 +291,7 @@ def planned_counts(plan):
 RX_SLEWS = 3
 RX_SCALARS = 7
 RX_TABLE_POINTS = 9
+RX_STEP_POINTS = 5
 
 # Files whose change alters the characteriser's decks; a fault patched into one of them re-characterises the
 # cells that it must fail on, while any other fault finds every transient in the cache
@@ -322,9 +323,10 @@ def rate(cell):
 def rx_counts(plan):
     # At most: each pin-level edge at three off-grid slews, each scalar and range end at its own point, and
     # every history that the bench enumerates for a pin's timing groups at the nine off-grid points of their
-    # tables, with one more point on the full netlist as the merge proof
+    # tables, with one more point on the full netlist as the merge proof and the step proof's four corners and
+    # middle point again at the reference step
     model = CellModel(plan.group, plan.cell)
-    direct = 0
+    direct = RX_STEP_POINTS
     for pin in plan.inputs:
         direct += 2 * RX_SLEWS + RX_SCALARS
         keys = {state["key"] for group in plan.groups_of(pin) for edge in EDGES

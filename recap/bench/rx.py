@@ -25,7 +25,8 @@ RAMP_STEPS = 20
 SETTLE_PS = 200.0
 SETTLE_PS_PER_FF = 8.0
 SIDE_EDGE_PS = 10.0
-MAX_STEP_PS = 5.0
+MAX_STEP_PS = 20.0
+REFERENCE_STEP_PS = 5.0
 TAIL_PS = 1.0
 STEP_LIMIT = 200000
 INTEGRATOR_F = 1e-15
@@ -82,6 +83,7 @@ class Cell:
     header: str
     osdi: str
     conditions: Conditions
+    max_step: float
 
 
 def subckt_ports(netlist, name):
@@ -131,7 +133,7 @@ def cell_setup(written, name, netlist, header, osdi):
         inputs=tuple(pin for pin in ports if directions.get(pin) == "input"),
         outputs=tuple(pin for pin in ports if directions.get(pin) == "output"),
         netlist=str(Path(netlist).resolve()), header=str(Path(header).resolve()), osdi=str(osdi),
-        conditions=written.conditions,
+        conditions=written.conditions, max_step=MAX_STEP_PS,
     )
 
 
@@ -207,7 +209,7 @@ def _point_block(cell, state, index, point):
         f"alterparam rxgap={gap:.12g}p",
         f"alterparam rxload={load:.12g}f",
         "reset",
-        f"tran {min(ramp / RAMP_STEPS, 1.0):.6g}p {stop + TAIL_PS:.12g}p 0 {MAX_STEP_PS:g}p uic",
+        f"tran {min(ramp / RAMP_STEPS, 1.0):.6g}p {stop + TAIL_PS:.12g}p 0 {cell.max_step:g}p uic",
     ]
     edges = (state["first_edge"], other(state["first_edge"]))
     for number, (edge, start, end) in enumerate(((edges[0], first, second), (edges[1], second, stop)), 1):
@@ -397,16 +399,38 @@ def proof_point(cell, plan):
                key=lambda item: (edge_times(cell, plan[item[0]][0], *item[1])[4], item[1], item[0]))
 
 
-def run_sessions(cell, plan, folder, jobs, cache=None, full=None, proof_at=None):
-    # With the full netlist given, one point runs on it too, as the merge proof, at proof_at when it is given
+def step_points(plan, key):
+    # The corners of the state's own points, by least and greatest slew and load, and the middle one in their order
+    points = sorted(plan[key][1].values())
+    if not points:
+        raise BenchError(f"step proof: state {key} has no point")
+    slews = [slew for slew, _ in points]
+    loads = [load for _, load in points]
+    corners = {(slew, load) for slew in (min(slews), max(slews)) for load in (min(loads), max(loads))}
+    chosen = [point for point in points if point in corners]
+    middle = points[len(points) // 2]
+    if middle not in chosen:
+        chosen.append(middle)
+    return [(key, point) for point in sorted(chosen)]
+
+
+def run_sessions(cell, plan, folder, jobs, cache=None, full=None, proof_at=None, step_at=()):
+    # With the full netlist given, one point runs on it too, as the merge proof, at proof_at when it is given.
+    # Each point of step_at runs again at the reference step ceiling, as the step proof.
     results = {}
     errors = []
-    proof = None
+    proofs = {"merge": None, "step": {}}
     with worker_pool(max(1, jobs)) as pool:
         if full is not None:
             key, point = proof_at or proof_point(full, plan)
-            proof = (key, point, pool.submit(run_session, full, plan[key][0], [point],
-                                             Path(folder) / "runs" / "proof_full", "proof_full", cache))
+            proofs["merge"] = (key, point, pool.submit(run_session, full, plan[key][0], [point],
+                                                       Path(folder) / "runs" / "proof_full", "proof_full", cache))
+        reference = replace(cell, max_step=REFERENCE_STEP_PS)
+        steps = {}
+        for number, (key, point) in enumerate(step_at):
+            name = f"proof_step_{number}"
+            steps[(key, point)] = pool.submit(run_session, reference, plan[key][0], [point],
+                                              Path(folder) / "runs" / name, name, cache)
         futures = {}
         for number, (key, (state, points)) in enumerate(sorted(plan.items())):
             name = f"rx_{cell.name}_{state['pin']}_{number}"
@@ -420,14 +444,20 @@ def run_sessions(cell, plan, folder, jobs, cache=None, full=None, proof_at=None)
                 errors.append(str(error))
                 continue
             results[key] = {point_key(*point): record for point, record in zip(ordered, records)}
-        if proof is not None:
+        if proofs["merge"] is not None:
+            key, point, future = proofs["merge"]
             try:
-                proof = (proof[0], proof[1], proof[2].result()[0])
+                proofs["merge"] = (key, point, future.result()[0])
             except (BenchError, MeasureError) as error:
                 errors.append(f"merge proof: {error}")
+        for (key, point), future in steps.items():
+            try:
+                proofs["step"][(key, point_key(*point))] = future.result()[0]
+            except (BenchError, MeasureError) as error:
+                errors.append(f"step proof: {error}")
     if errors:
         raise BenchError("\n".join(errors))
-    return results, proof
+    return results, proofs
 
 
 def merge_proof(results, proof):
@@ -443,6 +473,56 @@ def merge_proof(results, proof):
     if len(rows) != 6:
         raise BenchError(f"merge proof: {key} does not hold two edges on both netlists")
     return max(rows)
+
+
+def _edge(record, number, place):
+    edges = record.get("edges") if isinstance(record, dict) else None
+    if not isinstance(edges, list) or len(edges) != 2 or not isinstance(edges[number], dict) \
+            or "edge" not in edges[number]:
+        raise BenchError(f"step proof: {place} does not hold two edges")
+    return edges[number]["edge"]
+
+
+def _charge(record, number, figure, place):
+    try:
+        value = record["edges"][number][figure]
+    except (KeyError, IndexError, TypeError):
+        raise BenchError(f"step proof: {place} has no {figure} on edge {number + 1}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"step proof: {place}: {figure} on edge {number + 1} is {value!r}")
+    return value
+
+
+def step_proof(results, references, points):
+    # Each proof point at the reference ceiling against the same point in the bench's own runs, which every
+    # charge of both edges must match within the merge proof's allowance
+    if not points:
+        raise BenchError("step proof: no point to prove")
+    rows = []
+    for key, (slew, load) in points:
+        place = f"{key} {slew:g} ps {load:g} fF"
+        reference = references.get((key, point_key(slew, load)))
+        taken = results.get(key, {}).get(point_key(slew, load))
+        if reference is None:
+            raise BenchError(f"step proof: no run of {place} at the {REFERENCE_STEP_PS:g} ps ceiling")
+        if taken is None:
+            raise BenchError(f"step proof: no run of {place} at the {MAX_STEP_PS:g} ps ceiling")
+        for number in (0, 1):
+            edges = [_edge(record, number, place) for record in (reference, taken)]
+            if edges[0] != edges[1]:
+                raise BenchError(f"step proof: {place}: edge {number + 1} is {edges[0]} at "
+                                 f"{REFERENCE_STEP_PS:g} ps and {edges[1]} at {MAX_STEP_PS:g} ps")
+            for figure in ("c", "c1", "c2"):
+                a, b = (_charge(record, number, figure, place) for record in (reference, taken))
+                rows.append((merge_ratio(a, b, MERGE_FLOOR_FF),
+                             f"{place} {edges[0]} {figure}: {REFERENCE_STEP_PS:g} ps {a:.6g} fF, "
+                             f"{MAX_STEP_PS:g} ps {b:.6g} fF"))
+    return max(rows)
+
+
+def check_proof(name, ratio, text):
+    if ratio > 1.0:
+        raise BenchError(f"{name} proof: {text} differs by more than {MERGE_FRACTION:.1%} or {MERGE_FLOOR_FF} fF")
 
 
 # RX BENCH
@@ -745,13 +825,17 @@ def rx_bench(cell, lib_path, sidecar_path, netlist, header, folder, jobs, vdd=No
     full = cell_setup(libraries[0], cell, netlist, header, osdi_path())
     setup, count = merged_setup(full, folder)
     plan = rx_plan(libraries, sidecar, sidecar_path)
-    results, proof = run_sessions(setup, plan.states, folder, jobs, cache, full)
-    proof_ratio, proof_text = merge_proof(results, proof)
+    proof_at = proof_point(full, plan.states)
+    step_at = step_points(plan.states, proof_at[0])
+    results, proofs = run_sessions(setup, plan.states, folder, jobs, cache, full, proof_at, step_at)
+    proof_ratio, proof_text = merge_proof(results, proofs["merge"])
     print(f"merge: {count} resistors under {MERGE_OHMS:g} ohm merged; worst of the proof {proof_text}, "
           f"{proof_ratio:.3g} of its allowance")
-    if proof_ratio > 1.0:
-        raise BenchError(f"merge proof: {proof_text} differs by more than {MERGE_FRACTION:.1%} or "
-                         f"{MERGE_FLOOR_FF} fF")
+    step_ratio, step_text = step_proof(results, proofs["step"], step_at)
+    print(f"step: {len(step_at)} points at {REFERENCE_STEP_PS:g} ps against {MAX_STEP_PS:g} ps; worst of the "
+          f"proof {step_text}, {step_ratio:.3g} of its allowance")
+    check_proof("merge", proof_ratio, proof_text)
+    check_proof("step", step_ratio, step_text)
     rows = compare(libraries, sidecar, sidecar_path, results, plan)
     write_csv(Path(folder) / f"rx_{cell}.csv", RX_COLUMNS, rows)
     return worst(rows), rows

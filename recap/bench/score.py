@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from recap.bench import paths, rx
-from recap.bench.common import (EDGES, MERGE_FLOOR_FF, MERGE_FRACTION, MERGE_OHMS, BenchError, find_group, load_library,
-                                osdi_path, ratio, worst, write_csv)
+from recap.bench.common import (EDGES, MERGE_OHMS, BenchError, find_group, load_library, osdi_path, ratio, worst,
+                                write_csv)
 from recap.kit import CORNERS, FLAVOURS, Kit, KitError
 from recap.liberty import LibertyError, unquote
 from recap.measure import MeasureError
@@ -176,17 +176,16 @@ def cell_results(written, sidecar, sidecar_path, draws, netlist, header, folder,
                 for state, _ in target.data["states"]:
                     plan.add(state, slew, target.load if load is None else load)
 
-    # The proof runs where the cell's rx bench runs it, so that one cached run serves every seed
+    # The proof runs where the cell's rx bench runs it, so that one cached run serves every seed. The decks take
+    # the rx bench's step ceiling, whose proof the rx bench runs, and the score runs none of its own.
     bench_plan = rx.rx_plan([written], sidecar, sidecar_path).states
     key, point = rx.proof_point(full, bench_plan)
     plan.add(bench_plan[key][0], *point)
-    results, proof = rx.run_sessions(setup, plan.states, folder, jobs, cache, full, (key, point))
-    proof_ratio, proof_text = rx.merge_proof(results, proof)
+    results, proofs = rx.run_sessions(setup, plan.states, folder, jobs, cache, full, (key, point))
+    proof_ratio, proof_text = rx.merge_proof(results, proofs["merge"])
     print(f"merge {sidecar['cell']}: {count} resistors under {MERGE_OHMS:g} ohm merged; worst of the proof "
           f"{proof_text}, {proof_ratio:.3g} of its allowance", flush=True)
-    if proof_ratio > 1.0:
-        raise BenchError(f"merge proof: {proof_text} differs by more than {MERGE_FRACTION:.1%} or "
-                         f"{MERGE_FLOOR_FF} fF")
+    rx.check_proof("merge", proof_ratio, proof_text)
     return results
 
 
