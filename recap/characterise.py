@@ -291,7 +291,7 @@ def planned_counts(plan):
 RX_SLEWS = 3
 RX_SCALARS = 7
 RX_TABLE_POINTS = 9
-RX_STEP_POINTS = 5
+RX_STEP_POINTS = 9
 
 # Files whose change alters the characteriser's decks; a fault patched into one of them re-characterises the
 # cells that it must fail on, while any other fault finds every transient in the cache

@@ -47,12 +47,19 @@ def plan_of(points):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_proof_takes_the_four_corners_and_the_middle_of_a_grid(order):
+def test_proof_takes_the_edges_and_the_middle_of_a_grid(order):
     grid = [(slew, load) for slew in (6.85, 27.4, 219.2) for load in (1.97, 3.94, 33.5)][::order]
     chosen = rx.step_points(plan_of(grid), "S")
-    assert chosen == [("S", point) for point in [(6.85, 1.97), (6.85, 33.5), (27.4, 3.94), (219.2, 1.97),
-                                                 (219.2, 33.5)]]
+    assert chosen == [("S", point) for point in sorted(grid)]
     assert len(chosen) <= characterise.RX_STEP_POINTS
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_proof_takes_every_extreme_of_scattered_scalar_points(order):
+    points = [(5.0, 11.52), (5.0, 46.08), (80.0, 0.72), (320.0, 5.76), (40.0, 11.52)][::order]
+    chosen = rx.step_points(plan_of(points), "S")
+    assert chosen == [("S", point) for point in [(5.0, 11.52), (5.0, 46.08), (40.0, 11.52), (80.0, 0.72),
+                                                 (320.0, 5.76)]]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -61,10 +68,10 @@ def test_proof_takes_the_three_points_of_a_pin_level_state(order):
     assert rx.step_points(plan_of(points), "S") == [("S", point) for point in sorted(points)]
 
 
-def test_proof_takes_only_the_corners_that_exist():
-    points = [(5.0, 11.52), (6.85, 11.52), (27.4, 11.52), (60.0, 92.16), (219.2, 11.52)]
-    assert rx.step_points(plan_of(points), "S") == [("S", (5.0, 11.52)), ("S", (27.4, 11.52)),
-                                                     ("S", (219.2, 11.52))]
+def test_proof_leaves_out_a_point_inside_the_extremes():
+    points = [(5.0, 11.52), (6.85, 11.52), (27.4, 20.0), (60.0, 92.16), (219.2, 11.52), (100.0, 30.0)]
+    assert rx.step_points(plan_of(points), "S") == [("S", point) for point in
+                                                     [(5.0, 11.52), (6.85, 11.52), (60.0, 92.16), (219.2, 11.52)]]
 
 
 def test_proof_of_a_state_without_points_fails():

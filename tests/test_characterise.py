@@ -113,14 +113,14 @@ def test_rx_counts_of_the_flop(shipped):
     # CLK and D: two edges at three slews and seven scalars each; CLK's group: the bench's two histories of a
     # rising clock that switches QN, one for each stored value, at nine points; five points of the step proof
     plan = plan_cell(shipped, "DFFHQNx2_ASAP7_75t_R")
-    assert characterise.rx_counts(plan) == {"rx": 2 * (2 * 3 + 7) + 2 * 9 + 5, "rx_full": 1}
+    assert characterise.rx_counts(plan) == {"rx": 2 * (2 * 3 + 7) + 2 * 9 + 9, "rx_full": 1}
 
 
 def test_rx_counts_of_the_asynchronous_flop(shipped):
     # four pins at their pin-level points; CLK, RESETN and SETN at nine points for each history of their groups;
     # five points of the step proof
     plan = plan_cell(shipped, "DFFASRHQNx1_ASAP7_75t_R")
-    assert characterise.rx_counts(plan) == {"rx": 4 * (2 * 3 + 7) + (8 + 20 + 44) * 9 + 5, "rx_full": 1}
+    assert characterise.rx_counts(plan) == {"rx": 4 * (2 * 3 + 7) + (8 + 20 + 44) * 9 + 9, "rx_full": 1}
 
 
 def fault(tmp_path, name, touched, fails):

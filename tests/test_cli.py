@@ -48,7 +48,7 @@ def test_plan_prints_counts_of_named_cell(capsys):
     lines = capsys.readouterr().out.splitlines()[HEADER_LINES:]
     assert lines[0] == "DFFHQNx2_ASAP7_75t_R: nominal 10, grid at most 212, held 16, one_d 16, refinement at most 380"
     assert lines[1] == "DFFHQNx2_ASAP7_75t_R: states CLK 6, D 4"
-    assert lines[2].startswith("DFFHQNx2_ASAP7_75t_R: rx bench at most 49 direct runs and 1 on the full netlist; "
+    assert lines[2].startswith("DFFHQNx2_ASAP7_75t_R: rx bench at most 53 direct runs and 1 on the full netlist; "
                                "faults 0 transients;")
     assert lines[3] == ("library: nominal 10 (limit 350), grid at most 212, held 16 (limit 250), "
                         "one_d 16 (limit 130), refinement at most 380")

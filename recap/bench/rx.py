@@ -400,14 +400,14 @@ def proof_point(cell, plan):
 
 
 def step_points(plan, key):
-    # The corners of the state's own points, by least and greatest slew and load, and the middle one in their order
+    # The state's own points at its least or greatest slew or load, and the middle one in their order, so that a
+    # state of scattered scalar points has each of its extremes run
     points = sorted(plan[key][1].values())
     if not points:
         raise BenchError(f"step proof: state {key} has no point")
-    slews = [slew for slew, _ in points]
-    loads = [load for _, load in points]
-    corners = {(slew, load) for slew in (min(slews), max(slews)) for load in (min(loads), max(loads))}
-    chosen = [point for point in points if point in corners]
+    slews = {min(slew for slew, _ in points), max(slew for slew, _ in points)}
+    loads = {min(load for _, load in points), max(load for _, load in points)}
+    chosen = [point for point in points if point[0] in slews or point[1] in loads]
     middle = points[len(points) // 2]
     if middle not in chosen:
         chosen.append(middle)
