@@ -372,6 +372,70 @@ the plan, and the miss stands on ``signoff/pending``. The unit tests took 3 minu
 under pytest-xdist, ``make lib`` 35 minutes with the merge proof beside its workers (DFFASRHQNx1 alone 22
 minutes), signoff about 16 minutes, ending SIGNOFF PASS, and the report about 5 minutes.
 
+The cost of a library
+---------------------
+
+The histories of DFFASRHQNx1 took CI past its 60 minutes on two cores, and the steps that follow (the trees'
+benches, the sample of points of the other libraries, the constraint arcs) all add runs. The architecture
+gives each CI step an allotment of the 60 minutes on two cores, and the cut must come from cheaper runs, with
+every state, history, grid point and bench point still judged and no bound or allowance widened.
+
+We took three levers, none of which moves a figure of the library.
+
+* The merge proof's full-netlist runs come from their records (section Netlist preparation), so a build runs
+  only its 24 merged corners beside its workers, and its full netlist only where a record's key does not match.
+* The cells of a build run at once, each in a thread of its own, on one pool of workers, and after its nominal
+  stage each pin of a cell runs its choice, grid, held and refinement stages in a thread of its own. A stage
+  that ends no longer leaves a core idle while its last session runs. The cell with the most planned
+  transients starts first. The sidecars and ``build/char`` record the runs in a fixed order, since the order
+  in which sessions end now varies. ``tests/test_cells_at_once.py`` holds the order, the start and the stop on
+  the first failed cell.
+* The rx bench runs at a 20 ps time step ceiling with a step proof in every run (section Benches and their
+  netlist).
+
+We did not take a 20 ps ceiling for the characteriser. ``recap benchmark --step 20`` at commit 4e4225e ran
+every cell at its four corners and its nominal point at 5 ps and at 20 ps. The 20 ps runs took about 40% fewer
+time points, and no charge moved by more than 0.11 of the merge proof's allowance, but output transitions
+of 45 to 65 ps at the nominal point moved by up to 9.8 times it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - worst charge
+     - worst delay or transition at the corners
+     - worst delay or transition at the nominal point
+   * - ICGx2
+     - 0.107
+     - 1.30
+     - 6.51 (GCLK transition, 54.857 against 55.214 ps)
+   * - DFFHQNx2
+     - 0.023
+     - 0.33
+     - 0.33
+   * - DFFLQNx1
+     - 0.026
+     - 0.52
+     - 9.80 (QN transition, 62.547 against 63.160 ps)
+   * - DHLx1
+     - 0.026
+     - 1.25
+     - 6.60 (Q transition, 45.550 against 45.880 ps)
+   * - SDFHx1
+     - 0.021
+     - 0.71
+     - 8.22 (QN transition, 62.504 against 63.018 ps)
+   * - DFFASRHQNx1
+     - 0.017
+     - 0.74
+     - 1.48 (QN transition, 64.809 against 64.905 ps)
+
+Figures are ratios to the allowance of 0.1%, 0.01 fF or 0.05 ps. A build of the library at 20 ps moved
+DFFHQNx2's QN rise_transition at 80 ps and 11.52 fF from 67.213 to 68.053 ps, a point neither proof ran. The
+corners alone, which the review of the plan measured on three cells, would have passed the four flops, so the
+step proof of ``recap benchmark --step PS`` runs the nominal point as well. A ceiling for the initialising
+sequence alone would keep the measured window as it is, but ngspice holds one ceiling for a whole transient.
+
 Netlist preparation
 -------------------
 
@@ -392,6 +456,15 @@ the delay grid on the merged and on the full netlist for every cell it character
 writes the library if any charge figure differs by more than 0.1% or 0.01 fF, or any delay or slew by more
 than 0.1% or 0.05 ps, from the full netlist's. ``recap benchmark --full`` runs the same proof alone and times
 it. ``tests/test_merge_proof.py`` runs it on ICGx2 and holds each allowance just met and just passed.
+
+The full netlist's runs cost about 8 core-minutes of every build, 353 s of it on one SDFHx1 transient, so
+their figures are kept in ``tests/cases/proof/records.json``, written by ``recap benchmark --full --record``.
+Each record stands under ``spice.cache_key`` of its deck: the deck text with the netlist and model paths
+replaced, and the digests of the prepared netlist, the models and the OSDI file, with the ngspice version. A
+build takes a record only where that key equals the one it computes for the deck, so a change of netlist
+preparation, models or simulator runs the full netlist again, as the ICGx2 gate-length fault's copy does. The
+merged corners run in every build and are compared as before. ``tests/test_corner_proofs.py`` builds that
+fault's copy through the proof.
 
 SDFHx1 is the exception. Its full netlist took 353 s a transient at 5 ps and 0.72 fF, 13 minutes and 39,274
 time points at 320 ps and 0.72 fF, and had not finished after 20 minutes at 46.08 fF, against about 2 s for
@@ -470,9 +543,68 @@ Benches and their netlist
 The rx and paths benches take signoff's netlist and share no netlist preparation with the characteriser.
 Each flattens the cells it runs into one subcircuit and joins the nodes of every resistor under 1 milli-ohm
 with its own code (``recap/bench/common.py``), and proves that merge by its own second simulation on the
-netlist as given. The rx bench runs the first point of its first state on both and stops if any charge
+netlist as given. The rx bench runs the point of its shortest transient on both and stops if any charge
 figure differs by more than 0.1% or 0.01 fF. The paths bench runs the whole design on both and stops if any
 arrival differs by more than 0.1% or 0.05 ps.
+
+The rx bench judges charges alone, and its transients take a 20 ps time step ceiling, where the characteriser
+and the paths and stage benches keep 5 ps. Every run of the bench proves its ceiling by a second simulation.
+The state of its merge proof runs again at 5 ps at each of its points that lies at its least or greatest slew
+or load, and at its middle point, and the bench stops if any charge of either edge differs by more than 0.1%
+or 0.01 fF. One run of each bench on two cores with a fresh cache, at commit 41a4119 against the same bench at
+5 ps, gave these figures. The time at 20 ps holds the reference runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - worst of the step proof
+     - worst_ratio at 5 ps
+     - worst_ratio at 20 ps
+     - seconds at 5 ps
+     - seconds at 20 ps
+   * - ICGx2
+     - 0.042
+     - 0.1737
+     - 0.1745
+     - 22.8
+     - 17.2
+   * - DFFHQNx2
+     - 0.009
+     - 0.3605
+     - 0.3610
+     - 13.9
+     - 9.4
+   * - DFFLQNx1
+     - 0.002
+     - 0.4674
+     - 0.4674
+     - 13.1
+     - 8.3
+   * - DHLx1
+     - 0.015
+     - 0.5036
+     - 0.5037
+     - 11.0
+     - 6.4
+   * - SDFHx1
+     - 0.008
+     - 0.4579
+     - 0.4594
+     - 49.6
+     - 27.7
+   * - DFFASRHQNx1
+     - 0.024
+     - 0.3759
+     - 0.3759
+     - 309.4
+     - 218.4
+
+Over all 10,326 rows of the six benches, no direct value moved by more than 0.088 of the proof's allowance
+between the two ceilings. The worst ratio of each cell rose slightly, by at most 0.0015 on SDFHx1. The proof
+of that run took the four corners and the middle point of its state, and missed two scattered points of
+DFFLQNx1 and one of SDFHx1, whose proof states are made of scalar points. It now takes every point at an
+extreme of slew or load.
 
 The rx bench caches its direct runs under ``build/rx_cache`` by the SHA-256 of the deck, with paths left
 out, and of the netlist, the header, the model files that the header includes and the OSDI file, with the

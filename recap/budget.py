@@ -17,18 +17,20 @@ MEASURED = {
     "set-up minutes": 1.5,
     # CI on 2 cores at 6b9bd95
     "unit test minutes": 3.2,
-    # signoff's liberty, logic, arcs and rebuilt checks without our benches, wall time on 2 cores at 6b9bd95
-    "signoff check seconds": 587.0,
-    # placeholder until the report's stage study is timed
-    "stage transient seconds": 5.0,
-    # placeholder until the report's CharLib runs are timed
-    "CharLib run seconds": 2.0,
+    # signoff's liberty, reference, logic and arcs checks on 2 cores at f472a19 (2, 9, 129 and 195 s)
+    "signoff check seconds": 335.0,
+    # the report's stage study on 2 cores at f472a19, 84 transients in 127 s
+    "stage transient seconds": 3.0,
+    # the CharLib section on 2 cores at f472a19, 86 s with its virtual environment for 28 runs that go one at a
+    # time, so that each counts as 6.1 core-seconds
+    "CharLib run seconds": 6.1,
 }
 
-# Seconds of one bench run on one core, by cell. The characteriser's merged figures stand in until the rx
-# bench's direct runs and the random score's points are timed on their own.
-BENCH_SECONDS = {cell: {"rx direct run": merged, "score point": merged}
-                 for cell, (merged, _) in characterise.SECONDS.items()}
+# Core-seconds of one rx bench run at the 20 ps ceiling, from one bench of each cell on 2 cores at 41a4119 with
+# its proofs; the random score runs the same decks
+BENCH_SECONDS = {cell: {"rx direct run": seconds, "score point": seconds}
+                 for cell, seconds in (("ICGx2", 0.40), ("DFFHQNx2", 0.52), ("DFFLQNx1", 0.50), ("DHLx1", 0.23),
+                                       ("SDFHx1", 0.56), ("DFFASRHQNx1", 0.65))}
 
 # worst cases in the plan
 RECORDED_STAGES = ("grid", "refinement")
@@ -54,6 +56,12 @@ class CellWork:
     rx: int
     faults: int
     score: int
+    rate: float = None
+
+    @property
+    def seconds(self):
+        # of one transient, as the last build ran them where it ran any
+        return self.rate if self.rate is not None else characterise.rate(self.cell)[0]
 
 
 def lib_counts(cell, planned, folder):
@@ -77,6 +85,24 @@ def lib_counts(cell, planned, folder):
         raise CharacteriseError(f"cannot take the last build's transient counts from {path}: {error}; "
                                 f"remove it or build {cell} again") from None
     return {**planned, **used}, True
+
+
+def measured_rate(cell, folder):
+    # seconds of one transient over those that the last build ran, or None without a record or a run
+    path = Path(folder) / f"{cell}.json"
+    if not path.exists():
+        return None
+    try:
+        ran = json.loads(path.read_text()).get("ran")
+        if ran is None:
+            return None
+        transients, seconds = ran["transients"], ran["seconds"]
+        if isinstance(transients, bool) or not isinstance(transients, int) or transients < 0 \
+                or isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not seconds >= 0:
+            raise ValueError(f"{ran!r} is not a count of transients and their seconds")
+    except (OSError, ValueError, AttributeError, KeyError, TypeError) as error:
+        raise CharacteriseError(f"cannot take the last build's transient time from {path}: {error}") from None
+    return seconds / transients if transients else None
 
 
 # STEPS
@@ -116,14 +142,13 @@ def make_lib(work, full_runs=None):
     full_runs = full_runs or {}
     seconds = 0.0
     for cell in work:
-        merged, full = characterise.rate(cell.cell)
-        seconds += sum(cell.counts.values()) * merged + full_runs.get(cell.cell, 0) * full
+        full = characterise.rate(cell.cell)[1]
+        seconds += sum(cell.counts.values()) * cell.seconds + full_runs.get(cell.cell, 0) * full
     return Estimate("make lib", _minutes(seconds), _source(work))
 
 
 def signoff(work):
-    seconds = sum(cell.rx * bench_seconds(cell.cell, "rx direct run") + cell.faults * characterise.rate(cell.cell)[0]
-                  for cell in work)
+    seconds = sum(cell.rx * bench_seconds(cell.cell, "rx direct run") + cell.faults * cell.seconds for cell in work)
     return Estimate("signoff", _minutes(seconds, MEASURED["signoff check seconds"] / 60.0),
                     "rx direct runs and fault transients at most")
 

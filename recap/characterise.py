@@ -365,6 +365,7 @@ class Context:
     done: int = 0
     used: dict = field(default_factory=lambda: {stage: 0 for stage in LIMITS})
     pool: object = None
+    timed: dict = field(default_factory=dict)
     lock: object = field(default_factory=threading.Lock)
     stopped: object = field(default_factory=threading.Event)
 
@@ -379,8 +380,12 @@ def _session(context, plan, state, points):
 
 
 def _run_one(arguments):
+    # The seconds of a session that ngspice ran, or None where the cache held it
     session, build = arguments
-    return spice.run(session, build)
+    cached = spice.cached(session, build)
+    started = time.monotonic()
+    points = spice.run(session, build)
+    return points, None if cached else time.monotonic() - started
 
 
 def run_all(context, work, stage):
@@ -400,7 +405,11 @@ def run_all(context, work, stage):
                for plan, state, points in work]
     results = []
     for (plan, state, points), future in zip(work, futures):
-        result = future.result()
+        result, seconds = future.result()
+        if seconds is not None:
+            with context.lock:
+                context.timed[plan.cell] = [sum(pair) for pair in zip(context.timed.get(plan.cell, (0, 0.0)),
+                                                                      (len(points), seconds))]
         with context.lock:
             context.done += len(points)
             done = context.done
@@ -760,7 +769,9 @@ class CellRun:
                     "states": [{"state": r.state.key, "index": r.index} for r in self.slowest[(group, output_edge)]]}
                    for pin in self.plan.inputs for group in self.plan.groups_of(pin) for output_edge in EDGES
                    if (group, output_edge) in self.slowest]
+        transients, seconds = self.context.timed.get(self.plan.cell, (0, 0.0))
         return {"cell": self.plan.cell, "planned": self.planned, "used": self.used,
+                "ran": {"transients": transients, "seconds": round(seconds, 1)},
                 "states": states, "pins": pins, "runs": runs, "slowest": slowest, "twins": self.confirmed}
 
 

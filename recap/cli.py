@@ -121,8 +121,11 @@ def command_plan(arguments):
               + f"; at {merged:g} s a transient ({full:g} s on the full netlist) at most "
               f"{cost / 60:.0f} core-minutes")
         built, recorded = budget.lib_counts(cell, counts, Path("build", "char"))
-        work.append(budget.CellWork(cell, built, recorded, bench["rx"], sum(faults_run.values()),
-                                    report.score_points([plan], REPORT_POINTS)))
+        # a fault that rebuilds the cell runs what the build ran and its rx bench again
+        rebuilt = len(faults_run) * (sum(built.values()) + bench["rx"])
+        work.append(budget.CellWork(cell, built, recorded, bench["rx"], rebuilt,
+                                    report.score_points([plan], REPORT_POINTS),
+                                    budget.measured_rate(cell, Path("build", "char"))))
     limits = characterise.LIMITS
     print("library: " + ", ".join(_planned(stage, count) + (f" (limit {limits[stage]})" if stage in EXACT_STAGES
                                                             else "") for stage, count in totals.items()))

@@ -346,6 +346,10 @@ def ngspice_environment():
     return {name: value for name, value in os.environ.items() if name != "SPICE_USERINIT_DIR"}
 
 
+def cached(session, build):
+    return (Path(build) / "cache" / f"{cache_key(session, deck_text(session))}.json").is_file()
+
+
 def run(session, build):
     text = deck_text(session)
     key = cache_key(session, text)

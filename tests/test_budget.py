@@ -130,3 +130,30 @@ def test_unreadable_record_fails(tmp_path):
     (tmp_path / f"{FLOP}.json").mkdir()
     with pytest.raises(CharacteriseError, match=re.escape(f"{FLOP}.json")):
         lib_counts(FLOP, PLANNED, tmp_path)
+
+
+# MEASURED RATE OF THE LAST BUILD
+
+def test_rate_of_the_last_build_stands_for_the_measured_one(rates):
+    flop = CellWork(FLOP, {"grid": 100}, True, 0, 50, 0, rate=0.75)
+    assert budget.make_lib([flop]).minutes == pytest.approx(100 * 0.75 / 120)
+    assert budget.signoff([flop]).minutes == pytest.approx(10.0 + 50 * 0.75 / 120)
+
+
+@pytest.mark.parametrize("ran, rate", [({"transients": 100, "seconds": 150.0}, 1.5),
+                                       ({"transients": 0, "seconds": 0.0}, None), (None, None)])
+def test_rate_comes_from_the_runs_of_the_last_build(tmp_path, ran, rate):
+    record = {"cell": FLOP, "used": {"grid": 1, "refinement": 1}}
+    if ran is not None:
+        record["ran"] = ran
+    (tmp_path / f"{FLOP}.json").write_text(json.dumps(record))
+    assert budget.measured_rate(FLOP, tmp_path) == rate
+    assert budget.measured_rate(LATCH, tmp_path) is None
+
+
+@pytest.mark.parametrize("ran", ['"fast"', '{"transients": -1, "seconds": 1}', '{"transients": 1}',
+                                 '{"transients": true, "seconds": 1}', '{"transients": 1, "seconds": "1"}'])
+def test_garbled_rate_of_the_last_build_fails(tmp_path, ran):
+    (tmp_path / f"{FLOP}.json").write_text(f'{{"cell": "{FLOP}", "ran": {ran}}}')
+    with pytest.raises(CharacteriseError, match=f"cannot take the last build's transient time from .*{FLOP}.json"):
+        budget.measured_rate(FLOP, tmp_path)
