@@ -85,4 +85,4 @@ def test_the_groups_that_the_readme_leaves_out_are_not_in_the_committed_library(
 def test_the_figures_of_the_readme_agree_with_the_code():
     assert "at most 50 KB. A cell whose file would exceed 50 KB" in README and libgen.FILE_LIMIT == 50 * 1024
     assert "four points inserted on each axis" in README and characterise.MAX_INSERTED == 4
-    assert re.search(r"`make lib` took about \d+ minutes for the six cells on an \d+-core machine", README)
+    assert re.search(r"`recap lib` took [\d.]+ minutes \([\d,]+ s\) for the six cells at commit [0-9a-f]{7}", README)

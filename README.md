@@ -13,7 +13,7 @@ The method is described in `doc/method.rst`, and the project's table of review f
 
 Both start from a fresh clone and do all set-up. `make lib` uses every core; `JOBS=2 make lib` limits the worker count.
 
-With an empty cache and six workers, `make lib` took about 15 minutes for the six cells on an 8-core machine at commit 4a29248, before the histories of DFFASRHQNx1 added about 400 transients to its build. Each transient is cached in `build/cache` under a key of its deck, so a later build runs only the decks that no earlier build ran. While it runs, `make lib` prints a line on stderr as each ngspice session ends, with the count of transients so far, and the time that each stage of each cell took. Beside its workers, every build proves the merge of the micro-ohm resistors of each cell it characterises on the kit's full netlist, and writes no library if the merge moves a figure. `doc/method.rst` gives the two-core CI times of earlier builds, section Counts and limits.
+With an empty cache and two workers pinned to two cores, `recap lib` took 26.5 minutes (1,589 s) for the six cells at commit 4e4225e, while other jobs ran on the machine's other cores. The cells run at once on one pool of workers, and so do the pins of a cell after its nominal stage. Each transient is cached in `build/cache` under a key of its deck, so a later build runs only the decks that no earlier build ran. While it runs, `make lib` prints a line on stderr as each ngspice session ends, with the count of transients so far, and the time that each stage of each pin took. Beside its workers, every build proves the merge of the micro-ohm resistors of each cell it characterises on the kit's full netlist, and writes no library if the merge moves a figure. The full netlist's runs come from `tests/cases/proof/records.json` wherever a record's key equals the cache key of the deck, so a build reruns them only when the netlist preparation, the models or ngspice change. `doc/method.rst` gives the two-core CI times, sections Counts and limits and The cost of a library.
 
 `plan`, `lib`, `benchmark`, `verify` and `report` take the kit options before the command's name. `--kit` names the kit (asap7), `--flavour` the threshold flavour (R, L or SL for the RVT, LVT and SLVT cells) and `--corner` the process corner (TT, FF or SS). Together they select the kit netlist `asap7sc7p5t_28_FLAVOUR.sp`, the models `7nm_CORNER.pm`, the shipped SEQ library of that flavour and corner, and the written library `recap_asap7_seq_FLAVOUR_CORNER`. R and TT are the defaults, and signoff checks that pair alone. For example, `.venv/bin/recap --flavour L --corner FF plan` plans the LVT cells at FF.
 
@@ -52,12 +52,12 @@ Constraint and power groups are not written yet.
 ## Other commands
 
 - `.venv/bin/recap plan` first names what it plans for: the kit, flavour and corner, the model file, the netlist and the shipped library. For each cell it then prints the transient count of each stage, the states of each pin, an upper bound on the rx bench's direct runs, the transients that the planted faults add, and their processor time. The nominal, held and one_d counts are exact. The grid and refinement counts are worst cases, with every allowed state on the whole grid and four points inserted on each axis, so they and the processor time are upper bounds, far above what a build takes. The library limits that plan prints apply to the transients run. `recap lib` refuses, before any run, a plan whose nominal, held or one_d total passes its limit, and `recap plan` then exits 1. Its last lines estimate each CI step in minutes on 2 cores against its allotment, from the measured figures in `recap/budget.py` and the transient times in `recap/characterise.py`. Grid and refinement count as the last build used them where `build/char/CELL.json` records them, and at their worst cases otherwise. A `ci: over:` line names each step past its allotment and leaves the exit status as it is, since the figure is an estimate.
-- `.venv/bin/recap benchmark CELL --full` times one transient at each corner of the delay grid on the prepared netlist, whose resistors under 1 milli-ohm are merged, and on the kit's full netlist, and exits 1 if the merge moves any figure by more than 0.1% or 0.01 fF or 0.05 ps.
+- `.venv/bin/recap benchmark CELL --full` times one transient at each corner of the delay grid on the prepared netlist, whose resistors under 1 milli-ohm are merged, and on the kit's full netlist, and exits 1 if the merge moves any figure by more than 0.1% or 0.01 fF or 0.05 ps. `--record tests/cases/proof/records.json` then keeps the full netlist's runs for the merge proof of every build. `--step PS` runs the merged netlist at a candidate time step ceiling as well, at the corners and the nominal point, and exits 1 if it moves any figure by more than the same allowance against the build's 5 ps.
 - `.venv/bin/recap lib ICGx2` characterises the named cells only. A cell is named short (`ICGx2`) or in full (`ICGx2_ASAP7_75t_R`), and a full name must be of the selected flavour (`--flavour`, R by default). Cells are built in library order whatever the order given, and naming all six is the same build as `make lib`. A build of some cells writes `build/lib/recap_asap7_seq_R_TT_ICGx2.lib` and `build/lib/recap_asap7_seq_R_TT_ICGx2_pf.lib`, named for its cells, and its Miller rows to `build/char/miller_ICGx2.csv`. The library's header comment and the command's output name its cells and say that it is not the full library, which such a build leaves as it was. Until the next full build, the full library's copy of those cells may then differ from their files in `build/lib/cells` and `build/char`.
 - Every build writes its files in a staging folder under `build` and moves them into `build/lib` once all are written, so a failed build leaves the earlier one as it was. It deletes only what it replaces, the earlier `CELL.lib`, `CELL.N.lib` and `CELL.json` of each cell it builds. Other files in `build/lib` stay, a full build warns of any in `build/lib/cells`, and `make clean` removes the whole build folder.
 - `make report` (`.venv/bin/recap report`) writes `build/report/` from the build: the capacitance errors against the shipped library as histograms, the variation of each pin's capacitance with slew and with load, the Miller part, the reference's two figures recomputed, a stage-delay study in ngspice of each load model that the library offers a delay calculator, the random off-grid score, and the CharLib comparison. It exits non-zero when any section cannot be made.
 - `.venv/bin/recap verify --seed N --points K` draws K random points inside every receiver table of the library and runs each as the rx bench does, a pin-level table in its recorded state and a load-indexed table in every history that its timing group's `when` allows, printing every point and the worst ratio against the bench's bound. It is a score and gates nothing; `make report` runs it with seed 17 and one point a table. It reads the library of the selected flavour and corner, `build/lib/recap_asap7_seq_R_TT.lib` by default, unless `--lib` names another, and `recap verify --help` lists its options.
-- `.venv/bin/recap bench rx CELL --lib LIB --sidecar JSON`, `.venv/bin/recap bench kit_cap --lib LIB --shipped LIB --csv CSV` and `.venv/bin/recap bench paths --lib LIB --read 'build/lib/cells/*.lib'` are the benches that signoff runs; `doc/method.rst` describes each.
+- `.venv/bin/recap bench rx CELL --lib LIB --sidecar JSON`, `.venv/bin/recap bench kit_cap --lib LIB --shipped LIB --csv CSV` and `.venv/bin/recap bench paths --lib LIB --read 'build/lib/cells/*.lib'` are the benches that signoff runs; `doc/method.rst` describes each. The rx bench runs at a 20 ps time step ceiling and prints a `step:` line after its `merge:` line, the worst move of its charges between that ceiling and 5 ps at its proof state's points, and fails when a charge moves by more than 0.1% or 0.01 fF.
 
 ## CharLib
 
