@@ -38,8 +38,8 @@ def test_rule_without_builder_is_refused():
 def test_comments_keep_their_places():
     document = parse(TEXT)
     cell = document.library.group("cell", "a")
-    assert cell.items == [Comment("/* before the brace */"), Attribute("area", "1"),
-                          Comment("/* inside */")]
+    assert cell.items == [Comment("/* before the brace */", inline=True), Attribute("area", "1"),
+                          Comment("/* inside */", inline=True)]
     assert document.library.items[1:] == [Comment("// between"), Attribute("size", "2")]
 
 

@@ -110,11 +110,19 @@ def _merge(rest, comments):
     position = 0
     for start, item in rest:
         while position < len(comments) and comments[position][0] < start:
-            merged.append(Comment(comments[position][1]))
+            merged.append(comments[position][1])
             position += 1
         merged.append(item)
-    merged.extend(Comment(text) for _, text in comments[position:])
+    merged.extend(comment for _, comment in comments[position:])
     return merged
+
+
+# A comment is inline when text other than blanks stands before it on its line
+def _inline(text, start):
+    position = start
+    while position and text[position - 1] in " \t":
+        position -= 1
+    return position > 0 and text[position - 1] not in "\r\n"
 
 
 # The grammar ignores comments and the scan collects them. When a group closes, the
@@ -197,8 +205,8 @@ class _Builder:
 
     def start(self, children):
         start, library = children[0]
-        leading = [Comment(text) for position, text in self.comments if position < start]
-        trailing = [Comment(text) for position, text in self.comments if position > start]
+        leading = [comment for position, comment in self.comments if position < start]
+        trailing = [comment for position, comment in self.comments if position > start]
         return Document(library, leading, trailing, self.source, self.includes)
 
     def items(self, repeated, children):
@@ -380,7 +388,7 @@ def _parse(text, source, start, folder=None, included=False):
             position = match.end()
             if kind in ignored:
                 if kind == "COMMENT":
-                    comments.append((start, match.group()))
+                    comments.append((start, Comment(match.group(), _inline(text, start))))
                     spans.append((start, position))
                 continue
             token = Lexeme(match.group())

@@ -5,7 +5,8 @@ from recap.liberty.compare import KEYS
 from recap.liberty.errors import LibertyError
 from recap.liberty.parse import parse
 from recap.liberty.table import Table, check_fit, misfit
-from recap.liberty.tree import NUMBER, Attribute, Complex, Group, out_of_range, quote, unquote
+from recap.liberty.tree import (NUMBER, Attribute, Complex, Group, joined, out_of_range, quote, runs, statement,
+                                unquote)
 from recap.liberty.write import write_group
 
 EXPRESSIONS = ("when", "function", "sdf_cond", "three_state", "state_function")
@@ -285,12 +286,12 @@ def _set_table(document, group, text, place):
             item.positions = None
 
 
+# A new attribute goes before the first group and the comments above it, or else after the last statement
 def _insert_attribute(group, item):
-    position = next((index for index, child in enumerate(group.items) if isinstance(child, Group)), None)
-    if position is None:
-        group.items.append(item)
-    else:
-        group.items.insert(position, item)
+    head, found, tail = runs(group.items)
+    position = next((index for index, run in enumerate(found) if isinstance(statement(run), Group)), len(found))
+    found.insert(position, [item])
+    group.items[:] = joined(head, found, tail)
 
 
 def _checked_values(name, text):
@@ -333,4 +334,5 @@ def remove(document, text):
     target = resolve(document, text)
     if target.item is None:
         raise LibertyError(f"{target.parent.label()}: no {parse_path(text)[-1].text} to remove")
-    target.parent.items[:] = [item for item in target.parent.items if item is not target.item]
+    head, found, tail = runs(target.parent.items)
+    target.parent.items[:] = joined(head, [run for run in found if statement(run) is not target.item], tail)

@@ -4,7 +4,7 @@ import re
 
 from recap.liberty.errors import LibertyError
 from recap.liberty.path import label
-from recap.liberty.tree import Attribute, Complex, Document, Group, unquote
+from recap.liberty.tree import Attribute, Complex, Document, Group, joined, runs, statement, unquote
 
 PIN_GROUPS = ("pin", "bus", "bundle")
 NAMING = ("related_pin", "related_bus_pins", "related_output_pin", "when", "sdf_cond", "function",
@@ -41,9 +41,10 @@ def _keep_pins(cell, pins):
     if missing:
         raise LibertyError(f"{cell.label()} has no pin {', '.join(missing)}{_closest(missing[0], present)}")
     dropped = {pin for pin in present if pin not in pins}
-    kept = Group(cell.name, list(cell.args), [item for item in cell.items
-                                               if not (isinstance(item, Group) and item.name in PIN_GROUPS
-                                                       and _name(item) in dropped)])
+    head, found, tail = runs(cell.items)
+    remaining = [run for run in found if not (isinstance(statement(run), Group) and statement(run).name in PIN_GROUPS
+                                              and _name(statement(run)) in dropped)]
+    kept = Group(cell.name, list(cell.args), joined(head, remaining, tail), cell.line, cell.source, cell.origin)
     found = []
     _references(kept, cell.label(), dropped, found)
     if found:
@@ -62,13 +63,16 @@ def subset(document, cells, pins=None):
     if missing:
         raise LibertyError(f"{library.label()} has no cell {', '.join(missing)}"
                            f"{_closest(missing[0], list(present))}")
-    kept = Group(library.name, list(library.args), [])
-    for item in library.items:
+    head, found, tail = runs(library.items)
+    chosen = []
+    for run in found:
+        item = statement(run)
         if isinstance(item, Group) and item.name == "cell":
-            name = _name(item)
-            if name not in cells:
+            if _name(item) not in cells:
                 continue
-            item = _keep_pins(item, pins) if pins else item
-        kept.items.append(copy.deepcopy(item))
+            if pins:
+                run = [_keep_pins(item, pins) if part is item else part for part in run]
+        chosen.append(run)
+    kept = Group(library.name, list(library.args), copy.deepcopy(joined(head, chosen, tail)))
     return Document(library=kept, leading=copy.deepcopy(document.leading),
                     trailing=copy.deepcopy(document.trailing), source=document.source)

@@ -26,9 +26,11 @@ class Origin:
         return self
 
 
+# An inline comment follows other text on its line, and is written back at the end of that line
 @dataclass
 class Comment:
     text: str
+    inline: bool = False
 
 
 @dataclass
@@ -104,11 +106,11 @@ class Group:
         self.items.append(Attribute(name, value))
 
     def remove(self, name):
-        kept = [item for item in self.items
-                if not (isinstance(item, (Attribute, Complex)) and item.name == name)]
-        removed = len(self.items) - len(kept)
-        self.items[:] = kept
-        return removed
+        head, found, tail = runs(self.items)
+        kept = [run for run in found
+                if not (isinstance(statement(run), (Attribute, Complex)) and statement(run).name == name)]
+        self.items[:] = joined(head, kept, tail)
+        return len(found) - len(kept)
 
     def number(self, name):
         value = self.attribute(name)
@@ -127,6 +129,33 @@ class Document:
     trailing: list[Comment] = field(default_factory=list)
     source: str | None = field(default=None, compare=False, repr=False)
     includes: list[str] = field(default_factory=list, compare=False, repr=False)
+
+
+# COMMENTS
+
+# A statement owns the comments on the lines above it and those after it on its own line, so that
+# they go wherever it goes. Inline comments after a group's opening brace are the group's head,
+# and comments after its last statement its tail; neither belongs to a statement.
+def runs(items):
+    head, found, pending = [], [], []
+    for item in items:
+        if not isinstance(item, Comment):
+            pending.append(item)
+            found.append(pending)
+            pending = []
+        elif item.inline and not pending:
+            (found[-1] if found else head).append(item)
+        else:
+            pending.append(item)
+    return head, found, pending
+
+
+def statement(run):
+    return next(item for item in run if not isinstance(item, Comment))
+
+
+def joined(head, found, tail):
+    return [*head, *(item for run in found for item in run), *tail]
 
 
 def unquote(text):

@@ -8,12 +8,29 @@ from recap.liberty.tree import Attribute, Comment, Complex, Group
 INDENT = "  "
 
 
+# An inline comment goes at the end of the line before it, unless that line ends in a // comment
+def _write_comment(comment, previous, pad, lines):
+    if comment.inline and lines and not (isinstance(previous, Comment) and previous.text.startswith("//")):
+        lines[-1] += f" {comment.text}"
+    else:
+        lines.append(f"{pad}{comment.text}")
+
+
+def _write_comments(comments, previous, lines):
+    for comment in comments:
+        _write_comment(comment, previous, "", lines)
+        previous = comment
+
+
 def _write_group(group, depth, lines):
     pad = INDENT * depth
     lines.append(f"{pad}{group.name} ({', '.join(group.args)}) {{")
     inner = pad + INDENT
+    previous = None
     for item in group.items:
-        if isinstance(item, Group):
+        if isinstance(item, Comment):
+            _write_comment(item, previous, inner, lines)
+        elif isinstance(item, Group):
             _write_group(item, depth + 1, lines)
         elif isinstance(item, Attribute):
             lines.append(f"{inner}{item.name} : {item.value};")
@@ -24,10 +41,9 @@ def _write_group(group, depth, lines):
             lines.append(f"{inner});")
         elif isinstance(item, Complex):
             lines.append(f"{inner}{item.name} ({', '.join(item.values)});")
-        elif isinstance(item, Comment):
-            lines.append(f"{inner}{item.text}")
         else:
             raise TypeError(f"cannot write {type(item).__name__} in group {group.name}")
+        previous = item
     lines.append(f"{pad}}}")
 
 
@@ -38,11 +54,12 @@ def write_group(group):
 
 
 def write(document):
-    lines = [comment.text for comment in document.leading]
+    lines = []
+    _write_comments(document.leading, None, lines)
     if lines:
         lines.append("")
     _write_group(document.library, 0, lines)
-    lines.extend(comment.text for comment in document.trailing)
+    _write_comments(document.trailing, document.library, lines)
     return "\n".join(lines) + "\n"
 
 
@@ -51,8 +68,12 @@ def encode(text):
 
 
 def write_file(document, path):
+    write_text(write(document), path)
+
+
+def write_text(text, path):
     path = Path(path)
-    data = encode(write(document))
+    data = encode(text)
     if path.suffix == ".gz":
         data = gzip.compress(data, mtime=0)
     mode = path.stat().st_mode & 0o777 if path.exists() else 0o644
