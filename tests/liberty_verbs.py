@@ -10,6 +10,7 @@ def verbs(source, folder):
         "diff": ["diff", source, str(TOOLKIT)],
         "get": ["get", source, "cell(buf_a)/area"],
         "edit": ["edit", source, output, "--set", "cell(buf_a)/area=1"],
+        "format": ["format", source, output],
         "subset": ["subset", source, output, "--cell", "buf_a"],
         "merge": ["merge", output, str(TOOLKIT), source],
         "scale": ["scale", source, output, "--capacitance", "pf"],

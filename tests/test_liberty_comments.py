@@ -129,6 +129,7 @@ def test_comment_at_the_end_of_a_line_is_written_there():
 
 
 @pytest.mark.parametrize("arguments", [
+    ["format", "{source}", "{output}"],
     ["edit", "{source}", "{output}", "--set", "cell(div_c)/area=0.75"],
     ["subset", "{source}", "{output}", "--cell", "inv_a", "--cell", "div_c"],
     ["merge", "{output}", "{source}"],

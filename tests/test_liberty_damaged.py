@@ -10,8 +10,8 @@ from recap.liberty.command import main
 
 TOOLKIT = Path(__file__).parent / "cases" / "liberty" / "toolkit.lib"
 TEXT = TOOLKIT.read_text()
-VERBS = ("check", "diff", "get", "edit", "subset", "merge", "scale", "bench")
-WRITERS = ("edit", "subset", "merge", "scale")
+VERBS = ("check", "diff", "get", "edit", "format", "subset", "merge", "scale", "bench")
+WRITERS = ("edit", "format", "subset", "merge", "scale")
 BUFFER_Y = "cell(buf_a)/pin(Y)/timing(related_pin=A,timing_type=combinational,timing_sense=positive_unate)"
 RECEIVER = "cell(buf_a)/pin(A)/receiver_capacitance()/receiver_capacitance1_rise(receiver_3)"
 
@@ -179,7 +179,7 @@ def with_nan():
     return TEXT.replace(RISE, SPREAD)
 
 
-@pytest.mark.parametrize("verb", ["check", "edit", "subset", "merge", "scale"])
+@pytest.mark.parametrize("verb", ["check", "edit", "format", "subset", "merge", "scale"])
 def test_nan_in_a_table_fails_at_its_row_naming_the_table(tmp_path, capsys, verb):
     damaged = tmp_path / "damaged.lib"
     damaged.write_text(with_nan())
@@ -239,7 +239,7 @@ def with_byte(text, where):
     return data.replace(where.encode(), where.encode().replace(b"#", b"\xa5"), 1)
 
 
-@pytest.mark.parametrize("verb", ["edit", "subset", "scale"])
+@pytest.mark.parametrize("verb", ["edit", "format", "subset", "scale"])
 def test_byte_in_a_comment_is_written_back_unchanged(tmp_path, verb):
     source = tmp_path / "comment.lib"
     text = TEXT.replace("    area : 0.125;\n", "    area : 0.125;\n    /* drawn by# hand */\n", 1)

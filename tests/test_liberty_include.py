@@ -13,7 +13,7 @@ INCLUDING = CASES / "including.lib"
 INCLUDED = CASES / "included_latch.lib"
 STATEMENT = "  include_file (included_latch.lib);\n"
 LATCH_AREA = "cell(latch_a)/area"
-VERBS = ("check", "diff", "get", "edit", "subset", "merge", "scale", "bench")
+VERBS = ("check", "diff", "get", "edit", "format", "subset", "merge", "scale", "bench")
 
 
 def line_of(text, fragment):
@@ -67,6 +67,7 @@ def test_included_file_is_found_from_any_working_folder(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("arguments", [
     ["edit", "{source}", "{output}", "--set", f"{LATCH_AREA}=0.5"],
+    ["format", "{source}", "{output}"],
     ["subset", "{source}", "{output}", "--cell", "latch_a"],
     ["merge", "{output}", "{source}"],
     ["scale", "{source}", "{output}", "--capacitance", "pf", "--time", "ns"],

@@ -249,7 +249,7 @@ def test_diff_in_both_orders(tmp_path, capsys):
 GARBLED = "library (toolkit) {\n  cell (a) {\n    area 1;\n  }\n}\n"
 
 
-@pytest.mark.parametrize("verb", ["check", "diff", "get", "edit", "subset", "merge", "scale"])
+@pytest.mark.parametrize("verb", ["check", "diff", "get", "edit", "format", "subset", "merge", "scale"])
 def test_missing_file_fails_naming_it(tmp_path, capsys, verb):
     missing = tmp_path / "missing.lib"
     assert main(verbs(str(missing), tmp_path)[verb]) == 2
@@ -257,7 +257,7 @@ def test_missing_file_fails_naming_it(tmp_path, capsys, verb):
     assert not (tmp_path / "out.lib").exists()
 
 
-@pytest.mark.parametrize("verb", ["check", "diff", "get", "edit", "subset", "merge", "scale"])
+@pytest.mark.parametrize("verb", ["check", "diff", "get", "edit", "format", "subset", "merge", "scale"])
 def test_garbled_file_fails_naming_file_and_line(tmp_path, capsys, verb):
     garbled = tmp_path / "garbled.lib"
     garbled.write_text(GARBLED)

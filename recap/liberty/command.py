@@ -11,7 +11,7 @@ from recap.liberty.path import check_tables, is_table, remove, set_value, show, 
 from recap.liberty.scale import normalise, scale
 from recap.liberty.speed import measure
 from recap.liberty.subset import subset
-from recap.liberty.write import encode, write, write_file
+from recap.liberty.write import encode, write, write_text
 
 
 class _Operation(argparse.Action):
@@ -42,9 +42,9 @@ def _read(path):
     return document
 
 
-def _write(document, path):
+def _write(document, path, text=None):
     try:
-        write_file(document, path)
+        write_text(write(document) if text is None else text, path)
     except OSError as error:
         raise LibertyError(f"cannot write: {error}", str(path)) from None
 
@@ -96,6 +96,17 @@ def verb_edit(arguments):
             remove(document, text)
     check_tables(parse(write(document), f"{arguments.output} as edited"))
     _write(document, arguments.output)
+    return 0
+
+
+def verb_format(arguments):
+    document = _read(arguments.input)
+    text = write(document)
+    found = differences(document, parse(text, f"{arguments.output} as written"))
+    if found:
+        raise LibertyError(f"the written file would differ from {arguments.input} in {len(found)} values, "
+                           f"first {found[0]}")
+    _write(document, arguments.output, text)
     return 0
 
 
@@ -159,6 +170,11 @@ def parser():
     edit.add_argument("--set", action=_Operation, const="set", metavar="PATH=VALUE")
     edit.add_argument("--remove", action=_Operation, const="remove", metavar="PATH")
     edit.set_defaults(run=verb_edit)
+
+    rewrite = verbs.add_parser("format", help="write a file unchanged in the toolkit's layout")
+    rewrite.add_argument("input")
+    rewrite.add_argument("output")
+    rewrite.set_defaults(run=verb_format)
 
     keep = verbs.add_parser("subset", help="keep named cells, and within them named pins")
     keep.add_argument("input")
