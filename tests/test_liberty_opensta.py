@@ -2,7 +2,7 @@ import os
 from pathlib import Path
 
 import pytest
-from opensta import messages, report, run
+from opensta import attempt, messages, report, run
 
 from recap.liberty import differences, read, scale, show, subset, write_file
 from recap.liberty.command import main
@@ -244,6 +244,26 @@ def test_scaled_copy_of_an_including_file_prints_as_the_one_file(tmp_path):
     warnings, lines = cells_report(scaled)
     assert warnings == []
     assert lines == cells_report(TOOLKIT)[1]
+
+
+# NAMES THAT A CELL DOES NOT DECLARE
+
+@pytest.mark.parametrize("name", ["and_b", "tristate_c", "bundle_d", "bus_e", "node_f"])
+def test_each_cell_that_check_warns_of_alone_makes_sta_crash(tmp_path, name):
+    from test_liberty_warnings import NAMES, WARNED
+    assert name in WARNED
+    alone = tmp_path / f"{name}.lib"
+    write_file(subset(read(NAMES), [name]), alone)
+    code, output = attempt("report_cells.tcl", lib=alone)
+    assert code < 0, f"sta exited {code} on {name}:\n{output[-2000:]}"
+
+
+def test_cells_that_check_passes_read_without_warning(tmp_path):
+    from test_liberty_warnings import CLEAN, NAMES
+    clean = tmp_path / "clean.lib"
+    write_file(subset(read(NAMES), CLEAN), clean)
+    warnings, lines = cells_report(clean)
+    assert warnings == [] and sorted(blocks(lines)) == sorted(CLEAN)
 
 
 # SINGLE PRECISION

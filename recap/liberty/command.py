@@ -5,6 +5,7 @@ import traceback
 
 from recap.liberty.compare import differences
 from recap.liberty.errors import LibertyError
+from recap.liberty.lint import warnings
 from recap.liberty.merge import merge
 from recap.liberty.parse import parse, read
 from recap.liberty.path import check_tables, is_table, remove, set_value, show, split_assignment
@@ -59,6 +60,8 @@ def verb_check(arguments):
     print(", ".join(f"{count} {name}" for name, count in tally.items()))
     for line in found:
         print(line)
+    for line in warnings(document):
+        print(line, file=sys.stderr)
     if found:
         print(f"{arguments.file}: the round trip changed {len(found)} values", file=sys.stderr)
         return 1
