@@ -74,21 +74,31 @@ A damaged file fails with exit 2 and leaves no output. Exit 1 stays reserved for
 - Every verb fails on a byte that is not UTF-8, at its line, unless the byte lies inside a comment. There it is kept and written back unchanged, as OpenSTA reads such a file.
 - Every verb fails on a UTF-8 byte order mark outside a comment or string, at its line, since OpenSTA refuses the file too.
 - Every verb fails on a number out of the range of a double outside a comment, at its line. That is a number that overflows to infinity, such as `1e400`, or one whose nonzero digits underflow to zero, such as `1e-400`. scale also fails on a value that its conversion would take out of that range. OpenSTA reads a table value in single precision and drops one past about 3.4e38 with a warning, which we do not check.
-- check, edit, subset, merge and scale fail on a table whose values do not fit its indices, naming the file, the line and the table's path. get does the same when asked for that table. A value that is not a number, such as `nan`, is named with its row, at the row's line.
+- check, edit, format, subset, merge and scale fail on a table whose values do not fit its indices, naming the file, the line and the table's path. get does the same when asked for that table. A value that is not a number, such as `nan`, is named with its row, at the row's line.
 - A file that ends inside a group names the innermost group still open and the line where it opens.
 
 A path names groups by their arguments and, for repeated groups, by their keys: `related_pin`, `timing_type`, `timing_sense` and `when` for timing groups. Expressions match without regard to spacing or enclosing parentheses, and an empty key (`when=`) matches a group that has none. A path that matches no group, or several, fails and lists the candidates.
 
 | verb | example |
 |---|---|
-| check | `recap liberty check lib.lib` parses, writes and parses again, prints the counts of cells, pins, timing groups and tables, and exits 1 on any difference |
+| check | `recap liberty check lib.lib` parses, writes and parses again, prints the counts of cells, pins, timing groups and tables, and exits 1 on any difference; it warns of the cells named below, which crash OpenSTA |
 | diff | `recap liberty diff a.lib b.lib` prints one line for each semantic difference and exits 1 if there is any; `--normalise` first converts `b.lib` to the units of `a.lib` |
 | get | `recap liberty get lib.lib 'cell(DFFASRHQNx1_ASAP7_75t_R)/pin(QN)/timing(related_pin=SETN,timing_type=clear,when=(CLK * RESETN))/cell_fall'` prints the table's indices and values |
 | edit | `recap liberty edit in.lib out.lib --set 'cell(DFFHQNx2_ASAP7_75t_R)/pin(CLK)/capacitance=0.48' --remove 'cell(DFFHQNx2_ASAP7_75t_R)/pin(CLK)/receiver_capacitance'` applies each change in order; a table is set as rows separated by `;` and must fit its indices |
+| format | `recap liberty format in.lib out.lib` writes the file unchanged in the toolkit's layout, which normalises it or tests the writer, and fails if the written file would read back with any value changed |
 | subset | `recap liberty subset in.lib out.lib --cell ICGx2_ASAP7_75t_R --cell DFFHQNx2_ASAP7_75t_R` keeps the named cells; `--pin` keeps only the named pins, and is refused while a kept group names a dropped pin |
 | merge | `recap liberty merge out.lib build/lib/cells/*.lib` joins files of one library with equal headers, of any size; files of one cell are joined when they differ only in disjoint timing groups |
 | scale | `recap liberty scale in.lib out_pf.lib --capacitance pf --time ns` converts every value that carries those units, indices included, and internal power with the capacitance unit |
 | bench | `recap liberty bench lib.lib` times our reader, liberty-parser and OpenSTA's read_liberty on one file |
+
+Comments go with the statements they describe. A statement owns the comments on the lines directly above it and those after it on its own line, so merge, subset and edit move or drop them with it, and merge does so in either order of its inputs. A comment at the end of a line is written back at the end of that line. The comments after a group's opening brace and those after its last statement stay with the group.
+
+check judges the Liberty text and its tables. The file must parse, every table must fit its indices, and a round trip through our writer must keep every value. Three faults pass all of that, yet each makes OpenSTA 3.1.0 crash while it reads the cell. check names each at its file and line on stderr as a warning and still exits 0, since the round trip holds.
+- A `function` or `three_state` names something that the cell does not declare. The cell declares its pins, pg_pins, buses and bundles, the members of each bundle, and the internal nodes of its `ff`, `latch`, `ff_bank`, `latch_bank` and `statetable` groups, such as IQ and IQN.
+- A `function` or `three_state` names a bus bit outside the range of the bus's `bus_type`, such as `D[4]` of a bus from 0 to 3.
+- A `bundle` has no `members`.
+
+check judges nothing else that OpenSTA may refuse or read otherwise. That includes the names in `when`, `related_pin` and the attributes of ff and latch groups, the bits of a bus whose `bus_type` it cannot find, and whether the values are plausible. The OpenSTA tests hold that each warned cell alone crashes OpenSTA 3.1.0 and that cells check passes read without a warning.
 
 We read `include_file (name);` as OpenSTA does, with two differences. Every verb reads the named file, plain or `.gz`, in whatever group the statement stands, so check, get, diff and the rest see its cells. The verbs that write put the included statements in place of `include_file`, so their output stands alone. A missing file, a statement naming other than one file, or an `include_file` inside an included file fails with exit 2 at its line.
 
