@@ -281,3 +281,17 @@ def test_known_miss_table_value_past_single_precision(tmp_path, capsys):
     assert "20 tables" in capsys.readouterr().out
     warnings, _ = cells_report(large)
     assert f"Warning 1310: LIBRARY line {line}, 1e39 is not a float." in warnings
+
+
+def test_known_miss_double_slash_comment(tmp_path, capsys):
+    # Listed miss. Our reader takes a // comment to the end of its line and check passes the file without a
+    # word, while OpenSTA 3.1.0 stops on it.
+    text = TOOLKIT.read_text()
+    opening = text.index("{", text.index("library")) + 1
+    commented = tmp_path / "commented.lib"
+    commented.write_text(text[:opening] + "\n  // a comment that OpenSTA refuses" + text[opening:])
+    assert main(["check", str(commented)]) == 0
+    assert "warning" not in capsys.readouterr().err
+    code, output = attempt("report_cells.tcl", lib=commented)
+    assert code != 0 or "Error" in output
+    assert attempt("report_cells.tcl", lib=TOOLKIT)[0] == 0
