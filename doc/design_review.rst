@@ -382,3 +382,33 @@ Review of the changed plan (the cost of a library)
      - ``tests/test_corner_proofs.py`` (a copy in another folder finds its records, another ngspice version
        gives another key, a damaged record is named in a warning and run again, a missing or garbled records
        file fails).
+   * - 36
+     - The named levers do not reach the allotments: without the merge proof's full-netlist runs and with
+       29% less a transient, ``make lib`` would still take about 22 minutes on two cores against 20.
+     - medium
+     - Each lever was proven by a second simulation at its old setting before it was taken. The merge proof's
+       records and the cells and pins running at once on one pool change no figure. The rx bench took a
+       20 ps ceiling under its own step proof in every run. The characteriser's 20 ps ceiling held at the
+       corners but moved output transitions at the nominal point by up to 9.8 times the allowance, so it was
+       not taken. ``recap plan`` prints each CI step's estimate against its allotment from the rates that the
+       last build measured, and the steps still over stand on ``signoff/pending`` with their measured minutes.
+     - ``recap benchmark --step 20`` at commit 4e4225e (doc/method.rst, section The cost of a library), the rx
+       bench's step proof, ``tests/test_corner_proofs.py``, ``tests/test_bench_step.py``,
+       ``tests/test_cells_at_once.py``, ``tests/test_budget.py``.
+   * - 37
+     - A single fresh-clone run under the allotments would spend the margin, since two runs of commits that
+       differ only in documentation took 60 minutes 50 seconds and 62 minutes 40 seconds.
+     - medium
+     - A step counts as within its allotment when it holds on two fresh-clone runs on two cores, and both runs'
+       stage times are given.
+     - The two fresh-clone runs of this change in doc/method.rst, section The cost of a library.
+   * - 38
+     - A figure "no worse than the run-to-run spread" cannot be met, since the runs are deterministic and a
+       second run reads the cache.
+     - low
+     - Every signoff figure stays within its bound, and a figure that moves is named with its move against the
+       time-step proof's allowance at its points. The characteriser's decks did not change, so the built
+       library equals the committed one. The rx bench's worst ratios moved by at most 0.0015, and no direct
+       value of its six benches by more than 0.088 of the step proof's allowance.
+     - signoff's rebuilt check, which finds the built library equal to the committed one, and the rx bench's
+       step proof in every run.

@@ -436,6 +436,48 @@ corners alone, which the review of the plan measured on three cells, would have 
 step proof of ``recap benchmark --step PS`` runs the nominal point as well. A ceiling for the initialising
 sequence alone would keep the measured window as it is, but ngspice holds one ceiling for a whole transient.
 
+Two fresh-clone runs of commit cf2b178 on two cores each (``fresh-ci 0,1`` and ``fresh-ci 2,3`` at once, with
+an empty HOME) were green and ended SIGNOFF PASS. The library they built equals the committed one, and signoff's
+figures equal those of commit 6b9bd95 but for the rx worst ratios, which moved by at most 0.0015. Their steps
+took these minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI step
+     - first run
+     - second run
+     - allotment
+   * - set-up
+     - 0:50
+     - 0:50
+     - 2
+   * - unit tests
+     - 2:31
+     - 2:32
+     - 4
+   * - ``make lib``
+     - 26:06
+     - 26:02
+     - 20
+   * - signoff with its faults
+     - 9:46
+     - 9:51
+     - 12
+   * - report
+     - 3:47
+     - 3:56
+     - 3
+   * - whole run
+     - 43:00
+     - 43:11
+     - 60
+
+``make lib`` and the report stay over their allotments, and ``budget:ci_two_cores`` stays on
+``signoff/pending`` with these minutes. The build ran 2,871 transients in 3,120 s of ngspice on its two
+workers, so without a cheaper transient it cannot reach 20 minutes. signoff runs its own logic and arcs checks
+beside our benches, so its wall time is less than the sum of its checks' times.
+
 Netlist preparation
 -------------------
 

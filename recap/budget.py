@@ -13,12 +13,13 @@ ALLOTMENTS = {"set-up": 2, "unit tests": 4, "make lib": 20, "signoff": 12, "repo
 # MEASURED FIGURES
 
 MEASURED = {
-    # CI on 2 cores at 6b9bd95
-    "set-up minutes": 1.5,
-    # CI on 2 cores at 6b9bd95
-    "unit test minutes": 3.2,
-    # signoff's liberty, reference, logic and arcs checks on 2 cores at f472a19 (2, 9, 129 and 195 s)
-    "signoff check seconds": 335.0,
+    # the fresh-clone CI runs on 2 cores at cf2b178, 50 s both
+    "set-up minutes": 0.83,
+    # the same runs, 151 and 152 s
+    "unit test minutes": 2.53,
+    # The wall time that signoff's own checks add to our benches and faults, which they run beside: the signoff
+    # step of the same runs (586 and 591 s) less this module's estimate of our benches and faults there (478 s)
+    "signoff check seconds": 110.0,
     # the report's stage study on 2 cores at f472a19, 84 transients in 127 s
     "stage transient seconds": 3.0,
     # the CharLib section on 2 cores at f472a19, 86 s with its virtual environment for 28 runs that go one at a
