@@ -593,8 +593,8 @@ The rx bench judges charges alone, and its transients take a 20 ps time step cei
 and the paths and stage benches keep 5 ps. Every run of the bench proves its ceiling by a second simulation.
 The state of its merge proof runs again at 5 ps at each of its points that lies at its least or greatest slew
 or load, and at its middle point, and the bench stops if any charge of either edge differs by more than 0.1%
-or 0.01 fF. One run of each bench on two cores with a fresh cache, at commit 41a4119 against the same bench at
-5 ps, gave these figures. The time at 20 ps holds the reference runs.
+or 0.01 fF. One run of each bench on two cores with a fresh cache, at commit 41a4119 against the bench of commit
+a4942d1 at 5 ps, gave these figures. The time at 20 ps holds the reference runs.
 
 .. list-table::
    :header-rows: 1
