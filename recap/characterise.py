@@ -323,8 +323,8 @@ def rate(cell):
 def rx_counts(plan):
     # At most: each pin-level edge at three off-grid slews, each scalar and range end at its own point, and
     # every history that the bench enumerates for a pin's timing groups at the nine off-grid points of their
-    # tables, with one more point on the full netlist as the merge proof and the step proof's four corners and
-    # middle point again at the reference step
+    # tables, with one more point on the full netlist as the merge proof and the step proof's points again at the
+    # reference step
     model = CellModel(plan.group, plan.cell)
     direct = RX_STEP_POINTS
     for pin in plan.inputs:
@@ -380,12 +380,8 @@ def _session(context, plan, state, points):
 
 
 def _run_one(arguments):
-    # The seconds of a session that ngspice ran, or None where the cache held it
     session, build = arguments
-    cached = spice.cached(session, build)
-    started = time.monotonic()
-    points = spice.run(session, build)
-    return points, None if cached else time.monotonic() - started
+    return spice.run_timed(session, build)
 
 
 def run_all(context, work, stage):
@@ -730,14 +726,7 @@ class CellRun:
               f"{self.used}", file=sys.stderr, flush=True)
 
         # Each pin's stages depend on its own states alone, so the pins run at once
-        with ThreadPoolExecutor(max_workers=len(self.plan.inputs)) as threads:
-            futures = [threads.submit(self.run_pin, pin) for pin in self.plan.inputs]
-            finished, _ = wait(futures, return_when=FIRST_EXCEPTION)
-            failed = [future for future in finished if future.exception() is not None]
-            if failed:
-                self.context.stopped.set()
-                wait(futures)
-                raise failed[0].exception()
+        at_once(self.context, [lambda pin=pin: self.run_pin(pin) for pin in self.plan.inputs])
         return self.summary()
 
     def run_pin(self, pin):
@@ -817,17 +806,25 @@ def run_cells(context, plans):
     # fill the cores while one cell waits at the end of a stage. The cell with the most planned transients
     # starts first, since it ends the build.
     ordered = sorted(plans, key=lambda plan: -sum(planned_counts(plan).values()))
-    with ThreadPoolExecutor(max_workers=len(plans)) as threads:
-        futures = {threads.submit(CellRun(context, plan).run): plan.cell for plan in ordered}
+    summaries = at_once(context, [CellRun(context, plan).run for plan in ordered], cancel=True)
+    found = {plan.cell: summary for plan, summary in zip(ordered, summaries)}
+    return {plan.cell: found[plan.cell] for plan in plans}
+
+
+def at_once(context, calls, cancel=False):
+    # Each call in a thread of its own; the first failure stops the build with its own error, after the other
+    # threads have ended, and with cancel the sessions still queued on the pool are dropped
+    with ThreadPoolExecutor(max_workers=len(calls)) as threads:
+        futures = [threads.submit(call) for call in calls]
         finished, _ = wait(futures, return_when=FIRST_EXCEPTION)
         failed = [future for future in finished if future.exception() is not None]
         if failed:
             context.stopped.set()
-            context.pool.shutdown(wait=False, cancel_futures=True)
+            if cancel:
+                context.pool.shutdown(wait=False, cancel_futures=True)
             wait(futures)
             raise failed[0].exception()
-    found = {futures[future]: future.result() for future in futures}
-    return {plan.cell: found[plan.cell] for plan in plans}
+    return [future.result() for future in futures]
 
 
 class MergeProof:

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from functools import lru_cache
 from importlib import resources
@@ -346,21 +347,23 @@ def ngspice_environment():
     return {name: value for name, value in os.environ.items() if name != "SPICE_USERINIT_DIR"}
 
 
-def cached(session, build):
-    return (Path(build) / "cache" / f"{cache_key(session, deck_text(session))}.json").is_file()
-
-
 def run(session, build):
+    return run_timed(session, build)[0]
+
+
+def run_timed(session, build):
+    # The points and the seconds that ngspice took, or None where the cache held them
     text = deck_text(session)
     key = cache_key(session, text)
     cache = Path(build) / "cache" / f"{key}.json"
     if cache.is_file():
         try:
-            return cached_points(session, cache)
+            return cached_points(session, cache), None
         except ValueError as damage:
             print(f"recap: warning: cache entry {cache} is damaged ({damage}); it is ignored, and the run "
                   f"that follows replaces it", file=sys.stderr, flush=True)
 
+    started = time.monotonic()
     folder = Path(build) / "runs" / f"w{os.getpid()}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"osdi {session.osdi}\n")
@@ -382,4 +385,4 @@ def run(session, build):
     temporary.write_text(json.dumps(points))
     temporary.replace(cache)
     deck.unlink()
-    return points
+    return points, time.monotonic() - started

@@ -76,13 +76,12 @@ def test_stage_after_another_cell_failed_runs_nothing(tmp_path):
 
 
 def test_build_times_only_the_sessions_that_ngspice_ran(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "cached", lambda session, build: session.state_key == "CACHED")
-    monkeypatch.setattr(spice, "run", lambda session, build: [{"slew": slew} for slew in session.points])
+    monkeypatch.setattr(spice, "run_timed", lambda session, build: (
+        [{"slew": slew} for slew in session.points], None if session.state_key == "CACHED" else 1.5))
     monkeypatch.setattr(characterise, "_session",
                         lambda context, plan, state, points: SimpleNamespace(state_key=state.key, points=points))
     context = Context(kit=Kit(), build=tmp_path, conditions=measure.Conditions(vdd=0.7), netlists={}, jobs=1)
     work = [(plan("CELL"), SimpleNamespace(key="RAN"), [5.0, 10.0]),
             (plan("CELL"), SimpleNamespace(key="CACHED"), [20.0])]
     assert run_all(context, work, "grid") == [[{"slew": 5.0}, {"slew": 10.0}], [{"slew": 20.0}]]
-    transients, seconds = context.timed["CELL"]
-    assert transients == 2 and seconds >= 0.0 and context.done == 3
+    assert context.timed["CELL"] == [2, 1.5] and context.done == 3
