@@ -390,11 +390,15 @@ Review of the changed plan (the cost of a library)
        records and the cells and pins running at once on one pool change no figure. The rx bench took a
        20 ps ceiling under its own step proof in every run. The characteriser's 20 ps ceiling held at the
        corners but moved output transitions at the nominal point by up to 9.8 times the allowance, so it was
-       not taken. ``recap plan`` prints each CI step's estimate against its allotment from the rates that the
-       last build measured, and the steps still over stand on ``signoff/pending`` with their measured minutes.
-     - ``recap benchmark --step 20`` at commit 4e4225e (doc/method.rst, section The cost of a library), the rx
-       bench's step proof, ``tests/test_corner_proofs.py``, ``tests/test_bench_step.py``,
-       ``tests/test_cells_at_once.py``, ``tests/test_budget.py``.
+       not taken, nor were a 10 ps ceiling, shorter or shared initialising sequences and the KLU solver. The
+       report's studies run at once and CharLib's environment is made at set-up. ``recap plan`` prints each CI
+       step's estimate against its allotment from the rates that the last build measured, and the steps still
+       over stand on ``signoff/pending`` with their measured minutes.
+     - ``recap benchmark --step 20`` at commit 4e4225e and ``--step 10`` on the build of 47aa068 (doc/method.rst,
+       section The cost of a library), the rx bench's step proof, ``tests/test_corner_proofs.py``,
+       ``tests/test_bench_step.py``, ``tests/test_cells_at_once.py``, ``tests/test_budget.py``,
+       ``tests/test_report.py`` and ``tests/test_charlib.py`` (studies at once, CharLib's environment), and the
+       listed miss ``test_known_miss_quiet_time_before_the_edge_moves_a_transition``.
    * - 37
      - A single fresh-clone run under the allotments would spend the margin, since two runs of commits that
        differ only in documentation took 60 minutes 50 seconds and 62 minutes 40 seconds.

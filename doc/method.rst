@@ -478,6 +478,37 @@ took these minutes.
 workers, so without a cheaper transient it cannot reach 20 minutes. signoff runs its own logic and arcs checks
 beside our benches, so its wall time is less than the sum of its checks' times.
 
+We then measured four more levers for ``make lib`` on the build of commit 47aa068, and took none of them.
+
+* A 10 ps ceiling. ``recap benchmark --step 10`` put 8 of 250 figures beyond the allowance, all of them output
+  transitions, the worst DFFLQNx1's QN transition at the nominal point (62.547 against 62.981 ps, 6.9 times
+  the allowance). It cut the median time of a transient by 11 to 27% on five cells, and not at all on SDFHx1.
+* Shorter waits in the initialising sequence. A probe outside the project's commands ran every nominal state
+  of the six cells (346 transients) against the build's figures. It kept the 8 ps/fF of a step only where the
+  cell's function lets an output change. With the 200 ps base this saved 2.9% of the time points, and with a
+  100 ps base 14.8%. Both moved QN transitions of DFFASRHQNx1's asynchronous states by up to 3.6 times the
+  allowance (59.346 against 59.559 ps). A longer wait, 300 ps a step, moved the same transitions by up to 3.0
+  times (59.376 against 59.552 ps). These figures therefore depend on how long the cell sat quiet before the
+  edge, by more than the merge proof allows, so no lever that changes the sequence's timing can pass the
+  proof. ``test_known_miss_quiet_time_before_the_edge_moves_a_transition`` holds that case, and it stands on
+  ``signoff/pending``.
+* One sequence shared by the slews of a state at one load. ngspice 45 can pause a transient before the edge
+  and go on from a snapshot (``snsave`` and ``snload``), so the sequence would run once a load. A pause and
+  resume alone, with no change of slew, moved DFFASRHQNx1's nominal QN crossing of a CLK state from 856.70 to
+  856.81 ps, 2.2 times the allowance, while a 1 ps ceiling gave 856.66 ps. The shared sequence is therefore
+  less accurate than the transient it would replace.
+* ngspice's KLU solver. It took 1.90 s against 0.74 s for Sparse 1.3 on one DFFASRHQNx1 transient.
+
+``make lib`` thus stays at about 23 to 26 minutes on two cores. The allotment of 20 minutes assumed the 20 ps
+ceiling, which failed its proof, and no other cheaper transient has passed.
+
+The report's three studies now run at once, each in a process of its own. The stage study, the random score
+and the CharLib comparison took 198, 112 and 33 core-seconds on two cores on the same build, one after the
+other, so the report is bound by its processor time. CharLib's virtual environment, which took 37 s of the
+report before, is made by ``make setup`` with the project's own (``.venv-charlib``), and the report only
+checks its versions. The report then took 179 s on cores 0 and 1, where the three studies alone had taken
+218 s one after the other with the install.
+
 Netlist preparation
 -------------------
 

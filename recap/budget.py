@@ -13,18 +13,19 @@ ALLOTMENTS = {"set-up": 2, "unit tests": 4, "make lib": 20, "signoff": 12, "repo
 # MEASURED FIGURES
 
 MEASURED = {
-    # the fresh-clone CI runs on 2 cores at cf2b178, 50 s both
-    "set-up minutes": 0.83,
+    # the fresh-clone CI runs on 2 cores at cf2b178, 50 s both, and the 44 s that CharLib's environment took
+    # on its own here when make setup took it in
+    "set-up minutes": 1.57,
     # the same runs, 151 and 152 s
     "unit test minutes": 2.53,
     # The wall time that signoff's own checks add to our benches and faults, which they run beside: the signoff
     # step of the same runs (586 and 591 s) less this module's estimate of our benches and faults there (478 s)
     "signoff check seconds": 110.0,
-    # the report's stage study on 2 cores at f472a19, 84 transients in 127 s
-    "stage transient seconds": 3.0,
-    # the CharLib section on 2 cores at f472a19, 86 s with its virtual environment for 28 runs that go one at a
-    # time, so that each counts as 6.1 core-seconds
-    "CharLib run seconds": 6.1,
+    # the report's stage study alone on 2 cores on the build of 47aa068, 84 transients in 198 core-seconds
+    "stage transient seconds": 2.36,
+    # the CharLib section alone on the same build, 33 core-seconds for 28 runs with its environment made by
+    # make setup
+    "CharLib run seconds": 1.19,
 }
 
 # Core-seconds of one rx bench run at the 20 ps ceiling, from one bench of each cell on 2 cores at 41a4119 with

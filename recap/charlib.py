@@ -14,6 +14,7 @@ from recap.netlist import write_cell
 from recap.report import ReportError, write_rows
 
 ROOT = Path(__file__).resolve().parent.parent
+CHARLIB_VENV = ROOT / ".venv-charlib"
 VERSIONS = {"charlib": "1.0.0", "PySpice": "1.5"}
 PINS = ("CLK", "D")
 EDGES = ("rise", "fall")
@@ -185,11 +186,27 @@ def first_lines(text, count=ERROR_LINES):
     return lines[start:start + count]
 
 
-def install(folder):
+def _versions(python):
+    # The pinned packages' versions and the shim's import in that environment, or the query's error lines
+    query = ("import importlib.metadata as m, json, recap.charlib_run; "
+             f"print(json.dumps({{name: m.version(name) for name in {sorted(VERSIONS)!r}}}))")
+    result = subprocess.run([str(python), "-c", query], capture_output=True, text=True, check=False)
+    if result.returncode != 0:
+        return None, first_lines(result.stderr)
+    try:
+        return json.loads(result.stdout), []
+    except ValueError:
+        return None, [f"the query printed {result.stdout.strip()[:200]!r}, not the versions"]
+
+
+def install(venv=CHARLIB_VENV):
     # CharLib pins numpy below 2 and liberty-parser 0.0.16, which the project's own environment cannot take,
-    # so the extra goes into a virtual environment of its own
-    venv = Path(folder).resolve() / "venv"
+    # so the extra goes into a virtual environment of its own. make's set-up builds it, and the report
+    # installs only what that environment lacks.
+    venv = Path(venv).resolve()
     python = venv / "bin" / "python"
+    if python.exists() and _versions(python)[0] == VERSIONS:
+        return python, dict(VERSIONS)
     steps = []
     if not python.exists():
         steps.append([sys.executable, "-m", "venv", str(venv)])
@@ -198,12 +215,9 @@ def install(folder):
         result = subprocess.run(step, capture_output=True, text=True, check=False)
         if result.returncode != 0:
             raise CharlibFailure("install", " ".join(step), first_lines(result.stdout + result.stderr))
-    query = ("import importlib.metadata as m, json; "
-             f"print(json.dumps({{name: m.version(name) for name in {sorted(VERSIONS)!r}}}))")
-    result = subprocess.run([str(python), "-c", query], capture_output=True, text=True, check=False)
-    if result.returncode != 0:
-        raise CharlibFailure("version query", f"{python} -c ...", first_lines(result.stderr))
-    versions = json.loads(result.stdout)
+    versions, lines = _versions(python)
+    if versions is None:
+        raise CharlibFailure("version query", f"{python} -c ...", lines)
     if versions != VERSIONS:
         raise CharlibFailure("install", f"{python} -m pip install", [f"installed {versions}, pinned {VERSIONS}"])
     return python, versions
@@ -431,7 +445,7 @@ def charlib_section(build, folder):
             raise ReportError(f"CharLib comparison, our side of {short(cell)}: {error}") from None
         findings["cells"][cell] = {"slew": slew, "loads": loads, "ours": side}
     try:
-        python, versions = install(work)
+        python, versions = install()
         findings["versions"] = versions
     except CharlibFailure as failure:
         findings["install"] = {"step": failure.step, "command": failure.command, "lines": failure.lines}

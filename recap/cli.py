@@ -258,13 +258,14 @@ def command_report(arguments):
                                                                      jobs)),
                 ("charlib", charlib.charlib_section)]
     command = f"recap report --seed {arguments.seed} --points {arguments.points}"
+    started = time.monotonic()
     path, findings = report.build_report(Path(arguments.build), kit.liberty, sections, command)
     summaries = [("stage", report.stage_summary), ("score", report.score_summary),
                  ("charlib", charlib.charlib_summary)]
     doc = report.write_doc(findings, summaries, arguments.doc)
     for name, summarise in summaries[1:]:
         print("\n".join(summarise(findings[name])))
-    print(f"recap: wrote {path} and {doc}")
+    print(f"recap: wrote {path} and {doc} in {time.monotonic() - started:.0f} s")
 
 
 # ENTRY

@@ -1,8 +1,11 @@
 import csv
 import json
+import multiprocessing
 import shutil
 import statistics
 import subprocess
+import traceback
+from multiprocessing import connection
 from pathlib import Path
 
 from recap.bench.common import BenchError
@@ -327,19 +330,85 @@ def build_report(build, shipped, sections, command):
     steps = [("capacitance", lambda: capacitance_section(library, shipped, staging)),
              ("variation", lambda: variation_section(summaries, staging)),
              ("miller", lambda: miller_section(build / "char" / "miller.csv", staging))]
-    steps += [(name, lambda section=section: section(build, staging)) for name, section in sections]
-    for name, step in steps:
-        try:
-            section_lines, findings[name] = step()
-        except (ReportError, BenchError, OSError) as error:
-            shutil.rmtree(staging)
-            raise ReportError(f"section {name}: {error}") from None
-        lines += section_lines
+    try:
+        with SectionProcesses(sections, build, staging) as studies:
+            for name, step in steps:
+                try:
+                    section_lines, findings[name] = step()
+                except (ReportError, BenchError, OSError) as error:
+                    raise ReportError(f"section {name}: {error}") from None
+                lines += section_lines
+            for name, (section_lines, found) in studies.outcomes():
+                lines += section_lines
+                findings[name] = found
+    except ReportError:
+        shutil.rmtree(staging)
+        raise
     (staging / "report.md").write_text("\n".join(lines) + "\n")
     if folder.exists():
         shutil.rmtree(folder)
     staging.rename(folder)
     return folder / "report.md", findings
+
+
+# SECTIONS AT ONCE
+
+def _section_process(call, build, staging, sender):
+    try:
+        sender.send(("done", call(build, staging)))
+    except (ReportError, BenchError, OSError) as error:
+        sender.send(("failed", str(error)))
+    except Exception:
+        sender.send(("failed", f"crashed: {traceback.format_exc().strip().splitlines()[-1]}"))
+    finally:
+        sender.close()
+
+
+class SectionProcesses:
+    # Each study runs in a process of its own, forked before this process or any study starts a pool, so that
+    # the serial runs and the CharLib check overlap the others' transients. The first study to fail ends the
+    # others, and so does leaving the block early.
+    def __init__(self, sections, build, staging):
+        self.sections = list(sections)
+        self.build, self.staging = build, staging
+        self.started = {}
+        self.finished = False
+
+    def __enter__(self):
+        context = multiprocessing.get_context("fork")
+        for name, call in self.sections:
+            receiver, sender = context.Pipe(duplex=False)
+            process = context.Process(target=_section_process, args=(call, self.build, self.staging, sender))
+            process.start()
+            sender.close()
+            self.started[receiver] = (name, process)
+        return self
+
+    def outcomes(self):
+        found = {}
+        waiting = list(self.started)
+        while waiting:
+            for receiver in connection.wait(waiting):
+                waiting.remove(receiver)
+                name, process = self.started[receiver]
+                try:
+                    state, value = receiver.recv()
+                except EOFError:
+                    process.join()
+                    state, value = "failed", f"its process ended with exit code {process.exitcode} and no result"
+                if state != "done":
+                    raise ReportError(f"section {name}: {value}")
+                found[name] = value
+        self.finished = True
+        return [(name, found[name]) for name, _ in self.sections]
+
+    def __exit__(self, *failure):
+        for receiver, (_, process) in self.started.items():
+            if not self.finished:
+                process.terminate()
+            process.join()
+            receiver.close()
+        return False
 
 
 def write_doc(findings, sections, path):

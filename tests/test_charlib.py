@@ -177,3 +177,71 @@ def test_install_failure_names_the_command_and_gives_no_charlib_figure():
     assert "| DHLx1 | not run | not run |" in text
     summary = "\n".join(charlib.charlib_summary(findings))
     assert "No CharLib figure is given" in summary
+
+
+# ITS ENVIRONMENT
+
+FAKE_PYTHON = """#!/bin/sh
+echo "$*" >> "{log}"
+if [ "$1" = "-m" ]; then
+  [ -e "{folder}/pip_fails" ] && {{ echo "ERROR: No matching distribution found for charlib==1.0.0"; exit 1; }}
+  touch "{folder}/installed"
+  exit 0
+fi
+[ -e "{folder}/installed" ] || {{ echo "ModuleNotFoundError: No module named 'charlib'" >&2; exit 1; }}
+cat "{folder}/versions"
+"""
+
+
+def _environment(tmp_path, versions, installed):
+    python = tmp_path / "venv" / "bin" / "python"
+    python.parent.mkdir(parents=True)
+    python.write_text(FAKE_PYTHON.format(log=tmp_path / "calls", folder=tmp_path))
+    python.chmod(0o755)
+    (tmp_path / "versions").write_text(json.dumps(versions))
+    if installed:
+        (tmp_path / "installed").touch()
+    return tmp_path / "venv"
+
+
+def _pip_calls(tmp_path):
+    calls = (tmp_path / "calls").read_text().splitlines() if (tmp_path / "calls").exists() else []
+    return [call for call in calls if call.startswith("-m pip")]
+
+
+def test_ready_environment_installs_nothing(tmp_path):
+    venv = _environment(tmp_path, charlib.VERSIONS, installed=True)
+    assert charlib.install(venv) == (venv / "bin" / "python", charlib.VERSIONS)
+    assert _pip_calls(tmp_path) == []
+
+
+def test_environment_without_the_extra_installs_it(tmp_path):
+    venv = _environment(tmp_path, charlib.VERSIONS, installed=False)
+    assert charlib.install(venv)[1] == charlib.VERSIONS
+    assert len(_pip_calls(tmp_path)) == 1 and _pip_calls(tmp_path)[0].endswith("[charlib]")
+
+
+def test_environment_with_other_versions_is_installed_again_and_then_fails(tmp_path):
+    other = {**charlib.VERSIONS, "charlib": "1.0.1"}
+    venv = _environment(tmp_path, other, installed=True)
+    with pytest.raises(charlib.CharlibFailure) as failure:
+        charlib.install(venv)
+    assert failure.value.step == "install" and "pinned" in failure.value.lines[0]
+    assert len(_pip_calls(tmp_path)) == 1
+
+
+def test_failed_install_names_its_command_and_error(tmp_path):
+    venv = _environment(tmp_path, charlib.VERSIONS, installed=False)
+    (tmp_path / "pip_fails").touch()
+    with pytest.raises(charlib.CharlibFailure) as failure:
+        charlib.install(venv)
+    assert failure.value.step == "install" and "-m pip install" in failure.value.command
+    assert failure.value.lines == ["ERROR: No matching distribution found for charlib==1.0.0"]
+
+
+def test_environment_that_cannot_answer_after_its_install_fails(tmp_path):
+    venv = _environment(tmp_path, charlib.VERSIONS, installed=False)
+    (tmp_path / "versions").write_text("not json")
+    with pytest.raises(charlib.CharlibFailure) as failure:
+        charlib.install(venv)
+    assert failure.value.step == "version query"

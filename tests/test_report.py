@@ -1,4 +1,6 @@
 import csv
+import os
+import time
 from pathlib import Path
 
 import pytest
@@ -169,3 +171,75 @@ def test_a_failing_study_names_its_section(tmp_path, monkeypatch):
     (tmp_path / "char" / "TWO_ASAP7_75t_R.json").write_text('{"cell": "TWO_ASAP7_75t_R"}')
     with pytest.raises(ReportError, match="section stage: the study stopped"):
         report.build_report(tmp_path, tmp_path / "shipped.lib", [("stage", fails)], "recap report")
+
+
+# STUDIES AT ONCE
+
+def _waits_for(mine, other):
+    def study(build, folder):
+        (folder / mine).touch()
+        deadline = time.monotonic() + 20
+        while not (folder / other).exists():
+            if time.monotonic() > deadline:
+                raise ReportError(f"{other} never started beside {mine}")
+            time.sleep(0.05)
+        return [f"## {mine}"], {"name": mine}
+    return study
+
+
+def test_studies_run_at_once_and_come_back_in_the_listed_order(tmp_path):
+    # each study waits for the other to start, so one at a time would time out
+    sections = [("first", _waits_for("first", "second")), ("second", _waits_for("second", "first"))]
+    with report.SectionProcesses(sections, tmp_path, tmp_path) as studies:
+        assert studies.outcomes() == [("first", (["## first"], {"name": "first"})),
+                                      ("second", (["## second"], {"name": "second"}))]
+
+
+def _sleeps(build, folder):
+    time.sleep(60)
+    (folder / "slept").touch()
+    return [], {}
+
+
+def _fails(build, folder):
+    raise ReportError("the study stopped")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_first_failing_study_ends_the_others(tmp_path, order):
+    sections = [("slow", _sleeps), ("broken", _fails)][::order]
+    started = time.monotonic()
+    with pytest.raises(ReportError, match="section broken: the study stopped"):
+        with report.SectionProcesses(sections, tmp_path, tmp_path) as studies:
+            studies.outcomes()
+    assert time.monotonic() - started < 30
+    assert not (tmp_path / "slept").exists()
+
+
+def test_study_whose_process_dies_is_named_with_its_exit_code(tmp_path):
+    def dies(build, folder):
+        os._exit(3)
+
+    with pytest.raises(ReportError, match="section dying: its process ended with exit code 3 and no result"):
+        with report.SectionProcesses([("dying", dies)], tmp_path, tmp_path) as studies:
+            studies.outcomes()
+
+
+def test_study_that_crashes_is_named_with_its_error(tmp_path):
+    def crashes(build, folder):
+        return {}["missing"]
+
+    with pytest.raises(ReportError, match="section crashing: crashed: KeyError: 'missing'"):
+        with report.SectionProcesses([("crashing", crashes)], tmp_path, tmp_path) as studies:
+            studies.outcomes()
+
+
+def test_failing_first_section_ends_the_studies_and_leaves_no_report(tmp_path, monkeypatch):
+    monkeypatch.setattr(report, "capacitance_section", lambda *arguments: _fails(None, None))
+    (tmp_path / "char").mkdir()
+    (tmp_path / "char" / "TWO_ASAP7_75t_R.json").write_text('{"cell": "TWO_ASAP7_75t_R"}')
+    started = time.monotonic()
+    with pytest.raises(ReportError, match="section capacitance: the study stopped"):
+        report.build_report(tmp_path, tmp_path / "shipped.lib", [("slow", _sleeps)], "recap report")
+    assert time.monotonic() - started < 30
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["char"]

@@ -510,3 +510,33 @@ def test_deck_runs_at_the_header_temperature(tmp_path):
     session, _ = run_made_up("CAP1F", "cap1f.sp", tmp_path)
     session.conditions = conditions
     assert ".temp 25\n" in spice.deck_text(session)
+
+
+# QUIET TIME BEFORE THE EDGE
+
+ASYNC = "DFFASRHQNx1_ASAP7_75t_R"
+QUIET_STATE = "RESETN:fall:CLK=0,D=0,SETN=1:IQN=0,IQNN=1:IQN.by=clear,IQN.moved=0,IQN.master=1"
+
+
+def test_known_miss_quiet_time_before_the_edge_moves_a_transition(tmp_path, shipped, monkeypatch):
+    # A settled cell should give the same figures however long it sat quiet before the edge. This state's QN
+    # transition at the nominal point moved 0.18 ps, three times the merge proof's 0.05 ps, when each step of
+    # its initialising sequence waited 100 ps longer, and no cheaper sequence can pass that proof.
+    kit = Kit()
+    path, prepared = netlist.write_cell(kit, ASYNC, tmp_path / "netlist")
+    plan = plan_cell(shipped, ASYNC, prepared)
+    state = next(s for s in plan.states["RESETN"] if s.key == QUIET_STATE)
+    slew, load = plan.nominal
+    session = Session(
+        cell=ASYNC, netlist=path, ports=prepared.ports, models=kit.models, osdi=kit.osdi, pin="RESETN",
+        inputs=tuple(plan.inputs), outputs=tuple(plan.outputs), sequence=list(state.sequence),
+        first_edge=state.first_edge, predicted=list(state.predicted),
+        points=[Point(slew, load, (characterise.NOMINAL_GAP_PS,) * 2)],
+        conditions=Conditions.from_library(shipped), state_key=state.key)
+    built = spice.run(session, tmp_path / "built")[0]
+    monkeypatch.setattr(spice, "INIT_SPACING_PS", spice.INIT_SPACING_PS + 100.0)
+    longer = spice.run(session, tmp_path / "longer")[0]
+    moves = characterise.differences(built, longer, QUIET_STATE, (("built", "as built"), ("longer", "longer")))
+    worst, text = max(moves)
+    assert "QN transition" in text
+    assert worst > 1.0, f"the miss is gone: {text}, {worst:.2f} of the allowance"

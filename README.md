@@ -9,7 +9,7 @@ The method is described in `doc/method.rst`, and the project's table of review f
 | command | does |
 |---|---|
 | `make lib` | installs Recap into `.venv` and writes `build/lib/recap_asap7_seq_R_TT.lib` and its pF copy |
-| `make test` | unit tests, a fresh `make lib`, `signoff run signoff/recap.toml`, then `make report` |
+| `make test` | `make setup`, unit tests, a fresh `make lib`, `signoff run signoff/recap.toml`, then `make report` |
 
 Both start from a fresh clone and do all set-up. `make lib` uses every core; `JOBS=2 make lib` limits the worker count.
 
@@ -55,13 +55,13 @@ Constraint and power groups are not written yet.
 - `.venv/bin/recap benchmark CELL --full` times one transient at each corner of the delay grid on the prepared netlist, whose resistors under 1 milli-ohm are merged, and on the kit's full netlist, and exits 1 if the merge moves any figure by more than 0.1% or 0.01 fF or 0.05 ps. `--record tests/cases/proof/records.json` then keeps the full netlist's runs for the merge proof of every build. `--step PS` runs the merged netlist at a candidate time step ceiling as well, at the corners and the nominal point, and exits 1 if it moves any figure by more than the same allowance against the build's 5 ps.
 - `.venv/bin/recap lib ICGx2` characterises the named cells only. A cell is named short (`ICGx2`) or in full (`ICGx2_ASAP7_75t_R`), and a full name must be of the selected flavour (`--flavour`, R by default). Cells are built in library order whatever the order given, and naming all six is the same build as `make lib`. A build of some cells writes `build/lib/recap_asap7_seq_R_TT_ICGx2.lib` and `build/lib/recap_asap7_seq_R_TT_ICGx2_pf.lib`, named for its cells, and its Miller rows to `build/char/miller_ICGx2.csv`. The library's header comment and the command's output name its cells and say that it is not the full library, which such a build leaves as it was. Until the next full build, the full library's copy of those cells may then differ from their files in `build/lib/cells` and `build/char`.
 - Every build writes its files in a staging folder under `build` and moves them into `build/lib` once all are written, so a failed build leaves the earlier one as it was. It deletes only what it replaces, the earlier `CELL.lib`, `CELL.N.lib` and `CELL.json` of each cell it builds. Other files in `build/lib` stay, a full build warns of any in `build/lib/cells`, and `make clean` removes the whole build folder.
-- `make report` (`.venv/bin/recap report`) writes `build/report/` from the build: the capacitance errors against the shipped library as histograms, the variation of each pin's capacitance with slew and with load, the Miller part, the reference's two figures recomputed, a stage-delay study in ngspice of each load model that the library offers a delay calculator, the random off-grid score, and the CharLib comparison. It exits non-zero when any section cannot be made.
+- `make report` (`.venv/bin/recap report`) writes `build/report/` from the build: the capacitance errors against the shipped library as histograms, the variation of each pin's capacitance with slew and with load, the Miller part, the reference's two figures recomputed, a stage-delay study in ngspice of each load model that the library offers a delay calculator, the random off-grid score, and the CharLib comparison. The stage study, the score and the CharLib comparison run at once, each in a process of its own, and the first that fails ends the others. It exits non-zero when any section cannot be made, and prints its time when it ends.
 - `.venv/bin/recap verify --seed N --points K` draws K random points inside every receiver table of the library and runs each as the rx bench does, a pin-level table in its recorded state and a load-indexed table in every history that its timing group's `when` allows, printing every point and the worst ratio against the bench's bound. It is a score and gates nothing; `make report` runs it with seed 17 and one point a table. It reads the library of the selected flavour and corner, `build/lib/recap_asap7_seq_R_TT.lib` by default, unless `--lib` names another, and `recap verify --help` lists its options.
 - `.venv/bin/recap bench rx CELL --lib LIB --sidecar JSON`, `.venv/bin/recap bench kit_cap --lib LIB --shipped LIB --csv CSV` and `.venv/bin/recap bench paths --lib LIB --read 'build/lib/cells/*.lib'` are the benches that signoff runs; `doc/method.rst` describes each. The rx bench runs at a 20 ps time step ceiling and prints a `step:` line after its `merge:` line, the worst move of its charges between that ceiling and 5 ps at its proof state's points, and fails when a charge moves by more than 0.1% or 0.01 fF.
 
 ## CharLib
 
-The report compares CharLib 1.0.0 with our tables on DFFHQNx2 and DHLx1. CharLib and PySpice 1.5 come from PyPI as the extra `.[charlib]`, which the report installs into a virtual environment of its own under `build/charlib/venv`, because CharLib pins numpy below 2 and liberty-parser 0.0.16. To run here it needed a shim, `recap/charlib_run`, used by the comparison alone. The shim loads bsimcmg.osdi and sets one ngspice thread in each shared ngspice, takes ngspice 45's notes on stderr for notes where PySpice 1.5 fails the command, reads the `.meas` results that PySpice 1.5 drops, and stops CharLib at a fixed count of ngspice runs. CharLib also needed the prepared netlist with the cell's own subckt first, the cell name in capitals, setup and hold ranges given in ps, and a rail-to-rail ramp of 1.25 times the header's slew. With all of that it ran only in part. On both cells ngspice stopped with a time step failure at CharLib's output node in one of its transients, so it wrote no Liberty file for either, and the report takes its capacitances and its finished points from the shim's log.
+The report compares CharLib 1.0.0 with our tables on DFFHQNx2 and DHLx1. CharLib and PySpice 1.5 come from PyPI as the extra `.[charlib]`, which `make setup` installs into a virtual environment of its own, `.venv-charlib`, because CharLib pins numpy below 2 and liberty-parser 0.0.16. `make setup` also makes `.venv`, and the report installs into `.venv-charlib` only what that environment lacks. To run here it needed a shim, `recap/charlib_run`, used by the comparison alone. The shim loads bsimcmg.osdi and sets one ngspice thread in each shared ngspice, takes ngspice 45's notes on stderr for notes where PySpice 1.5 fails the command, reads the `.meas` results that PySpice 1.5 drops, and stops CharLib at a fixed count of ngspice runs. CharLib also needed the prepared netlist with the cell's own subckt first, the cell name in capitals, setup and hold ranges given in ps, and a rail-to-rail ramp of 1.25 times the header's slew. With all of that it ran only in part. On both cells ngspice stopped with a time step failure at CharLib's output node in one of its transients, so it wrote no Liberty file for either, and the report takes its capacitances and its finished points from the shim's log.
 
 ## Liberty toolkit
 
