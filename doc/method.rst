@@ -499,6 +499,17 @@ We then measured four more levers for ``make lib`` on the build of commit 47aa06
   less accurate than the transient it would replace.
 * ngspice's KLU solver. It took 1.90 s against 0.74 s for Sparse 1.3 on one DFFASRHQNx1 transient.
 
+Most of the error of the 20 ps ceiling lies in how the crossings are read rather than in the simulation.
+ngspice's ``meas`` joins the samples by straight lines. A probe outside the project's commands read the same
+samples through a cubic on the two samples either side of each crossing. DFFLQNx1's nominal QN transition
+then came to 62.362 ps at 20 ps and 62.408 ps at 5 ps, against 63.160 and 62.548 ps by straight lines and
+62.392 ps at a 0.5 ps ceiling. Over every cell's corners and nominal point, 10 ps with cubic crossings stayed within 0.80 of
+the allowance of 5 ps with cubic crossings, and 20 ps within 1.06. We did not take it. On the RC hand check of
+``tests/test_spice.py`` the cubic put a 24.465 ps transition at 24.323 ps, 0.58% off against the test's 0.5%,
+because there the samples themselves lie about 1 mV low and straight lines happen to offset that. A new way of
+reading crossings would also move every delay and transition of the library, so it is a change of method
+with its own proof, not a cheaper run.
+
 ``make lib`` thus stays at about 23 to 26 minutes on two cores. The allotment of 20 minutes assumed the 20 ps
 ceiling, which failed its proof, and no other cheaper transient has passed.
 
