@@ -28,7 +28,7 @@ unit: $(VENV)/installed
 signoff:
 	signoff run signoff/recap.toml
 
-report: $(VENV)/installed $(CHARLIB_VENV)/installed
+report: $(VENV)/installed
 	$(VENV)/bin/python -m recap report -j $(JOBS)
 
 test: setup unit lib signoff report

@@ -61,7 +61,7 @@ Constraint and power groups are not written yet.
 
 ## CharLib
 
-The report compares CharLib 1.0.0 with our tables on DFFHQNx2 and DHLx1. CharLib and PySpice 1.5 come from PyPI as the extra `.[charlib]`, which `make setup` installs into a virtual environment of its own, `.venv-charlib`, because CharLib pins numpy below 2 and liberty-parser 0.0.16. `make setup` also makes `.venv`, and the report installs into `.venv-charlib` only what that environment lacks. To run here it needed a shim, `recap/charlib_run`, used by the comparison alone. The shim loads bsimcmg.osdi and sets one ngspice thread in each shared ngspice, takes ngspice 45's notes on stderr for notes where PySpice 1.5 fails the command, reads the `.meas` results that PySpice 1.5 drops, and stops CharLib at a fixed count of ngspice runs. CharLib also needed the prepared netlist with the cell's own subckt first, the cell name in capitals, setup and hold ranges given in ps, and a rail-to-rail ramp of 1.25 times the header's slew. With all of that it ran only in part. On both cells ngspice stopped with a time step failure at CharLib's output node in one of its transients, so it wrote no Liberty file for either, and the report takes its capacitances and its finished points from the shim's log.
+The report compares CharLib 1.0.0 with our tables on DFFHQNx2 and DHLx1. CharLib and PySpice 1.5 come from PyPI as the extra `.[charlib]`, which `make setup` installs into a virtual environment of its own, `.venv-charlib`, because CharLib pins numpy below 2 and liberty-parser 0.0.16. `make setup` also makes `.venv`. The report installs into `.venv-charlib` only what that environment lacks, so `make report` alone makes it where `make setup` has not, and a failed install leaves the comparison out with its error rather than stopping the report. To run here it needed a shim, `recap/charlib_run`, used by the comparison alone. The shim loads bsimcmg.osdi and sets one ngspice thread in each shared ngspice, takes ngspice 45's notes on stderr for notes where PySpice 1.5 fails the command, reads the `.meas` results that PySpice 1.5 drops, and stops CharLib at a fixed count of ngspice runs. CharLib also needed the prepared netlist with the cell's own subckt first, the cell name in capitals, setup and hold ranges given in ps, and a rail-to-rail ramp of 1.25 times the header's slew. With all of that it ran only in part. On both cells ngspice stopped with a time step failure at CharLib's output node in one of its transients, so it wrote no Liberty file for either, and the report takes its capacitances and its finished points from the shim's log.
 
 ## Liberty toolkit
 
