@@ -520,6 +520,45 @@ report before, is made by ``make setup`` with the project's own (``.venv-charlib
 checks its versions. The report then took 179 s on cores 0 and 1, where the three studies alone had taken
 218 s one after the other with the install.
 
+Two fresh-clone runs of commit f84f5b8 at once (``fresh-ci 0,1`` and ``fresh-ci 2,3``, with an empty HOME)
+were green and ended SIGNOFF PASS, and the library they built equals the committed one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI step
+     - cores 0 and 1
+     - cores 2 and 3
+     - allotment
+   * - set-up, with CharLib's environment
+     - 1:19
+     - 1:19
+     - 2
+   * - unit tests
+     - 2:06
+     - 2:08
+     - 4
+   * - ``make lib``
+     - 21:46
+     - 21:40
+     - 20
+   * - signoff with its faults
+     - 10:25
+     - 10:26
+     - 12
+   * - report
+     - 3:23
+     - 3:21
+     - 3
+   * - whole run
+     - 39
+     - 39
+     - 60
+
+``make lib`` and the report stay over their allotments, so ``budget:ci_two_cores`` stays on
+``signoff/pending``. The report's 179 s alone became 201 to 203 s with a second run on the machine's other
+cores.
+
 Netlist preparation
 -------------------
 
