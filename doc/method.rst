@@ -478,7 +478,7 @@ took these minutes.
 workers, so without a cheaper transient it cannot reach 20 minutes. signoff runs its own logic and arcs checks
 beside our benches, so its wall time is less than the sum of its checks' times.
 
-We then measured four more levers for ``make lib`` on the build of commit 47aa068, and took none of them.
+We then measured five more levers for ``make lib`` on the build of commit 47aa068, and took none of them.
 
 * A 10 ps ceiling. ``recap benchmark --step 10`` put 8 of 250 figures beyond the allowance, all of them output
   transitions, the worst DFFLQNx1's QN transition at the nominal point (62.547 against 62.981 ps, 6.9 times
@@ -498,6 +498,9 @@ We then measured four more levers for ``make lib`` on the build of commit 47aa06
   856.81 ps, 2.2 times the allowance, while a 1 ps ceiling gave 856.66 ps. The shared sequence is therefore
   less accurate than the transient it would replace.
 * ngspice's KLU solver. It took 1.90 s against 0.74 s for Sparse 1.3 on one DFFASRHQNx1 transient.
+* Fewer nodes. Joining each pair of resistors whose shared node carries nothing else, 247 of DFFASRHQNx1's
+  527 resistors, leaves the circuit's solution as it is, but cut the instructions of its nominal transient by
+  2% only (callgrind), since the BSIM-CMG model's evaluation and its maths library take about half of them.
 
 Most of the error of the 20 ps ceiling lies in how the crossings are read rather than in the simulation.
 ngspice's ``meas`` joins the samples by straight lines. A probe outside the project's commands read the same
