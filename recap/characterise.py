@@ -446,8 +446,9 @@ def _gaps(settle, load, nominal_load):
 
 
 def _settle(result):
+    # The gap after each ramp holds the outputs' settling and the tail of the pin current, whichever is longer
     edges = result["edges"]
-    return [max([o.get("settle", 0.0) for o in e["outputs"].values()] + [0.0]) for e in edges]
+    return [max([o.get("settle", 0.0) for o in e["outputs"].values()] + [e["quiet"], 0.0]) for e in edges]
 
 
 class CellRun:

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 FEMTO = 1e-15
 PICO = 1e-12
+QUIET_FRACTION = 0.01
 
 
 class MeasureError(Exception):
@@ -80,6 +81,44 @@ def charge_measures(prefix, edge, start, ramp, conditions):
         f"meas tran {prefix}_qa integ i(VSENSE) from={start:.6g}p to={middle:.6g}p",
         f"meas tran {prefix}_qb integ i(VSENSE) from={middle:.6g}p to={end:.6g}p",
     ]
+
+
+def tail_measures(prefix, start, ramp, window_end):
+    # The tail runs from the ramp's end until the pin current has last fallen below 1% of its peak, and its
+    # half-time is read off the running integral of the same current. ngspice 45 returned -inf for a crossing
+    # in the first time step after a from= that fell on or just before a sample, so the search starts at the
+    # ramp's start; it puts a vector into a measure line with seven digits, so it runs to the gap's end.
+    end = start + ramp
+    return [
+        f"let {prefix}_abs = abs(i(VSENSE))",
+        f"meas tran {prefix}_peak max {prefix}_abs from={start:.6g}p to={end:.6g}p",
+        f"let {prefix}_level = {QUIET_FRACTION:g}*{prefix}_peak",
+        f"meas tran {prefix}_last find {prefix}_abs at={window_end - 0.1:.6g}p",
+        f"meas tran {prefix}_quiet when {prefix}_abs=$&{prefix}_level fall=last from={start:.6g}p "
+        f"to={window_end:.6g}p",
+        f"meas tran {prefix}_q3 integ i(VSENSE) from={end:.6g}p to=$&{prefix}_quiet",
+        f"let {prefix}_run = integ(i(VSENSE))",
+        f"meas tran {prefix}_ended find {prefix}_run at={end:.6g}p",
+        f"let {prefix}_target = {prefix}_ended + {prefix}_q3/2",
+        f"meas tran {prefix}_half when {prefix}_run=$&{prefix}_target cross=1 from={start:.6g}p "
+        f"to={window_end:.6g}p",
+    ]
+
+
+def tail(edge, values, end, conditions, place):
+    # c3 over the whole swing in fF, and the half-time and quiet time in ps from the ramp's end
+    peak, last = values["peak"], values["last"]
+    if not peak > 0:
+        raise MeasureError(f"{place}: the pin drew no current during its ramp")
+    if last >= QUIET_FRACTION * peak:
+        raise MeasureError(f"{place}: the pin current was still {100 * last / peak:.2g}% of its peak at the end "
+                           f"of its gap, so the gap does not hold the tail")
+    sign = 1.0 if edge == "rise" else -1.0
+    return {
+        "c3": sign * values["q3"] / conditions.vdd / FEMTO,
+        "half": values["half"] / PICO - end,
+        "quiet": values["quiet"] / PICO - end,
+    }
 
 
 def output_measures(prefix, output, behaviour, start, ramp, end, conditions):

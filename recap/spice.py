@@ -23,6 +23,8 @@ MAX_STEP_PS = 5.0
 RAMP_STEPS = 20
 RAMP_START = 0.001
 RELTOL = "1e-4"
+TAIL_VALUES = ("peak", "last", "quiet", "q3", "half")
+TAIL_FIGURES = ("c3", "half", "quiet")
 
 # ngspice's default charge tolerance of 1e-14 C is ten times the charge of a 1 fF node at 0.7 V, so the time
 # step control slept through fast output edges and put a 9 ps output slew 1 ps high. 1e-17 C brings that
@@ -111,15 +113,16 @@ def _pin_wave(session, waves, vdd):
     for begin, level, target in ((start, low, high), ("tb", high, low)):
         text.append(f"{{{begin}}} {level:g}")
         for fraction in ramp_fractions():
-            text.append(f"{{{begin}+ramp*{fraction:g}}} {level + (target - level) * fraction:.6g}")
+            text.append(f"{{{begin}+ramp*{fraction:g}}} {level + (target - level) * min(fraction, 1.0):.6g}")
     return " ".join(text)
 
 
 def ramp_fractions():
-    # The pin current steps at the ramp's start, where a trapezoid over ngspice's first step loses half of
-    # that step's charge (0.5% of receiver_capacitance1 on an ideal capacitor). A collinear breakpoint at
-    # 0.1% of the ramp keeps that step short.
-    return [RAMP_START] + [step / RAMP_STEPS for step in range(1, RAMP_STEPS + 1)]
+    # The pin current steps at the ramp's start and end, where a trapezoid over ngspice's first step loses or
+    # gains half of that step's charge (0.5% of receiver_capacitance1 on an ideal capacitor at the start, and
+    # at the end 10% of the tail of a 1 fF capacitor with a 10 kOhm, 0.5 fF branch at 40 ps). Collinear
+    # breakpoints 0.1% of the ramp inside its start and past its end keep those steps short.
+    return [RAMP_START] + [step / RAMP_STEPS for step in range(1, RAMP_STEPS + 1)] + [1.0 + RAMP_START]
 
 
 def _point_block(session, index, point):
@@ -137,6 +140,7 @@ def _point_block(session, index, point):
     for number, (edge, start, end) in enumerate(((edges[0], first, second), (edges[1], second, stop)), 1):
         prefix = f"p{index}e{number}"
         lines.extend(measure.charge_measures(prefix, edge, start, ramp, conditions))
+        lines.extend(measure.tail_measures(prefix, start, ramp, end))
         for output in session.outputs:
             behaviour = session.predicted[number - 1][output]
             lines.extend(measure.output_measures(prefix, output, behaviour, start, ramp, end, conditions))
@@ -208,8 +212,10 @@ def collect(session, values, deck):
             prefix = f"p{index}e{number}"
             try:
                 charges = {k: values[f"{prefix}_{k}"] for k in ("q", "qa", "qb")}
+                tail = {k: values[f"{prefix}_{k}"] for k in TAIL_VALUES}
             except KeyError as error:
                 raise MeasureError(f"{deck}: measure {error.args[0]} is missing") from None
+            tail = measure.tail(edge, tail, start + ramp, conditions, f"{deck}: point {index} edge {number}")
             outputs = {}
             for output in session.outputs:
                 name = output.lower()
@@ -238,7 +244,7 @@ def collect(session, values, deck):
                     entry["settle"] = settled - (start + ramp * conditions.crossing_fraction(edge))
                     entry["transition"] = measure.transition(slew_start, slew_end, conditions)
                 outputs[output] = entry
-            record["edges"].append({"edge": edge, **measure.capacitances(edge, charges, conditions),
+            record["edges"].append({"edge": edge, **measure.capacitances(edge, charges, conditions), **tail,
                                     "outputs": outputs})
         points.append(record)
     return points
@@ -317,7 +323,7 @@ def check_cached(session, points):
             where = f"{place} edge {number}"
             if _field(entry, "edge", where) != edge:
                 raise ValueError(f"{where} is a {entry['edge']!r} edge, the session's is {edge}")
-            for figure in ("c", "c1", "c2"):
+            for figure in ("c", "c1", "c2") + TAIL_FIGURES:
                 _number(_field(entry, figure, where), f"{where} {figure}")
             outputs = _field(entry, "outputs", where)
             if not isinstance(outputs, dict) or set(outputs) != set(session.outputs):

@@ -44,6 +44,10 @@ def printed_values(session, count=500, y=(0.0, 0.0, 0.0, 0.0)):
             values[f"{prefix}_qb"] = sign * 0.35e-15
             values[f"{prefix}_y_before"] = y[2 * number - 2]
             values[f"{prefix}_y_after"] = y[2 * number - 1]
+            _, first, second, _ = spice.edge_times(session, session.points[index])
+            end = (first if number == 1 else second) + session.conditions.ramp(session.points[index].slew)
+            values.update({f"{prefix}_peak": 5e-5, f"{prefix}_last": 1e-9, f"{prefix}_q3": sign * 0.07e-15,
+                           f"{prefix}_quiet": (end + 30.0) * 1e-12, f"{prefix}_half": (end + 4.0) * 1e-12})
     return values
 
 
@@ -84,10 +88,42 @@ def test_collect_gives_hand_figures():
         assert edge["c"] == pytest.approx(1.0, rel=1e-12)
         assert edge["c1"] == pytest.approx(1.0, rel=1e-12)
         assert edge["c2"] == pytest.approx(1.0, rel=1e-12)
+        assert edge["c3"] == pytest.approx(0.1, rel=1e-12)
+        assert edge["quiet"] == pytest.approx(30.0, abs=1e-9)
+        assert edge["half"] == pytest.approx(4.0, abs=1e-9)
         assert edge["outputs"] == {"Y": {"behaviour": "held"}}
 
 
-@pytest.mark.parametrize("name", ["p0_points", "p0e1_q", "p0e2_qa", "p0e2_qb", "p0e1_y_before", "p0e2_y_after"])
+@pytest.mark.parametrize("share, fails", [(0.01, True), (0.0099, False)])
+def test_tail_past_its_gap_raises(share, fails):
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
+    values = printed_values(session)
+    values["p0e2_last"] = share * values["p0e2_peak"]
+    if fails:
+        with pytest.raises(MeasureError, match="edge 2: the pin current was still 1% of its peak"):
+            spice.collect(session, values, DECK)
+    else:
+        spice.collect(session, values, DECK)
+
+
+def test_pin_without_current_raises():
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
+    values = printed_values(session)
+    values["p0e1_peak"] = 0.0
+    with pytest.raises(MeasureError, match="edge 1: the pin drew no current"):
+        spice.collect(session, values, DECK)
+
+
+def test_gap_holds_the_longer_of_output_settling_and_tail():
+    record = {"edges": [{"quiet": 40.0, "outputs": {"Y": {"settle": 25.0}}},
+                        {"quiet": 12.0, "outputs": {"Y": {"settle": 25.0}}}]}
+    assert characterise._settle(record) == [40.0, 25.0]
+    record["edges"][0]["outputs"]["Y"]["settle"] = 41.0
+    assert characterise._settle(record) == [41.0, 25.0]
+
+
+@pytest.mark.parametrize("name", ["p0_points", "p0e1_q", "p0e2_qa", "p0e2_qb", "p0e1_y_before", "p0e2_y_after",
+                                  "p0e1_peak", "p0e2_last", "p0e1_quiet", "p0e2_q3", "p0e1_half"])
 def test_missing_measure_raises(name):
     session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))])
     values = printed_values(session)
@@ -290,7 +326,42 @@ def test_ideal_capacitor_gives_one_femtofarad(tmp_path):
         for edge in point["edges"]:
             for figure in ("c", "c1", "c2"):
                 assert edge[figure] == pytest.approx(1.0, rel=0.005), (point["slew"], figure, edge)
+            assert abs(edge["c3"]) < 0.001 and edge["half"] < edge["quiet"] < 0.1
             assert edge["outputs"] == {"Y": {"behaviour": "held"}}
+
+
+def branch_figures(edge, slew, quiet, vdd=VDD, c=1.0, resistance=10e3, branch=0.5):
+    # c1, c2 and c3 in fF and the half-time in ps of a capacitor with one RC branch under the ideal ramp
+    ramp, tau, share = slew / 0.8, resistance * branch * 1e-3, 0.5
+
+    def follows(t):
+        return vdd / ramp * (t - tau * (1.0 - math.exp(-t / tau)))
+
+    q1 = c * share * vdd + branch * follows(share * ramp)
+    q2 = c * (1 - share) * vdd + branch * (follows(ramp) - follows(share * ramp))
+    q3 = branch * (vdd - follows(ramp)) * (1.0 - math.exp(-quiet / tau))
+    half = tau * math.log(2.0 / (1.0 + math.exp(-quiet / tau)))
+    # the current peaks at the ramp's end, and the branch's alone then decays to 1% of that peak
+    tail = (vdd - follows(ramp)) / (resistance * 1e-3)
+    peak = c * vdd / ramp + tail
+    return {"c1": q1 / (share * vdd), "c2": q2 / ((1 - share) * vdd), "c3": q3 / vdd, "half": half,
+            "quiet": tau * math.log(tail / (0.01 * peak))}
+
+
+def test_branch_tail_against_its_closed_form(tmp_path):
+    session = made_up_session([Point(5.0, 1.0, (200.0, 200.0)), Point(40.0, 1.0, (200.0, 200.0))],
+                              cell="BRANCH", netlist_file="branch.sp", osdi=Kit().osdi)
+    for point in spice.run(session, tmp_path):
+        for edge in point["edges"]:
+            # The tail is read between time points up to 5 ps apart, so its times hold to a tenth of a
+            # picosecond or so and its charge to about 1%.
+            place = (point["slew"], edge["edge"])
+            hand = branch_figures(edge["edge"], point["slew"], edge["quiet"])
+            assert edge["c1"] == pytest.approx(hand["c1"], rel=0.005), place
+            assert edge["c2"] == pytest.approx(hand["c2"], rel=0.005), place
+            assert edge["c3"] == pytest.approx(hand["c3"], rel=0.015), place
+            assert edge["half"] == pytest.approx(hand["half"], abs=0.2), place
+            assert edge["quiet"] == pytest.approx(hand["quiet"], abs=1.0), place
 
 
 FOLLOWS = [{"Y": "rise"}, {"Y": "fall"}]
@@ -360,8 +431,10 @@ def test_slowest_slew_keeps_every_window_inside_the_transient(tmp_path):
 
     text = spice.deck_text(session)
     [tran] = re.findall(r"^tran \S+ (\S+)p", text, re.M)
-    ends = [float(end) for end in re.findall(r"integ i\(VSENSE\) from=\S+p to=(\S+)p", text)]
+    ends = [float(end) for end in re.findall(r"integ i\(VSENSE\) from=\S+p to=([-+.\w]+)p", text)]
     assert len(ends) == 6 and max(ends) < float(tran)
+    tails = [float(end) for end in re.findall(r"_(?:quiet|half) when .* to=(\S+)p$", text, re.M)]
+    assert len(tails) == 4 and max(tails) <= float(tran)
 
     [point] = spice.run(session, tmp_path)
     for edge in point["edges"]:
@@ -420,12 +493,15 @@ def damaged(points, change):
     (lambda p: p[0]["edges"].pop(), "two edges"),
     (lambda p: p[0]["edges"][0].update(c1="1.0"), "c1 is '1.0'"),
     (lambda p: p[0]["edges"][1].update(c=float("nan")), "c is nan"),
+    (lambda p: p[1]["edges"][0].pop("half"), "edge 1 has no half"),
+    (lambda p: p[1]["edges"][1].update(c3=None), "c3 is None"),
     (lambda p: p[0]["edges"][1]["outputs"].clear(), "outputs Y"),
     (lambda p: p[0]["edges"][0]["outputs"]["Y"].update(behaviour="rise"), "predicts held"),
 ])
 def test_cache_entry_of_wrong_shape_is_refused(change, reason):
     session = made_up_session([Point(5.0, 1.0, (100.0, 100.0)), Point(80.0, 1.0, (100.0, 100.0))])
-    edge = {"c": 1.0, "c1": 1.0, "c2": 1.0, "outputs": {"Y": {"behaviour": "held"}}}
+    edge = {"c": 1.0, "c1": 1.0, "c2": 1.0, "c3": 0.1, "half": 4.0, "quiet": 30.0,
+            "outputs": {"Y": {"behaviour": "held"}}}
     points = [{"slew": point.slew, "load": point.load, "points": 300,
                "edges": [{"edge": "rise", **copy.deepcopy(edge)}, {"edge": "fall", **copy.deepcopy(edge)}]}
               for point in session.points]
@@ -518,10 +594,10 @@ ASYNC = "DFFASRHQNx1_ASAP7_75t_R"
 QUIET_STATE = "RESETN:fall:CLK=0,D=0,SETN=1:IQN=0,IQNN=1:IQN.by=clear,IQN.moved=0,IQN.master=1"
 
 
-def test_known_miss_quiet_time_before_the_edge_moves_a_transition(tmp_path, shipped, monkeypatch):
-    # A settled cell should give the same figures however long it sat quiet before the edge. This state's QN
-    # transition at the nominal point moved 0.18 ps, three times the merge proof's 0.05 ps, when each step of
-    # its initialising sequence waited 100 ps longer, and no cheaper sequence can pass that proof.
+def test_quiet_time_before_the_edge_leaves_the_figures_within_the_allowance(tmp_path, shipped, monkeypatch):
+    # A settled cell gives the same figures however long it sat quiet before the edge. Before the ramps gained
+    # their breakpoint past the end, this state's QN transition at the nominal point moved 0.18 ps, three times
+    # the merge proof's 0.05 ps, when each step of its initialising sequence waited 100 ps longer.
     kit = Kit()
     path, prepared = netlist.write_cell(kit, ASYNC, tmp_path / "netlist")
     plan = plan_cell(shipped, ASYNC, prepared)
@@ -539,4 +615,4 @@ def test_known_miss_quiet_time_before_the_edge_moves_a_transition(tmp_path, ship
     moves = characterise.differences(built, longer, QUIET_STATE, (("built", "as built"), ("longer", "longer")))
     worst, text = max(moves)
     assert "QN transition" in text
-    assert worst > 1.0, f"the miss is gone: {text}, {worst:.2f} of the allowance"
+    assert worst <= 1.0, f"{text}, {worst:.2f} of the allowance"
