@@ -85,9 +85,10 @@ def charge_measures(prefix, edge, start, ramp, conditions):
 
 def tail_measures(prefix, start, ramp, window_end):
     # The tail runs from the ramp's end until the pin current has last fallen below 1% of its peak, and its
-    # half-time is read off the running integral of the same current. ngspice 45 returned -inf for a crossing
-    # in the first time step after a from= that fell on or just before a sample, so the search starts at the
-    # ramp's start; it puts a vector into a measure line with seven digits, so it runs to the gap's end.
+    # half-time is read off the running charge after the ramp's end, which is held at zero before it. ngspice 45
+    # returned -inf for a crossing in the first time step after a from= that fell on or just before a sample,
+    # and a tail that flows back out of the pin would cross its half during the ramp, so the running charge
+    # is masked by time rather than searched from the ramp's end.
     end = start + ramp
     return [
         f"let {prefix}_abs = abs(i(VSENSE))",
@@ -99,8 +100,9 @@ def tail_measures(prefix, start, ramp, window_end):
         f"meas tran {prefix}_q3 integ i(VSENSE) from={end:.6g}p to=$&{prefix}_quiet",
         f"let {prefix}_run = integ(i(VSENSE))",
         f"meas tran {prefix}_ended find {prefix}_run at={end:.6g}p",
-        f"let {prefix}_target = {prefix}_ended + {prefix}_q3/2",
-        f"meas tran {prefix}_half when {prefix}_run=$&{prefix}_target cross=1 from={start:.6g}p "
+        f"let {prefix}_tail = ({prefix}_run - {prefix}_ended) * (time gt {end:.6g}e-12)",
+        f"let {prefix}_target = {prefix}_q3/2",
+        f"meas tran {prefix}_half when {prefix}_tail=$&{prefix}_target cross=1 from={start:.6g}p "
         f"to={window_end:.6g}p",
     ]
 

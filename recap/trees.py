@@ -102,6 +102,9 @@ class Trees:
                                 f"{absent[0][1]:g} fF, so its grid is not whole")
             self.axes[key] = (slews, loads)
 
+    def axes_of(self, cell, pin, edge):
+        return self._grid(cell, pin, edge)[1]
+
     def _grid(self, cell, pin, edge):
         key = (cell, pin, edge)
         if key not in self.grids:

@@ -17,9 +17,9 @@ from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, CHGTOL, EDGES, F
 from recap.bench.histories import CellModel, histories
 from recap.liberty import Complex, LibertyError, Table, numbers, unquote
 from recap.liberty.path import expression
-from recap.measure import Conditions, MeasureError, capacitances
+from recap.measure import Conditions, MeasureError, capacitances, tail, tail_measures
 from recap.pool import worker_pool
-from recap.spice import SpiceError, ngspice_version
+from recap.spice import RAMP_START, TAIL_FIGURES, TAIL_VALUES, SpiceError, ngspice_version
 
 RAMP_STEPS = 20
 SETTLE_PS = 200.0
@@ -32,7 +32,7 @@ STEP_LIMIT = 200000
 INTEGRATOR_F = 1e-15
 WINDOWS = (("1", "c1"), ("2", "c2"))
 RX_COLUMNS = ("library", "pin", "figure", "edge", "slew", "load", "written", "direct", "ratio", "state")
-MEASURE_LINE = re.compile(rf"^(p\d+(?:e[12])?_\w+)\s*=\s*({NUMBER})\s*$")
+MEASURE_LINE = re.compile(rf"^(p\d+(?:e[12])?_\w+)\s*=\s*({NUMBER})(?:\s+(?:at|from|to)=\s*{NUMBER})*\s*$")
 MEASURE_START = re.compile(r"^p\d+(?:e[12])?_")
 TABLE_NAME = re.compile(r"receiver_capacitance[12]_(?:rise|fall)")
 
@@ -84,6 +84,7 @@ class Cell:
     osdi: str
     conditions: Conditions
     max_step: float
+    tail: bool = False
 
 
 def subckt_ports(netlist, name):
@@ -159,6 +160,9 @@ def edge_times(cell, state, slew, load):
 def _ramp_fractions(cell, edge):
     fractions = {step / RAMP_STEPS for step in range(RAMP_STEPS + 1)}
     fractions.add(cell.conditions.crossing_fraction(edge))
+    if cell.tail:
+        # the characteriser's breakpoints inside the ramp's start and past its end, where the current steps
+        fractions |= {RAMP_START, 1.0 + RAMP_START}
     return sorted(fractions)
 
 
@@ -183,9 +187,9 @@ def _pin_wave(cell, state, vdd):
     start = f"rxgap*{len(state['sequence'])}"
     back = f"rxgap*{len(state['sequence']) + 1}+rxramp"
     for fraction in _ramp_fractions(cell, edge):
-        points.append(f"{{{start}+rxramp*{fraction:.9g}}} {low + (high - low) * fraction:.9g}")
+        points.append(f"{{{start}+rxramp*{fraction:.9g}}} {low + (high - low) * min(fraction, 1.0):.9g}")
     for fraction in _ramp_fractions(cell, other(edge)):
-        points.append(f"{{{back}+rxramp*{fraction:.9g}}} {high + (low - high) * fraction:.9g}")
+        points.append(f"{{{back}+rxramp*{fraction:.9g}}} {high + (low - high) * min(fraction, 1.0):.9g}")
     return " ".join(points)
 
 
@@ -196,6 +200,8 @@ def measure_names(cell, points):
         for number in (1, 2):
             prefix = f"p{index}e{number}"
             names.extend(f"{prefix}_{name}" for name in ("qs", "qc", "qe"))
+            if cell.tail:
+                names.extend(f"{prefix}_{name}" for name in TAIL_VALUES)
             for output in range(len(cell.outputs)):
                 names.extend((f"{prefix}_o{output}b", f"{prefix}_o{output}a"))
     return names
@@ -217,6 +223,8 @@ def _point_block(cell, state, index, point):
         cross = start + ramp * cell.conditions.crossing_fraction(edge)
         for name, at in (("qs", start), ("qc", cross), ("qe", start + ramp)):
             lines.append(f"meas tran {prefix}_{name} find v(rxq) at={at:.12g}p")
+        if cell.tail:
+            lines.extend(tail_measures(prefix, start, ramp, end))
         for output_index, output in enumerate(cell.outputs):
             lines.append(f"meas tran {prefix}_o{output_index}b find v({output}) at={start:.12g}p")
             lines.append(f"meas tran {prefix}_o{output_index}a find v({output}) at={end:.12g}p")
@@ -255,7 +263,7 @@ def deck_text(cell, state, points):
             wave, _ = _side_wave(state, name, vdd)
             inputs.append(f"VRX{name} {name} 0 PWL({' '.join(wave)})")
     loads = [f"CRXLOAD{name} {name} 0 {{rxload}}" for name in cell.outputs]
-    saves = ["v(rxq)"] + [f"v({name})" for name in cell.outputs]
+    saves = ["v(rxq)"] + [f"v({name})" for name in cell.outputs] + (["i(VSENSE)"] if cell.tail else [])
     slew, load = points[0]
     ramp, gap, *_ = edge_times(cell, state, slew, load)
     template = Template(resources.files("recap.decks").joinpath("bench.sp").read_text())
@@ -303,7 +311,13 @@ def collect(cell, state, points, values, deck):
                 expected = state["predicted"][number - 1][output]
                 if seen != expected:
                     raise BenchError(f"{place}: edge {number}: {output} was {seen}, predicted {expected}")
-            record["edges"].append({"edge": edge, **capacitances(edge, charges, cell.conditions)})
+            figures = capacitances(edge, charges, cell.conditions)
+            if cell.tail:
+                end = (edge_times(cell, state, slew, load)[2 if number == 1 else 3]
+                       + cell.conditions.ramp(slew))
+                figures.update(tail(edge, {name: values[f"{prefix}_{name}"] for name in TAIL_VALUES}, end,
+                                    cell.conditions, f"{place}: edge {number}"))
+            record["edges"].append({"edge": edge, **figures})
         records.append(record)
     return records
 
@@ -338,7 +352,7 @@ def deck_key(cell, text):
     return hashlib.sha256("\n".join([text, version] + [_digest(path) for path in files]).encode()).hexdigest()
 
 
-def cached_records(path, state, points):
+def cached_records(path, state, points, with_tail=False):
     # A damaged entry is a miss, never a value
     try:
         records = json.loads(Path(path).read_text())
@@ -349,7 +363,7 @@ def cached_records(path, state, points):
             if (record["slew"], record["load"]) != (slew, load) or [e["edge"] for e in record["edges"]] != edges:
                 raise ValueError(f"it does not hold the point {slew:g} ps {load:g} fF with its two edges")
             for entry in record["edges"]:
-                for figure in ("c", "c1", "c2"):
+                for figure in ("c", "c1", "c2") + (TAIL_FIGURES if with_tail else ()):
                     if isinstance(entry[figure], bool) or not isinstance(entry[figure], (int, float)) \
                             or not math.isfinite(entry[figure]):
                         raise ValueError(f"{figure} is {entry[figure]!r}")
@@ -364,7 +378,7 @@ def run_session(cell, state, points, folder, name, cache=None):
     text = deck_text(cell, state, points)
     entry = Path(cache) / f"{deck_key(cell, text)}.json" if cache else None
     if entry is not None and entry.is_file():
-        records = cached_records(entry, state, points)
+        records = cached_records(entry, state, points, cell.tail)
         if records is not None:
             return records
     folder = Path(folder)

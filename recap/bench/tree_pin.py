@@ -1,0 +1,209 @@
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+from recap import trees
+from recap.bench import rx
+from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, EDGES, FAILURE, NUMBER, BenchError, load_library,
+                                measure_values, ngspice_environment, off_grid, osdi_path, worst, write_csv)
+from recap.measure import FEMTO, PICO, MeasureError, QUIET_FRACTION, capacitances, tail, tail_measures
+from recap.spice import RAMP_START, TAIL_VALUES
+from recap.trees import TreeError
+
+# The characteriser's own ceiling for the real pin and the tree alike, since the tail's quiet time and
+# half-time are read between time points, and at 5 ps they came out up to 1 ps early on a 5 ps branch
+STEP_PS = 5.0
+LEAD_PS = 10.0
+PLAYBACK_GAP_PS = 200.0
+TIME_CONSTANTS = 10
+HALF_FLOOR_PS = 1.0
+FIGURES = ("c1", "c2", "c3", "half")
+COLUMNS = ("pin", "edge", "slew", "load", "figure", "tree", "direct", "ratio", "state")
+MEASURE_LINE = rx.MEASURE_LINE
+MEASURE_START = rx.MEASURE_START
+
+
+# STATES
+
+def own_states(written, sidecar, cell, pin, edge):
+    # The states a tree may record, from the bench's own enumeration of each timing group's when, and for a pin
+    # whose tables are pin-level alone, the sidecar's receiver state as the rx bench runs it
+    model = rx.cell_model(written, sidecar["cell"])
+    found = {}
+    for entry in sidecar["timing"]:
+        name = f"receiver_capacitance1_{edge}"
+        if entry["related_pin"] != pin or name not in entry["tables"]:
+            continue
+        for state in rx.table_histories(model, entry, name, entry["tables"][name]):
+            found[state["key"]] = state
+    if not found:
+        state = sidecar["pins"][pin]["receiver"][edge]["state"]
+        found[state["key"]] = state
+    for state in found.values():
+        rx.check_state(cell, state)
+    return found
+
+
+def edge_index(state, edge):
+    return 0 if state["first_edge"] == edge else 1
+
+
+# PLAN
+
+def bench_points(found, cell, pin, edge):
+    slews, loads = found.axes_of(cell, pin, edge)
+    return [(slew, load) for slew in off_grid(slews) for load in (off_grid(loads) if len(loads) > 1 else loads)]
+
+
+def plan_points(written, sidecar, setup, found):
+    # Each off-grid point in the state that the tree records at its nearest grid point
+    plan, points = {}, []
+    for pin in setup.inputs:
+        for edge in EDGES:
+            found.axes_of(setup.name, pin, edge)
+            states = own_states(written, sidecar, setup, pin, edge)
+            for slew, load in bench_points(found, setup.name, pin, edge):
+                key, index = found.state(setup.name, pin, edge, slew, load)
+                if key not in states:
+                    raise BenchError(f"{setup.name} {pin} {edge}: the tree at {slew:g} ps and {load:g} fF records "
+                                     f"state {key}, which none of the pin's tables may hold")
+                state = states[key]
+                if edge_index(state, edge) != index:
+                    raise BenchError(f"{setup.name} {pin} {edge}: state {key} has its {edge} edge at index "
+                                     f"{edge_index(state, edge)}, the tree records {index}")
+                known = plan.setdefault(key, (state, {}))
+                known[1][rx.point_key(slew, load)] = (slew, load)
+                points.append({"pin": pin, "edge": edge, "slew": slew, "load": load, "state": key, "index": index,
+                               "elements": found.lookup(setup.name, pin, edge, slew, load)})
+    return plan, points
+
+
+# PLAYBACK
+
+def playback_text(cell, pin, edge, points, conditions, subcircuits):
+    # Each point drives its own copy of the tree from an ideal source; the operating point sets a falling
+    # edge's tree at the supply, so the run needs no settling
+    vdd = conditions.vdd
+    low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    fractions = sorted({step / rx.RAMP_STEPS for step in range(rx.RAMP_STEPS + 1)}
+                       | {conditions.crossing_fraction(edge), RAMP_START, 1.0 + RAMP_START})
+    lines = [f"* recap tree_pin playback {cell} {pin} {edge}", f'.include "{subcircuits}"', ""]
+    measures, stop = [], 0.0
+    for number, point in enumerate(points):
+        ramp = conditions.ramp(point["slew"])
+        tau = point["elements"]["r"] * point["elements"]["cb"] * FEMTO / PICO
+        end = LEAD_PS + ramp + max(PLAYBACK_GAP_PS, TIME_CONSTANTS * tau)
+        stop = max(stop, end)
+        wave = [f"0 {low:.9g}"] + [f"{LEAD_PS + ramp * fraction:.12g}p {low + (high - low) * min(fraction, 1.0):.9g}"
+                                   for fraction in fractions]
+        lines += [f"VRAMP{number} drive{number} 0 PWL({' '.join(wave)})",
+                  f"VSENSE{number} drive{number} pin{number} 0",
+                  trees.instance(f"XTREE{number}", f"pin{number}", cell, pin, edge, point["elements"])]
+        prefix = f"p{number}"
+        cross = LEAD_PS + ramp * conditions.crossing_fraction(edge)
+        measures += [f"meas tran {prefix}_qa integ i(VSENSE{number}) from={LEAD_PS:.12g}p to={cross:.12g}p",
+                     f"meas tran {prefix}_qb integ i(VSENSE{number}) from={cross:.12g}p "
+                     f"to={LEAD_PS + ramp:.12g}p"]
+        measures += [line.replace("i(VSENSE)", f"i(VSENSE{number})")
+                     for line in tail_measures(prefix, LEAD_PS, ramp, end)]
+    first = min(conditions.ramp(point["slew"]) for point in points) / rx.RAMP_STEPS
+    lines += ["", ".control", "set num_threads=1", f"tran {min(first, 1.0):.6g}p {stop:.12g}p 0 {STEP_PS:g}p"]
+    lines += measures + ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def playback_names(points):
+    return [f"p{number}_{name}" for number in range(len(points)) for name in ("qa", "qb") + TAIL_VALUES]
+
+
+def playback(cell, pin, edge, points, conditions, subcircuits, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"tree_{cell}_{pin}_{edge}"
+    deck = folder / f"{name}.sp"
+    deck.write_text(playback_text(cell, pin, edge, points, conditions, subcircuits))
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                env=ngspice_environment(), check=False)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        failures = [line.strip() for line in (result.stderr + result.stdout).splitlines() if FAILURE.search(line)]
+        raise BenchError(f"ngspice exited {result.returncode} on {deck}" + (f": {failures[0]}" if failures else ""))
+    values = measure_values(result.stdout, result.stderr, playback_names(points), deck, MEASURE_START,
+                            MEASURE_LINE)
+    found = []
+    for number, point in enumerate(points):
+        prefix = f"p{number}"
+        ramp = conditions.ramp(point["slew"])
+        charges = {"q": values[f"{prefix}_qa"] + values[f"{prefix}_qb"], "qa": values[f"{prefix}_qa"],
+                   "qb": values[f"{prefix}_qb"]}
+        figures = capacitances(edge, charges, conditions)
+        figures.update(tail(edge, {name: values[f"{prefix}_{name}"] for name in TAIL_VALUES}, LEAD_PS + ramp,
+                            conditions, f"{deck}: point {number}"))
+        found.append(figures)
+    return found
+
+
+# COMPARISON
+
+def ratio(figure, tree, direct):
+    if figure == "half":
+        return abs(tree - direct) / max(BOUND_FRACTION * abs(direct), HALF_FLOOR_PS)
+    return abs(tree - direct) / max(BOUND_FRACTION * abs(direct), BOUND_FLOOR_FF)
+
+
+def compare(points, played, results):
+    rows = []
+    for point, tree in zip(points, played):
+        try:
+            record = results[point["state"]][rx.point_key(point["slew"], point["load"])]["edges"][point["index"]]
+        except KeyError:
+            raise BenchError(f"{point['pin']} {point['edge']}: no direct run of {point['state']} at "
+                             f"{point['slew']:g} ps and {point['load']:g} fF") from None
+        if record["edge"] != point["edge"]:
+            raise BenchError(f"{point['pin']}: edge {point['index']} of {point['state']} is a {record['edge']} "
+                             f"edge, not {point['edge']}")
+        for figure in FIGURES:
+            rows.append({"pin": point["pin"], "edge": point["edge"], "slew": point["slew"], "load": point["load"],
+                         "figure": figure, "tree": tree[figure], "direct": record[figure],
+                         "ratio": ratio(figure, tree[figure], record[figure]), "state": point["state"]})
+    return rows
+
+
+# BENCH
+
+def tree_pin_bench(cell, lib_path, sidecar_path, trees_path, netlist, header, folder, jobs, cache=None):
+    written = load_library(lib_path)
+    sidecar = rx.read_sidecar(sidecar_path, cell)
+    subcircuits = Path(trees_path).parent / f"{cell}.sp"
+    if not subcircuits.is_file():
+        raise BenchError(f"the trees' subcircuits {subcircuits} are missing")
+    try:
+        found = trees.read_trees(trees_path)
+    except TreeError as error:
+        raise BenchError(str(error)) from None
+    full = rx.cell_setup(written, cell, netlist, header, osdi_path())
+    # The rx bench of the same cell proves the merge on the netlist as given
+    merged, _ = rx.merged_setup(full, folder)
+    setup = replace(merged, max_step=STEP_PS, tail=True)
+    try:
+        plan, points = plan_points(written, sidecar, setup, found)
+    except (KeyError, TypeError) as error:
+        raise BenchError(f"{sidecar_path}: malformed sidecar ({error!r})") from None
+    except TreeError as error:
+        raise BenchError(str(error)) from None
+    results, _ = rx.run_sessions(setup, plan, folder, jobs, cache)
+    played = []
+    for pin in setup.inputs:
+        for edge in EDGES:
+            group = [point for point in points if point["pin"] == pin and point["edge"] == edge]
+            if group:
+                played += playback(cell, pin, edge, group, written.conditions, subcircuits.resolve(),
+                                   Path(folder) / "playback")
+    ordered = [point for pin in setup.inputs for edge in EDGES for point in points
+               if point["pin"] == pin and point["edge"] == edge]
+    rows = compare(ordered, played, results)
+    write_csv(Path(folder) / f"tree_pin_{cell}.csv", COLUMNS, rows)
+    return worst(rows), rows
