@@ -1,7 +1,5 @@
 import json
 import math
-import os
-import tempfile
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -19,8 +17,10 @@ SERIES_LIMIT = 1e-2
 BISECTIONS = 200
 WIDENINGS = 200
 STUDY_BRANCHES = (1, 2)
-STUDY_GRID = {1: numpy.logspace(-2.0, 4.0, 121), 2: numpy.logspace(-2.0, 4.0, 49)}
-STUDY_LOG_TAU = (-4.0, 6.0)
+# Time constants from 0.01 ps to 10 ns, in decades; a slower branch only leaks over any tail window
+STUDY_LOG_TAU = (-2.0, 4.0)
+STUDY_GRID = {1: numpy.logspace(*STUDY_LOG_TAU, 121), 2: numpy.logspace(*STUDY_LOG_TAU, 49)}
+POLISH_EVALUATIONS = 400
 WINDOWS = ("q1", "q2", "q3")
 LABELS = {"c0a": "C0a", "c0b": "C0b", "cb": "Cb"}
 
@@ -47,6 +47,26 @@ def _unit_branch(ramp, fraction, vdd, window, tau):
     end = vdd / ramp * _ramp_integral(ramp, tau)
     tail = (vdd - end) * -numpy.expm1(-numpy.asarray(window) / tau)
     return first, end - first, tail
+
+
+def _settling(x):
+    # 1 - exp(-x) - x*exp(-x), the slope of the ramp integral with tau taken negative
+    x = numpy.asarray(x, dtype=float)
+    small = numpy.minimum(x, SERIES_LIMIT)
+    series = small * small * (1 / 2 - small * (1 / 3 - small * (1 / 8 - small / 30)))
+    large = numpy.maximum(x, SERIES_LIMIT)
+    return numpy.where(x < SERIES_LIMIT, series, -numpy.expm1(-large) - large * numpy.exp(-large))
+
+
+def _unit_branch_slope(ramp, fraction, vdd, window, tau):
+    # The three charges of _unit_branch differentiated by tau
+    window = numpy.asarray(window, dtype=float)
+    end = vdd / ramp * _ramp_integral(ramp, tau)
+    first_slope = -vdd / ramp * _settling(fraction * ramp / tau)
+    end_slope = -vdd / ramp * _settling(ramp / tau)
+    decay = numpy.exp(-window / tau)
+    tail_slope = -end_slope * -numpy.expm1(-window / tau) - (vdd - end) * decay * window / tau ** 2
+    return first_slope, end_slope - first_slope, tail_slope
 
 
 def _pin_charges(fraction, vdd):
@@ -356,13 +376,12 @@ def fit_library(summaries, conditions, library_name):
 
 def _write_atomic(path, text):
     path = Path(path)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    temporary = path.with_name(f".{path.name}.tmp")
     try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
+        temporary.write_text(text)
+        temporary.replace(path)
     except BaseException:
-        Path(temporary).unlink(missing_ok=True)
+        temporary.unlink(missing_ok=True)
         raise
 
 
@@ -478,12 +497,13 @@ def check_committed(fresh, committed):
 
 # LINEAR TREE STUDY
 
+def _study_conditions(points):
+    return tuple(numpy.array([getattr(p, name) for p in points]) for name in ("ramp", "fraction", "vdd", "window"))
+
+
 def _study_columns(points, taus):
     # Rows: Q1, Q2 and Q3 of each slew; columns: C0 and one branch of 1 fF a tau
-    ramp = numpy.array([p.ramp for p in points])
-    fraction = numpy.array([p.fraction for p in points])
-    vdd = numpy.array([p.vdd for p in points])
-    window = numpy.array([p.window for p in points])
+    ramp, fraction, vdd, window = _study_conditions(points)
     columns = [numpy.concatenate([fraction * vdd, (1 - fraction) * vdd, numpy.zeros(len(points))])]
     for tau in taus:
         columns.append(numpy.concatenate(_unit_branch(ramp, fraction, vdd, window, tau)))
@@ -498,6 +518,7 @@ def fit_linear_tree(points, branches):
     # Fixed start: the best point of a log grid of time constants, with the capacitors by non-negative least
     # squares at each, then all elements together on relative errors
     charges = _study_charges(points)
+    ramp, fraction, vdd, window = _study_conditions(points)
     if numpy.any(charges <= 0):
         raise TreeFitError(f"the linear tree needs positive window charges, and {points[0].state} at "
                            f"{points[0].load:g} fF has {charges.min():.5g} fC")
@@ -519,11 +540,20 @@ def fit_linear_tree(points, branches):
         capacitors, logs = x[:branches + 1], x[branches + 1:]
         return _study_columns(points, 10.0 ** logs) @ capacitors / charges - 1
 
+    def jacobian(x):
+        capacitors, taus = x[:branches + 1], 10.0 ** x[branches + 1:]
+        slopes = [numpy.concatenate(_unit_branch_slope(ramp, fraction, vdd, window, tau)) * tau * math.log(10.0)
+                  for tau in taus]
+        columns = _study_columns(points, taus)
+        for number, slope in enumerate(slopes, 1):
+            columns = numpy.column_stack([columns, capacitors[number] * slope])
+        return columns / charges[:, None]
+
     start = numpy.concatenate([values, numpy.log10(taus)])
     lower = [0.0] * (branches + 1) + [STUDY_LOG_TAU[0]] * branches
     upper = [numpy.inf] * (branches + 1) + [STUDY_LOG_TAU[1]] * branches
-    polished = least_squares(residuals, start, bounds=(lower, upper), xtol=1e-15, ftol=1e-15, gtol=1e-15,
-                             max_nfev=2000, method="trf")
+    polished = least_squares(residuals, start, jac=jacobian, bounds=(lower, upper), xtol=1e-12, ftol=1e-12,
+                             gtol=1e-12, max_nfev=POLISH_EVALUATIONS, method="trf", x_scale="jac")
     x = polished.x if numpy.sum(residuals(polished.x) ** 2) <= numpy.sum(residuals(start) ** 2) else start
     c0, capacitors, taus = float(x[0]), [float(c) for c in x[1:branches + 1]], 10.0 ** x[branches + 1:]
     order = sorted(range(branches), key=lambda i: taus[i])

@@ -134,6 +134,16 @@ def test_linear_tree_of_one_branch_is_the_switched_tree_with_one_pin_capacitor()
     assert two == pytest.approx([a + b for a, b in zip(one, alone)], rel=1e-14)
 
 
+@pytest.mark.parametrize("tau", [0.05, 3.0, 400.0])
+def test_the_study_slope_in_tau_matches_a_difference(tau):
+    slopes = tree_fit._unit_branch_slope(20.0, 0.6, 0.7, 150.0, tau)
+    step = tau * 1e-6
+    upper = tree_fit._unit_branch(20.0, 0.6, 0.7, 150.0, tau + step)
+    lower = tree_fit._unit_branch(20.0, 0.6, 0.7, 150.0, tau - step)
+    for slope, high, low in zip(slopes, upper, lower):
+        assert float(slope) == pytest.approx(float(high - low) / (2 * step), rel=1e-5, abs=1e-12)
+
+
 # TIME CONSTANT
 
 def test_time_constant_reproduces_the_mean_half_time():
