@@ -297,7 +297,10 @@ def damage_record(name, value, run=0):
     (damage_record("half", "3.1"), "half is '3.1', not a number"),
     (damage_record("c1", float("nan")), "c1 is nan, not a number"),
     (damage_record("half", 500.0), "the half-time 500 ps lies outside the tail window"),
+    (damage_record("half", 0.0), "the half-time 0 ps lies outside the tail window"),
     (damage_record("quiet", 0.0), "the tail window is 0 ps"),
+    (lambda data: data["slowest"][0]["states"][0].update(index=2), "CLK:rise:D=0 at 5 ps and 1.44 fF: no edge 2"),
+    (lambda data: data.update(pins=["CLK"]), "pins is ['CLK'], not a table of pins"),
     (damage_record("edge", "fall", run=2), "CLK:rise:D=0 at 20 ps and 1.44 fF edge 0 is a 'fall' edge, not rise"),
 ])
 def test_a_garbled_or_missing_summary_field_fails_by_name(damage, message):
@@ -493,9 +496,11 @@ def playback(folder, edge, elements, ramp, tail, conditions=CONDITIONS):
     ramp_points = " ".join(f"{start + ramp * x:.9g}p {low + (high - low) * min(x, 1.0):.9g}" for x in corners)
     middle = start + ramp * conditions.crossing_fraction(edge)
     end = start + ramp
+    rows = [{"cell": CELL, "pin": "CLK", "edge": edge}]
+    (folder / f"{CELL}.sp").write_text(tree_fit.deck_text(CELL, rows, conditions, "lib_trees.json"))
     deck = "\n".join([
         "* RC-branch tree playback under an ideal ramp",
-        trees.subcircuit(CELL, "CLK", edge, conditions),
+        f".include {CELL}.sp",
         f"VIN src 0 PWL(0 {low:g} {start:g}p {low:g} {ramp_points})",
         "VSENSE src pin 0",
         trees.instance("XTREE", "pin", CELL, "CLK", edge, elements),
