@@ -21,6 +21,7 @@ setup: $(VENV)/installed $(CHARLIB_VENV)/installed
 
 lib: $(VENV)/installed
 	$(VENV)/bin/python -m recap lib -j $(JOBS)
+	$(VENV)/bin/python -m recap trees
 
 unit: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q -n $(JOBS)

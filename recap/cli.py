@@ -9,7 +9,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from recap import budget, characterise, charlib, libgen, report
+from recap import budget, characterise, charlib, libgen, measure, report, tree_fit
 from recap.bench import command as bench_command
 from recap.bench import score
 from recap.characterise import CharacteriseError
@@ -22,6 +22,8 @@ from recap.measure import MeasureError
 from recap.netlist import NetlistError, extract
 from recap.report import ReportError
 from recap.spice import SpiceError
+from recap.tree_fit import TreeFitError
+from recap.trees import TreeError
 
 REPORT_SEED = 17
 REPORT_POINTS = 1
@@ -29,7 +31,8 @@ LIBRARY_CELLS = ("ICGx2", "DFFHQNx2", "DFFLQNx1", "DHLx1", "SDFHx1", "DFFASRHQNx
 # Stages whose planned counts are exact; the plans of the others are worst cases
 EXACT_STAGES = ("nominal", "held", "one_d")
 FAILURES = (CharacteriseError, KitError, LibertyError, LibgenError, LogicError, MeasureError,
-            NetlistError, ReportError, SpiceError)
+            NetlistError, ReportError, SpiceError, TreeError, TreeFitError)
+COMMITTED_TREES = Path("liberty")
 
 
 def _kit(arguments):
@@ -180,6 +183,12 @@ def command_lib(arguments):
     if full:
         print(f"recap: wrote {output / (name + '.lib')} ({len(cells)} cells, {len(rows)} Miller rows) "
               f"in {time.monotonic() - started:.0f} s")
+        conditions = measure.Conditions.from_library(shipped.library)
+        found = tree_fit.write_trees(summaries, conditions, build / "trees", kit.library_name)
+        print(f"recap: wrote {build / 'trees' / (kit.library_name + '_trees.json')} ({len(found['trees'])} trees, "
+              f"{len(found['misses'])} pins and edges left out as misses)")
+        for miss in found["misses"]:
+            print(f"recap: tree miss {miss['cell']} {miss['pin']} {miss['edge']}: {miss['reason']}")
         others = sorted(path.name for path in (output / "cells").iterdir()
                         if not any(path in _cell_files(output / "cells", cell) for cell in cells))
         if others:
@@ -191,6 +200,20 @@ def command_lib(arguments):
           f"in {time.monotonic() - started:.0f} s")
     print(f"recap: the full library {output / (kit.library_name + '.lib')} is not written by a build of some cells, "
           f"so its copy of these cells may differ from {output / 'cells'} until the next full build")
+
+
+def command_trees(arguments):
+    # The committed trees against the fresh build's, or the committed copy written from it
+    kit = _kit(arguments)
+    name = f"{kit.library_name}_trees.json"
+    fresh, committed = Path(arguments.build) / "trees" / name, COMMITTED_TREES / name
+    if arguments.commit:
+        tree_fit.write_committed(fresh, committed)
+        print(f"recap: wrote {committed} from {fresh}")
+        return 0
+    tree_fit.check_committed(fresh, committed)
+    print(f"recap: {committed} equals the fresh build {fresh} to five significant digits")
+    return 0
 
 
 def command_benchmark(arguments):
@@ -293,6 +316,12 @@ def parser():
                      help="ngspice workers (default: the cores available, %(default)s here)")
     lib.add_argument("--build", default="build", help=build)
     lib.set_defaults(run=command_lib)
+
+    fitted = commands.add_parser("trees", help="compare the committed trees with the fresh build's, or write them")
+    fitted.add_argument("--build", default="build", help=build)
+    fitted.add_argument("--commit", action="store_true",
+                        help="write the committed copy in liberty/ from the fresh build, to five significant digits")
+    fitted.set_defaults(run=command_trees)
 
     timing = commands.add_parser("benchmark", help="time one transient of each cell at the corner points")
     timing.add_argument("cells", nargs="*", help=cells)

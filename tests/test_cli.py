@@ -368,3 +368,32 @@ def test_failed_lib_leaves_the_earlier_build_as_it_was(tmp_path, capsys, monkeyp
     assert "made-up failure" in capsys.readouterr().err
     assert tree(build) == before
     assert sorted(path.name for path in build.iterdir()) == ["char", "lib"]
+
+
+# COMMITTED TREES
+
+def tree_file(value):
+    return {"library": "recap_asap7_seq_R_TT", "generator": "recap lib", "units": {"capacitance": "fF",
+            "resistance": "ohm", "time": "ps"}, "conditions": {"vdd": 0.7},
+            "trees": [{"cell": "C", "pin": "A", "state": "s", "index": 0, "edge": "rise", "slew": 5.0, "load": 1.44,
+                       "c0a": value, "c0b": 0.5, "r": 2000.0, "cb": 0.1}], "misses": []}
+
+
+def test_trees_command_writes_and_compares_the_committed_copy(tmp_path):
+    fresh = tmp_path / "build" / "trees" / "recap_asap7_seq_R_TT_trees.json"
+    fresh.parent.mkdir(parents=True)
+    fresh.write_text(json.dumps(tree_file(0.4123456)))
+    (tmp_path / "liberty").mkdir()
+    result = run(["trees"], tmp_path)
+    assert result.returncode == 1 and "cannot read the trees liberty/recap_asap7_seq_R_TT_trees.json" in result.stderr
+
+    assert run(["trees", "--commit"], tmp_path).returncode == 0
+    committed = json.loads((tmp_path / "liberty" / "recap_asap7_seq_R_TT_trees.json").read_text())
+    assert committed["trees"][0]["c0a"] == 0.41235
+    result = run(["trees"], tmp_path)
+    assert result.returncode == 0 and "equals the fresh build" in result.stdout
+
+    fresh.write_text(json.dumps(tree_file(0.41236)))
+    result = run(["trees"], tmp_path)
+    assert result.returncode == 1
+    assert "tree C A rise at 5 ps and 1.44 fF: c0a fresh 0.41236, committed 0.41235" in result.stderr

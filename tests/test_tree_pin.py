@@ -1,11 +1,12 @@
 import json
+import re
 import math
 from pathlib import Path
 
 import pytest
 
 from recap import trees
-from recap.bench import common, tree_pin
+from recap.bench import command, common, tree_pin
 from recap.bench.common import BenchError
 
 CASES = Path(__file__).parent / "cases" / "trees"
@@ -129,3 +130,28 @@ def test_a_miss_and_an_absent_edge_fail_by_name(tmp_path):
 def test_a_state_that_no_table_holds_fails(tmp_path):
     with pytest.raises(BenchError, match="records state A:rise:Y=1, which none of the pin's tables may hold"):
         bench(tmp_path, write_trees(tmp_path, state="A:rise:Y=1"))
+
+
+def test_command_prints_its_figures(tmp_path, capsys):
+    path = write_trees(tmp_path)
+    status = command.main(["tree_pin", CELL, "--lib", str(LIBRARY), "--sidecar", str(SIDECAR), "--trees", str(path),
+                           "--netlist", str(NETLIST), "--header", str(HEADER), "--folder", str(tmp_path / "bench"),
+                           "--cache", str(tmp_path / "cache"), "-j", "2"])
+    printed = capsys.readouterr().out
+    assert status == 0
+    assert re.search(r"^worst_ratio = [0-9.e-]+$", printed, re.M) and "points = 6" in printed
+
+    # a second run takes every direct run from the cache and gives the same figure
+    assert command.main(["tree_pin", CELL, "--lib", str(LIBRARY), "--sidecar", str(SIDECAR), "--trees", str(path),
+                         "--netlist", str(NETLIST), "--header", str(HEADER), "--folder", str(tmp_path / "again"),
+                         "--cache", str(tmp_path / "cache"), "-j", "2"]) == 0
+    assert capsys.readouterr().out.splitlines()[-2:] == printed.splitlines()[-2:]
+    assert not list((tmp_path / "again" / "runs").glob("*/*.sp"))
+
+
+def test_command_fails_on_a_missing_library(tmp_path, capsys):
+    path = write_trees(tmp_path)
+    status = command.main(["tree_pin", CELL, "--lib", str(tmp_path / "absent.lib"), "--sidecar", str(SIDECAR),
+                           "--trees", str(path), "--netlist", str(NETLIST), "--header", str(HEADER),
+                           "--folder", str(tmp_path / "bench")])
+    assert status == 1 and "recap bench tree_pin:" in capsys.readouterr().err

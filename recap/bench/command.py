@@ -7,6 +7,7 @@ from recap.bench import paths
 from recap.bench.common import BenchError, environment, write_csv
 from recap.bench.kit_cap import kit_cap
 from recap.bench.rx import rx_bench
+from recap.bench.tree_pin import tree_pin_bench
 from recap.liberty import LibertyError
 from recap.measure import MeasureError
 
@@ -26,6 +27,18 @@ def main(argv=None):
                     help="ngspice workers (default: %(default)s)")
     rx.add_argument("--cache", default="build/rx_cache",
                     help="folder of the direct runs cached by deck (default: %(default)s)")
+    pin = benches.add_parser("tree_pin", help="the written trees of one cell against direct ngspice runs of its pins")
+    pin.add_argument("cell", help="cell by full name")
+    pin.add_argument("--lib", required=True, help="written library")
+    pin.add_argument("--sidecar", required=True, help="the cell's sidecar JSON written by recap lib")
+    pin.add_argument("--trees", required=True, help="the trees JSON written by recap lib, beside the cells' subcircuits")
+    pin.add_argument("--netlist", help="default $SIGNOFF_NETLIST")
+    pin.add_argument("--header", help="default $SIGNOFF_HEADER")
+    pin.add_argument("--folder", help="default $SIGNOFF_DIR")
+    pin.add_argument("-j", "--jobs", type=int, default=min(4, os.cpu_count() or 1),
+                     help="ngspice workers (default: %(default)s)")
+    pin.add_argument("--cache", default="build/tree_cache",
+                     help="folder of the direct runs cached by deck (default: %(default)s)")
     timed = benches.add_parser("paths", help="a design mapped by Yosys and timed by OpenSTA against ngspice")
     timed.add_argument("--lib", action="append", required=True, help="library to map and time, once per copy")
     timed.add_argument("--read", action="append", default=[], help="more Liberty files that Yosys must read")
@@ -50,6 +63,16 @@ def main(argv=None):
                   f"{top['load']:g} fF: written {top['written']:.5g} fF, direct {top['direct']:.5g} fF")
             print(f"worst_ratio = {top['ratio']:.6g}")
             print(f"points = {len(rows)}")
+        elif arguments.bench == "tree_pin":
+            top, rows = tree_pin_bench(
+                arguments.cell, arguments.lib, arguments.sidecar, arguments.trees,
+                environment("SIGNOFF_NETLIST", arguments.netlist),
+                environment("SIGNOFF_HEADER", arguments.header),
+                environment("SIGNOFF_DIR", arguments.folder), arguments.jobs, cache=arguments.cache)
+            print(f"worst at {top['pin']} {top['edge']} {top['figure']} {top['slew']:g} ps {top['load']:g} fF in "
+                  f"{top['state']}: tree {top['tree']:.5g}, direct {top['direct']:.5g}")
+            print(f"worst_ratio = {top['ratio']:.6g}")
+            print(f"points = {len(rows) // 4}")
         elif arguments.bench == "paths":
             read = [str(path) for pattern in arguments.read for path in sorted(Path().glob(pattern))]
             if len(read) < len(arguments.read):
