@@ -45,6 +45,10 @@ class CharacteriseError(Exception):
     pass
 
 
+class StoppedError(CharacteriseError):
+    pass
+
+
 def bound_ratio(reference, value, floor=BOUND_FF):
     return abs(value - reference) / max(BOUND_PCT / 100.0 * abs(reference), floor)
 
@@ -395,7 +399,7 @@ def run_all(context, work, stage):
             finally:
                 context.pool = None
     if context.stopped.is_set():
-        raise CharacteriseError(f"{stage}: the build stopped on an error of another cell")
+        raise StoppedError(f"{stage}: the build stopped on an error of another cell")
     total = sum(len(points) for _, _, points in work)
     futures = [context.pool.submit(_run_one, (_session(context, plan, state, points), str(context.build)))
                for plan, state, points in work]
@@ -824,7 +828,9 @@ def at_once(context, calls, cancel=False):
             if cancel:
                 context.pool.shutdown(wait=False, cancel_futures=True)
             wait(futures)
-            raise failed[0].exception()
+            # the cells that stopped on the first error say so, and that error is the one to report
+            errors = [future.exception() for future in futures if future.exception() is not None]
+            raise next((error for error in errors if not isinstance(error, StoppedError)), errors[0])
     return [future.result() for future in futures]
 
 

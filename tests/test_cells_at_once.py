@@ -19,6 +19,7 @@ class FakeRun:
     started = []
     seconds = {}
     failing = set()
+    stopping = set()
 
     def __init__(self, context, plan):
         self.cell = plan.cell
@@ -28,12 +29,14 @@ class FakeRun:
         time.sleep(FakeRun.seconds.get(self.cell, 0.0))
         if self.cell in FakeRun.failing:
             raise CharacteriseError(f"{self.cell} failed")
+        if self.cell in FakeRun.stopping:
+            raise characterise.StoppedError("grid: the build stopped on an error of another cell")
         return {"cell": self.cell}
 
 
 @pytest.fixture
 def cells(monkeypatch):
-    FakeRun.started, FakeRun.seconds, FakeRun.failing = [], {}, set()
+    FakeRun.started, FakeRun.seconds, FakeRun.failing, FakeRun.stopping = [], {}, set(), set()
     monkeypatch.setattr(characterise, "CellRun", FakeRun)
     sizes = {"SMALL": 10, "LARGE": 500, "MIDDLE": 100}
     monkeypatch.setattr(characterise, "planned_counts", lambda plan: {"grid": sizes[plan.cell]})
@@ -63,6 +66,15 @@ def test_a_failed_cell_stops_the_build_with_its_own_error(cells):
     with pytest.raises(CharacteriseError, match="SMALL failed"):
         run_cells(cells, [plan(cell) for cell in ("SMALL", "LARGE", "MIDDLE")])
     assert cells.stopped.is_set()
+
+
+@pytest.mark.parametrize("order", [("SMALL", "LARGE", "MIDDLE"), ("MIDDLE", "LARGE", "SMALL")])
+def test_the_first_error_is_reported_and_not_a_cell_that_stopped_on_it(cells, order):
+    # A cell that stops on another's error may end before the error's own cell does
+    FakeRun.seconds = {"MIDDLE": 0.2}
+    FakeRun.failing, FakeRun.stopping = {"MIDDLE"}, {"SMALL"}
+    with pytest.raises(CharacteriseError, match="MIDDLE failed"):
+        run_cells(cells, [plan(cell) for cell in order])
 
 
 def test_stage_after_another_cell_failed_runs_nothing(tmp_path):
