@@ -5,7 +5,7 @@ import os
 import sys
 import threading
 import time
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_EXCEPTION, CancelledError, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -828,9 +828,11 @@ def at_once(context, calls, cancel=False):
             if cancel:
                 context.pool.shutdown(wait=False, cancel_futures=True)
             wait(futures)
-            # the cells that stopped on the first error say so, and that error is the one to report
+            # the cells that stopped on the first error, or whose queued sessions were dropped, say so, and that
+            # error is the one to report
             errors = [future.exception() for future in futures if future.exception() is not None]
-            raise next((error for error in errors if not isinstance(error, StoppedError)), errors[0])
+            raise next((error for error in errors if not isinstance(error, (StoppedError, CancelledError))),
+                       errors[0])
     return [future.result() for future in futures]
 
 

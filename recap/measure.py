@@ -9,6 +9,10 @@ class MeasureError(Exception):
     pass
 
 
+class TailError(MeasureError):
+    pass
+
+
 @dataclass(frozen=True)
 class Conditions:
     vdd: float
@@ -88,13 +92,15 @@ def tail_measures(prefix, start, ramp, window_end):
     # half-time is read off the running charge after the ramp's end, which is held at zero before it. ngspice 45
     # returned -inf for a crossing in the first time step after a from= that fell on or just before a sample,
     # and a tail that flows back out of the pin would cross its half during the ramp, so the running charge
-    # is masked by time rather than searched from the ramp's end.
+    # is masked by time rather than searched from the ramp's end. A tail still above 1% at the gap's end has
+    # no quiet time, so its other measures are skipped and the point is run again with a longer gap.
     end = start + ramp
     return [
         f"let {prefix}_abs = abs(i(VSENSE))",
         f"meas tran {prefix}_peak max {prefix}_abs from={start:.6g}p to={end:.6g}p",
         f"let {prefix}_level = {QUIET_FRACTION:g}*{prefix}_peak",
         f"meas tran {prefix}_last find {prefix}_abs at={window_end - 0.1:.6g}p",
+        f"if {prefix}_last < {prefix}_level",
         f"meas tran {prefix}_quiet when {prefix}_abs=$&{prefix}_level fall=last from={start:.6g}p "
         f"to={window_end:.6g}p",
         f"meas tran {prefix}_q3 integ i(VSENSE) from={end:.6g}p to=$&{prefix}_quiet",
@@ -104,6 +110,7 @@ def tail_measures(prefix, start, ramp, window_end):
         f"let {prefix}_target = {prefix}_q3/2",
         f"meas tran {prefix}_half when {prefix}_tail=$&{prefix}_target cross=1 from={start:.6g}p "
         f"to={window_end:.6g}p",
+        "end",
     ]
 
 
@@ -113,8 +120,11 @@ def tail(edge, values, end, conditions, place):
     if not peak > 0:
         raise MeasureError(f"{place}: the pin drew no current during its ramp")
     if last >= QUIET_FRACTION * peak:
-        raise MeasureError(f"{place}: the pin current was still {100 * last / peak:.2g}% of its peak at the end "
-                           f"of its gap, so the gap does not hold the tail")
+        raise TailError(f"{place}: the pin current was still {100 * last / peak:.2g}% of its peak at the end "
+                        f"of its gap, so the gap does not hold the tail")
+    missing = [name for name in ("quiet", "q3", "half") if values.get(name) is None]
+    if missing:
+        raise MeasureError(f"{place}: measure {missing[0]} of the settled tail is missing")
     sign = 1.0 if edge == "rise" else -1.0
     return {
         "c3": sign * values["q3"] / conditions.vdd / FEMTO,

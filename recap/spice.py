@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from importlib import resources
 from pathlib import Path
@@ -22,6 +22,7 @@ INIT_EDGE_PS = 10.0
 MAX_STEP_PS = 5.0
 RAMP_STEPS = 20
 RAMP_START = 0.001
+GAP_GROWTHS = 3
 RELTOL = "1e-4"
 TAIL_VALUES = ("peak", "last", "quiet", "q3", "half")
 TAIL_FIGURES = ("c3", "half", "quiet")
@@ -195,7 +196,8 @@ def _behaviour(before, after, vdd):
     return "rise" if high > low else "fall"
 
 
-def collect(session, values, deck):
+def collect(session, values, deck, unsettled=None):
+    # With a list given, a point whose tail outlasts its gap is noted there as (index, edge number) and not raised
     conditions = session.conditions
     points = []
     edges = measure.edge_pair(session.first_edge)
@@ -212,10 +214,17 @@ def collect(session, values, deck):
             prefix = f"p{index}e{number}"
             try:
                 charges = {k: values[f"{prefix}_{k}"] for k in ("q", "qa", "qb")}
-                tail = {k: values[f"{prefix}_{k}"] for k in TAIL_VALUES}
+                tail = {k: values[f"{prefix}_{k}"] for k in ("peak", "last")}
             except KeyError as error:
                 raise MeasureError(f"{deck}: measure {error.args[0]} is missing") from None
-            tail = measure.tail(edge, tail, start + ramp, conditions, f"{deck}: point {index} edge {number}")
+            tail.update({k: values.get(f"{prefix}_{k}") for k in ("quiet", "q3", "half")})
+            try:
+                tail = measure.tail(edge, tail, start + ramp, conditions, f"{deck}: point {index} edge {number}")
+            except measure.TailError:
+                if unsettled is None:
+                    raise
+                unsettled.append((index, number))
+                tail = {}
             outputs = {}
             for output in session.outputs:
                 name = output.lower()
@@ -370,6 +379,45 @@ def run_timed(session, build):
                   f"that follows replaces it", file=sys.stderr, flush=True)
 
     started = time.monotonic()
+    unsettled = []
+    points = _simulate(session, build, text, key, unsettled)
+
+    # A tail that outlasts its gap reruns its point alone with that gap doubled, a bounded number of times
+    for growth in range(1, GAP_GROWTHS + 1):
+        if not unsettled:
+            break
+        indices = sorted({index for index, _ in unsettled})
+        grown = [_grown(session.points[index], [number for i, number in unsettled if i == index], growth)
+                 for index in indices]
+        again = replace(session, points=grown)
+        text = deck_text(again)
+        unsettled = []
+        for index, record in zip(indices, _simulate(again, build, text, cache_key(again, text), unsettled)):
+            points[index] = record
+        unsettled = [(indices[index], number) for index, number in unsettled]
+        for index in indices:
+            print(f"recap: {session.cell} {session.state_key}: the gap of the point at {points[index]['slew']:g} ps "
+                  f"and {points[index]['load']:g} fF grown {2 ** growth} times for its tail", file=sys.stderr,
+                  flush=True)
+    if unsettled:
+        index, number = unsettled[0]
+        raise measure.TailError(f"{session.cell} {session.state_key}: the tail of edge {number} at "
+                                f"{session.points[index].slew:g} ps and {session.points[index].load:g} fF outlasts "
+                                f"its gap grown {2 ** GAP_GROWTHS} times")
+
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    temporary = cache.with_suffix(".tmp")
+    temporary.write_text(json.dumps(points))
+    temporary.replace(cache)
+    return points, time.monotonic() - started
+
+
+def _grown(point, numbers, growth):
+    gaps = tuple(gap * 2 ** growth if number in numbers else gap for number, gap in enumerate(point.gaps, 1))
+    return Point(point.slew, point.load, gaps)
+
+
+def _simulate(session, build, text, key, unsettled):
     folder = Path(build) / "runs" / f"w{os.getpid()}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"osdi {session.osdi}\n")
@@ -384,11 +432,6 @@ def run_timed(session, build):
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited {result.returncode} on {deck}")
     values = parse_output(result.stdout, result.stderr, deck)
-    points = collect(session, values, deck)
-
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    temporary = cache.with_suffix(".tmp")
-    temporary.write_text(json.dumps(points))
-    temporary.replace(cache)
+    points = collect(session, values, deck, unsettled)
     deck.unlink()
-    return points, time.monotonic() - started
+    return points

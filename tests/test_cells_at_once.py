@@ -1,5 +1,6 @@
 import threading
 import time
+from concurrent.futures import CancelledError
 from types import SimpleNamespace
 
 import pytest
@@ -20,6 +21,7 @@ class FakeRun:
     seconds = {}
     failing = set()
     stopping = set()
+    cancelled = set()
 
     def __init__(self, context, plan):
         self.cell = plan.cell
@@ -31,12 +33,15 @@ class FakeRun:
             raise CharacteriseError(f"{self.cell} failed")
         if self.cell in FakeRun.stopping:
             raise characterise.StoppedError("grid: the build stopped on an error of another cell")
+        if self.cell in FakeRun.cancelled:
+            raise CancelledError()
         return {"cell": self.cell}
 
 
 @pytest.fixture
 def cells(monkeypatch):
-    FakeRun.started, FakeRun.seconds, FakeRun.failing, FakeRun.stopping = [], {}, set(), set()
+    FakeRun.started, FakeRun.seconds = [], {}
+    FakeRun.failing, FakeRun.stopping, FakeRun.cancelled = set(), set(), set()
     monkeypatch.setattr(characterise, "CellRun", FakeRun)
     sizes = {"SMALL": 10, "LARGE": 500, "MIDDLE": 100}
     monkeypatch.setattr(characterise, "planned_counts", lambda plan: {"grid": sizes[plan.cell]})
@@ -72,7 +77,7 @@ def test_a_failed_cell_stops_the_build_with_its_own_error(cells):
 def test_the_first_error_is_reported_and_not_a_cell_that_stopped_on_it(cells, order):
     # A cell that stops on another's error may end before the error's own cell does
     FakeRun.seconds = {"MIDDLE": 0.2}
-    FakeRun.failing, FakeRun.stopping = {"MIDDLE"}, {"SMALL"}
+    FakeRun.failing, FakeRun.stopping, FakeRun.cancelled = {"MIDDLE"}, {"SMALL"}, {"LARGE"}
     with pytest.raises(CharacteriseError, match="MIDDLE failed"):
         run_cells(cells, [plan(cell) for cell in order])
 

@@ -364,6 +364,33 @@ def test_branch_tail_against_its_closed_form(tmp_path):
             assert edge["quiet"] == pytest.approx(hand["quiet"], abs=1.0), place
 
 
+def test_gap_grows_for_a_tail_that_outlasts_it(tmp_path, capsys):
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0)), Point(80.0, 1.0, (100.0, 100.0))],
+                              cell="SLOWBRANCH", netlist_file="branch.sp", osdi=Kit().osdi)
+    points = spice.run(session, tmp_path)
+    for point in points:
+        # the edge back starts while 1% of the first edge's tail still flows, so only the first is by hand
+        edge = point["edges"][0]
+        hand = branch_figures(edge["edge"], point["slew"], edge["quiet"], resistance=400e3)
+        assert edge["quiet"] == pytest.approx(hand["quiet"], rel=0.02), point["slew"]
+        assert edge["c3"] == pytest.approx(hand["c3"], rel=0.015), point["slew"]
+        assert all(edge["quiet"] > 100.0 for edge in point["edges"])
+    printed = capsys.readouterr().err
+    assert "SLOWBRANCH A:rise::: the gap of the point at 10 ps and 1 fF grown 4 times for its tail" in printed
+
+    # a later build takes the grown points from the cache under the session's own deck
+    assert spice.run_timed(session, tmp_path) == (points, None)
+
+
+def test_gap_grown_past_its_count_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "GAP_GROWTHS", 1)
+    session = made_up_session([Point(10.0, 1.0, (100.0, 100.0))], cell="SLOWBRANCH", netlist_file="branch.sp",
+                              osdi=Kit().osdi)
+    with pytest.raises(measure.TailError, match="tail of edge 1 at 10 ps and 1 fF outlasts its gap grown 2 times"):
+        spice.run(session, tmp_path)
+    assert not list(tmp_path.glob("cache/*"))
+
+
 FOLLOWS = [{"Y": "rise"}, {"Y": "fall"}]
 
 

@@ -201,7 +201,8 @@ def measure_names(cell, points):
             prefix = f"p{index}e{number}"
             names.extend(f"{prefix}_{name}" for name in ("qs", "qc", "qe"))
             if cell.tail:
-                names.extend(f"{prefix}_{name}" for name in TAIL_VALUES)
+                # the other tail measures run only where the tail has settled
+                names.extend(f"{prefix}_{name}" for name in ("peak", "last"))
             for output in range(len(cell.outputs)):
                 names.extend((f"{prefix}_o{output}b", f"{prefix}_o{output}a"))
     return names
@@ -315,7 +316,7 @@ def collect(cell, state, points, values, deck):
             if cell.tail:
                 end = (edge_times(cell, state, slew, load)[2 if number == 1 else 3]
                        + cell.conditions.ramp(slew))
-                figures.update(tail(edge, {name: values[f"{prefix}_{name}"] for name in TAIL_VALUES}, end,
+                figures.update(tail(edge, {name: values.get(f"{prefix}_{name}") for name in TAIL_VALUES}, end,
                                     cell.conditions, f"{place}: edge {number}"))
             record["edges"].append({"edge": edge, **figures})
         records.append(record)

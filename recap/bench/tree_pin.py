@@ -113,7 +113,7 @@ def playback_text(cell, pin, edge, points, conditions, subcircuits):
 
 
 def playback_names(points):
-    return [f"p{number}_{name}" for number in range(len(points)) for name in ("qa", "qb") + TAIL_VALUES]
+    return [f"p{number}_{name}" for number in range(len(points)) for name in ("qa", "qb", "peak", "last")]
 
 
 def playback(cell, pin, edge, points, conditions, subcircuits, folder):
@@ -140,7 +140,7 @@ def playback(cell, pin, edge, points, conditions, subcircuits, folder):
         charges = {"q": values[f"{prefix}_qa"] + values[f"{prefix}_qb"], "qa": values[f"{prefix}_qa"],
                    "qb": values[f"{prefix}_qb"]}
         figures = capacitances(edge, charges, conditions)
-        figures.update(tail(edge, {name: values[f"{prefix}_{name}"] for name in TAIL_VALUES}, LEAD_PS + ramp,
+        figures.update(tail(edge, {name: values.get(f"{prefix}_{name}") for name in TAIL_VALUES}, LEAD_PS + ramp,
                             conditions, f"{deck}: point {number}"))
         found.append(figures)
     return found
