@@ -12,6 +12,7 @@ from recap.bench.common import BenchError
 from recap import stage
 from recap.bench import score
 from recap.bench.kit_cap import kit_cap
+from recap.bench.stage import SLEW_AGREEMENT_PS
 from recap.kit import KitError
 from recap.liberty import LibertyError
 from recap.measure import MeasureError
@@ -477,8 +478,11 @@ def stage_section(build, folder, jobs):
              "A kit driver drives the receiver through a short net in ngspice, loaded in turn by the real "
              "receiver pins, by a capacitor equal to the written capacitance, by each range end, and by a "
              "two-piece load that follows receiver_capacitance1 up to the delay threshold and "
-             "receiver_capacitance2 after it. The table gives the 50% delay and the 10 to 90% slew at the "
-             "receiver input for each model, with its error against the real pins in brackets, for the clock "
+             "receiver_capacitance2 after it. The two-piece load is looked up at the receiver slew of its own "
+             "run, in rounds from the lumped capacitance's slew until that slew moves by under "
+             f"{SLEW_AGREEMENT_PS:g} ps, as a delay calculator must do. The table gives the 50% delay and the 10 to "
+             "90% slew at the receiver input for each model, with its error against the real pins in brackets, "
+             "for the clock "
              f"gate's GCLK driving {gate[0]['receivers']} DFFHQNx2 CLK pins. `stage.csv` holds every case.", "",
              *_clock_gate_table(gate)]
     worst_rows = {}

@@ -54,7 +54,7 @@ def test_plan_prints_counts_of_named_cell(capsys):
                         "one_d 16 (limit 130), refinement at most 380")
     assert lines[4] == ("library: the grid and refinement limits of 2000 and 1000 hold the transients run, "
                         "and recap lib refuses a plan whose nominal, held or one_d count passes its limit")
-    assert lines[5] == "report: stage study 24 transients, random score at most 12 points, CharLib at most 28 ngspice runs"
+    assert lines[5] == "report: stage study 60 transients, random score at most 12 points, CharLib at most 28 ngspice runs"
     assert lines[6].startswith("library: at most ")
 
 
