@@ -205,7 +205,8 @@ def stage_spef(count):
              '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"', "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
              "*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "", "*PORTS",
              "clock I", "enable I", "scan I", "d I", *[f"q{tap} O" for tap in range(count)], "",
-             f"*D_NET gclk {NET.wire_ff:g}", "*CONN", "*I gate:GCLK O", *[f"*I flop{tap}:CLK I" for tap in range(count)],
+             f"*D_NET gclk {NET.wire_ff:g}", "*CONN", "*I gate:GCLK O",
+             *[f"*I flop{tap}:CLK I" for tap in range(count)],
              "*CAP", f"1 gate:GCLK {NET.wire_ff / 2:g}", f"2 gclk:1 {NET.wire_ff / 2:g}", "*RES",
              f"1 gate:GCLK gclk:1 {NET.wire_ohms:g}",
              *[f"{tap + 2} gclk:1 flop{tap}:CLK {NET.tap_ohms:g}" for tap in range(count)], "*END"]

@@ -7,6 +7,8 @@ from recap.bench import paths
 from recap.bench.common import BenchError, environment, write_csv
 from recap.bench.kit_cap import kit_cap
 from recap.bench.rx import rx_bench
+from recap.bench.stage import StageError
+from recap.bench.tree_stage import FIGURES, tree_stage
 from recap.liberty import LibertyError
 from recap.measure import MeasureError
 
@@ -32,6 +34,15 @@ def main(argv=None):
     timed.add_argument("--design", default=str(paths.DESIGN), help="Verilog of the design (default: %(default)s)")
     timed.add_argument("--header", help="default $SIGNOFF_HEADER")
     timed.add_argument("--folder", help="default $SIGNOFF_DIR")
+    staged = benches.add_parser("tree_stage", help="kit drivers into the trees and into the real receiver pins")
+    staged.add_argument("--lib", required=True, help="written library")
+    staged.add_argument("--sidecars", required=True, help="folder of the cells' sidecar JSON written by recap lib")
+    staged.add_argument("--trees", required=True, help="the trees JSON of the library")
+    staged.add_argument("--allow-miss", action="append", default=[], metavar="CELL/PIN/EDGE",
+                        help="a tree that the fit left out as a miss, excused by name, once per tree")
+    staged.add_argument("--header", help="default $SIGNOFF_HEADER")
+    staged.add_argument("--folder", help="default $SIGNOFF_DIR")
+    staged.add_argument("-j", "--jobs", type=int, default=2, help="ngspice workers (default: %(default)s)")
     kit = benches.add_parser("kit_cap", help="pin capacitances against the shipped library")
     kit.add_argument("--lib", required=True, help="written library")
     kit.add_argument("--shipped", required=True, help="the kit's library of the same cells")
@@ -64,14 +75,39 @@ def main(argv=None):
                       f"ngspice {row['ngspice_ps']:.2f} ps, error {row['err_pct']:.2f}%")
             print(f"worst_err_pct = {top['err_pct']:.6g}")
             print(f"paths = {len(rows)}")
+        elif arguments.bench == "tree_stage":
+            print_tree_stage(tree_stage(
+                arguments.lib, arguments.sidecars, arguments.trees, environment("SIGNOFF_HEADER", arguments.header),
+                environment("SIGNOFF_DIR", arguments.folder), arguments.jobs, arguments.allow_miss))
         else:
             middle, rows = kit_cap(arguments.lib, arguments.shipped, arguments.csv)
             print(f"median_err_pct = {middle:.6g}")
             print(f"figures = {len(rows)}")
-    except (BenchError, LibertyError, MeasureError) as error:
+    except (BenchError, LibertyError, MeasureError, StageError) as error:
         print(f"recap bench {arguments.bench}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def print_tree_stage(found):
+    for (cell, pin, edge), reason in found["excused"]:
+        print(f"excused miss: {cell} {pin} {edge}: {reason}")
+    rows = found["rows"]
+    for row in rows:
+        if row["model"] == "pins":
+            print(f"case {row['case']} {row['edge']} {row['input_slew_ps']:.4g} ps: pins {row['delay_ps']:.3f} ps, "
+                  f"slew {row['slew_ps']:.3f} ps, state {row['state']}")
+        else:
+            print(f"case {row['case']} {row['edge']} {row['input_slew_ps']:.4g} ps: {row['model']} delay "
+                  f"{row['delay_error_pct']:+.3f}%, slew {row['slew_error_pct']:+.3f}%")
+    for figure, name in FIGURES.items():
+        row = found["figures"][name]
+        print(f"worst {figure} at {row['case']} {row['edge']} {row['input_slew_ps']:.4g} ps: tree "
+              f"{row[f'{figure}_ps']:.4f} ps against pins {row[f'{figure}_ps'] - row[f'{figure}_error_ps']:.4f} ps")
+        print(f"{name} = {abs(row[f'{figure}_error_pct']):.6g}")
+    print(f"points = {found['points']}")
+    print(f"transients = {found['transients']}")
+    print(f"ngspice processor time {found['seconds']:.1f} s")
 
 
 if __name__ == "__main__":
