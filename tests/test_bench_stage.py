@@ -12,11 +12,14 @@ from recap.bench.stage import Case, Load, Side, StageError
 from recap.kit import Kit
 from recap.liberty import Table, read
 from recap.spice import ngspice_environment
+from recap.bench.tree_stage import NET as TREE_NET
 from recap.stage import NET
+from recap.trees import TreeError
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "liberty" / "recap_asap7_seq_R_TT.lib"
 HAND_DECK = ROOT / "tests" / "cases" / "stage" / "inverter_dffhqnx2_clk_rise.sp"
+TREE_DECK = ROOT / "tests" / "cases" / "stage" / "inverter_tree_fall.sp"
 FLOP = "DFFHQNx2_ASAP7_75t_R"
 INVERTER = "INVx1_ASAP7_75t_R"
 RISE_STATE = "CLK:rise:D=0:IQN=0,IQNN=1"
@@ -42,7 +45,6 @@ def setup(written, tmp_path_factory):
 
 def side(state, edge="rise", index=0, c1=None, c2=None):
     return Side(edge, state, index, "test", 0.47, 0.34, 0.47, c1, c2)
-
 
 
 def session(setup, state_side, loads, slew, values, name, count=1, net=NET):
@@ -224,8 +226,11 @@ def test_missing_ngspice_fails(setup, states, tmp_path, monkeypatch):
 
 # THE COPY LOAD IN NGSPICE
 
-COPY_LOADS = (Load("small", "plain"), Load("large", "plain"), Load("equal", "two_piece"), Load("split", "two_piece"))
-COPY_VALUES = {"small": (0.9, 0.9), "large": (2.4, 2.4), "equal": (0.9, 0.9), "split": (0.9, 2.4)}
+COPY_LOADS = (Load("small", "plain"), Load("large", "plain"), Load("equal", "two_piece"), Load("split", "two_piece"),
+              Load("tree", "tree"), Load("tree_split", "tree"))
+COPY_VALUES = {"small": (0.9, 0.9), "large": (2.4, 2.4), "equal": (0.9, 0.9), "split": (0.9, 2.4),
+               "tree": {"c0a": 0.9, "c0b": 0.9, "r": 1000.0, "cb": 0.0},
+               "tree_split": {"c0a": 0.9, "c0b": 2.4, "r": 1000.0, "cb": 0.0}}
 
 
 @pytest.fixture(scope="module")
@@ -248,6 +253,18 @@ def test_second_piece_acts_after_the_threshold_alone(copies, edge):
     small, large, split = copies[edge]["small"], copies[edge]["large"], copies[edge]["split"]
     assert large["delay"] > small["delay"] + 1.0
     assert small["slew"] + 0.5 < split["slew"] < large["slew"] - 0.5
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_tree_of_equal_capacitors_and_no_branch_is_a_plain_capacitor(copies, edge):
+    tree, small = copies[edge]["tree"], copies[edge]["small"]
+    assert abs(tree["delay"] - small["delay"]) < 0.001 and abs(tree["slew"] - small["slew"]) < 0.001
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_tree_switches_at_the_threshold_as_the_two_piece_load(copies, edge):
+    tree, split = copies[edge]["tree_split"], copies[edge]["split"]
+    assert abs(tree["delay"] - split["delay"]) < 0.001 and abs(tree["slew"] - split["slew"]) < 0.001
 
 
 def test_split_delay_is_that_of_the_first_piece_on_a_rising_edge(copies):
@@ -294,3 +311,106 @@ def test_stage_delay_matches_a_hand_written_deck(setup, states, tmp_path):
     assert abs(record["loads"]["pins"]["slew"] - hand_slew) < HAND_TOLERANCE_PS
     assert 10.0 < hand_delay < 25.0 and 10.0 < hand_slew < 25.0
 
+
+
+def test_tree_deck_matches_a_hand_written_deck(setup, states, tmp_path):
+    # INVx1 into a tree through the tree bench's net, the receiver falling at 30 ps, against a deck that writes the
+    # tree out as plain elements with a 0.1 ps step everywhere, measured here from the written waveform
+    kit = Kit()
+    (tmp_path / ".spiceinit").write_text(f"osdi {kit.osdi}\n")
+    deck = Template(TREE_DECK.read_text()).substitute(models=kit.models, netlist=setup.netlist, output="hand.txt")
+    (tmp_path / "hand.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            check=False, env=ngspice_environment())
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    columns = numpy.loadtxt(tmp_path / "hand.txt")
+    time, drive, pin = columns[:, 0], columns[:, 1], columns[:, 3]
+    start = crossing(time, drive, 0.35, 400e-12, True)
+    hand_delay = (crossing(time, pin, 0.35, 400e-12, False) - start) * 1e12
+    hand_slew = (crossing(time, pin, 0.07, 400e-12, False) - crossing(time, pin, 0.63, 400e-12, False)) * 1e12
+
+    loads = (Load("tree", "tree"),)
+    values = {"tree": {"c0a": 0.45, "c0b": 0.45, "r": 20000.0, "cb": 0.2}}
+    found = session(setup, side(states[RISE_STATE], "fall", 1), loads, 30.0, values, "tree", net=TREE_NET)
+    record, _ = stage.run_session(found, tmp_path / "s")
+    assert abs(record["loads"]["tree"]["delay"] - hand_delay) < HAND_TOLERANCE_PS
+    assert abs(record["loads"]["tree"]["slew"] - hand_slew) < HAND_TOLERANCE_PS
+    assert 5.0 < hand_delay < 25.0 and 5.0 < hand_slew < 25.0
+
+
+# ROUNDS
+
+def fake_ngspice(monkeypatch, answer):
+    # Stands for ngspice: each load's receiver slew is answer(name, values), its delay 10 ps
+    seen = []
+
+    def run(sessions, folder, jobs):
+        seen.append({found.name: [load.name for load in found.loads] for found in sessions})
+        return {found.name: {"loads": {load.name: {"delay": 10.0, "slew": answer(load.name, found.values[load.name])}
+                                       for load in found.loads}} for found in sessions}, 1.5
+
+    monkeypatch.setattr(stage, "run_all", run)
+    return seen
+
+
+def point(states, name, models, start=12.0, fixed=()):
+    case = Case(stage.INVERTER, INVERTER, FLOP, "CLK", 1)
+    return stage.Point(name, case, side(states[RISE_STATE]), 40.0, start, models, fixed)
+
+
+def looked_up(slew):
+    return (slew, slew)
+
+
+def test_rounds_follow_the_model_to_its_own_slew(setup, states, monkeypatch):
+    # The slew halves its distance to 20 ps each round, so it moves by 4, 2, 1, 0.5, 0.25, 0.125 and 0.0625 ps
+    fake_ngspice(monkeypatch, lambda name, values: 0.5 * values[0] + 10.0)
+    models = ((Load("model", "two_piece"), looked_up),)
+    rounds = stage.iterate(setup, NET, [point(states, "p", models)], "runs", 2, limit=8)
+    assert rounds.rounds == {"p": 7} and rounds.count == 7 and rounds.seconds == pytest.approx(10.5)
+    found = rounds.found["p"]["model"]
+    assert found["lookup_slew"] == pytest.approx(19.875) and found["slew"] == pytest.approx(19.9375)
+    assert found["values"] == (pytest.approx(19.875),) * 2 and found["rounds"] == 7
+
+
+def test_rounds_past_their_limit_fail_and_name_it(setup, states, monkeypatch):
+    fake_ngspice(monkeypatch, lambda name, values: 0.5 * values[0] + 10.0)
+    models = ((Load("model", "two_piece"), looked_up),)
+    with pytest.raises(StageError, match="model gives a receiver slew 0.500 ps from the one it was looked up at "
+                                         r"after 4 rounds, the limit of rounds \(ROUND_LIMIT\)"):
+        stage.iterate(setup, NET, [point(states, "p", models)], "runs", 2, limit=4)
+
+
+@pytest.mark.parametrize("move, count", [(0.0999, 1), (0.1001, 2)])
+def test_a_move_just_under_the_agreement_ends_the_rounds_and_just_over_it_does_not(setup, states, monkeypatch, move,
+                                                                                    count):
+    fake_ngspice(monkeypatch, lambda name, values: 12.0 + move)
+    models = ((Load("model", "two_piece"), looked_up),)
+    rounds = stage.iterate(setup, NET, [point(states, "p", models)], "runs", 2)
+    assert rounds.rounds == {"p": count}
+    assert rounds.found["p"]["model"]["lookup_slew"] == pytest.approx(12.0 if count == 1 else 12.0 + move)
+
+
+def test_fixed_loads_run_once_and_each_model_rounds_alone(setup, states, monkeypatch):
+    # The still model agrees at once; the moving one needs a second round, in which it runs alone
+    seen = fake_ngspice(monkeypatch, lambda name, values: values[0] + (1.0 if name == "moving" else 0.0)
+                        if name != "fixed" else 15.0)
+    models = ((Load("still", "two_piece"), looked_up), (Load("moving", "two_piece"), lambda slew: (12.0, 12.0)))
+    first = point(states, "a", models, fixed=((Load("fixed", "plain"), (0.5, 0.5)),))
+    second = point(states, "b", ((Load("still", "two_piece"), looked_up),))
+    rounds = stage.iterate(setup, NET, [first, second], "runs", 2)
+    assert seen == [{"a_round1": ["still", "moving", "fixed"], "b_round1": ["still"]},
+                    {"a_round2": ["moving"]}]
+    assert rounds.rounds == {"a": 2, "b": 1} and rounds.count == 3
+    assert rounds.found["a"]["fixed"]["lookup_slew"] is None and rounds.found["a"]["fixed"]["slew"] == 15.0
+    assert rounds.found["a"]["moving"]["lookup_slew"] == 13.0 and rounds.found["a"]["still"]["rounds"] == 1
+
+
+def test_a_lookup_that_fails_names_the_point_and_slew(setup, states, monkeypatch):
+    fake_ngspice(monkeypatch, lambda name, values: 12.0)
+
+    def outside(slew):
+        raise TreeError("12 lies outside the grid")
+
+    with pytest.raises(StageError, match=r"INVx1 Y to DFFHQNx2 CLK rise 40 ps: model at a receiver slew of 12.0000 ps"):
+        stage.iterate(setup, NET, [point(states, "p", ((Load("model", "tree"), outside),))], "runs", 2)
