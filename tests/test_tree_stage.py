@@ -250,15 +250,25 @@ def test_an_allowance_of_an_unlisted_miss_fails(tmp_path):
                               tree_stage.allowed_misses(["DFFHQNx2/CLK/fall"], Kit()))
 
 
-def test_a_tree_state_that_the_cell_lacks_fails(tmp_path, states):
+def test_a_tree_state_that_the_cell_lacks_fails_before_any_run(tmp_path, states):
     data = json.loads(TREES.read_text())
-    for tree in data["trees"]:
-        tree["state"] = "CLK:rise:D=2:IQN=0,IQNN=1"
+    data["trees"][-1]["state"] = "CLK:rise:D=2:IQN=0,IQNN=1"
     path = tmp_path / "trees.json"
     path.write_text(json.dumps(data))
-    case = Case(INVERTER, "INVx1_ASAP7_75t_R", FLOP, "CLK", 1)
-    with pytest.raises(StageError, match="records the state CLK:rise:D=2:IQN=0,IQNN=1, which is no state of"):
-        tree_stage.tree_side(side(states[RISE_STATE]), states, read_trees(path), case, 20.0, "here")
+    with pytest.raises(StageError, match="fall tree at 320 ps: the tree records the state CLK:rise:D=2:IQN=0,IQNN=1, "
+                                         "which is no state of"):
+        run_bench(tmp_path, states, trees=path)
+    assert not (tmp_path / "bench" / "runs").exists()
+
+
+def test_a_tree_state_whose_edge_is_the_other_one_fails_before_any_run(tmp_path, states):
+    data = json.loads(TREES.read_text())
+    data["trees"][0]["index"] = 1
+    path = tmp_path / "trees.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(StageError, match="rise tree at 5 ps: edge 1 of state CLK:rise:D=0:IQN=0,IQNN=1 is a fall edge"):
+        run_bench(tmp_path, states, trees=path)
+    assert not (tmp_path / "bench" / "runs").exists()
 
 
 def test_command_fails_on_missing_trees_with_a_message(tmp_path, capsys):

@@ -82,9 +82,14 @@ def cell_states(written, cell, pin):
     return {state.key: state.to_dict() for state in plan.states.get(pin, [])}
 
 
-def tree_side(side, states, trees, case, slew, place):
+def tree_points(trees, case, edge):
+    slews, loads = trees.axes[(case.receiver, case.pin, edge)]
+    return [(slew, load) for slew in slews for load in loads]
+
+
+def tree_side(side, states, trees, case, slew, place, load=RECEIVER_LOAD_FF):
     try:
-        key, index = trees.state(case.receiver, case.pin, side.edge, slew, RECEIVER_LOAD_FF)
+        key, index = trees.state(case.receiver, case.pin, side.edge, slew, load)
     except TreeError as error:
         raise StageError(f"{place}: {error}") from None
     if key not in states:
@@ -168,7 +173,7 @@ def tree_stage(library, sidecars, trees_path, header, folder, jobs, allowed=(), 
     folder = Path(folder)
     setup = prepare(written, kit, cases, folder, models=header)
 
-    # sides, states and driver slews of every case, before any run
+    # sides, driver slews and the state of every tree, before any run
     excluded = {key for key, _ in excused}
     points, states = [], {}
     for number, case in enumerate(cases):
@@ -180,6 +185,10 @@ def tree_stage(library, sidecars, trees_path, header, folder, jobs, allowed=(), 
             place = f"{case.name} {edge}"
             side = receiver_side(written, sidecar, case.receiver, case.pin, edge, place)
             check_side(setup.receivers[case.receiver], side, place)
+            for slew, load in tree_points(trees, case, edge):
+                check_side(setup.receivers[case.receiver],
+                           tree_side(side, states[number], trees, case, slew, f"{place} tree at {slew:g} ps", load),
+                           f"{place} tree at {slew:g} ps")
             models = ((Load("tree", "tree"), partial(trees.lookup, case.receiver, case.pin, edge,
                                                      load=RECEIVER_LOAD_FF)),
                       (Load("two_piece", "two_piece"), partial(side.two_piece, load=RECEIVER_LOAD_FF)))
