@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from recap import budget, characterise, cli, libgen
+from recap import budget, characterise, cli, libgen, tree_fit
 from recap.kit import Kit
 from recap.liberty import read, unquote
 from recap.libgen import LibgenError
@@ -264,8 +264,14 @@ def made_up_build(monkeypatch, fail=None, capacitance=1):
         path.write_text(CELL_FILE.format(name=name, cell=cell, capacitance=capacitance))
         return [path]
 
+    def write_trees(summaries, conditions, folder, library_name):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{library_name}_trees.json").write_text("made-up trees")
+        return {"trees": [], "misses": [{"cell": "C", "pin": "A", "edge": "rise", "reason": "made-up miss"}]}
+
     monkeypatch.setattr(characterise, "characterise", characterise_cells)
     monkeypatch.setattr(libgen, "write_cell", write_cell)
+    monkeypatch.setattr(tree_fit, "write_trees", write_trees)
 
 
 def tree(folder):
@@ -316,11 +322,14 @@ def test_lib_of_every_cell_writes_the_full_library_and_deletes_nothing_else(tmp_
     out = capsys.readouterr().out
     cells = [f"{name}_ASAP7_75t_R" for name in cli.LIBRARY_CELLS]
     assert set(tree(build)) == {f"lib/{FULL}.lib", f"lib/{FULL}_pf.lib", "lib/notes.txt", "char/miller.csv",
+                                f"trees/{FULL}_trees.json",
                                 *(f"lib/cells/{cell}.{kind}" for cell in cells for kind in ("lib", "json"))}
     library = read(build / "lib" / f"{FULL}.lib").library
     assert [unquote(cell.args[0]) for cell in library.groups("cell")] == cells
     assert unquote(library.attribute("comment")) == "made-up cell file"
     assert out.startswith(f"recap: wrote {build / 'lib' / FULL}.lib (6 cells, 0 Miller rows) in ")
+    assert f"recap: wrote {build / 'trees' / FULL}_trees.json (0 trees, 1 pins and edges left out as misses)" in out
+    assert "recap: tree miss C A rise: made-up miss" in out
 
 
 def test_full_lib_warns_of_cell_files_that_it_did_not_write(tmp_path, capsys, monkeypatch):

@@ -6,7 +6,7 @@ import pytest
 
 from recap.bench import common, rx, score
 from recap.bench.common import BenchError
-from recap.bench.histories import CellModel, histories
+from recap.bench.histories import CellModel, histories, named_state
 from recap.kit import Kit
 from recap.liberty import parse, read
 
@@ -260,3 +260,44 @@ def test_sidecar_naming_a_table_of_no_such_kind_fails(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(BenchError, match="receiver_capacitance3_fall is not a load-indexed receiver table"):
         rx.rx_plan([library], rx.read_sidecar(path, ASYNC), path)
+
+
+# STATES NAMED BY A KEY
+
+@pytest.mark.parametrize("cell", ["DFFHQNx2_ASAP7_75t_R", ASYNC, "DHLx1_ASAP7_75t_R"])
+def test_named_state_agrees_with_the_characterisers_on_every_state(shipped, cell):
+    from recap.characterise import plan_cell
+    plan = plan_cell(shipped, cell)
+    found = model(shipped, cell)
+    for pin, states in plan.states.items():
+        for state in states:
+            own = named_state(found, state.key)
+            assert (own["pin"], own["first_edge"]) == (pin, state.first_edge)
+            assert own["outputs"] == state.outputs and own["predicted"] == list(state.predicted), state.key
+            assert own["sequence"][-1] == state.sequence[-1], state.key
+
+
+def test_named_state_sequence_reaches_the_history_of_its_key(shipped):
+    key = "RESETN:fall:CLK=0,D=0,SETN=1:IQN=0,IQNN=1:IQN.by=clear,IQN.moved=0,IQN.master=1"
+    found = model(shipped, ASYNC)
+    state = named_state(found, key)
+    node = found.node(state["sequence"][0], found.settle(state["sequence"][0], state["sequence"][0],
+                                                         dict.fromkeys(found.names)))
+    for levels in state["sequence"][1:]:
+        [pin] = [name for name in levels if levels[name] != found.unpack(node)[0][name]]
+        node = found.flip(node, pin)
+    assert found.unpack(node)[1] == {"IQN": 0, "IQNN": 1, "IQN.by": "clear", "IQN.moved": 0, "IQN.master": 1}
+
+
+@pytest.mark.parametrize("key, message", [
+    ("CLK:rise:D=0", "is not PIN:EDGE:SIDE:STORED"),
+    ("CK:rise:D=0:IQN=0,IQNN=1", "names CK, which is not an input"),
+    ("CLK:up:D=0:IQN=0,IQNN=1", "names the edge 'up'"),
+    ("CLK:rise:D=0,SE=1:IQN=0,IQNN=1", "sets the inputs"),
+    ("CLK:rise:D=0:IQN=0", "sets the stored values"),
+    ("CLK:rise:D=0:IQN=1,IQNN=1", "no input sequence reaches"),
+    ("CLK:rise:D:IQN=0,IQNN=1", "'D' is no name=value pair"),
+])
+def test_garbled_or_unreachable_keys_fail(shipped, key, message):
+    with pytest.raises(BenchError, match=message):
+        named_state(model(shipped, "DFFHQNx2_ASAP7_75t_R"), key)

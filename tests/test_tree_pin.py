@@ -13,12 +13,11 @@ CASES = Path(__file__).parent / "cases" / "trees"
 LIBRARY = CASES / "branch.lib"
 NETLIST = CASES / "branch.sp"
 HEADER = Path(__file__).parent / "cases" / "verify" / "header.sp"
-SIDECAR = CASES / "BRANCHCELL.json"
 CELL = "BRANCHCELL"
 SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 LOAD = 5.76
 EXACT = {"c0a": 1.0, "c0b": 1.0, "r": 10000.0, "cb": 0.5}
-STATES = {"rise": "A:rise:Y=0", "fall": "A:fall:Y=0"}
+STATES = {"rise": "A:rise::", "fall": "A:fall::"}
 
 
 def write_trees(folder, elements=EXACT, state=None, skip_edge=None, miss=None):
@@ -34,7 +33,7 @@ def write_trees(folder, elements=EXACT, state=None, skip_edge=None, miss=None):
 
 
 def bench(tmp_path, path):
-    return tree_pin.tree_pin_bench(CELL, LIBRARY, SIDECAR, path, NETLIST, HEADER, tmp_path / "bench", 2)
+    return tree_pin.tree_pin_bench(CELL, LIBRARY, path, NETLIST, HEADER, tmp_path / "bench", 2)
 
 
 def branch_figures(slew, quiet, vdd=0.7, c=1.0, resistance=10e3, branch=0.5):
@@ -103,7 +102,7 @@ def test_compare_keeps_each_point_in_its_own_state():
     results = {STATES["rise"]: {(6.85, LOAD): {"edges": [record]}}}
     rows = tree_pin.compare(points, [{**record, "c3": 0.13}], results)
     assert [round(row["ratio"], 6) for row in rows] == [0.0, 0.0, 1.5, 0.0]
-    with pytest.raises(BenchError, match="A rise: no direct run of A:rise:Y=0 at 32.4 ps"):
+    with pytest.raises(BenchError, match="A rise: no direct run of A:rise:: at 32.4 ps"):
         tree_pin.compare([{**points[0], "slew": 32.4}], [record], results)
     with pytest.raises(BenchError, match="is a fall edge, not rise"):
         tree_pin.compare(points, [record], {STATES["rise"]: {(6.85, LOAD): {"edges": [{**record, "edge": "fall"}]}}})
@@ -127,14 +126,17 @@ def test_a_miss_and_an_absent_edge_fail_by_name(tmp_path):
         bench(tmp_path, write_trees(tmp_path, skip_edge="fall"))
 
 
-def test_a_state_that_no_table_holds_fails(tmp_path):
-    with pytest.raises(BenchError, match="records state A:rise:Y=1, which none of the pin's tables may hold"):
-        bench(tmp_path, write_trees(tmp_path, state="A:rise:Y=1"))
+def test_a_state_that_the_cell_cannot_hold_fails(tmp_path):
+    with pytest.raises(BenchError, match="state A:rise:B=0: sets the inputs .'A', 'B'."):
+        bench(tmp_path, write_trees(tmp_path, state="A:rise:B=0:"))
+    with pytest.raises(BenchError, match="A:fall:: has its rise edge at index 1, the tree records 0"):
+        bench(tmp_path, write_trees(tmp_path, state="A:fall::"))
+
 
 
 def test_command_prints_its_figures(tmp_path, capsys):
     path = write_trees(tmp_path)
-    status = command.main(["tree_pin", CELL, "--lib", str(LIBRARY), "--sidecar", str(SIDECAR), "--trees", str(path),
+    status = command.main(["tree_pin", CELL, "--lib", str(LIBRARY), "--trees", str(path),
                            "--netlist", str(NETLIST), "--header", str(HEADER), "--folder", str(tmp_path / "bench"),
                            "--cache", str(tmp_path / "cache"), "-j", "2"])
     printed = capsys.readouterr().out
@@ -142,7 +144,7 @@ def test_command_prints_its_figures(tmp_path, capsys):
     assert re.search(r"^worst_ratio = [0-9.e-]+$", printed, re.M) and "points = 6" in printed
 
     # a second run takes every direct run from the cache and gives the same figure
-    assert command.main(["tree_pin", CELL, "--lib", str(LIBRARY), "--sidecar", str(SIDECAR), "--trees", str(path),
+    assert command.main(["tree_pin", CELL, "--lib", str(LIBRARY), "--trees", str(path),
                          "--netlist", str(NETLIST), "--header", str(HEADER), "--folder", str(tmp_path / "again"),
                          "--cache", str(tmp_path / "cache"), "-j", "2"]) == 0
     assert capsys.readouterr().out.splitlines()[-2:] == printed.splitlines()[-2:]
@@ -151,7 +153,6 @@ def test_command_prints_its_figures(tmp_path, capsys):
 
 def test_command_fails_on_a_missing_library(tmp_path, capsys):
     path = write_trees(tmp_path)
-    status = command.main(["tree_pin", CELL, "--lib", str(tmp_path / "absent.lib"), "--sidecar", str(SIDECAR),
-                           "--trees", str(path), "--netlist", str(NETLIST), "--header", str(HEADER),
+    status = command.main(["tree_pin", CELL, "--lib", str(tmp_path / "absent.lib"), "--trees", str(path), "--netlist", str(NETLIST), "--header", str(HEADER),
                            "--folder", str(tmp_path / "bench")])
     assert status == 1 and "recap bench tree_pin:" in capsys.readouterr().err

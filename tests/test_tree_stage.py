@@ -255,8 +255,8 @@ def test_a_tree_state_that_the_cell_lacks_fails_before_any_run(tmp_path, states)
     data["trees"][-1]["state"] = "CLK:rise:D=2:IQN=0,IQNN=1"
     path = tmp_path / "trees.json"
     path.write_text(json.dumps(data))
-    with pytest.raises(StageError, match="fall tree at 320 ps: the tree records the state CLK:rise:D=2:IQN=0,IQNN=1, "
-                                         "which is no state of"):
+    with pytest.raises(StageError, match="DFFHQNx2_ASAP7_75t_R: no input sequence reaches state "
+                                         "CLK:rise:D=2:IQN=0,IQNN=1"):
         run_bench(tmp_path, states, trees=path)
     assert not (tmp_path / "bench" / "runs").exists()
 

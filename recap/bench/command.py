@@ -32,7 +32,6 @@ def main(argv=None):
     pin = benches.add_parser("tree_pin", help="the written trees of one cell against direct ngspice runs of its pins")
     pin.add_argument("cell", help="cell by full name")
     pin.add_argument("--lib", required=True, help="written library")
-    pin.add_argument("--sidecar", required=True, help="the cell's sidecar JSON written by recap lib")
     pin.add_argument("--trees", required=True, help="the trees JSON written by recap lib, beside the cells' subcircuits")
     pin.add_argument("--netlist", help="default $SIGNOFF_NETLIST")
     pin.add_argument("--header", help="default $SIGNOFF_HEADER")
@@ -76,7 +75,7 @@ def main(argv=None):
             print(f"points = {len(rows)}")
         elif arguments.bench == "tree_pin":
             top, rows = tree_pin_bench(
-                arguments.cell, arguments.lib, arguments.sidecar, arguments.trees,
+                arguments.cell, arguments.lib, arguments.trees,
                 environment("SIGNOFF_NETLIST", arguments.netlist),
                 environment("SIGNOFF_HEADER", arguments.header),
                 environment("SIGNOFF_DIR", arguments.folder), arguments.jobs, cache=arguments.cache)

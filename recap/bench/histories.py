@@ -328,3 +328,60 @@ def histories(model, pin, edge, output, timing_type, when):
             "outputs": outputs, "predicted": responses,
         })
     return sorted(found, key=lambda state: state["key"])
+
+
+# STATES NAMED BY A KEY
+
+def _parsed_pairs(text, place):
+    found = {}
+    for item in filter(None, text.split(",")):
+        name, equals, value = item.partition("=")
+        if not equals or not name:
+            raise BenchError(f"{place}: {item!r} is no name=value pair")
+        found[name] = int(value) if value in ("0", "1") else value
+    return found
+
+
+def named_state(model, key):
+    # A state that a key of the form PIN:EDGE:SIDE:STORED[:HISTORY] names, as the trees record the
+    # characteriser's keys, built by the bench's own exploration of the cell: the sequence that reaches the
+    # node, the outputs there and the responses of the edge and the edge back
+    parts = key.split(":")
+    if len(parts) not in (4, 5):
+        raise BenchError(f"{model.place}: state key {key!r} is not PIN:EDGE:SIDE:STORED[:HISTORY]")
+    pin, edge = parts[0], parts[1]
+    if pin not in model.inputs:
+        raise BenchError(f"{model.place}: state {key} names {pin}, which is not an input")
+    if edge not in EDGES:
+        raise BenchError(f"{model.place}: state {key} names the edge {edge!r}")
+    levels = {**_parsed_pairs(parts[2], key), pin: 0 if edge == "rise" else 1}
+    values = {**_parsed_pairs(parts[3], key), **(_parsed_pairs(parts[4], key) if len(parts) == 5 else {})}
+    if set(levels) != set(model.inputs):
+        raise BenchError(f"{model.place}: state {key} sets the inputs {sorted(levels)}, the cell has "
+                         f"{sorted(model.inputs)}")
+    plain = set(model.names) - {name for name in model.names if "." in name}
+    if not plain <= set(values) or not set(values) <= set(model.names):
+        raise BenchError(f"{model.place}: state {key} sets the stored values {sorted(values)}, the cell holds "
+                         f"{sorted(model.names)}")
+    parent = model.explore()
+    # a key without a history leaves the history values open, and the first node found in order stands
+    nodes = [node for node in parent if model.unpack(node)[0] == levels
+             and all(model.unpack(node)[1][name] == value for name, value in values.items())]
+    if not nodes:
+        raise BenchError(f"{model.place}: no input sequence reaches state {key}")
+    node = min(nodes, key=lambda found: [str(value) for value in found.values])
+    between = model.flip(node, pin)
+    after = model.flip(between, pin) if between is not None else None
+    if after is None or None in between.values or None in after.values:
+        raise BenchError(f"{model.place}: the edges of state {key} leave a stored value undefined")
+    seen = [model.outputs(node), model.outputs(between), model.outputs(after)]
+    responses = [{name: _response(first[name], second[name]) for name in first} for first, second in zip(seen, seen[1:])]
+    if any(None in response.values() for response in responses):
+        raise BenchError(f"{model.place}: an output of state {key} is undefined")
+    sequence = []
+    step = node
+    while step is not None:
+        sequence.append(dict(zip(model.inputs, step.levels)))
+        step = parent[step]
+    return {"key": key, "pin": pin, "first_edge": edge, "sequence": sequence[::-1], "outputs": seen[0],
+            "predicted": responses}

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from recap import trees
 from recap.bench import rx
+from recap.bench.histories import named_state
 from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, EDGES, FAILURE, NUMBER, BenchError, load_library,
                                 measure_values, ngspice_environment, off_grid, osdi_path, worst, write_csv)
 from recap.measure import FEMTO, PICO, MeasureError, QUIET_FRACTION, capacitances, tail, tail_measures
@@ -25,22 +26,12 @@ MEASURE_START = rx.MEASURE_START
 
 # STATES
 
-def own_states(written, sidecar, cell, pin, edge):
-    # The states a tree may record, from the bench's own enumeration of each timing group's when, and for a pin
-    # whose tables are pin-level alone, the sidecar's receiver state as the rx bench runs it
-    model = rx.cell_model(written, sidecar["cell"])
-    found = {}
-    for entry in sidecar["timing"]:
-        name = f"receiver_capacitance1_{edge}"
-        if entry["related_pin"] != pin or name not in entry["tables"]:
-            continue
-        for state in rx.table_histories(model, entry, name, entry["tables"][name]):
-            found[state["key"]] = state
-    if not found:
-        state = sidecar["pins"][pin]["receiver"][edge]["state"]
-        found[state["key"]] = state
+def recorded_states(written, setup, keys):
+    # The states the trees record, each built by the bench's own exploration of the cell's function
+    model = rx.cell_model(written, setup.name)
+    found = {key: named_state(model, key) for key in sorted(keys)}
     for state in found.values():
-        rx.check_state(cell, state)
+        rx.check_state(setup, state)
     return found
 
 
@@ -55,26 +46,28 @@ def bench_points(found, cell, pin, edge):
     return [(slew, load) for slew in off_grid(slews) for load in (off_grid(loads) if len(loads) > 1 else loads)]
 
 
-def plan_points(written, sidecar, setup, found):
+def plan_points(written, setup, found):
     # Each off-grid point in the state that the tree records at its nearest grid point
-    plan, points = {}, []
+    chosen = []
     for pin in setup.inputs:
         for edge in EDGES:
             found.axes_of(setup.name, pin, edge)
-            states = own_states(written, sidecar, setup, pin, edge)
             for slew, load in bench_points(found, setup.name, pin, edge):
-                key, index = found.state(setup.name, pin, edge, slew, load)
-                if key not in states:
-                    raise BenchError(f"{setup.name} {pin} {edge}: the tree at {slew:g} ps and {load:g} fF records "
-                                     f"state {key}, which none of the pin's tables may hold")
-                state = states[key]
-                if edge_index(state, edge) != index:
-                    raise BenchError(f"{setup.name} {pin} {edge}: state {key} has its {edge} edge at index "
-                                     f"{edge_index(state, edge)}, the tree records {index}")
-                known = plan.setdefault(key, (state, {}))
-                known[1][rx.point_key(slew, load)] = (slew, load)
-                points.append({"pin": pin, "edge": edge, "slew": slew, "load": load, "state": key, "index": index,
-                               "elements": found.lookup(setup.name, pin, edge, slew, load)})
+                chosen.append((pin, edge, slew, load, *found.state(setup.name, pin, edge, slew, load)))
+    states = recorded_states(written, setup, {key for *_, key, _ in chosen})
+    plan, points = {}, []
+    for pin, edge, slew, load, key, index in chosen:
+        state = states[key]
+        if state["pin"] != pin:
+            raise BenchError(f"{setup.name} {pin} {edge}: the tree at {slew:g} ps and {load:g} fF records state "
+                             f"{key}, which moves {state['pin']}")
+        if edge_index(state, edge) != index:
+            raise BenchError(f"{setup.name} {pin} {edge}: state {key} has its {edge} edge at index "
+                             f"{edge_index(state, edge)}, the tree records {index}")
+        known = plan.setdefault(key, (state, {}))
+        known[1][rx.point_key(slew, load)] = (slew, load)
+        points.append({"pin": pin, "edge": edge, "slew": slew, "load": load, "state": key, "index": index,
+                       "elements": found.lookup(setup.name, pin, edge, slew, load)})
     return plan, points
 
 
@@ -174,9 +167,8 @@ def compare(points, played, results):
 
 # BENCH
 
-def tree_pin_bench(cell, lib_path, sidecar_path, trees_path, netlist, header, folder, jobs, cache=None):
+def tree_pin_bench(cell, lib_path, trees_path, netlist, header, folder, jobs, cache=None):
     written = load_library(lib_path)
-    sidecar = rx.read_sidecar(sidecar_path, cell)
     subcircuits = Path(trees_path).parent / f"{cell}.sp"
     if not subcircuits.is_file():
         raise BenchError(f"the trees' subcircuits {subcircuits} are missing")
@@ -189,9 +181,7 @@ def tree_pin_bench(cell, lib_path, sidecar_path, trees_path, netlist, header, fo
     merged, _ = rx.merged_setup(full, folder)
     setup = replace(merged, max_step=STEP_PS, tail=True)
     try:
-        plan, points = plan_points(written, sidecar, setup, found)
-    except (KeyError, TypeError) as error:
-        raise BenchError(f"{sidecar_path}: malformed sidecar ({error!r})") from None
+        plan, points = plan_points(written, setup, found)
     except TreeError as error:
         raise BenchError(str(error)) from None
     results, _ = rx.run_sessions(setup, plan, folder, jobs, cache)

@@ -2,15 +2,13 @@ from dataclasses import replace
 from functools import partial
 from pathlib import Path
 
-from recap import characterise
 from recap.bench.common import BenchError, load_library, off_grid, write_csv
+from recap.bench.histories import named_state
+from recap.bench.rx import cell_model
 from recap.bench.stage import (EDGES, RECEIVER_LOAD_FF, ROUND_AGREEMENT_PS, ROUND_LIMIT, Load, Net, Point,
                                StageError, check_side, iterate, library_kit, prepare, read_sidecar, receiver_side,
                                run_all, session_for, short, stage_cases)
-from recap.characterise import CharacteriseError
 from recap.kit import KitError
-from recap.liberty import LibertyError
-from recap.logic import LogicError
 from recap.trees import TreeError, read_trees
 
 # No fit saw a net, so any net serves; this one has three times the stage study's wire and tap resistance and
@@ -73,13 +71,14 @@ def tree_cover(trees, cases, allowed):
     return excused
 
 
-def cell_states(written, cell, pin):
-    # The trees record the characteriser's state keys, so the keys resolve through its enumeration of the cell
+def cell_states(written, trees, cell, pin):
+    # The states that the pin's trees record, each built by the bench's own exploration of the cell's function
+    keys = {tree["state"] for edge in EDGES for tree in trees.grids.get((cell, pin, edge), {}).values()}
     try:
-        plan = characterise.plan_cell(written.library, cell)
-    except (CharacteriseError, LibertyError, LogicError, KeyError) as error:
-        raise StageError(f"{written.path}: the states of {cell} cannot be enumerated: {error}") from None
-    return {state.key: state.to_dict() for state in plan.states.get(pin, [])}
+        model = cell_model(written, cell)
+        return {key: named_state(model, key) for key in sorted(keys)}
+    except BenchError as error:
+        raise StageError(str(error)) from None
 
 
 def tree_points(trees, case, edge):
@@ -178,7 +177,7 @@ def tree_stage(library, sidecars, trees_path, header, folder, jobs, allowed=(), 
     points, states = [], {}
     for number, case in enumerate(cases):
         sidecar = read_sidecar(Path(sidecars) / f"{case.receiver}.json", case.receiver)
-        states[number] = cell_states(written, case.receiver, case.pin)
+        states[number] = cell_states(written, trees, case.receiver, case.pin)
         for edge in EDGES:
             if (case.receiver, case.pin, edge) in excluded:
                 continue
