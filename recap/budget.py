@@ -3,12 +3,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from recap import characterise
+from recap.bench.stage import ROUND_LIMIT
 from recap.characterise import CharacteriseError
 
 CORES = 2
 
 # 2-core minutes, in CI order
-ALLOTMENTS = {"set-up": 2, "unit tests": 4, "make lib": 20, "signoff": 12, "report": 3}
+ALLOTMENTS = {"set-up": 2, "unit tests": 4, "make lib": 20, "signoff": 12, "trees": 6, "report": 3}
 
 # MEASURED FIGURES
 
@@ -21,8 +22,12 @@ MEASURED = {
     # The wall time that signoff's own checks add to our benches and faults, which they run beside: the signoff
     # step of the same runs (586 and 591 s) less this module's estimate of our benches and faults there (478 s)
     "signoff check seconds": 110.0,
-    # the report's stage study alone on 2 cores on the build of 47aa068, 84 transients in 198 core-seconds
-    "stage transient seconds": 2.36,
+    # tree_stage on 2 workers with trees made from the receiver tables for its test, 172 transients by kind: a
+    # transient with the real pins and the lumped capacitance beside them, one with the lumped capacitance alone,
+    # and a round of the tree and the two-piece load; the stage study runs the same decks
+    "stage pins seconds": 3.76,
+    "stage lumped seconds": 0.29,
+    "stage round seconds": 0.61,
     # the CharLib section alone on the same build, 33 core-seconds for 28 runs with its environment made by
     # make setup
     "CharLib run seconds": 1.19,
@@ -59,6 +64,7 @@ class CellWork:
     faults: int
     score: int
     rate: float = None
+    tree_points: int = 0
 
     @property
     def seconds(self):
@@ -155,16 +161,28 @@ def signoff(work):
                     "rx direct runs and fault transients at most")
 
 
-def report(work, stage_transients, charlib_runs):
-    seconds = stage_transients * MEASURED["stage transient seconds"] \
+def stage_seconds(points, lumped=False):
+    # each point with its rounds at their limit
+    per_point = MEASURED["stage pins seconds"] + ROUND_LIMIT * MEASURED["stage round seconds"]
+    return points * (per_point + (MEASURED["stage lumped seconds"] if lumped else 0.0))
+
+
+def trees(work, tree_stage_points):
+    seconds = sum(cell.tree_points * cell.seconds for cell in work) + stage_seconds(tree_stage_points, lumped=True)
+    return Estimate("trees", _minutes(seconds), "tree_pin and tree_stage in signoff, rounds at their limit")
+
+
+def report(work, stage_points, charlib_runs):
+    seconds = stage_seconds(stage_points) \
         + charlib_runs * MEASURED["CharLib run seconds"] \
         + sum(cell.score * bench_seconds(cell.cell, "score point") for cell in work)
     return Estimate("report", _minutes(seconds), "score points at most")
 
 
-def estimates(work, stage_transients, charlib_runs, full_runs=None):
+def estimates(work, stage_points, charlib_runs, tree_stage_points=0, full_runs=None):
     return [Estimate("set-up", MEASURED["set-up minutes"]), Estimate("unit tests", MEASURED["unit test minutes"]),
-            make_lib(work, full_runs), signoff(work), report(work, stage_transients, charlib_runs)]
+            make_lib(work, full_runs), signoff(work), trees(work, tree_stage_points),
+            report(work, stage_points, charlib_runs)]
 
 
 def lines(steps):

@@ -11,7 +11,8 @@ from pathlib import Path
 
 from recap import budget, characterise, charlib, libgen, measure, report, tree_fit
 from recap.bench import command as bench_command
-from recap.bench import score
+from recap.bench import score, tree_stage
+from recap.bench.common import EDGES
 from recap.characterise import CharacteriseError
 from recap.kit import CELL_SUFFIX, CORNERS, FLAVOURS, Kit, KitError
 from recap.liberty import Attribute, LibertyError, quote, read, unquote, write_file
@@ -126,9 +127,11 @@ def command_plan(arguments):
         built, recorded = budget.lib_counts(cell, counts, Path("build", "char"))
         # a fault that rebuilds the cell runs what the build ran and its rx bench again
         rebuilt = len(faults_run) * (sum(built.values()) + bench["rx"])
+        # tree_pin runs nine off-grid points of a pin and edge with load-indexed tables, three of one without
+        tree_points = sum(len(EDGES) * (9 if plan.two_dimensional(pin) else 3) for pin in plan.inputs)
         work.append(budget.CellWork(cell, built, recorded, bench["rx"], rebuilt,
                                     report.score_points([plan], REPORT_POINTS),
-                                    budget.measured_rate(cell, Path("build", "char"))))
+                                    budget.measured_rate(cell, Path("build", "char")), tree_points))
     limits = characterise.LIMITS
     print("library: " + ", ".join(_planned(stage, count) + (f" (limit {limits[stage]})" if stage in EXACT_STAGES
                                                             else "") for stage, count in totals.items()))
@@ -136,11 +139,13 @@ def command_plan(arguments):
           f"transients run, and recap lib refuses a plan whose {', '.join(EXACT_STAGES[:-1])} or {EXACT_STAGES[-1]} "
           f"count passes its limit")
     charlib_runs = len(charlib.CELLS) * charlib.run_limit(charlib.LOAD_INDICES)
-    stage_transients = report.stage_transients(len(cells))
-    print(f"report: stage study {stage_transients} transients, random score at most "
+    stage_points = report.stage_points(len(cells))
+    print(f"report: stage study at most {report.stage_transients(len(cells))} transients, random score at most "
           f"{report.score_points(plans, REPORT_POINTS)} points, CharLib at most {charlib_runs} ngspice runs")
+    print(f"trees: tree_pin at most {sum(cell.tree_points for cell in work)} direct runs, tree_stage at most "
+          f"{tree_stage.transient_count(stage_points)} transients")
     print(f"library: at most {seconds / 60:.0f} core-minutes of transients, {seconds / 120:.0f} minutes on 2 cores")
-    print("\n".join(budget.lines(budget.estimates(work, stage_transients, charlib_runs))))
+    print("\n".join(budget.lines(budget.estimates(work, stage_points, charlib_runs, stage_points))))
     beyond = [stage for stage in EXACT_STAGES if totals[stage] > limits[stage]]
     for stage in beyond:
         print(f"recap: error: the {stage} stage plans {totals[stage]} transients, over its limit {limits[stage]}, "

@@ -37,6 +37,10 @@ def stage_transients(cells):
     return stage.transient_count(range(cells + 1))
 
 
+def stage_points(cells):
+    return (cells + 1) * len(stage.EDGES) * len(stage.SLEWS_PS)
+
+
 def score_points(plans, count):
     # At most four tables a pin and four a timing group, each drawn count times
     return count * sum(4 * (len(plan.inputs) + len(plan.groups)) for plan in plans)

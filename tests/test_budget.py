@@ -21,13 +21,16 @@ def rates(monkeypatch):
     monkeypatch.setitem(budget.MEASURED, "set-up minutes", 1.25)
     monkeypatch.setitem(budget.MEASURED, "unit test minutes", 3.5)
     monkeypatch.setitem(budget.MEASURED, "signoff check seconds", 600.0)
-    monkeypatch.setitem(budget.MEASURED, "stage transient seconds", 4.0)
+    monkeypatch.setitem(budget.MEASURED, "stage pins seconds", 4.0)
+    monkeypatch.setitem(budget.MEASURED, "stage lumped seconds", 0.5)
+    monkeypatch.setitem(budget.MEASURED, "stage round seconds", 0.75)
+    monkeypatch.setattr(budget, "ROUND_LIMIT", 4)
     monkeypatch.setitem(budget.MEASURED, "CharLib run seconds", 3.0)
 
 
 def work(flop_transients=170, latch_transients=60, recorded=(False, False)):
-    return [CellWork(FLOP, {"nominal": 10, "grid": flop_transients - 10}, recorded[0], 20, 100, 8),
-            CellWork(LATCH, {"nominal": 5, "grid": latch_transients - 5}, recorded[1], 8, 0, 4)]
+    return [CellWork(FLOP, {"nominal": 10, "grid": flop_transients - 10}, recorded[0], 20, 100, 8, tree_points=18),
+            CellWork(LATCH, {"nominal": 5, "grid": latch_transients - 5}, recorded[1], 8, 0, 4, tree_points=6)]
 
 
 def minutes(steps):
@@ -37,14 +40,16 @@ def minutes(steps):
 # STEP ESTIMATES
 
 def test_each_step_against_a_hand_calculation(rates):
-    steps = budget.estimates(work(), stage_transients=12, charlib_runs=10)
+    steps = budget.estimates(work(), stage_points=12, charlib_runs=10, tree_stage_points=6)
     assert [step.step for step in steps] == list(budget.ALLOTMENTS)
     assert minutes(steps) == pytest.approx({
         "set-up": 1.25,
         "unit tests": 3.5,
         "make lib": (170 * 2.0 + 60 * 0.5) / 120,
         "signoff": 10.0 + (20 * 3.0 + 100 * 2.0 + 8 * 1.0) / 120,
-        "report": (12 * 4.0 + 10 * 3.0 + 8 * 1.5 + 4 * 0.25) / 120,
+        # each point's pins, its lumped capacitance alone, and four rounds
+        "trees": (18 * 2.0 + 6 * 0.5 + 6 * (4.0 + 0.5 + 4 * 0.75)) / 120,
+        "report": (12 * (4.0 + 4 * 0.75) + 10 * 3.0 + 8 * 1.5 + 4 * 0.25) / 120,
     })
 
 

@@ -54,8 +54,11 @@ def test_plan_prints_counts_of_named_cell(capsys):
                         "one_d 16 (limit 130), refinement at most 380")
     assert lines[4] == ("library: the grid and refinement limits of 2000 and 1000 hold the transients run, "
                         "and recap lib refuses a plan whose nominal, held or one_d count passes its limit")
-    assert lines[5] == "report: stage study 60 transients, random score at most 12 points, CharLib at most 28 ngspice runs"
-    assert lines[6].startswith("library: at most ")
+    assert lines[5] == ("report: stage study at most 60 transients, random score at most 12 points, CharLib at most "
+                        "28 ngspice runs")
+    # CLK has load-indexed tables (nine off-grid points a edge) and D pin-level ones (three)
+    assert lines[6] == "trees: tree_pin at most 24 direct runs, tree_stage at most 72 transients"
+    assert lines[7].startswith("library: at most ")
 
 
 def test_plan_names_what_it_plans_for_and_what_each_figure_is(capsys):
@@ -101,7 +104,7 @@ def test_plan_without_the_signoff_configuration_fails(tmp_path, capsys):
 def test_plan_takes_short_and_full_names(capsys, names):
     assert cli.main(["plan", *names]) == 0
     lines = capsys.readouterr().out.splitlines()[HEADER_LINES:]
-    assert len(lines) == 7 + len(budget.ALLOTMENTS) and lines[0].startswith("DFFHQNx2_ASAP7_75t_R: nominal 10")
+    assert len(lines) == 8 + len(budget.ALLOTMENTS) and lines[0].startswith("DFFHQNx2_ASAP7_75t_R: nominal 10")
 
 
 SIGNOFF = Path(__file__).parent.parent / "signoff" / "recap.toml"
@@ -116,10 +119,10 @@ def plan_in(folder, monkeypatch):
 def test_plan_ends_with_each_ci_step_against_its_allotment(tmp_path, capsys, monkeypatch):
     assert plan_in(tmp_path, monkeypatch) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" about ")[0] for line in lines[-5:]] == [
-        "ci: set-up", "ci: unit tests", "ci: make lib", "ci: signoff", "ci: report"]
+    assert [line.split(" about ")[0] for line in lines[-6:]] == [
+        "ci: set-up", "ci: unit tests", "ci: make lib", "ci: signoff", "ci: trees", "ci: report"]
     minutes = (10 + 212 + 16 + 16 + 380) * characterise.rate(FLOP)[0] / 120
-    assert lines[-3] == (f"ci: make lib about {minutes:.1f} min on 2 cores, allotment 20 "
+    assert lines[-4] == (f"ci: make lib about {minutes:.1f} min on 2 cores, allotment 20 "
                          f"(grid and refinement at their worst cases)")
 
 
