@@ -126,6 +126,29 @@ def test_a_miss_and_an_absent_edge_fail_by_name(tmp_path):
         bench(tmp_path, write_trees(tmp_path, skip_edge="fall"))
 
 
+def test_a_miss_excused_by_name_leaves_the_rest_judged(tmp_path):
+    path = write_trees(tmp_path, skip_edge="fall", miss="C0a -0.02 fF at 5 ps")
+    top, rows = tree_pin.tree_pin_bench(CELL, LIBRARY, path, NETLIST, HEADER, tmp_path / "bench", 2,
+                                        allowed=["A/fall"])
+    assert {row["edge"] for row in rows} == {"rise"} and top["ratio"] < 0.5
+
+
+@pytest.mark.parametrize("allowed, message", [
+    (["A/rise"], "--allow-miss A/rise: .* holds that tree, so it is no miss"),
+    (["B/fall"], "--allow-miss B/fall names no input pin and edge of BRANCHCELL"),
+])
+def test_an_allowance_that_excuses_nothing_fails(tmp_path, allowed, message):
+    path = write_trees(tmp_path, skip_edge="fall", miss="C0a -0.02 fF at 5 ps")
+    with pytest.raises(BenchError, match=message):
+        tree_pin.tree_pin_bench(CELL, LIBRARY, path, NETLIST, HEADER, tmp_path / "bench", 2, allowed=allowed)
+
+
+def test_an_allowance_of_an_absent_tree_that_is_no_listed_miss_fails(tmp_path):
+    with pytest.raises(BenchError, match="--allow-miss A/fall: .* lists no such miss"):
+        tree_pin.tree_pin_bench(CELL, LIBRARY, write_trees(tmp_path, skip_edge="fall"), NETLIST, HEADER,
+                                tmp_path / "bench", 2, allowed=["A/fall"])
+
+
 def test_a_state_that_the_cell_cannot_hold_fails(tmp_path):
     with pytest.raises(BenchError, match="state A:rise:B=0: sets the inputs .'A', 'B'."):
         bench(tmp_path, write_trees(tmp_path, state="A:rise:B=0:"))

@@ -33,6 +33,8 @@ def main(argv=None):
     pin.add_argument("cell", help="cell by full name")
     pin.add_argument("--lib", required=True, help="written library")
     pin.add_argument("--trees", required=True, help="the trees JSON written by recap lib, beside the cells' subcircuits")
+    pin.add_argument("--allow-miss", action="append", default=[], metavar="PIN/EDGE",
+                     help="a tree that the fit left out as a miss, excused by name, once per tree")
     pin.add_argument("--netlist", help="default $SIGNOFF_NETLIST")
     pin.add_argument("--header", help="default $SIGNOFF_HEADER")
     pin.add_argument("--folder", help="default $SIGNOFF_DIR")
@@ -78,7 +80,8 @@ def main(argv=None):
                 arguments.cell, arguments.lib, arguments.trees,
                 environment("SIGNOFF_NETLIST", arguments.netlist),
                 environment("SIGNOFF_HEADER", arguments.header),
-                environment("SIGNOFF_DIR", arguments.folder), arguments.jobs, cache=arguments.cache)
+                environment("SIGNOFF_DIR", arguments.folder), arguments.jobs, cache=arguments.cache,
+                allowed=arguments.allow_miss)
             print(f"worst at {top['pin']} {top['edge']} {top['figure']} {top['slew']:g} ps {top['load']:g} fF in "
                   f"{top['state']}: tree {top['tree']:.5g}, direct {top['direct']:.5g}")
             print(f"worst_ratio = {top['ratio']:.6g}")

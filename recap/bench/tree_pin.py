@@ -46,14 +46,33 @@ def bench_points(found, cell, pin, edge):
     return [(slew, load) for slew in off_grid(slews) for load in (off_grid(loads) if len(loads) > 1 else loads)]
 
 
-def plan_points(written, setup, found):
+def covered(found, setup, allowed):
+    # Every pin and edge needs its tree. A miss that the fit listed is excused only by name, and a name that
+    # excuses nothing fails, so that a stale allowance cannot hide a tree that went missing later.
+    wanted = {(pin, edge) for pin in setup.inputs for edge in EDGES}
+    excused = []
+    for name in allowed:
+        pin, _, edge = name.partition("/")
+        if (pin, edge) not in wanted:
+            raise BenchError(f"--allow-miss {name} names no input pin and edge of {setup.name}")
+        if (setup.name, pin, edge) in found.grids:
+            raise BenchError(f"--allow-miss {name}: {found.path} holds that tree, so it is no miss")
+        if (setup.name, pin, edge) not in found.misses:
+            raise BenchError(f"--allow-miss {name}: {found.path} lists no such miss")
+        excused.append((pin, edge))
+    for pin, edge in sorted(wanted):
+        if (pin, edge) not in excused:
+            # a miss or an absent tree fails here by name
+            found.axes_of(setup.name, pin, edge)
+    return [key for key in sorted(wanted) if key not in excused]
+
+
+def plan_points(written, setup, found, judged):
     # Each off-grid point in the state that the tree records at its nearest grid point
     chosen = []
-    for pin in setup.inputs:
-        for edge in EDGES:
-            found.axes_of(setup.name, pin, edge)
-            for slew, load in bench_points(found, setup.name, pin, edge):
-                chosen.append((pin, edge, slew, load, *found.state(setup.name, pin, edge, slew, load)))
+    for pin, edge in judged:
+        for slew, load in bench_points(found, setup.name, pin, edge):
+            chosen.append((pin, edge, slew, load, *found.state(setup.name, pin, edge, slew, load)))
     states = recorded_states(written, setup, {key for *_, key, _ in chosen})
     plan, points = {}, []
     for pin, edge, slew, load, key, index in chosen:
@@ -167,7 +186,7 @@ def compare(points, played, results):
 
 # BENCH
 
-def tree_pin_bench(cell, lib_path, trees_path, netlist, header, folder, jobs, cache=None):
+def tree_pin_bench(cell, lib_path, trees_path, netlist, header, folder, jobs, cache=None, allowed=()):
     written = load_library(lib_path)
     subcircuits = Path(trees_path).parent / f"{cell}.sp"
     if not subcircuits.is_file():
@@ -181,19 +200,19 @@ def tree_pin_bench(cell, lib_path, trees_path, netlist, header, folder, jobs, ca
     merged, _ = rx.merged_setup(full, folder)
     setup = replace(merged, max_step=STEP_PS, tail=True)
     try:
-        plan, points = plan_points(written, setup, found)
+        judged = covered(found, setup, allowed)
+        plan, points = plan_points(written, setup, found, judged)
     except TreeError as error:
         raise BenchError(str(error)) from None
     results, _ = rx.run_sessions(setup, plan, folder, jobs, cache)
+    if not points:
+        raise BenchError(f"every pin and edge of {cell} is excused, so nothing is judged")
     played = []
-    for pin in setup.inputs:
-        for edge in EDGES:
-            group = [point for point in points if point["pin"] == pin and point["edge"] == edge]
-            if group:
-                played += playback(cell, pin, edge, group, written.conditions, subcircuits.resolve(),
-                                   Path(folder) / "playback")
-    ordered = [point for pin in setup.inputs for edge in EDGES for point in points
-               if point["pin"] == pin and point["edge"] == edge]
+    for pin, edge in judged:
+        group = [point for point in points if point["pin"] == pin and point["edge"] == edge]
+        played += playback(cell, pin, edge, group, written.conditions, subcircuits.resolve(),
+                           Path(folder) / "playback")
+    ordered = [point for pin, edge in judged for point in points if point["pin"] == pin and point["edge"] == edge]
     rows = compare(ordered, played, results)
     write_csv(Path(folder) / f"tree_pin_{cell}.csv", COLUMNS, rows)
     return worst(rows), rows
