@@ -288,11 +288,12 @@ def command_report(arguments):
     command = f"recap report --seed {arguments.seed} --points {arguments.points}"
     started = time.monotonic()
     path, findings = report.build_report(Path(arguments.build), kit.liberty, sections, command)
-    summaries = [("stage", report.stage_summary), ("score", report.score_summary),
+    summaries = [("trees", report.trees_summary), ("stage", report.stage_summary), ("score", report.score_summary),
                  ("charlib", charlib.charlib_summary)]
     doc = report.write_doc(findings, summaries, arguments.doc)
-    for name, summarise in summaries[1:]:
-        print("\n".join(summarise(findings[name])))
+    for name, summarise in summaries:
+        if name != "stage":
+            print("\n".join(summarise(findings[name])))
     print(f"recap: wrote {path} and {doc} in {time.monotonic() - started:.0f} s")
 
 

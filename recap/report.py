@@ -8,14 +8,16 @@ import traceback
 from multiprocessing import connection
 from pathlib import Path
 
+from recap import stage, tree_fit
 from recap.bench.common import BenchError
-from recap import stage
 from recap.bench import score
 from recap.bench.kit_cap import kit_cap
 from recap.bench.stage import SLEW_AGREEMENT_PS
 from recap.kit import KitError
-from recap.liberty import LibertyError
-from recap.measure import MeasureError
+from recap.liberty import LibertyError, read
+from recap.measure import Conditions, MeasureError
+from recap.tree_fit import TreeFitError
+from recap.trees import TreeError, read_trees
 
 # The reference's figures at 65 nm (Modeling Input Slew and Output Load Dependent Input Pin Capacitance of a
 # CMOS Gate using RC-Branch Trees, Abstract and Introduction)
@@ -333,6 +335,7 @@ def build_report(build, shipped, sections, command):
     lines = ["# Recap report", "", f"Made by `{command}` at commit {made} from the build in `{build}`.", ""]
     findings = {"commit": made, "command": command}
     steps = [("capacitance", lambda: capacitance_section(library, shipped, staging)),
+             ("trees", lambda: trees_section(build, summaries, shipped, staging)),
              ("variation", lambda: variation_section(summaries, staging)),
              ("miller", lambda: miller_section(build / "char" / "miller.csv", staging))]
     try:
@@ -340,7 +343,7 @@ def build_report(build, shipped, sections, command):
             for name, step in steps:
                 try:
                     section_lines, findings[name] = step()
-                except (ReportError, BenchError, OSError) as error:
+                except (ReportError, BenchError, OSError, TreeFitError) as error:
                     raise ReportError(f"section {name}: {error}") from None
                 lines += section_lines
             for name, (section_lines, found) in studies.outcomes():
@@ -449,6 +452,65 @@ def write_doc(findings, sections, path):
     return path
 
 
+# RC-BRANCH TREES
+
+TREES_NAME = "recap_asap7_seq_R_TT_trees.json"
+
+
+def trees_section(build, summaries, shipped, folder):
+    try:
+        conditions = Conditions.from_library(read(shipped).library)
+    except (LibertyError, MeasureError) as error:
+        raise ReportError(f"the shipped library's header: {error}") from None
+    try:
+        data = json.loads((build / "trees" / TREES_NAME).read_text())
+    except (OSError, ValueError) as error:
+        raise ReportError(f"cannot read the trees of the build: {error}") from None
+    rows, worst_pins = tree_fit.linear_study({summary["cell"]: summary for summary in summaries}, conditions)
+    write_rows(folder / "linear_trees.csv", ("cell", "pin", "branches", "q1", "q2", "q3", "worst"), worst_pins)
+    pins = sorted({(row["cell"], row["pin"]) for row in worst_pins})
+    by_pin = {(row["cell"], row["pin"], row["branches"]): row for row in worst_pins}
+    kept = {}
+    for tree in data["trees"]:
+        kept.setdefault((tree["cell"], tree["pin"]), set()).add(tree["edge"])
+    lines = ["## RC-branch trees", "",
+             f"The fit wrote {len(data['trees'])} trees and left {len(data['misses'])} pins and edges out as "
+             "misses. Each written tree reproduces Q1, Q2 and Q3 of its grid point exactly, and tree_pin and "
+             "tree_stage judge it at points that no fit used.", ""]
+    if data["misses"]:
+        lines += ["| cell | pin | edge | miss |", "|---|---|---|---|"]
+        lines += [f"| {miss['cell'].split('_ASAP7_')[0]} | {miss['pin']} | {miss['edge']} | {miss['reason']} |"
+                  for miss in data["misses"]]
+        lines.append("")
+    lines += ["The reference's slew-independent linear tree, a capacitor at the pin and one or two RC branches "
+              "for each pin, edge and load, fitted by least squares to the same charges, misses them by the "
+              "worst errors below over the pin's edges and loads. `linear_trees.csv` holds every pin.", "",
+              "| cell | pin | one branch, worst error (%) | two branches, worst error (%) | edges with our tree |",
+              "|---|---|---|---|---|"]
+    for cell, pin in pins:
+        one, two = by_pin.get((cell, pin, 1)), by_pin.get((cell, pin, 2))
+        lines.append(f"| {cell.split('_ASAP7_')[0]} | {pin} | {one['worst']:.1f} | {two['worst']:.1f} | "
+                     f"{', '.join(sorted(kept.get((cell, pin), ()))) or 'none'} |")
+    lines.append("")
+    return lines, {"trees": len(data["trees"]), "misses": data["misses"], "linear": worst_pins}
+
+
+def trees_summary(found):
+    lines = ["## RC-branch trees", "",
+             f"The fit wrote {found['trees']} trees and left {len(found['misses'])} pins and edges out as misses.", ""]
+    if found["misses"]:
+        lines += ["| cell | pin | edge | miss |", "|---|---|---|---|"]
+        lines += [f"| {miss['cell'].split('_ASAP7_')[0]} | {miss['pin']} | {miss['edge']} | {miss['reason']} |"
+                  for miss in found["misses"]]
+        lines.append("")
+    worst = {}
+    for row in found["linear"]:
+        worst[row["branches"]] = max(worst.get(row["branches"], 0.0), row["worst"])
+    lines += [f"The reference's slew-independent linear tree misses the charges by up to {worst.get(1, 0.0):.1f}% "
+              f"with one branch and {worst.get(2, 0.0):.1f}% with two, over every pin.", ""]
+    return lines
+
+
 # STAGE DELAY
 
 CLOCK_GATE_CASE = "ICGx2 GCLK"
@@ -468,7 +530,11 @@ def _clock_gate_table(rows):
 def stage_section(build, folder, jobs):
     library = build / "lib" / "recap_asap7_seq_R_TT.lib"
     try:
-        rows = stage.stage_study(library, build / "lib" / "cells", build / "stage", jobs)
+        written_trees = read_trees(build / "trees" / TREES_NAME)
+    except TreeError as error:
+        raise ReportError(str(error)) from None
+    try:
+        rows = stage.stage_study(library, build / "lib" / "cells", build / "stage", jobs, trees=written_trees)
         stage.write_stage_csv(rows, folder / "stage.csv")
         timed = stage.calculator_study(library, build / "stage" / "sta", stage=rows)
         stage.write_calculator_csv(timed, folder / "calculators.csv", folder / "calculator_verdicts.csv")
@@ -482,7 +548,8 @@ def stage_section(build, folder, jobs):
              "A kit driver drives the receiver through a short net in ngspice, loaded in turn by the real "
              "receiver pins, by a capacitor equal to the written capacitance, by each range end, and by a "
              "two-piece load that follows receiver_capacitance1 up to the delay threshold and "
-             "receiver_capacitance2 after it. The two-piece load is looked up at the receiver slew of its own "
+             "receiver_capacitance2 after it, and by the RC-branch tree of the pin where the fit wrote one. The "
+             "two-piece load and the tree are looked up at the receiver slew of their own "
              "run, in rounds from the lumped capacitance's slew until that slew moves by under "
              f"{SLEW_AGREEMENT_PS:g} ps, as a delay calculator must do. The table gives the 50% delay and the 10 to "
              "90% slew at the receiver input for each model, with its error against the real pins in brackets, "
@@ -495,10 +562,24 @@ def stage_section(build, folder, jobs):
             continue
         if row["model"] not in worst_rows or abs(row["delay_error_ps"]) > abs(worst_rows[row["model"]]["delay_error_ps"]):
             worst_rows[row["model"]] = row
-    lines += ["", "| model | worst delay error over every case (ps) | case |", "|---|---|---|"]
+    worst_slews = {}
+    for row in rows:
+        if row["model"] != "pins" and (row["model"] not in worst_slews
+                                       or abs(row["slew_error_ps"]) > abs(worst_slews[row["model"]]["slew_error_ps"])):
+            worst_slews[row["model"]] = row
+    lines += ["", "| model | cases | worst delay error (ps) | its case | worst slew error (ps) | its case |",
+              "|---|---|---|---|---|---|"]
     for model, row in worst_rows.items():
-        lines.append(f"| {model} | {row['delay_error_ps']:+.3f} | {row['case']} {row['edge']} "
-                     f"{row['input_slew_ps']:g} ps |")
+        other = worst_slews[model]
+        count = sum(1 for found in rows if found["model"] == model)
+        lines.append(f"| {model} | {count} | {row['delay_error_ps']:+.3f} | {row['case']} {row['edge']} "
+                     f"{row['input_slew_ps']:g} ps | {other['slew_error_ps']:+.3f} | {other['case']} "
+                     f"{other['edge']} {other['input_slew_ps']:g} ps |")
+    left = sorted({(row["case"], row["edge"]) for row in rows if row["model"] == "capacitance"}
+                  - {(row["case"], row["edge"]) for row in rows if row["model"] == "tree"})
+    if left:
+        lines += ["", "The fit left the trees of these cases out as misses, so they have no tree row: "
+                  + ", ".join(f"{case} {edge}" for case, edge in left) + "."]
     lines += ["", "### OpenSTA's delay calculators", "",
               "OpenSTA timed the clock-gate stage with each delay calculator on the written library, on the same "
               "library without the timing groups' receiver tables, without any receiver table, and with the "
@@ -511,13 +592,17 @@ def stage_section(build, folder, jobs):
                      f"{'yes' if verdict['reads_pin_tables'] else 'no'} | {verdict['largest_table_change_ps']:.4f} | "
                      f"{'yes' if verdict['sees_capacitance'] else 'no'} |")
     lines.append("")
-    return lines, {"clock_gate": gate, "worst": worst_rows, "verdicts": verdicts}
+    return lines, {"clock_gate": gate, "worst": worst_rows, "worst_slew": worst_slews, "verdicts": verdicts}
 
 
 def stage_summary(found):
     lines = ["## Stage delay, clock-gate case", "",
              "ICGx2 GCLK driving DFFHQNx2 CLK pins: delay and slew at the receiver for each load model, with the "
-             "error against the real pins in brackets.", "", *_clock_gate_table(found["clock_gate"])]
+             "error against the real pins in brackets.", "", *_clock_gate_table(found["clock_gate"]), "",
+             "Worst errors of each load model over every case of the study:", "",
+             "| model | worst delay error (ps) | worst slew error (ps) |", "|---|---|---|"]
+    for model, row in found["worst"].items():
+        lines.append(f"| {model} | {row['delay_error_ps']:+.3f} | {found['worst_slew'][model]['slew_error_ps']:+.3f} |")
     readers = [v["calculator"] for v in found["verdicts"] if v["reads_timing_tables"] or v["reads_pin_tables"]]
     lines += ["", "Calculators of OpenSTA that read the receiver tables in this run: "
               + (", ".join(readers) if readers else "none") + ".", ""]

@@ -15,7 +15,7 @@ SLEWS_PS = (10.0, 40.0, 160.0)
 # A short net of the study: the wire as a pi, and one tap resistor to each receiver pin
 NET = Net(wire_ohms=50.0, wire_ff=0.5, tap_ohms=1.0)
 PERIOD_PS = 1000.0
-MODELS = ("pins", "capacitance", "range_min", "range_max", "two_piece")
+MODELS = ("pins", "capacitance", "range_min", "range_max", "two_piece", "tree")
 CALCULATORS = ("unit", "lumped_cap", "dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "ccs_ceff", "prima")
 VARIANTS = ("full", "pin tables only", "no receiver tables", "capacitance doubled")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
@@ -48,7 +48,7 @@ def transient_count(cases, slews=SLEWS_PS, rounds=ROUND_LIMIT):
 
 # STAGE STUDY
 
-def stage_study(library, sidecars_folder, folder, jobs, slews=SLEWS_PS):
+def stage_study(library, sidecars_folder, folder, jobs, slews=SLEWS_PS, trees=None):
     try:
         written = load_library(library)
     except BenchError as error:
@@ -82,6 +82,11 @@ def stage_study(library, sidecars_folder, folder, jobs, slews=SLEWS_PS):
     for (number, edge), side in sides.items():
         fixed = tuple((Load(name, "plain"), values) for name, values in plain_values(side).items())
         model = ((Load("two_piece", "two_piece"), lambda slew, side=side: side.two_piece(slew, RECEIVER_LOAD_FF)),)
+        case = cases[number]
+        # a tree that the fit left out as a miss has no row
+        if trees is not None and (case.receiver, case.pin, edge) in trees.grids:
+            model += ((Load("tree", "tree"), lambda slew, case=case, edge=edge: trees.lookup(
+                case.receiver, case.pin, edge, slew, RECEIVER_LOAD_FF)),)
         for slew in slews:
             start = results[f"stage{number}_{edge}_{slew:g}_pins"]["loads"]["capacitance"]["slew"]
             points.append(Point(f"stage{number}_{edge}_{slew:g}_models", cases[number], side, slew, start, model,
@@ -111,8 +116,10 @@ def stage_rows(cases, sides, slews, results, found):
                                      f"more than {ROUND_AGREEMENT_PS} ps apart")
             reference = pins["pins"]
             for model in MODELS:
+                if model not in models and model != "pins":
+                    continue
                 result = pins["pins"] if model == "pins" else models[model]
-                c1, c2 = result.get("values", ("", ""))
+                c1, c2 = result.get("values", ("", "")) if model != "tree" else ("", "")
                 lookup = result.get("lookup_slew")
                 rows.append({
                     "case": case.name, "driver": case.driver_cell, "receiver": case.receiver, "pin": case.pin,

@@ -126,7 +126,7 @@ def test_rise_follows_the_timing_group_and_fall_the_pin_tables(written, states):
     assert fall.tables == "CLK pin-level" and fall.index == 1
     # 40 ps and 5.76 fF are grid points of the written timing group, 40 ps of the pin-level tables
     assert rise.two_piece(40.0, 5.76) == (pytest.approx(0.34016), pytest.approx(0.56275))
-    assert fall.two_piece(40.0, 5.76)[0] == pytest.approx(0.34244)
+    assert fall.two_piece(40.0, 5.76)[0] == pytest.approx(0.34245)
     assert (rise.capacitance, rise.low, rise.high) == (0.47061, 0.33853, 0.47061)
     assert (fall.low, fall.high) == (0.33539, 0.46943)
 

@@ -18,9 +18,10 @@ FAULT = ROOT / "tests" / "faults" / "icg_clock_gate_length.patch"
 
 
 def transient(c=1.0, delay=20.0, transition=10.0):
-    edge = {"edge": "rise", "c": c, "c1": c, "c2": c,
+    tail = {"c3": 0.01, "half": 2.0, "quiet": 20.0}
+    edge = {"edge": "rise", "c": c, "c1": c, "c2": c, **tail,
             "outputs": {"QN": {"behaviour": "fall", "delay": delay, "transition": transition}}}
-    held = {"edge": "fall", "c": c, "c1": c, "c2": c, "outputs": {"QN": {"behaviour": "held"}}}
+    held = {"edge": "fall", "c": c, "c1": c, "c2": c, **tail, "outputs": {"QN": {"behaviour": "held"}}}
     return {"points": 100, "edges": [edge, held]}
 
 

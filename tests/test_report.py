@@ -165,7 +165,7 @@ def test_a_failing_study_names_its_section(tmp_path, monkeypatch):
     def fails(build, folder):
         raise ReportError("the study stopped")
 
-    for name in ("capacitance_section", "variation_section", "miller_section"):
+    for name in ("capacitance_section", "trees_section", "variation_section", "miller_section"):
         monkeypatch.setattr(report, name, lambda *arguments: (["## done"], {}))
     (tmp_path / "char").mkdir()
     (tmp_path / "char" / "TWO_ASAP7_75t_R.json").write_text('{"cell": "TWO_ASAP7_75t_R"}')
