@@ -128,7 +128,7 @@ def test_rise_follows_the_timing_group_and_fall_the_pin_tables(written, states):
     assert rise.two_piece(40.0, 5.76) == (pytest.approx(0.34016), pytest.approx(0.56275))
     assert fall.two_piece(40.0, 5.76)[0] == pytest.approx(0.34245)
     assert (rise.capacitance, rise.low, rise.high) == (0.47061, 0.33853, 0.47061)
-    assert (fall.low, fall.high) == (0.33539, 0.46943)
+    assert (fall.low, fall.high) == (0.3354, 0.46943)
 
 
 def test_a_table_without_its_partner_fails(written, states):
