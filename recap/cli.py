@@ -189,7 +189,8 @@ def command_lib(arguments):
         print(f"recap: wrote {output / (name + '.lib')} ({len(cells)} cells, {len(rows)} Miller rows) "
               f"in {time.monotonic() - started:.0f} s")
         conditions = measure.Conditions.from_library(shipped.library)
-        found = tree_fit.write_trees(summaries, conditions, build / "trees", kit.library_name)
+        left_out = tree_fit.read_left_out(COMMITTED_TREES / f"{kit.library_name}_trees_left_out.json")
+        found = tree_fit.write_trees(summaries, conditions, build / "trees", kit.library_name, left_out)
         print(f"recap: wrote {build / 'trees' / (kit.library_name + '_trees.json')} ({len(found['trees'])} trees, "
               f"{len(found['misses'])} pins and edges left out as misses)")
         for miss in found["misses"]:
@@ -212,6 +213,18 @@ def command_trees(arguments):
     kit = _kit(arguments)
     name = f"{kit.library_name}_trees.json"
     fresh, committed = Path(arguments.build) / "trees" / name, COMMITTED_TREES / name
+    if arguments.leave_out:
+        spec = Path(arguments.build) / "signoff" / "recap" / "spec"
+        pins = sorted(spec.glob("tree_pin_*/*/tree_pin_*.csv"))
+        stage = sorted(spec.glob("tree_stage/*/tree_stage.csv"))
+        if not pins and not stage:
+            raise TreeFitError(f"{spec} holds no rows of tree_pin or tree_stage; run signoff first")
+        path = COMMITTED_TREES / f"{kit.library_name}_trees_left_out.json"
+        found, judged = tree_fit.bench_misses(pins, stage[0] if stage else None)
+        entries = tree_fit.write_left_out(tree_fit.read_left_out(path), found, judged, path)
+        print(f"recap: wrote {path}: {len(entries)} trees left out, {len(found)} of them beyond a bound in this run "
+              f"of {len(judged)} judged")
+        return 0
     if arguments.commit:
         tree_fit.write_committed(fresh, committed)
         print(f"recap: wrote {committed} from {fresh}")
@@ -327,6 +340,9 @@ def parser():
     fitted.add_argument("--build", default="build", help=build)
     fitted.add_argument("--commit", action="store_true",
                         help="write the committed copy in liberty/ from the fresh build, to five significant digits")
+    fitted.add_argument("--leave-out", action="store_true",
+                        help="list in liberty/ every tree that the last signoff run's tree_pin or tree_stage found "
+                             "beyond its bound, so that the next build leaves it out")
     fitted.set_defaults(run=command_trees)
 
     timing = commands.add_parser("benchmark", help="time one transient of each cell at the corner points")

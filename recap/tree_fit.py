@@ -1,3 +1,4 @@
+import csv
 import json
 import math
 from dataclasses import asdict, dataclass
@@ -362,12 +363,24 @@ def _cells(summaries):
     return sorted(summaries)
 
 
-def fit_library(summaries, conditions, library_name):
+def fit_library(summaries, conditions, library_name, left_out=()):
+    # A tree that a bench found beyond its bound is left out as a miss with that bench's measured error
     rows, misses = [], []
     for cell in _cells(summaries):
         found, missed = fit_cell(summaries[cell], conditions)
         rows.extend(found)
         misses.extend(missed)
+    judged = {(entry["cell"], entry["pin"], entry["edge"]): entry for entry in left_out}
+    for key, entry in judged.items():
+        kept = [row for row in rows if (row["cell"], row["pin"], row["edge"]) == key]
+        if not kept:
+            if not any((miss["cell"], miss["pin"], miss["edge"]) == key for miss in misses):
+                raise TreeFitError(f"the left-out list names {' '.join(key)}, which the fit does not know")
+            continue
+        rows = [row for row in rows if (row["cell"], row["pin"], row["edge"]) != key]
+        misses.append({"cell": key[0], "pin": key[1], "edge": key[2], "reason": left_out_reason(entry),
+                       "points": len(kept)})
+    misses.sort(key=lambda miss: (miss["cell"], miss["pin"], miss["edge"]))
     return {"library": library_name, "generator": GENERATOR, "units": dict(trees.UNITS),
             "conditions": asdict(conditions), "trees": rows, "misses": misses}
 
@@ -403,9 +416,9 @@ def deck_text(cell, rows, conditions, json_name):
     return "\n".join(lines) + "\n"
 
 
-def write_trees(summaries, conditions, folder, library_name):
+def write_trees(summaries, conditions, folder, library_name, left_out=()):
     # Every cell is fitted before any file is written, so a bad summary leaves the folder as it was
-    data = fit_library(summaries, conditions, library_name)
+    data = fit_library(summaries, conditions, library_name, left_out)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     json_name = f"{library_name}_trees.json"
@@ -415,6 +428,89 @@ def write_trees(summaries, conditions, folder, library_name):
         _write_atomic(folder / f"{cell}.sp", deck)
     _write_atomic(folder / json_name, text)
     return data
+
+
+# LEFT OUT AFTER THE BENCHES
+
+TREE_PIN_BOUND = 1.0
+STAGE_BOUNDS = {"delay": 1.0, "slew": 3.0}
+LEFT_OUT_GENERATOR = "recap trees --leave-out"
+
+
+def left_out_reason(entry):
+    return (f"left out after {entry['bench']}: {entry['figure']} {entry['value']:.3g} against {entry['bound']:g} "
+            f"at {entry['point']}")
+
+
+def _csv(path):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise TreeFitError(f"cannot read {path}: {error}") from None
+    if not rows:
+        raise TreeFitError(f"{path} holds no row")
+    return rows
+
+
+def bench_misses(tree_pin_csvs, tree_stage_csv):
+    # The worst figure of each judged pin and edge beyond its bound, from the benches' own rows
+    worst = {}
+
+    def note(key, bench, figure, value, bound, point):
+        if value > bound and (key not in worst or value / bound > worst[key]["value"] / worst[key]["bound"]):
+            worst[key] = {"cell": key[0], "pin": key[1], "edge": key[2], "bench": bench, "figure": figure,
+                          "value": value, "bound": bound, "point": point}
+
+    judged = set()
+    for path in tree_pin_csvs:
+        cell = Path(path).stem.removeprefix("tree_pin_")
+        for row in _csv(path):
+            try:
+                key = (cell, row["pin"], row["edge"])
+                ratio = float(row["ratio"])
+                point = f"{float(row['slew']):g} ps and {float(row['load']):g} fF"
+            except (KeyError, ValueError) as error:
+                raise TreeFitError(f"{path}: unparsed row {row!r} ({error!r})") from None
+            judged.add(key)
+            note(key, "tree_pin", f"worst ratio of {row['figure']}", ratio, TREE_PIN_BOUND, point)
+    for row in _csv(tree_stage_csv) if tree_stage_csv else []:
+        if row.get("model") != "tree":
+            continue
+        try:
+            key = (row["receiver"], row["pin"], row["edge"])
+            point = f"{row['case']} at {float(row['input_slew_ps']):g} ps"
+            for figure, bound in STAGE_BOUNDS.items():
+                note(key, "tree_stage", f"{figure} error in %", abs(float(row[f"{figure}_error_pct"])), bound, point)
+        except (KeyError, ValueError) as error:
+            raise TreeFitError(f"{tree_stage_csv}: unparsed row {row!r} ({error!r})") from None
+        judged.add(key)
+    return [worst[key] for key in sorted(worst)], judged
+
+
+def write_left_out(earlier, found, judged, path):
+    # Entries of trees that no bench judged this time stay; a judged tree stays only where it missed again
+    kept = [entry for entry in earlier if (entry["cell"], entry["pin"], entry["edge"]) not in judged]
+    entries = sorted(kept + found, key=lambda entry: (entry["cell"], entry["pin"], entry["edge"]))
+    data = {"generator": f"written by {LEFT_OUT_GENERATOR} from the tree_pin and tree_stage rows of a signoff run",
+            "left_out": entries}
+    _write_atomic(path, json.dumps(data, indent=1) + "\n")
+    return entries
+
+
+def read_left_out(path):
+    path = Path(path)
+    if not path.exists():
+        return []
+    try:
+        data = json.loads(path.read_text())
+        entries = data["left_out"]
+        for entry in entries:
+            for name in ("cell", "pin", "edge", "bench", "figure", "value", "bound", "point"):
+                _field(entry, name, f"{path} entry")
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TreeFitError(f"cannot read the left-out trees {path}: {error!r}") from None
+    return entries
 
 
 # COMMITTED COPY

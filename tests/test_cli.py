@@ -267,7 +267,7 @@ def made_up_build(monkeypatch, fail=None, capacitance=1):
         path.write_text(CELL_FILE.format(name=name, cell=cell, capacitance=capacitance))
         return [path]
 
-    def write_trees(summaries, conditions, folder, library_name):
+    def write_trees(summaries, conditions, folder, library_name, left_out=()):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{library_name}_trees.json").write_text("made-up trees")
         return {"trees": [], "misses": [{"cell": "C", "pin": "A", "edge": "rise", "reason": "made-up miss"}]}

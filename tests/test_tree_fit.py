@@ -547,3 +547,74 @@ def test_playback_of_one_branch_follows_the_closed_forms(tmp_path, edge):
     for got, wanted in zip(charges, expected):
         assert got == pytest.approx(wanted, rel=5e-3)
     assert half == pytest.approx(tree_fit.tree_half_time(170.0, 10000.0, 0.5), rel=5e-3)
+
+
+# LEFT OUT AFTER THE BENCHES
+
+def pin_rows(path, ratios):
+    path.write_text("pin,edge,slew,load,figure,tree,direct,ratio,state\n" + "".join(
+        f"{pin},{edge},6.85,5.76,half,1,1,{ratio},s\n" for (pin, edge), ratio in ratios.items()))
+    return path
+
+
+def stage_rows(path, errors):
+    path.write_text("case,receiver,pin,edge,input_slew_ps,model,delay_error_pct,slew_error_pct\n" + "".join(
+        f"case,{cell},{pin},{edge},6.85,{model},{delay},{slew}\n"
+        for (cell, pin, edge, model), (delay, slew) in errors.items()))
+    return path
+
+
+def test_bench_misses_just_past_each_bound_and_the_worst_of_two(tmp_path):
+    pins = pin_rows(tmp_path / "tree_pin_CELL.csv", {("A", "rise"): 1.001, ("A", "fall"): 1.0, ("B", "rise"): 0.5})
+    stage = stage_rows(tmp_path / "tree_stage.csv", {
+        ("CELL", "B", "rise", "tree"): (-1.001, 2.0), ("CELL", "B", "fall", "tree"): (0.999, -3.001),
+        ("CELL", "C", "rise", "tree"): (1.0, 3.0), ("CELL", "C", "fall", "two_piece"): (9.0, 9.0)})
+    found, judged = tree_fit.bench_misses([pins], stage)
+    assert [(e["pin"], e["edge"], e["bench"], e["figure"]) for e in found] == [
+        ("A", "rise", "tree_pin", "worst ratio of half"), ("B", "fall", "tree_stage", "slew error in %"),
+        ("B", "rise", "tree_stage", "delay error in %")]
+    assert ("CELL", "C", "rise") in judged and ("CELL", "C", "fall") not in judged
+
+
+@pytest.mark.parametrize("first, second", [((2.0, 4.0), (6.1, 0.5)), ((6.1, 0.5), (2.0, 4.0))])
+def test_bench_misses_keep_the_worst_against_its_bound_in_either_order(tmp_path, first, second):
+    stage = stage_rows(tmp_path / "tree_stage.csv", {("CELL", "A", "rise", "tree"): first})
+    (tmp_path / "tree_stage.csv").write_text(stage.read_text() + f"case,CELL,A,rise,40,tree,{second[0]},{second[1]}\n")
+    [entry], _ = tree_fit.bench_misses([], stage)
+    assert (entry["figure"], entry["value"]) == ("delay error in %", 6.1)
+
+
+def test_garbled_bench_rows_fail(tmp_path):
+    pins = tmp_path / "tree_pin_CELL.csv"
+    pins.write_text("pin,edge,slew,load,figure,tree,direct,ratio,state\nA,rise,6.85,5.76,half,1,1,high,s\n")
+    with pytest.raises(TreeFitError, match="unparsed row"):
+        tree_fit.bench_misses([pins], None)
+    (tmp_path / "empty.csv").write_text("pin,edge\n")
+    with pytest.raises(TreeFitError, match="holds no row"):
+        tree_fit.bench_misses([tmp_path / "empty.csv"], None)
+    with pytest.raises(TreeFitError, match="cannot read"):
+        tree_fit.bench_misses([tmp_path / "absent.csv"], None)
+
+
+def test_left_out_list_keeps_unjudged_entries_and_drops_a_tree_that_now_passes(tmp_path):
+    path = tmp_path / "left_out.json"
+    entry = {"bench": "tree_pin", "figure": "worst ratio of half", "value": 2.0, "bound": 1.0, "point": "p"}
+    earlier = [{"cell": "CELL", "pin": "A", "edge": "rise", **entry}, {"cell": "CELL", "pin": "B", "edge": "rise", **entry}]
+    kept = tree_fit.write_left_out(earlier, [], {("CELL", "B", "rise")}, path)
+    assert [(e["pin"], e["edge"]) for e in kept] == [("A", "rise")]
+    assert tree_fit.read_left_out(path) == kept
+    assert tree_fit.read_left_out(tmp_path / "absent.json") == []
+    path.write_text('{"left_out": [{"cell": "CELL"}]}')
+    with pytest.raises(TreeFitError, match="has no pin"):
+        tree_fit.read_left_out(path)
+
+
+def test_a_tree_left_out_after_the_benches_is_written_as_a_miss():
+    entry = {"cell": CELL, "pin": "CLK", "edge": "rise", "bench": "tree_pin", "figure": "worst ratio of half",
+             "value": 2.5, "bound": 1.0, "point": "6.85 ps and 5.76 fF"}
+    data = tree_fit.fit_library({CELL: summary()}, CONDITIONS, "lib", [entry])
+    assert not [row for row in data["trees"] if (row["pin"], row["edge"]) == ("CLK", "rise")]
+    [miss] = [miss for miss in data["misses"] if (miss["pin"], miss["edge"]) == ("CLK", "rise")]
+    assert miss["reason"] == "left out after tree_pin: worst ratio of half 2.5 against 1 at 6.85 ps and 5.76 fF"
+    with pytest.raises(TreeFitError, match="names TREECELL CLK up, which the fit does not know"):
+        tree_fit.fit_library({CELL: summary()}, CONDITIONS, "lib", [{**entry, "edge": "up"}])

@@ -179,3 +179,16 @@ def test_command_fails_on_a_missing_library(tmp_path, capsys):
     status = command.main(["tree_pin", CELL, "--lib", str(tmp_path / "absent.lib"), "--trees", str(path), "--netlist", str(NETLIST), "--header", str(HEADER),
                            "--folder", str(tmp_path / "bench")])
     assert status == 1 and "recap bench tree_pin:" in capsys.readouterr().err
+
+
+def test_the_committed_left_out_list_excuses_its_trees_and_fails_when_stale(tmp_path):
+    listed = tmp_path / "left_out.json"
+    entry = {"cell": CELL, "pin": "A", "edge": "fall", "bench": "tree_pin", "figure": "worst ratio of half",
+             "value": 2.0, "bound": 1.0, "point": "6.85 ps and 5.76 fF"}
+    listed.write_text(json.dumps({"left_out": [entry]}))
+    path = write_trees(tmp_path, skip_edge="fall", miss="left out after tree_pin")
+    _, rows = tree_pin.tree_pin_bench(CELL, LIBRARY, path, NETLIST, HEADER, tmp_path / "bench", 2, left_out=listed)
+    assert {row["edge"] for row in rows} == {"rise"}
+    with pytest.raises(BenchError, match="--allow-miss A/fall: .* holds that tree, so it is no miss"):
+        tree_pin.tree_pin_bench(CELL, LIBRARY, write_trees(tmp_path), NETLIST, HEADER, tmp_path / "bench", 2,
+                                left_out=listed)

@@ -35,6 +35,7 @@ def main(argv=None):
     pin.add_argument("--trees", required=True, help="the trees JSON written by recap lib, beside the cells' subcircuits")
     pin.add_argument("--allow-miss", action="append", default=[], metavar="PIN/EDGE",
                      help="a tree that the fit left out as a miss, excused by name, once per tree")
+    pin.add_argument("--left-out", help="the committed list of trees left out after the benches, each excused")
     pin.add_argument("--netlist", help="default $SIGNOFF_NETLIST")
     pin.add_argument("--header", help="default $SIGNOFF_HEADER")
     pin.add_argument("--folder", help="default $SIGNOFF_DIR")
@@ -54,6 +55,7 @@ def main(argv=None):
     staged.add_argument("--trees", required=True, help="the trees JSON of the library")
     staged.add_argument("--allow-miss", action="append", default=[], metavar="CELL/PIN/EDGE",
                         help="a tree that the fit left out as a miss, excused by name, once per tree")
+    staged.add_argument("--left-out", help="the committed list of trees left out after the benches, each excused")
     staged.add_argument("--header", help="default $SIGNOFF_HEADER")
     staged.add_argument("--folder", help="default $SIGNOFF_DIR")
     staged.add_argument("-j", "--jobs", type=int, default=2, help="ngspice workers (default: %(default)s)")
@@ -81,7 +83,7 @@ def main(argv=None):
                 environment("SIGNOFF_NETLIST", arguments.netlist),
                 environment("SIGNOFF_HEADER", arguments.header),
                 environment("SIGNOFF_DIR", arguments.folder), arguments.jobs, cache=arguments.cache,
-                allowed=arguments.allow_miss)
+                allowed=arguments.allow_miss, left_out=arguments.left_out)
             print(f"worst at {top['pin']} {top['edge']} {top['figure']} {top['slew']:g} ps {top['load']:g} fF in "
                   f"{top['state']}: tree {top['tree']:.5g}, direct {top['direct']:.5g}")
             print(f"worst_ratio = {top['ratio']:.6g}")
@@ -103,7 +105,8 @@ def main(argv=None):
         elif arguments.bench == "tree_stage":
             print_tree_stage(tree_stage(
                 arguments.lib, arguments.sidecars, arguments.trees, environment("SIGNOFF_HEADER", arguments.header),
-                environment("SIGNOFF_DIR", arguments.folder), arguments.jobs, arguments.allow_miss))
+                environment("SIGNOFF_DIR", arguments.folder), arguments.jobs, arguments.allow_miss,
+                left_out=arguments.left_out))
         else:
             middle, rows = kit_cap(arguments.lib, arguments.shipped, arguments.csv)
             print(f"median_err_pct = {middle:.6g}")

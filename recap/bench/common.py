@@ -1,4 +1,5 @@
 import csv
+import json
 import os
 import re
 import statistics
@@ -318,3 +319,16 @@ def environment(name, value):
     if not value:
         raise BenchError(f"{name} is not set and no option gives it")
     return value
+
+
+# TREES LEFT OUT AFTER THE BENCHES
+
+def left_out_names(path):
+    # (cell, pin, edge) of each tree that the committed list leaves out; the fit writes each as a miss
+    if path is None:
+        return []
+    try:
+        data = json.loads(Path(path).read_text())
+        return [(entry["cell"], entry["pin"], entry["edge"]) for entry in data["left_out"]]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"cannot read the left-out trees {path}: {error!r}") from None

@@ -5,8 +5,9 @@ from pathlib import Path
 from recap import trees
 from recap.bench import rx
 from recap.bench.histories import named_state
-from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, EDGES, FAILURE, NUMBER, BenchError, load_library,
-                                measure_values, ngspice_environment, off_grid, osdi_path, worst, write_csv)
+from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, EDGES, FAILURE, BenchError, left_out_names,
+                                load_library, measure_values, ngspice_environment, off_grid, osdi_path, worst,
+                                write_csv)
 from recap.measure import FEMTO, PICO, MeasureError, QUIET_FRACTION, capacitances, tail, tail_measures
 from recap.spice import RAMP_START, TAIL_VALUES
 from recap.trees import TreeError
@@ -186,7 +187,7 @@ def compare(points, played, results):
 
 # BENCH
 
-def tree_pin_bench(cell, lib_path, trees_path, netlist, header, folder, jobs, cache=None, allowed=()):
+def tree_pin_bench(cell, lib_path, trees_path, netlist, header, folder, jobs, cache=None, allowed=(), left_out=None):
     written = load_library(lib_path)
     subcircuits = Path(trees_path).parent / f"{cell}.sp"
     if not subcircuits.is_file():
@@ -200,7 +201,8 @@ def tree_pin_bench(cell, lib_path, trees_path, netlist, header, folder, jobs, ca
     merged, _ = rx.merged_setup(full, folder)
     setup = replace(merged, max_step=STEP_PS, tail=True)
     try:
-        judged = covered(found, setup, allowed)
+        listed = [f"{pin}/{edge}" for name, pin, edge in left_out_names(left_out) if name == cell]
+        judged = covered(found, setup, list(allowed) + listed)
         plan, points = plan_points(written, setup, found, judged)
     except TreeError as error:
         raise BenchError(str(error)) from None

@@ -2,7 +2,7 @@ from dataclasses import replace
 from functools import partial
 from pathlib import Path
 
-from recap.bench.common import BenchError, load_library, off_grid, write_csv
+from recap.bench.common import BenchError, left_out_names, load_library, off_grid, write_csv
 from recap.bench.histories import named_state
 from recap.bench.rx import cell_model
 from recap.bench.stage import (EDGES, RECEIVER_LOAD_FF, ROUND_AGREEMENT_PS, ROUND_LIMIT, Load, Net, Point,
@@ -153,7 +153,7 @@ def transient_count(points, rounds=ROUND_LIMIT):
     return points * (2 + rounds)
 
 
-def tree_stage(library, sidecars, trees_path, header, folder, jobs, allowed=(), only=None):
+def tree_stage(library, sidecars, trees_path, header, folder, jobs, allowed=(), only=None, left_out=None):
     try:
         written = load_library(library)
     except BenchError as error:
@@ -168,7 +168,15 @@ def tree_stage(library, sidecars, trees_path, header, folder, jobs, allowed=(), 
         cases = [case for case in cases if case.name in only]
         if len(cases) != len(set(only)):
             raise StageError(f"the bench has no case of some of {sorted(only)}")
-    excused = tree_cover(trees, cases, allowed_misses(allowed, kit))
+    excusing = allowed_misses(allowed, kit)
+    try:
+        listed = left_out_names(left_out)
+    except BenchError as error:
+        raise StageError(str(error)) from None
+    # the list names every left-out tree of the library, and only those of the bench's cases count here
+    wanted = {(case.receiver, case.pin, edge) for case in cases for edge in EDGES}
+    excusing.update({key: "/".join(key) for key in listed if key in wanted})
+    excused = tree_cover(trees, cases, excusing)
     folder = Path(folder)
     setup = prepare(written, kit, cases, folder, models=header)
 
