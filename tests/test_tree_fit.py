@@ -1,7 +1,10 @@
 import json
 import math
 import re
+import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -618,3 +621,16 @@ def test_a_tree_left_out_after_the_benches_is_written_as_a_miss():
     assert miss["reason"] == "left out after tree_pin: worst ratio of half 2.5 against 1 at 6.85 ps and 5.76 fF"
     with pytest.raises(TreeFitError, match="names TREECELL CLK up, which the fit does not know"):
         tree_fit.fit_library({CELL: summary()}, CONDITIONS, "lib", [{**entry, "edge": "up"}])
+
+
+# PLANTED FAULT
+
+def test_planted_kilo_ohm_patch_writes_each_branch_resistor_a_thousand_times_low(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    shutil.copytree(root / "recap", tmp_path / "recap")
+    patch = root / "tests" / "faults" / "tree_branch_kilo_ohm.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    call = "from recap import tree_fit; print(tree_fit.branch_elements(20.0, 0.5, 0.7, 200.0, (0.3, 0.4, 0.05), 8.0)['r'])"
+    patched = subprocess.run([sys.executable, "-c", call], cwd=tmp_path, capture_output=True, text=True, check=True)
+    clean = tree_fit.branch_elements(20.0, 0.5, 0.7, 200.0, (0.3, 0.4, 0.05), 8.0)["r"]
+    assert float(patched.stdout) == pytest.approx(clean / 1000, rel=1e-12)
