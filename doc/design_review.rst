@@ -350,6 +350,58 @@ Held-out receiver tables and the review of the changed plan (histories)
        that allows no switching history fails, the two-sided and one-sided judgement with unequal charges in
        both orders, garbled storage groups and ``when`` strings), and the rx bench of every cell.
 
+Review of the changed plan (histories, RC-branch trees, corners and flavours)
+-----------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 34 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 30
+     - The CI budget cannot hold the samples, the histories and the trees, and a longer tail window can fall
+       into femtosecond steps.
+     - high
+     - The tail is measured in the transients that already run, and its window ends on the pin current: a
+       point whose current is still above 1% of its peak at its gap's end runs again with the gap doubled, at
+       most three times. ``recap plan`` prints the trees' allotment from tree_pin's direct runs and tree_stage's
+       transients at its round limit. The samples of the other libraries are issue 24's and not built.
+     - ``tests/test_spice.py`` (a 200 ps tail grown out of a 100 ps gap, and one past its count of growths),
+       ``tests/test_budget.py`` and ``tests/test_cli.py`` (the trees' row against a hand calculation), and the
+       closing note of this step with its two-core minutes.
+   * - 31
+     - No binding row could fail a wrong tree: the lumped capacitance meets 5% or 2 ps, tree_pin cannot see the
+       time constant, the study indexed the two-piece load by the real pins' slew, and the kilo-ohm fault is
+       close to the lumped case.
+     - high
+     - tree_stage binds delay at 1% and slew at 3%, tree_pin also judges the tail's half-time, and every model
+       is looked up at its own run's slew in rounds. Both benches judge what the fit writes, and a tree beyond a
+       bound is left out by the next build and listed by pin with its error. The kilo-ohm fault has no entry,
+       since every stage case's tree is left out.
+     - ``tests/test_tree_pin.py`` (a made-up cell whose exact tree passes, the resistor in kilo-ohm and a pin
+       capacitor a tenth high fail), ``tests/test_tree_stage.py`` and ``tests/test_bench_stage.py`` (rounds, the
+       switch on a plain capacitor within 0.001 ps), and the rows ``trees:``, ``recap:spec:tree_pin_*``,
+       ``recap:spec:tree_stage_*`` and ``faults:tree_branch_kilo_ohm`` of ``signoff/pending``.
+   * - 32
+     - Trees and tables would come from different transients, and tree_pin would have no state to compare in.
+     - medium
+     - A tree is fitted for each state and history from its own transient, the one with the greatest
+       Q1 + Q2 + Q3 is kept at each grid point with its state, and the benches build that state with their own
+       model of the cell from its key.
+     - ``tests/test_tree_fit.py`` (the greater charge kept in both orders, equal charges to the greater key),
+       ``tests/test_histories.py`` (the bench's state of every characteriser key of three cells predicts the
+       same responses), and tree_pin and tree_stage.
+   * - 33
+     - One signoff configuration cannot judge a sample of other corners.
+     - high
+     - Not built: the configurations of the other flavours and corners come with the L and SL flavours and
+       the FF and SS corners.
+     - Nothing yet.
+
 Review of the changed plan (the cost of a library)
 --------------------------------------------------
 
@@ -397,8 +449,9 @@ Review of the changed plan (the cost of a library)
      - ``recap benchmark --step 20`` at commit 4e4225e and ``--step 10`` on the build of 47aa068 (doc/method.rst,
        section The cost of a library), the rx bench's step proof, ``tests/test_corner_proofs.py``,
        ``tests/test_bench_step.py``, ``tests/test_cells_at_once.py``, ``tests/test_budget.py``,
-       ``tests/test_report.py`` and ``tests/test_charlib.py`` (studies at once, CharLib's environment), and the
-       listed miss ``test_known_miss_quiet_time_before_the_edge_moves_a_transition``.
+       ``tests/test_report.py`` and ``tests/test_charlib.py`` (studies at once, CharLib's environment), and
+       ``test_quiet_time_before_the_edge_leaves_the_figures_within_the_allowance``, a listed miss until the
+       ramps gained their breakpoint past the end.
    * - 37
      - A single fresh-clone run under the allotments would spend the margin, since two runs of commits that
        differ only in documentation took 60 minutes 50 seconds and 62 minutes 40 seconds.

@@ -45,7 +45,11 @@ Stimulus
 The measured pin is driven by a piecewise-linear source through a zero-volt sense source. Each edge is a
 straight ramp between the rails whose duration is the slew times ``slew_derate_from_library``, divided by the
 span between the two slew thresholds. With the shipped header (10% and 90%, derate 1) a 40 ps slew is a 50 ps
-ramp. Each ramp is written as twenty equal segments, so ngspice takes at least twenty steps across it.
+ramp. Each ramp is written as twenty equal segments, so ngspice takes at least twenty steps across it. The pin
+current steps at the ramp's start and end, and a trapezoid over ngspice's first step there counts half that
+step's charge on the wrong side. Collinear breakpoints 0.1% of the ramp inside its start and past its end keep
+those steps short. The one past the end took the tail of a 1 fF capacitor with a 10 kOhm, 0.5 fF branch at
+40 ps from 10% high to 1% (``tests/test_spice.py``).
 
 Every output carries one ideal capacitor of the grid load. The other inputs follow the side state's
 initialising sequence, a shortest list of single-input changes from power-up found on the cell's own ``ff``,
@@ -54,8 +58,14 @@ every transient starts with ``uic``. A sequence step waits 200 ps plus 8 ps for 
 output switched during the sequence has settled before the measured edge.
 
 One transient holds the measured edge and the edge back. The gap after each edge is sized from the nominal
-run of that state: the time from the input's delay-threshold crossing to the output passing 90% of its swing,
-scaled with load above the nominal load, plus 60 ps.
+run of that state: the longer of the time from the input's delay-threshold crossing to the output passing 90%
+of its swing and the tail of the pin current (below), scaled with load above the nominal load, plus 60 ps.
+Where the pin current at a grid point is still above 1% of its peak when the gap ends, that point runs again
+alone with the gap doubled, at most three times, and the build stops on a tail that outlasts eight times its
+gap. The rerun is cached under the session's own deck. In the build committed at 36e16ae seven points of
+SDFHx1's SE and SI states, all at 120 ps or more, grew their gap two or four times. In the one we probed, SE
+rising at 320 ps and 5.76 fF, the current fell below 1% of its 2.45 uA peak at the ramp's end, turned and rose
+to 56 nA, and decayed with a time constant of about 120 ps.
 
 Charge windows
 --------------
@@ -77,7 +87,20 @@ Charge windows
      - the rest of the swing
 
 Charge into the pin on a rising edge and out of it on a falling edge both count positive. Charge after the
-ramp is not part of any figure.
+ramp is not part of any Liberty figure. The same transients measure it for the RC-branch trees:
+
+* ``c3``, the charge from the ramp's end to where the pin current last falls below 1% of its peak during the
+  ramp (the quiet time), over the whole swing;
+* the half-time, from the ramp's end until half of that charge has flowed, read off the running charge after
+  the ramp's end.
+
+ngspice's ``meas`` returned -inf for a crossing in the first step after a ``from=`` that fell on or just before
+a sample, and a tail that flows back out of the pin would cross its half during the ramp. The running charge is
+therefore held at zero up to the ramp's end and searched from the ramp's start. A tail still above 1% at the
+gap's end has no quiet time, and its other measures are skipped. ``tests/test_spice.py`` holds c1, c2 within
+0.5%, c3 within 1.5%, the half-time within 0.2 ps and the quiet time within 1 ps of the closed forms of a 1 fF
+capacitor with a 10 kOhm, 0.5 fF branch. The tail is read between time points up to 5 ps apart, so its times
+hold to about a tenth of a picosecond.
 
 The gap after each edge starts at the end of its ramp, so the transient always runs past the last ramp and no
 charge window is cut, even at 320 ps, where an output can settle before its input ramp has ended.
@@ -490,8 +513,10 @@ We then measured five more levers for ``make lib`` on the build of commit 47aa06
   allowance (59.346 against 59.559 ps). A longer wait, 300 ps a step, moved the same transitions by up to 3.0
   times (59.376 against 59.552 ps). These figures therefore depend on how long the cell sat quiet before the
   edge, by more than the merge proof allows, so no lever that changes the sequence's timing can pass the
-  proof. ``test_known_miss_quiet_time_before_the_edge_moves_a_transition`` holds that case, and it stands on
-  ``signoff/pending``.
+  proof. A test held that case as a listed miss until the ramps gained their breakpoint past the end. With it
+  the same probe moves the transition by 0.56 of the allowance, so the case now passes as
+  ``test_quiet_time_before_the_edge_leaves_the_figures_within_the_allowance`` and left ``signoff/pending``. We
+  have not measured the levers above again with that breakpoint.
 * One sequence shared by the slews of a state at one load. ngspice 45 can pause a transient before the edge
   and go on from a snapshot (``snsave`` and ``snload``), so the sequence would run once a load. A pause and
   resume alone, with no change of slew, moved DFFASRHQNx1's nominal QN crossing of a CLK state from 856.70 to
@@ -788,3 +813,94 @@ The sdf_cond of the ICGx2 group ``(ENA) | (~ENA & SE)`` is written as ``ENA | ~E
 sdf_cond into SDF as it stands but matches no COND that holds both ``|`` and parentheses when it reads the
 file back, so the shipped form left that arc unannotated. The meaning is unchanged, since ``&`` binds tighter
 than ``|``.
+
+RC-branch trees
+---------------
+
+The trees follow the reference document (Modeling Input Slew and Output Load Dependent Input Pin Capacitance
+of a CMOS Gate using RC-Branch Trees, Abstract) as the architecture adapts it to this kit. For each input pin,
+state, edge, grid slew and grid load a tree holds a pin capacitor C0a up to the delay-threshold crossing and
+C0b after it, and one branch R in series with Cb on both sides of the crossing. ``recap/trees.py`` writes the
+playback subcircuit, whose pin capacitor is switched by a 1 fF copy and a B source at the threshold, as the
+stage study's two-piece load is.
+
+Under an ideal ramp each element's charge in each window has a closed form, so the fit is arithmetic and one
+bisection (``recap/tree_fit.py``):
+
+* the time constant R·Cb of each state, edge and load makes the branch's half-time, averaged over the load's
+  slews, equal to the measured half-times averaged, each in its own tail window;
+* Cb then comes from Q3, C0a from Q1 and C0b from Q2 at each grid point exactly;
+* the state with the greatest Q1 + Q2 + Q3 is kept at each grid point, and its state and edge index are
+  recorded;
+* a negative element, or a tail charge of zero or less that leaves R undefined, makes the pin and edge a miss.
+  It is left out of the written trees and listed with its values.
+
+A pin whose tables are pin-level takes its greatest held state at the middle load, and its trees are indexed
+by slew alone. ``recap lib`` writes ``build/trees/recap_asap7_seq_R_TT_trees.json`` and a subcircuit file per
+cell beside it. ``recap trees`` compares the committed copy, written to five significant digits, with each fresh
+build, and ``make lib`` runs it.
+
+The reference's slew-independent linear tree (a pin capacitor and one or two branches for each pin, edge and
+load) is fitted to the same charges by least squares as a study, and the report gives its worst error per pin.
+
+Trees against direct runs and in a stage
+----------------------------------------
+
+Two signoff benches judge the written trees, each with binding rows in ``signoff/recap.toml``.
+
+* tree_pin, one for each cell, drives the tree and the real pin on signoff's netlist with the same ideal ramp
+  at the rx bench's off-grid points. Each tree's elements are interpolated linearly in slew and load, and the
+  real pin runs in the state that the tree records at the nearest grid point. The bench builds that state
+  from its key with its own model of the cell (``recap/bench/histories.py``), never from the characteriser.
+  Q1, Q2 and Q3 over the swing are held to 5% or 0.02 fF, and the tail's half-time to 5% or 1 ps. Both sides
+  run at the characteriser's 5 ps ceiling, with the characteriser's breakpoints, because the tail's times are
+  read between time points.
+* tree_stage drives the clock pin of each cell from the kit's INVx1, and four DFFHQNx2 clock pins from ICGx2's
+  GCLK, through a 150 ohm, 0.3 fF net with 3 ohm taps that no fit used, at three driver slews off the grid.
+  The trees and the two-piece load are looked up at the receiver slew of their own run, in rounds until it
+  moves by under 0.1 ps. The receiver's 50% delay through the trees must lie within 1% of the real pins and
+  its 10 to 90% slew within 3%.
+
+A tree that misses a bench is listed by ``recap trees --leave-out`` in
+``liberty/recap_asap7_seq_R_TT_trees_left_out.json`` with that bench's measured error. The next build leaves it
+out, and the benches excuse it by that list alone.
+
+The first signoff run of the trees, on the build committed at 36e16ae, judged 28 pins and edges. Q1, Q2 and Q3
+held on all but one point of them, at 0.11 to 1.05 of the bound. The half-time did not:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - result
+   * - tree_pin worst_ratio, per cell
+     - 4.64 (ICGx2), 6.17 (DFFHQNx2), 6.60 (DFFLQNx1), 7.35 (DHLx1), 7.55 (SDFHx1), 7.64 (DFFASRHQNx1)
+   * - points beyond the bound on the half-time
+     - 92 of 126
+   * - tree_stage worst delay
+     - 1.78% (INVx1 into SDFHx1 CLK, rising, driver at 6.85 ps)
+   * - tree_stage worst slew
+     - 6.68% slow (ICGx2 into four DFFHQNx2 CLK, falling, driver at 6.85 ps)
+   * - the two-piece load in the same cases
+     - delay within 0.3%, slew up to 5.5% fast
+   * - the lumped capacitance in the same cases
+     - delay 3.0 to 9.4% late
+
+A real pin's half-time moves with slew far more than one time constant a load allows. DFFLQNx1 CLK falling
+gave 8.8 ps at 54.8 ps and 7.9 fF, and 0.75 ps at 219.2 ps and 0.99 fF. Only SDFHx1 D falling passed tree_pin (0.95), and it has no
+stage case, so the written trees hold that pin and edge alone and every stage case's tree is left out. The
+benches' rows for the other cells and for tree_stage stand on ``signoff/pending``, as do the trees left out,
+by pin with their errors, and the planted kilo-ohm fault, which no stage case can show.
+
+We measured two variants with a changed copy of the fit, on the same build and benches, and took neither.
+
+* A time constant of each grid point's own. tree_pin's worst ratio came to 1.6 to 2.8 on five cells and 7.15 on
+  DFFLQNx1, and tree_stage to 2.91% in delay and 6.28% in slew. The closed forms assume the real pin's tail
+  window, while a branch in playback runs until its own current falls below 1% of its own peak. Where that
+  window is shorter than twice the time constant the tree misses its own half-time even at its grid point, on
+  34 of 692 points.
+* No branch, with the tail charge given to C0b. Delay held within 1% on every stage case but INVx1 into ICGx2
+  CLK (1.44%), and the receiver slew came out 7.4 to 16.1% off on every case.
+
+The tree as specified therefore cannot reach its bounds on this kit. A model that follows the half-time over
+slew, or a tail window that the fit and the playback share, is a change of the specification's model.

@@ -530,7 +530,7 @@ def _clock_gate_table(rows):
 def stage_section(build, folder, jobs):
     library = build / "lib" / "recap_asap7_seq_R_TT.lib"
     try:
-        written_trees = read_trees(build / "trees" / TREES_NAME)
+        written_trees = read_trees(build / "trees" / tree_fit.FITTED_FOLDER / TREES_NAME)
     except TreeError as error:
         raise ReportError(str(error)) from None
     try:
@@ -548,7 +548,8 @@ def stage_section(build, folder, jobs):
              "A kit driver drives the receiver through a short net in ngspice, loaded in turn by the real "
              "receiver pins, by a capacitor equal to the written capacitance, by each range end, and by a "
              "two-piece load that follows receiver_capacitance1 up to the delay threshold and "
-             "receiver_capacitance2 after it, and by the RC-branch tree of the pin where the fit wrote one. The "
+             "receiver_capacitance2 after it, and by the RC-branch tree of the pin as fitted, before the benches' "
+             "list left any out, where the fit made one. The "
              "two-piece load and the tree are looked up at the receiver slew of their own "
              "run, in rounds from the lumped capacitance's slew until that slew moves by under "
              f"{SLEW_AGREEMENT_PS:g} ps, as a delay calculator must do. The table gives the 50% delay and the 10 to "
@@ -578,7 +579,7 @@ def stage_section(build, folder, jobs):
     left = sorted({(row["case"], row["edge"]) for row in rows if row["model"] == "capacitance"}
                   - {(row["case"], row["edge"]) for row in rows if row["model"] == "tree"})
     if left:
-        lines += ["", "The fit left the trees of these cases out as misses, so they have no tree row: "
+        lines += ["", "The fit made no tree for these cases, so they have no tree row: "
                   + ", ".join(f"{case} {edge}" for case, edge in left) + "."]
     lines += ["", "### OpenSTA's delay calculators", "",
               "OpenSTA timed the clock-gate stage with each delay calculator on the written library, on the same "

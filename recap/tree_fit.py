@@ -10,6 +10,7 @@ from scipy.optimize import least_squares, nnls
 from recap import trees
 
 GENERATOR = "recap lib"
+FITTED_FOLDER = "fitted"
 EDGES = ("rise", "fall")
 DIGITS = 5
 # ohm times fF in ps
@@ -419,13 +420,16 @@ def deck_text(cell, rows, conditions, json_name):
 def write_trees(summaries, conditions, folder, library_name, left_out=()):
     # Every cell is fitted before any file is written, so a bad summary leaves the folder as it was
     data = fit_library(summaries, conditions, library_name, left_out)
+    # every tree as fitted, before the benches' list leaves any out, for the report's stage study
+    fitted = fit_library(summaries, conditions, library_name) if left_out else data
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    (folder / FITTED_FOLDER).mkdir(parents=True, exist_ok=True)
     json_name = f"{library_name}_trees.json"
     decks = {cell: deck_text(cell, data["trees"], conditions, json_name) for cell in _cells(summaries)}
     text = _json_text(data)
     for cell, deck in decks.items():
         _write_atomic(folder / f"{cell}.sp", deck)
+    _write_atomic(folder / FITTED_FOLDER / json_name, _json_text(fitted))
     _write_atomic(folder / json_name, text)
     return data
 

@@ -364,12 +364,23 @@ def test_the_cell_deck_holds_a_subcircuit_for_each_pin_and_edge_with_trees(tmp_p
 
 def test_a_failed_fit_writes_nothing(tmp_path):
     tree_fit.write_trees({CELL: summary()}, CONDITIONS, tmp_path, "lib")
-    before = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
+    before = {str(path): path.read_bytes() for path in tmp_path.rglob("*") if path.is_file()}
+    assert set(before) == {str(tmp_path / name) for name in ("lib_trees.json", f"{CELL}.sp", "fitted/lib_trees.json")}
     damaged = summary()
     del damaged["runs"][0]["edges"][0]["c3"]
     with pytest.raises(TreeFitError, match="has no c3"):
         tree_fit.write_trees({CELL: damaged}, CONDITIONS, tmp_path, "lib")
-    assert {path.name: path.read_bytes() for path in tmp_path.iterdir()} == before
+    assert {str(path): path.read_bytes() for path in tmp_path.rglob("*") if path.is_file()} == before
+
+
+def test_the_fitted_trees_keep_what_the_benches_left_out(tmp_path):
+    entry = {"cell": CELL, "pin": "CLK", "edge": "rise", "bench": "tree_pin", "figure": "worst ratio of half",
+             "value": 2.5, "bound": 1.0, "point": "6.85 ps and 5.76 fF"}
+    written = tree_fit.write_trees({CELL: summary()}, CONDITIONS, tmp_path, "lib", [entry])
+    fitted = json.loads((tmp_path / "fitted" / "lib_trees.json").read_text())
+    assert len(fitted["trees"]) > len(written["trees"])
+    assert {(row["pin"], row["edge"]) for row in fitted["trees"]} - {(row["pin"], row["edge"]) for row in
+                                                                     written["trees"]} == {("CLK", "rise")}
 
 
 # COMMITTED COPY
