@@ -487,12 +487,18 @@ def trees_section(build, summaries, shipped, folder):
               "worst errors below over the pin's edges and loads. `linear_trees.csv` holds every pin.", "",
               "| cell | pin | one branch, worst error (%) | two branches, worst error (%) | edges with our tree |",
               "|---|---|---|---|---|"]
+    skipped = sorted({(row["cell"], row["pin"], row["edge"]) for row in rows if row["branches"] is None})
     for cell, pin in pins:
         one, two = by_pin.get((cell, pin, 1)), by_pin.get((cell, pin, 2))
         lines.append(f"| {cell.split('_ASAP7_')[0]} | {pin} | {one['worst']:.1f} | {two['worst']:.1f} | "
                      f"{', '.join(sorted(kept.get((cell, pin), ()))) or 'none'} |")
     lines.append("")
-    return lines, {"trees": len(data["trees"]), "misses": data["misses"], "linear": worst_pins}
+    if skipped:
+        lines += ["The linear tree is not fitted where a window charge of the kept states is zero or less, at some "
+                  "load of " + ", ".join(f"{cell.split('_ASAP7_')[0]} {pin} {edge}" for cell, pin, edge in skipped)
+                  + ".", ""]
+    return lines, {"trees": len(data["trees"]), "misses": data["misses"], "linear": worst_pins,
+                   "skipped": skipped}
 
 
 def trees_summary(found):

@@ -689,8 +689,13 @@ def linear_study(summaries, conditions, branch_counts=STUDY_BRANCHES):
                 loads = sorted({f.point.load for f in kept})
                 for load in loads:
                     points = [f.point for f in kept if f.point.load == load]
+                    if numpy.any(_study_charges(points) <= 0):
+                        # no linear tree gives a window charge of zero or less, so the load is named and not fitted
+                        rows.append({"cell": cell, "pin": pin, "edge": edge, "load": load, "branches": None,
+                                     "skipped": f"a window charge of {_study_charges(points).min():.3g} fC"})
+                        continue
                     for branches in branch_counts:
                         elements, errors = fit_linear_tree(points, branches)
                         rows.append({"cell": cell, "pin": pin, "edge": edge, "load": load, "branches": branches,
                                      "elements": elements, "error_pct": errors})
-    return rows, pin_worst(rows)
+    return rows, pin_worst([row for row in rows if row["branches"] is not None])

@@ -492,10 +492,16 @@ def test_pin_worst_takes_the_greatest_error_of_each_window(reverse):
                                          "q3": 7.0, "worst": 7.0}]
 
 
-def test_the_study_refuses_a_window_without_charge():
+def test_the_study_names_a_load_without_charge_and_fits_the_others():
     damaged = summary(states={A: at_point(clk_a, 20.0, 5.76, cb=-1e-6)}, full=(A,))
+    rows, worst = tree_fit.linear_study({CELL: damaged}, CONDITIONS)
+    skipped = [row for row in rows if row["branches"] is None]
+    assert [(row["pin"], row["edge"], row["load"]) for row in skipped] == [("CLK", "rise", 5.76)]
+    assert skipped[0]["skipped"].startswith("a window charge of -")
+    assert any(row["pin"] == "CLK" and row["edge"] == "rise" and row["load"] == 1.44 for row in rows
+               if row["branches"] is not None)
     with pytest.raises(TreeFitError, match="needs positive window charges"):
-        tree_fit.linear_study({CELL: damaged}, CONDITIONS)
+        tree_fit.fit_linear_tree([tree_fit.Summary(damaged, CONDITIONS).point("CLK", A, 0, 20.0, 5.76, "rise")], 1)
 
 
 # PLAYBACK IN NGSPICE

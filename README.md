@@ -8,7 +8,7 @@ The method is described in `doc/method.rst`, and the project's table of review f
 
 | command | does |
 |---|---|
-| `make lib` | installs Recap into `.venv` and writes `build/lib/recap_asap7_seq_R_TT.lib` and its pF copy |
+| `make lib` | installs Recap into `.venv`, writes `build/lib/recap_asap7_seq_R_TT.lib`, its pF copy and the RC-branch trees, and compares the trees with their committed copy |
 | `make test` | `make setup`, unit tests, a fresh `make lib`, `signoff run signoff/recap.toml`, then `make report` |
 
 Both start from a fresh clone and do all set-up. `make lib` uses every core; `JOBS=2 make lib` limits the worker count.
@@ -39,6 +39,11 @@ With an empty cache and two workers pinned to two cores, `recap lib` took 26.5 m
 | `build/report/` | the report of `make report`: `report.md`, its PNG figures and the CSV behind each |
 | `doc/report.md` | the short copy of the report's findings, committed with the commit and command that made it |
 | `liberty/recap_asap7_seq_R_TT.lib`, `liberty/recap_asap7_seq_R_TT_pf.lib` | the committed library and its pF copy, which signoff compares with each fresh build |
+| `build/trees/recap_asap7_seq_R_TT_trees.json` | the written RC-branch trees (cell, pin, state, edge, slew, load, C0a, C0b, R, Cb) and the pins and edges left out as misses, with their reasons |
+| `build/trees/CELL.sp` | the playback subcircuit of each written tree's pin and edge, its elements set by parameters |
+| `build/trees/fitted/recap_asap7_seq_R_TT_trees.json` | every tree as fitted, before the benches' list leaves any out, for the report's stage study |
+| `liberty/recap_asap7_seq_R_TT_trees.json` | the committed trees, to five significant digits, which `make lib` compares with each fresh build |
+| `liberty/recap_asap7_seq_R_TT_trees_left_out.json` | the trees that tree_pin or tree_stage found beyond a bound, written by `recap trees --leave-out`, which the next build leaves out |
 
 ## What the library holds
 
@@ -51,13 +56,14 @@ Constraint and power groups are not written yet.
 
 ## Other commands
 
-- `.venv/bin/recap plan` first names what it plans for: the kit, flavour and corner, the model file, the netlist and the shipped library. For each cell it then prints the transient count of each stage, the states of each pin, an upper bound on the rx bench's direct runs, the transients that the planted faults add, and their processor time. The nominal, held and one_d counts are exact. The grid and refinement counts are worst cases, with every allowed state on the whole grid and four points inserted on each axis, so they and the processor time are upper bounds, far above what a build takes. The library limits that plan prints apply to the transients run. `recap lib` refuses, before any run, a plan whose nominal, held or one_d total passes its limit, and `recap plan` then exits 1. Its last lines estimate each CI step in minutes on 2 cores against its allotment, from the measured figures in `recap/budget.py` and the transient times in `recap/characterise.py`. Grid and refinement count as the last build used them where `build/char/CELL.json` records them, and at their worst cases otherwise. A `ci: over:` line names each step past its allotment and leaves the exit status as it is, since the figure is an estimate.
+- `.venv/bin/recap plan` first names what it plans for: the kit, flavour and corner, the model file, the netlist and the shipped library. For each cell it then prints the transient count of each stage, the states of each pin, an upper bound on the rx bench's direct runs, the transients that the planted faults add, and their processor time, and for the library the trees' benches' direct runs and stage transients at most. The nominal, held and one_d counts are exact. The grid and refinement counts are worst cases, with every allowed state on the whole grid and four points inserted on each axis, so they and the processor time are upper bounds, far above what a build takes. The library limits that plan prints apply to the transients run. `recap lib` refuses, before any run, a plan whose nominal, held or one_d total passes its limit, and `recap plan` then exits 1. Its last lines estimate each CI step in minutes on 2 cores against its allotment, from the measured figures in `recap/budget.py` and the transient times in `recap/characterise.py`. Grid and refinement count as the last build used them where `build/char/CELL.json` records them, and at their worst cases otherwise. A `ci: over:` line names each step past its allotment and leaves the exit status as it is, since the figure is an estimate.
 - `.venv/bin/recap benchmark CELL --full` times one transient at each corner of the delay grid on the prepared netlist, whose resistors under 1 milli-ohm are merged, and on the kit's full netlist, and exits 1 if the merge moves any figure by more than 0.1% or 0.01 fF or 0.05 ps. `--record tests/cases/proof/records.json` then keeps the full netlist's runs for the merge proof of every build. `--step PS` runs the merged netlist at a candidate time step ceiling as well, at the corners and the nominal point, and exits 1 if it moves any figure by more than the same allowance against the build's 5 ps.
 - `.venv/bin/recap lib ICGx2` characterises the named cells only. A cell is named short (`ICGx2`) or in full (`ICGx2_ASAP7_75t_R`), and a full name must be of the selected flavour (`--flavour`, R by default). Cells are built in library order whatever the order given, and naming all six is the same build as `make lib`. A build of some cells writes `build/lib/recap_asap7_seq_R_TT_ICGx2.lib` and `build/lib/recap_asap7_seq_R_TT_ICGx2_pf.lib`, named for its cells, and its Miller rows to `build/char/miller_ICGx2.csv`. The library's header comment and the command's output name its cells and say that it is not the full library, which such a build leaves as it was. Until the next full build, the full library's copy of those cells may then differ from their files in `build/lib/cells` and `build/char`.
 - Every build writes its files in a staging folder under `build` and moves them into `build/lib` once all are written, so a failed build leaves the earlier one as it was. It deletes only what it replaces, the earlier `CELL.lib`, `CELL.N.lib` and `CELL.json` of each cell it builds. Other files in `build/lib` stay, a full build warns of any in `build/lib/cells`, and `make clean` removes the whole build folder.
-- `make report` (`.venv/bin/recap report`) writes `build/report/` from the build: the capacitance errors against the shipped library as histograms, the variation of each pin's capacitance with slew and with load, the Miller part, the reference's two figures recomputed, a stage-delay study in ngspice of each load model that the library offers a delay calculator, the random off-grid score, and the CharLib comparison. The stage study, the score and the CharLib comparison run at once, each in a process of its own, and the first that fails ends the others. It exits non-zero when any section cannot be made, and prints its time when it ends.
+- `make report` (`.venv/bin/recap report`) writes `build/report/` from the build: the capacitance errors against the shipped library as histograms, the variation of each pin's capacitance with slew and with load, the Miller part, the reference's two figures recomputed, the trees with the reference's linear tree fitted to the same charges, a stage-delay study in ngspice of each load model that the library offers a delay calculator and of the fitted trees, the random off-grid score, and the CharLib comparison. The stage study, the score and the CharLib comparison run at once, each in a process of its own, and the first that fails ends the others. It exits non-zero when any section cannot be made, and prints its time when it ends.
 - `.venv/bin/recap verify --seed N --points K` draws K random points inside every receiver table of the library and runs each as the rx bench does, a pin-level table in its recorded state and a load-indexed table in every history that its timing group's `when` allows, printing every point and the worst ratio against the bench's bound. It is a score and gates nothing; `make report` runs it with seed 17 and one point a table. It reads the library of the selected flavour and corner, `build/lib/recap_asap7_seq_R_TT.lib` by default, unless `--lib` names another, and `recap verify --help` lists its options.
-- `.venv/bin/recap bench rx CELL --lib LIB --sidecar JSON`, `.venv/bin/recap bench kit_cap --lib LIB --shipped LIB --csv CSV` and `.venv/bin/recap bench paths --lib LIB --read 'build/lib/cells/*.lib'` are the benches that signoff runs; `doc/method.rst` describes each. The rx bench runs at a 20 ps time step ceiling and prints a `step:` line after its `merge:` line, the worst move of its charges between that ceiling and 5 ps at its proof state's points, and fails when a charge moves by more than 0.1% or 0.01 fF.
+- `.venv/bin/recap trees` compares the committed trees with the fresh build's and exits 1 on the first difference, which it names; `--commit` writes the committed copy from the build. After a signoff run, `--leave-out` lists in `liberty/` each tree that tree_pin or tree_stage found beyond its bound, with the bench's measured error, and keeps the entries of trees that no bench judged. The next `make lib` writes them as misses, and both benches excuse the trees that the list names.
+- `.venv/bin/recap bench rx CELL --lib LIB --sidecar JSON`, `.venv/bin/recap bench tree_pin CELL --lib LIB --trees JSON`, `.venv/bin/recap bench tree_stage --lib LIB --sidecars FOLDER --trees JSON`, `.venv/bin/recap bench kit_cap --lib LIB --shipped LIB --csv CSV` and `.venv/bin/recap bench paths --lib LIB --read 'build/lib/cells/*.lib'` are the benches that signoff runs; `doc/method.rst` describes each. The rx bench runs at a 20 ps time step ceiling and prints a `step:` line after its `merge:` line, the worst move of its charges between that ceiling and 5 ps at its proof state's points, and fails when a charge moves by more than 0.1% or 0.01 fF.
 
 ## CharLib
 
