@@ -484,13 +484,15 @@ def trees_section(build, summaries, shipped, folder):
         lines.append("")
     lines += ["The reference's slew-independent linear tree, a capacitor at the pin and one or two RC branches "
               "for each pin, edge and load, fitted by least squares to the same charges, misses them by the "
-              "worst errors below over the pin's edges and loads. `linear_trees.csv` holds every pin.", "",
-              "| cell | pin | one branch, worst error (%) | two branches, worst error (%) | edges with our tree |",
-              "|---|---|---|---|---|"]
+              "worst errors below over the pin's edges and loads, in % of each window's charge. The tail's charge "
+              "Q3 is small, so its share of a small error is large. `linear_trees.csv` holds every pin.", "",
+              "| cell | pin | one branch, Q1 and Q2 (%) | one branch, Q3 (%) | two branches, Q1 and Q2 (%) | "
+              "two branches, Q3 (%) | edges with our tree |", "|---|---|---|---|---|---|---|"]
     skipped = sorted({(row["cell"], row["pin"], row["edge"]) for row in rows if row["branches"] is None})
     for cell, pin in pins:
         one, two = by_pin.get((cell, pin, 1)), by_pin.get((cell, pin, 2))
-        lines.append(f"| {cell.split('_ASAP7_')[0]} | {pin} | {one['worst']:.1f} | {two['worst']:.1f} | "
+        lines.append(f"| {cell.split('_ASAP7_')[0]} | {pin} | {max(one['q1'], one['q2']):.1f} | {one['q3']:.1f} | "
+                     f"{max(two['q1'], two['q2']):.1f} | {two['q3']:.1f} | "
                      f"{', '.join(sorted(kept.get((cell, pin), ()))) or 'none'} |")
     lines.append("")
     if skipped:
@@ -509,11 +511,13 @@ def trees_summary(found):
         lines += [f"| {miss['cell'].split('_ASAP7_')[0]} | {miss['pin']} | {miss['edge']} | {miss['reason']} |"
                   for miss in found["misses"]]
         lines.append("")
-    worst = {}
+    ramp, tail = {}, {}
     for row in found["linear"]:
-        worst[row["branches"]] = max(worst.get(row["branches"], 0.0), row["worst"])
-    lines += [f"The reference's slew-independent linear tree misses the charges by up to {worst.get(1, 0.0):.1f}% "
-              f"with one branch and {worst.get(2, 0.0):.1f}% with two, over every pin.", ""]
+        ramp[row["branches"]] = max(ramp.get(row["branches"], 0.0), row["q1"], row["q2"])
+        tail[row["branches"]] = max(tail.get(row["branches"], 0.0), row["q3"])
+    lines += [f"The reference's slew-independent linear tree misses Q1 and Q2 by up to {ramp.get(1, 0.0):.1f}% with "
+              f"one branch and {ramp.get(2, 0.0):.1f}% with two over every pin, and the small tail charge Q3 by up "
+              f"to {tail.get(1, 0.0):.1f}% and {tail.get(2, 0.0):.1f}%.", ""]
     return lines
 
 
