@@ -1,6 +1,6 @@
 # Recap report
 
-These figures come from `recap report --seed 17 --points 1` at commit 4a3b33d, on the library that the same commit builds. The full report, with every table, figure and CSV, is `build/report/report.md`.
+These figures come from `recap report --seed 17 --points 1` at commit 3d722f0, on the library that the same commit builds. The full report, with every table, figure and CSV, is `build/report/report.md`.
 
 ## Capacitance against the shipped library
 
@@ -70,7 +70,7 @@ The fit wrote 7 trees and left 33 pins and edges out as misses.
 | SDFHx1 | SI | fall | left out after tree_pin: worst ratio of half 1.65 against 1 at 27.4 ps and 5.76 fF |
 | SDFHx1 | SI | rise | left out after tree_pin: worst ratio of half 7.55 against 1 at 219.2 ps and 5.76 fF |
 
-The reference's slew-independent linear tree misses the charges by up to 95.9% with one branch and 95.6% with two, over every pin.
+The reference's slew-independent linear tree misses Q1 and Q2 by up to 34.2% with one branch and 34.3% with two over every pin, and the small tail charge Q3 by up to 95.9% and 95.6%.
 
 ## Stage delay, clock-gate case
 
