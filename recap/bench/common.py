@@ -3,6 +3,7 @@ import json
 import os
 import re
 import statistics
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -305,6 +306,21 @@ def osdi_path():
     if not path.is_file():
         raise BenchError(f"{path} does not exist")
     return path
+
+
+def run_batch(deck):
+    # ngspice in batch mode in the deck's folder, its output kept beside the deck as NAME.log
+    deck = Path(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                                env=ngspice_environment(), check=False)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    deck.with_suffix(".log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        failures = [line.strip() for line in (result.stderr + result.stdout).splitlines() if FAILURE.search(line)]
+        raise BenchError(f"ngspice exited {result.returncode} on {deck}" + (f": {failures[0]}" if failures else ""))
+    return result
 
 
 def ngspice_environment():

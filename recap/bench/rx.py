@@ -3,17 +3,16 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, replace
 from importlib import resources
 from pathlib import Path
 from string import Template
 
-from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, CHGTOL, EDGES, FAILURE, FIGURES, MERGE_FLOOR_FF,
-                                MERGE_FRACTION, MERGE_OHMS, NUMBER, BenchError, find_group, has_figure, load_library,
-                                measure_values, merge_ratio, merged_cell, ngspice_environment, off_grid, osdi_path,
-                                rail, ratio, worst, write_csv, written_figure, written_range)
+from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, CHGTOL, EDGES, FIGURES, MERGE_FLOOR_FF, MERGE_FRACTION,
+                                MERGE_OHMS, NUMBER, BenchError, find_group, has_figure, load_library, measure_values,
+                                merge_ratio, merged_cell, off_grid, osdi_path, rail, ratio, run_batch, worst,
+                                write_csv, written_figure, written_range)
 from recap.bench.histories import CellModel, histories
 from recap.liberty import Complex, LibertyError, Table, numbers, unquote
 from recap.liberty.path import expression
@@ -387,16 +386,7 @@ def run_session(cell, state, points, folder, name, cache=None):
     (folder / ".spiceinit").write_text(f"osdi {cell.osdi}\nset num_threads=1\n")
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                env=ngspice_environment(), check=False)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        failures = [line.strip() for line in (result.stderr + result.stdout).splitlines() if FAILURE.search(line)]
-        reason = f": {failures[0]}" if failures else ""
-        raise BenchError(f"ngspice exited {result.returncode} on {deck}{reason}")
+    result = run_batch(deck)
     values = parse_output(result.stdout, result.stderr, measure_names(cell, points), deck)
     records = collect(cell, state, points, values, deck)
     if entry is not None:

@@ -1,13 +1,11 @@
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
 from recap import trees
 from recap.bench import rx
 from recap.bench.histories import named_state
-from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, EDGES, FAILURE, BenchError, left_out_names,
-                                load_library, measure_values, ngspice_environment, off_grid, osdi_path, worst,
-                                write_csv)
+from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, EDGES, BenchError, left_out_names, load_library,
+                                measure_values, off_grid, osdi_path, run_batch, worst, write_csv)
 from recap.measure import FEMTO, PICO, MeasureError, QUIET_FRACTION, capacitances, tail, tail_measures
 from recap.spice import RAMP_START, TAIL_VALUES
 from recap.trees import TreeError
@@ -135,15 +133,7 @@ def playback(cell, pin, edge, points, conditions, subcircuits, folder):
     name = f"tree_{cell}_{pin}_{edge}"
     deck = folder / f"{name}.sp"
     deck.write_text(playback_text(cell, pin, edge, points, conditions, subcircuits))
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                env=ngspice_environment(), check=False)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        failures = [line.strip() for line in (result.stderr + result.stdout).splitlines() if FAILURE.search(line)]
-        raise BenchError(f"ngspice exited {result.returncode} on {deck}" + (f": {failures[0]}" if failures else ""))
+    result = run_batch(deck)
     values = measure_values(result.stdout, result.stderr, playback_names(points), deck, MEASURE_START,
                             MEASURE_LINE)
     found = []
