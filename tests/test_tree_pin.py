@@ -7,6 +7,7 @@ import pytest
 
 from recap import trees
 from recap.bench import command, common, tree_pin
+from recap.bench.stage import library_cells
 from recap.bench.common import BenchError
 
 CASES = Path(__file__).parent / "cases" / "trees"
@@ -192,3 +193,30 @@ def test_the_committed_left_out_list_excuses_its_trees_and_fails_when_stale(tmp_
     with pytest.raises(BenchError, match="--allow-miss A/fall: .* holds that tree, so it is no miss"):
         tree_pin.tree_pin_bench(CELL, LIBRARY, write_trees(tmp_path), NETLIST, HEADER, tmp_path / "bench", 2,
                                 left_out=listed)
+
+
+# EVERY CELL OF THE LIBRARY
+
+KIT_LIBRARY = Path(__file__).parent.parent / "liberty" / "recap_asap7_seq_R_TT.lib"
+
+
+def test_a_library_whose_every_tree_is_excused_fails(tmp_path):
+    written = common.load_library(KIT_LIBRARY)
+    cells = library_cells(written)
+    path = tmp_path / "trees.json"
+    misses = [{"cell": cell, "pin": pin.args[0], "edge": edge, "reason": "made-up miss"}
+              for cell in cells for pin in written.library.group("cell", cell).groups("pin")
+              if pin.attribute("direction") == "input" for edge in ("rise", "fall")]
+    path.write_text(json.dumps({"units": trees.UNITS, "trees": [], "misses": misses}))
+    for cell in cells:
+        (tmp_path / f"{cell}.sp").write_text("* no tree\n")
+    listed = tmp_path / "left_out.json"
+    listed.write_text(json.dumps({"left_out": [{"cell": m["cell"], "pin": m["pin"], "edge": m["edge"]} for m in misses]}))
+    with pytest.raises(BenchError, match="no written tree of any cell of .* is judged"):
+        tree_pin.tree_pin_library(KIT_LIBRARY, path, HEADER, tmp_path / "bench", 2, left_out=listed)
+
+
+@pytest.mark.parametrize("name, message", [("INVx1/A/rise", "names no cell of"), ("nokit_cell/A/rise", "nokit_cell")])
+def test_an_allowance_of_no_library_cell_fails(tmp_path, name, message):
+    with pytest.raises(BenchError, match=message):
+        tree_pin.tree_pin_library(KIT_LIBRARY, tmp_path / "trees.json", HEADER, tmp_path / "bench", 2, allowed=[name])

@@ -2,12 +2,14 @@ import csv
 import json
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from recap import characterise
 from recap.bench import command, tree_stage
-from recap.bench.stage import INVERTER, Case, Point, Side, StageError
+from recap.bench.common import load_library
+from recap.bench.stage import CLOCK_GATE, INVERTER, Case, Point, Side, StageError
 from recap.kit import Kit
 from recap.liberty import read
 from recap.trees import read_trees
@@ -276,3 +278,16 @@ def test_command_fails_on_missing_trees_with_a_message(tmp_path, capsys):
                          str(tmp_path / "absent.json"), "--header", str(Kit().models), "--folder", str(tmp_path)])
     assert code == 1
     assert "recap bench tree_stage: cannot read the trees" in capsys.readouterr().err
+
+
+# CASE OF A CELL WHOSE CLOCK TREE IS LEFT OUT
+
+def test_the_inverter_drives_the_first_input_with_a_written_tree():
+    written = load_library(LIBRARY)
+    scan = "SDFHx1_ASAP7_75t_R"
+    clock = Case(INVERTER, "INVx1_ASAP7_75t_R", scan, "CLK", 1)
+    for grids, pin in (({(scan, "CLK", "fall"): {}}, "CLK"), ({(scan, "SE", "rise"): {}, (scan, "SI", "fall"): {}}, "SE"),
+                       ({(scan, "SI", "fall"): {}}, "SI"), ({}, "CLK")):
+        assert tree_stage.tree_case(clock, written, SimpleNamespace(grids=grids)).pin == pin
+    gate = Case(CLOCK_GATE, "ICGx2_ASAP7_75t_R", FLOP, "CLK", 4)
+    assert tree_stage.tree_case(gate, written, SimpleNamespace(grids={(FLOP, "D", "rise"): {}})) == gate

@@ -8,7 +8,7 @@ from recap.bench.common import BenchError, environment, write_csv
 from recap.bench.kit_cap import kit_cap
 from recap.bench.rx import rx_bench
 from recap.bench.stage import StageError
-from recap.bench.tree_pin import tree_pin_bench
+from recap.bench.tree_pin import tree_pin_bench, tree_pin_library
 from recap.bench.tree_stage import FIGURES, tree_stage
 from recap.liberty import LibertyError
 from recap.measure import MeasureError
@@ -30,7 +30,8 @@ def main(argv=None):
     rx.add_argument("--cache", default="build/rx_cache",
                     help="folder of the direct runs cached by deck (default: %(default)s)")
     pin = benches.add_parser("tree_pin", help="the written trees of one cell against direct ngspice runs of its pins")
-    pin.add_argument("cell", help="cell by full name")
+    pin.add_argument("cell", nargs="?", help="cell by full name; without one, every cell of the library on the kit's "
+                                             "netlist, and --allow-miss takes CELL/PIN/EDGE")
     pin.add_argument("--lib", required=True, help="written library")
     pin.add_argument("--trees", required=True, help="the trees JSON written by recap lib, beside the cells' subcircuits")
     pin.add_argument("--allow-miss", action="append", default=[], metavar="PIN/EDGE",
@@ -77,6 +78,17 @@ def main(argv=None):
                   f"{top['load']:g} fF: written {top['written']:.5g} fF, direct {top['direct']:.5g} fF")
             print(f"worst_ratio = {top['ratio']:.6g}")
             print(f"points = {len(rows)}")
+        elif arguments.bench == "tree_pin" and arguments.cell is None:
+            top, rows, passed = tree_pin_library(
+                arguments.lib, arguments.trees, environment("SIGNOFF_HEADER", arguments.header),
+                environment("SIGNOFF_DIR", arguments.folder), arguments.jobs, cache=arguments.cache,
+                allowed=arguments.allow_miss, left_out=arguments.left_out)
+            for cell in passed:
+                print(f"{cell}: every tree is excused as a listed miss, so none is judged")
+            print(f"worst at {top['cell']} {top['pin']} {top['edge']} {top['figure']} {top['slew']:g} ps "
+                  f"{top['load']:g} fF in {top['state']}: tree {top['tree']:.5g}, direct {top['direct']:.5g}")
+            print(f"worst_ratio = {top['ratio']:.6g}")
+            print(f"points = {len(rows) // 4}")
         elif arguments.bench == "tree_pin":
             top, rows = tree_pin_bench(
                 arguments.cell, arguments.lib, arguments.trees,

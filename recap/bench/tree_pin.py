@@ -3,6 +3,9 @@ from pathlib import Path
 
 from recap import trees
 from recap.bench import rx
+from recap.bench.paths import subcircuits
+from recap.bench.stage import StageError, library_cells, library_kit
+from recap.kit import KitError
 from recap.bench.histories import named_state
 from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, EDGES, BenchError, left_out_names, load_library,
                                 measure_values, off_grid, osdi_path, run_batch, worst, write_csv)
@@ -21,6 +24,10 @@ FIGURES = ("c1", "c2", "c3", "half")
 COLUMNS = ("pin", "edge", "slew", "load", "figure", "tree", "direct", "ratio", "state")
 MEASURE_LINE = rx.MEASURE_LINE
 MEASURE_START = rx.MEASURE_START
+
+
+class NothingJudged(BenchError):
+    pass
 
 
 # STATES
@@ -196,9 +203,9 @@ def tree_pin_bench(cell, lib_path, trees_path, netlist, header, folder, jobs, ca
         plan, points = plan_points(written, setup, found, judged)
     except TreeError as error:
         raise BenchError(str(error)) from None
-    results, _ = rx.run_sessions(setup, plan, folder, jobs, cache)
     if not points:
-        raise BenchError(f"every pin and edge of {cell} is excused, so nothing is judged")
+        raise NothingJudged(f"every pin and edge of {cell} is excused, so nothing is judged")
+    results, _ = rx.run_sessions(setup, plan, folder, jobs, cache)
     played = []
     for pin, edge in judged:
         group = [point for point in points if point["pin"] == pin and point["edge"] == edge]
@@ -208,3 +215,42 @@ def tree_pin_bench(cell, lib_path, trees_path, netlist, header, folder, jobs, ca
     rows = compare(ordered, played, results)
     write_csv(Path(folder) / f"tree_pin_{cell}.csv", COLUMNS, rows)
     return worst(rows), rows
+
+
+def tree_pin_library(lib_path, trees_path, header, folder, jobs, cache=None, allowed=(), left_out=None):
+    # Every cell of the library on the kit's netlist, which signoff gives a bench of no one cell as empty. A cell
+    # whose trees are all excused by name is passed over, and a library with no tree judged fails.
+    written = load_library(lib_path)
+    try:
+        kit = library_kit(written)
+    except StageError as error:
+        raise BenchError(str(error)) from None
+    cells = library_cells(written)
+    names = {}
+    for name in allowed:
+        cell, _, rest = name.partition("/")
+        try:
+            cell = kit.cell(cell)
+        except KitError as error:
+            raise BenchError(f"--allow-miss {name}: {error}") from None
+        if cell not in cells:
+            raise BenchError(f"--allow-miss {name} names no cell of {written.path}")
+        names.setdefault(cell, []).append(rest)
+    rows, passed = [], []
+    for cell in cells:
+        # the cell from the kit's netlist, made ready for BSIM-CMG through OSDI as the paths bench makes it
+        text, _ = subcircuits(kit.netlist, [cell])
+        netlist = Path(folder) / cell / f"{cell}.sp"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(f"* {cell} from {kit.netlist}\n{text}")
+        try:
+            _, found = tree_pin_bench(cell, lib_path, trees_path, netlist, header, Path(folder) / cell, jobs,
+                                      cache, names.get(cell, ()), left_out)
+        except NothingJudged:
+            passed.append(cell)
+            continue
+        rows += [{**row, "cell": cell} for row in found]
+    if not rows:
+        raise BenchError(f"no written tree of any cell of {written.path} is judged")
+    write_csv(Path(folder) / "tree_pin.csv", ("cell",) + COLUMNS, rows)
+    return worst(rows), rows, passed

@@ -9,6 +9,7 @@ from recap.bench.stage import (EDGES, RECEIVER_LOAD_FF, ROUND_AGREEMENT_PS, ROUN
                                StageError, check_side, iterate, library_kit, prepare, read_sidecar, receiver_side,
                                run_all, session_for, short, stage_cases)
 from recap.kit import KitError
+from recap.liberty import unquote
 from recap.trees import TreeError, read_trees
 
 # No fit saw a net, so any net serves; this one has three times the stage study's wire and tap resistance and
@@ -69,6 +70,18 @@ def tree_cover(trees, cases, allowed):
                              f"tree fails the bench unless --allow-miss {short(cell)}/{pin}/{edge} names it")
         excused.append((key, reason))
     return excused
+
+
+def tree_case(case, written, trees):
+    # The inverter drives the clock pin of a cell, or where no tree of that pin is written, the first input of
+    # the cell whose tree is, so that every written tree of a cell can stand in a stage; a cell with none keeps
+    # its clock pin, whose trees the left-out list or --allow-miss must then name
+    if case.count > 1 or any((case.receiver, case.pin, edge) in trees.grids for edge in EDGES):
+        return case
+    group = written.library.group("cell", case.receiver)
+    inputs = [unquote(pin.args[0]) for pin in group.groups("pin") if unquote(pin.attribute("direction") or "") == "input"]
+    found = next((pin for pin in inputs if any((case.receiver, pin, edge) in trees.grids for edge in EDGES)), None)
+    return replace(case, pin=found) if found else case
 
 
 def cell_states(written, trees, cell, pin):
@@ -163,7 +176,7 @@ def tree_stage(library, sidecars, trees_path, header, folder, jobs, allowed=(), 
     except TreeError as error:
         raise StageError(str(error)) from None
     kit = library_kit(written)
-    cases = stage_cases(written, kit)
+    cases = [tree_case(case, written, trees) for case in stage_cases(written, kit)]
     if only is not None:
         cases = [case for case in cases if case.name in only]
         if len(cases) != len(set(only)):
