@@ -380,12 +380,12 @@ Review of the changed plan (histories, RC-branch trees, corners and flavours)
      - high
      - tree_stage binds delay at 1% and slew at 3%, tree_pin also judges the tail's half-time, and every model
        is looked up at its own run's slew in rounds. Both benches judge what the fit writes, and a tree beyond a
-       bound is left out by the next build and listed by pin with its error. The kilo-ohm fault has no entry,
-       since every stage case's tree is left out.
+       bound is left out by the next build and listed by pin with its error. The kilo-ohm fault's build shows
+       its move on INVx1 into SDFHx1 D, 0.17% to 4.65% in delay, before tree_stage must fail on it.
      - ``tests/test_tree_pin.py`` (a made-up cell whose exact tree passes, the resistor in kilo-ohm and a pin
        capacitor a tenth high fail), ``tests/test_tree_stage.py`` and ``tests/test_bench_stage.py`` (rounds, the
-       switch on a plain capacitor within 0.001 ps), and the rows ``trees:``, ``recap:spec:tree_pin_*``,
-       ``recap:spec:tree_stage_*`` and ``faults:tree_branch_kilo_ohm`` of ``signoff/pending``.
+       switch on a plain capacitor within 0.001 ps), the planted fault ``tree_branch_kilo_ohm``, and the rows
+       ``trees:`` of ``signoff/pending``.
    * - 32
      - Trees and tables would come from different transients, and tree_pin would have no state to compare in.
      - medium

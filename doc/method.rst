@@ -848,22 +848,25 @@ Trees against direct runs and in a stage
 
 Two signoff benches judge the written trees, each with binding rows in ``signoff/recap.toml``.
 
-* tree_pin, one for each cell, drives the tree and the real pin on signoff's netlist with the same ideal ramp
-  at the rx bench's off-grid points. Each tree's elements are interpolated linearly in slew and load, and the
+* tree_pin drives each written tree and its real pin with the same ideal ramp at the rx bench's off-grid
+  points, every cell of the library in one bench on the kit's netlist, which the bench prepares for BSIM-CMG
+  through OSDI as the paths bench does. Each tree's elements are interpolated linearly in slew and load, and the
   real pin runs in the state that the tree records at the nearest grid point. The bench builds that state
   from its key with its own model of the cell (``recap/bench/histories.py``), never from the characteriser.
   Q1, Q2 and Q3 over the swing are held to 5% or 0.02 fF, and the tail's half-time to 5% or 1 ps. Both sides
   run at the characteriser's 5 ps ceiling, with the characteriser's breakpoints, because the tail's times are
   read between time points.
-* tree_stage drives the clock pin of each cell from the kit's INVx1, and four DFFHQNx2 clock pins from ICGx2's
-  GCLK, through a 150 ohm, 0.3 fF net with 3 ohm taps that no fit used, at three driver slews off the grid.
+* tree_stage drives the clock pin of each cell from the kit's INVx1, or the cell's first input with a written
+  tree where the clock pin has none, and four DFFHQNx2 clock pins from ICGx2's GCLK, through a 150 ohm,
+  0.3 fF net with 3 ohm taps that no fit used, at three driver slews off the grid.
   The trees and the two-piece load are looked up at the receiver slew of their own run, in rounds until it
   moves by under 0.1 ps. The receiver's 50% delay through the trees must lie within 1% of the real pins and
   its 10 to 90% slew within 3%.
 
 A tree that misses a bench is listed by ``recap trees --leave-out`` in
 ``liberty/recap_asap7_seq_R_TT_trees_left_out.json`` with that bench's measured error. The next build leaves it
-out, and the benches excuse it by that list alone.
+out, and the benches excuse it by that list alone. A fit miss is excused by name in the bench's command. Each
+bench fails when it has no written tree to judge.
 
 The first signoff run of the trees, on the build committed at 36e16ae, judged 28 pins and edges. Q1, Q2 and Q3
 held on all but one point of them, at 0.11 to 1.05 of the bound. The half-time did not:
@@ -887,10 +890,29 @@ held on all but one point of them, at 0.11 to 1.05 of the bound. The half-time d
      - delay 3.0 to 9.4% late
 
 A real pin's half-time moves with slew far more than one time constant a load allows. DFFLQNx1 CLK falling
-gave 8.8 ps at 54.8 ps and 7.9 fF, and 0.75 ps at 219.2 ps and 0.99 fF. Only SDFHx1 D falling passed tree_pin (0.95), and it has no
-stage case, so the written trees hold that pin and edge alone and every stage case's tree is left out. The
-benches' rows for the other cells and for tree_stage stand on ``signoff/pending``, as do the trees left out,
-by pin with their errors, and the planted kilo-ohm fault, which no stage case can show.
+gave 8.8 ps at 54.8 ps and 7.9 fF, and 0.75 ps at 219.2 ps and 0.99 fF. Only SDFHx1 D falling passed tree_pin
+(0.95), so the written trees hold that pin and edge alone, and the trees left out stand on
+``signoff/pending`` by cell and pin with their errors. On the build committed at 3166919, which leaves them
+out, the benches judge SDFHx1 D falling:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - result
+   * - tree_pin worst_ratio
+     - 0.952, the half-time at 219.2 ps and 5.76 fF (tree 5.25 ps, pin 6.21 ps)
+   * - tree_stage, INVx1 into SDFHx1 D, falling, trees
+     - delay within 0.17%, slew within 1.41%
+   * - the same, two-piece load
+     - delay within 0.22%, slew within 2.89%
+   * - the same, lumped capacitance
+     - delay 4.5 to 5.8% late
+   * - the same, the planted kilo-ohm branch
+     - delay 4.65% off at the 6.85 ps driver slew, against 0.17% with the committed trees
+
+The planted fault writes each branch resistor in kilo-ohm, where the playback reads ohm, and its build first
+shows the move on that case (``tests/faults/tree_moves.py``) before tree_stage's delay row must fail.
 
 We measured two variants with a changed copy of the fit, on the same build and benches, and took neither.
 

@@ -383,27 +383,29 @@ def run_timed(session, build):
     points = _simulate(session, build, text, key, unsettled)
 
     # A tail that outlasts its gap reruns its point alone with that gap doubled, a bounded number of times
-    for growth in range(1, GAP_GROWTHS + 1):
+    factors = {}
+    for _ in range(GAP_GROWTHS):
         if not unsettled:
             break
+        for index, number in unsettled:
+            factors[(index, number)] = 2 * factors.get((index, number), 1)
         indices = sorted({index for index, _ in unsettled})
-        grown = [_grown(session.points[index], [number for i, number in unsettled if i == index], growth)
+        grown = [_grown(session.points[index], [factors.get((index, number), 1) for number in (1, 2)])
                  for index in indices]
         again = replace(session, points=grown)
         text = deck_text(again)
         unsettled = []
         for index, record in zip(indices, _simulate(again, build, text, cache_key(again, text), unsettled)):
             points[index] = record
+            print(f"recap: {session.cell} {session.state_key}: the gaps of the point at {record['slew']:g} ps and "
+                  f"{record['load']:g} fF grown {factors.get((index, 1), 1)} and {factors.get((index, 2), 1)} "
+                  f"times for its tail", file=sys.stderr, flush=True)
         unsettled = [(indices[index], number) for index, number in unsettled]
-        for index in indices:
-            print(f"recap: {session.cell} {session.state_key}: the gap of the point at {points[index]['slew']:g} ps "
-                  f"and {points[index]['load']:g} fF grown {2 ** growth} times for its tail", file=sys.stderr,
-                  flush=True)
     if unsettled:
         index, number = unsettled[0]
         raise measure.TailError(f"{session.cell} {session.state_key}: the tail of edge {number} at "
                                 f"{session.points[index].slew:g} ps and {session.points[index].load:g} fF outlasts "
-                                f"its gap grown {2 ** GAP_GROWTHS} times")
+                                f"its gap grown {factors[(index, number)]} times")
 
     cache.parent.mkdir(parents=True, exist_ok=True)
     temporary = cache.with_suffix(".tmp")
@@ -412,9 +414,8 @@ def run_timed(session, build):
     return points, time.monotonic() - started
 
 
-def _grown(point, numbers, growth):
-    gaps = tuple(gap * 2 ** growth if number in numbers else gap for number, gap in enumerate(point.gaps, 1))
-    return Point(point.slew, point.load, gaps)
+def _grown(point, factors):
+    return Point(point.slew, point.load, tuple(gap * factor for gap, factor in zip(point.gaps, factors)))
 
 
 def _simulate(session, build, text, key, unsettled):

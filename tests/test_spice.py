@@ -376,7 +376,7 @@ def test_gap_grows_for_a_tail_that_outlasts_it(tmp_path, capsys):
         assert edge["c3"] == pytest.approx(hand["c3"], rel=0.015), point["slew"]
         assert all(edge["quiet"] > 100.0 for edge in point["edges"])
     printed = capsys.readouterr().err
-    assert "SLOWBRANCH A:rise::: the gap of the point at 10 ps and 1 fF grown 4 times for its tail" in printed
+    assert "SLOWBRANCH A:rise::: the gaps of the point at 10 ps and 1 fF grown 4 and 2 times for its tail" in printed
 
     # a later build takes the grown points from the cache under the session's own deck
     assert spice.run_timed(session, tmp_path) == (points, None)

@@ -63,7 +63,7 @@ Constraint and power groups are not written yet.
 - `make report` (`.venv/bin/recap report`) writes `build/report/` from the build: the capacitance errors against the shipped library as histograms, the variation of each pin's capacitance with slew and with load, the Miller part, the reference's two figures recomputed, the trees with the reference's linear tree fitted to the same charges, a stage-delay study in ngspice of each load model that the library offers a delay calculator and of the fitted trees, the random off-grid score, and the CharLib comparison. The stage study, the score and the CharLib comparison run at once, each in a process of its own, and the first that fails ends the others. It exits non-zero when any section cannot be made, and prints its time when it ends.
 - `.venv/bin/recap verify --seed N --points K` draws K random points inside every receiver table of the library and runs each as the rx bench does, a pin-level table in its recorded state and a load-indexed table in every history that its timing group's `when` allows, printing every point and the worst ratio against the bench's bound. It is a score and gates nothing; `make report` runs it with seed 17 and one point a table. It reads the library of the selected flavour and corner, `build/lib/recap_asap7_seq_R_TT.lib` by default, unless `--lib` names another, and `recap verify --help` lists its options.
 - `.venv/bin/recap trees` compares the committed trees with the fresh build's and exits 1 on the first difference, which it names; `--commit` writes the committed copy from the build. After a signoff run, `--leave-out` lists in `liberty/` each tree that tree_pin or tree_stage found beyond its bound, with the bench's measured error, and keeps the entries of trees that no bench judged. The next `make lib` writes them as misses, and both benches excuse the trees that the list names.
-- `.venv/bin/recap bench rx CELL --lib LIB --sidecar JSON`, `.venv/bin/recap bench tree_pin CELL --lib LIB --trees JSON`, `.venv/bin/recap bench tree_stage --lib LIB --sidecars FOLDER --trees JSON`, `.venv/bin/recap bench kit_cap --lib LIB --shipped LIB --csv CSV` and `.venv/bin/recap bench paths --lib LIB --read 'build/lib/cells/*.lib'` are the benches that signoff runs; `doc/method.rst` describes each. The rx bench runs at a 20 ps time step ceiling and prints a `step:` line after its `merge:` line, the worst move of its charges between that ceiling and 5 ps at its proof state's points, and fails when a charge moves by more than 0.1% or 0.01 fF.
+- `.venv/bin/recap bench rx CELL --lib LIB --sidecar JSON`, `.venv/bin/recap bench tree_pin [CELL] --lib LIB --trees JSON`, `.venv/bin/recap bench tree_stage --lib LIB --sidecars FOLDER --trees JSON`, `.venv/bin/recap bench kit_cap --lib LIB --shipped LIB --csv CSV` and `.venv/bin/recap bench paths --lib LIB --read 'build/lib/cells/*.lib'` are the benches that signoff runs; `doc/method.rst` describes each. The rx bench runs at a 20 ps time step ceiling and prints a `step:` line after its `merge:` line, the worst move of its charges between that ceiling and 5 ps at its proof state's points, and fails when a charge moves by more than 0.1% or 0.01 fF.
 
 ## CharLib
 
