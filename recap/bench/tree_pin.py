@@ -3,13 +3,13 @@ from pathlib import Path
 
 from recap import trees
 from recap.bench import rx
+from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, EDGES, BenchError, left_out_names, load_library,
+                                measure_values, off_grid, osdi_path, run_batch, worst, write_csv)
+from recap.bench.histories import named_state
 from recap.bench.paths import subcircuits
 from recap.bench.stage import StageError, library_cells, library_kit
 from recap.kit import KitError
-from recap.bench.histories import named_state
-from recap.bench.common import (BOUND_FLOOR_FF, BOUND_FRACTION, EDGES, BenchError, left_out_names, load_library,
-                                measure_values, off_grid, osdi_path, run_batch, worst, write_csv)
-from recap.measure import FEMTO, PICO, MeasureError, QUIET_FRACTION, capacitances, tail, tail_measures
+from recap.measure import FEMTO, PICO, capacitances, tail, tail_measures
 from recap.spice import RAMP_START, TAIL_VALUES
 from recap.trees import TreeError
 
