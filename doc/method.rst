@@ -515,8 +515,10 @@ We then measured five more levers for ``make lib`` on the build of commit 47aa06
   edge, by more than the merge proof allows, so no lever that changes the sequence's timing can pass the
   proof. A test held that case as a listed miss until the ramps gained their breakpoint past the end. With it
   the same probe moves the transition by 0.56 of the allowance, so the case now passes as
-  ``test_quiet_time_before_the_edge_leaves_the_figures_within_the_allowance`` and left ``signoff/pending``. We
-  have not measured the levers above again with that breakpoint.
+  ``test_quiet_time_before_the_edge_leaves_the_figures_within_the_allowance`` and left ``signoff/pending``.
+  With that breakpoint, ``recap benchmark --step 20`` at commit e0e7468 still put 7 of 250 figures beyond the
+  allowance, all of them output transitions, the worst ICGx2's GCLK transition at the nominal point (55.751
+  against 54.728 ps, 18.7 times the allowance). We have not measured the other levers again.
 * One sequence shared by the slews of a state at one load. ngspice 45 can pause a transient before the edge
   and go on from a snapshot (``snsave`` and ``snload``), so the sequence would run once a load. A pause and
   resume alone, with no change of slew, moved DFFASRHQNx1's nominal QN crossing of a CLK state from 856.70 to
