@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from branch import branch_figures
 
 from recap import characterise, measure, netlist, spice
 from recap.characterise import plan_cell
@@ -330,24 +331,6 @@ def test_ideal_capacitor_gives_one_femtofarad(tmp_path):
             assert edge["outputs"] == {"Y": {"behaviour": "held"}}
 
 
-def branch_figures(edge, slew, quiet, vdd=VDD, c=1.0, resistance=10e3, branch=0.5):
-    # c1, c2 and c3 in fF and the half-time in ps of a capacitor with one RC branch under the ideal ramp
-    ramp, tau, share = slew / 0.8, resistance * branch * 1e-3, 0.5
-
-    def follows(t):
-        return vdd / ramp * (t - tau * (1.0 - math.exp(-t / tau)))
-
-    q1 = c * share * vdd + branch * follows(share * ramp)
-    q2 = c * (1 - share) * vdd + branch * (follows(ramp) - follows(share * ramp))
-    q3 = branch * (vdd - follows(ramp)) * (1.0 - math.exp(-quiet / tau))
-    half = tau * math.log(2.0 / (1.0 + math.exp(-quiet / tau)))
-    # the current peaks at the ramp's end, and the branch's alone then decays to 1% of that peak
-    tail = (vdd - follows(ramp)) / (resistance * 1e-3)
-    peak = c * vdd / ramp + tail
-    return {"c1": q1 / (share * vdd), "c2": q2 / ((1 - share) * vdd), "c3": q3 / vdd, "half": half,
-            "quiet": tau * math.log(tail / (0.01 * peak))}
-
-
 def test_branch_tail_against_its_closed_form(tmp_path):
     session = made_up_session([Point(5.0, 1.0, (200.0, 200.0)), Point(40.0, 1.0, (200.0, 200.0))],
                               cell="BRANCH", netlist_file="branch.sp", osdi=Kit().osdi)
@@ -356,7 +339,7 @@ def test_branch_tail_against_its_closed_form(tmp_path):
             # The tail is read between time points up to 5 ps apart, so its times hold to a tenth of a
             # picosecond or so and its charge to about 1%.
             place = (point["slew"], edge["edge"])
-            hand = branch_figures(edge["edge"], point["slew"], edge["quiet"])
+            hand = branch_figures(point["slew"], edge["quiet"])
             assert edge["c1"] == pytest.approx(hand["c1"], rel=0.005), place
             assert edge["c2"] == pytest.approx(hand["c2"], rel=0.005), place
             assert edge["c3"] == pytest.approx(hand["c3"], rel=0.015), place
@@ -371,7 +354,7 @@ def test_gap_grows_for_a_tail_that_outlasts_it(tmp_path, capsys):
     for point in points:
         # the edge back starts while 1% of the first edge's tail still flows, so only the first is by hand
         edge = point["edges"][0]
-        hand = branch_figures(edge["edge"], point["slew"], edge["quiet"], resistance=400e3)
+        hand = branch_figures(point["slew"], edge["quiet"], resistance=400e3)
         assert edge["quiet"] == pytest.approx(hand["quiet"], rel=0.02), point["slew"]
         assert edge["c3"] == pytest.approx(hand["c3"], rel=0.015), point["slew"]
         assert all(edge["quiet"] > 100.0 for edge in point["edges"])

@@ -1,14 +1,14 @@
 import json
 import re
-import math
 from pathlib import Path
 
 import pytest
+from branch import branch_figures
 
 from recap import trees
 from recap.bench import command, common, tree_pin
-from recap.bench.stage import library_cells
 from recap.bench.common import BenchError
+from recap.bench.stage import library_cells
 
 CASES = Path(__file__).parent / "cases" / "trees"
 LIBRARY = CASES / "branch.lib"
@@ -35,19 +35,6 @@ def write_trees(folder, elements=EXACT, state=None, skip_edge=None, miss=None):
 
 def bench(tmp_path, path):
     return tree_pin.tree_pin_bench(CELL, LIBRARY, path, NETLIST, HEADER, tmp_path / "bench", 2)
-
-
-def branch_figures(slew, quiet, vdd=0.7, c=1.0, resistance=10e3, branch=0.5):
-    ramp, tau, share = slew / 0.8, resistance * branch * 1e-3, 0.5
-
-    def follows(t):
-        return vdd / ramp * (t - tau * (1.0 - math.exp(-t / tau)))
-
-    q1 = c * share * vdd + branch * follows(share * ramp)
-    q2 = c * (1 - share) * vdd + branch * (follows(ramp) - follows(share * ramp))
-    q3 = branch * (vdd - follows(ramp)) * (1.0 - math.exp(-quiet / tau))
-    return {"c1": q1 / (share * vdd), "c2": q2 / ((1 - share) * vdd), "c3": q3 / vdd,
-            "half": tau * math.log(2.0 / (1.0 + math.exp(-quiet / tau)))}
 
 
 # THE BENCH ON A CELL WHOSE TREE IS KNOWN
